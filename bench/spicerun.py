@@ -1,0 +1,101 @@
+"""Run one ngspice deck at one corner, outside signoff.
+
+The deck is a plain ngspice deck (title line first). Its `.include` lines are resolved
+relative to the deck's folder, as signoff does; the header of the corner (bench/corner.py)
+and the block files are put in front of it. Each run has its own folder.
+
+    python3 bench/spicerun.py DECK --corner tt [--param mod_code=160] [--out build/x]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import corner as _corner  # noqa: E402
+
+# Leaf blocks, in the order they are loaded; a run loads each file that exists.
+BLOCKS = ["dff_tg", "ser16to4", "cml_mux4", "cml_buf", "predrv_deg", "tail_dac",
+          "ostage", "ostage_pair", "pad_esd", "bias"]
+
+
+def block_files():
+    out = []
+    for b in BLOCKS:
+        f = os.path.join(ROOT, "spice", b + ".sp")
+        if os.path.exists(f):
+            out.append(f)
+    return out
+
+
+def inline(deck_path):
+    """The deck's lines with its .include files made absolute."""
+    base = os.path.dirname(os.path.abspath(deck_path))
+    out = []
+    with open(deck_path) as fh:
+        lines = fh.read().splitlines()
+    for ln in lines:
+        m = re.match(r"^\s*\.include\s+(\S+)", ln, re.I)
+        if m:
+            f = m.group(1).strip("'\"")
+            if not os.path.isabs(f):
+                f = os.path.normpath(os.path.join(base, f))
+            if not os.path.exists(f):
+                raise FileNotFoundError(f"{deck_path}: .include {m.group(1)}: no such file")
+            ln = f".include {f}"
+        out.append(ln)
+    return out
+
+
+def build(deck_path, corner, params=None, temp=None, vdd=None, blocks=None):
+    lines = inline(deck_path)
+    title, body = lines[0], lines[1:]
+    head = _corner.header(corner, temp=temp, vdd=vdd, params=params)
+    inc = "".join(f".include {f}\n" for f in (block_files() if blocks is None else blocks))
+    return f"{title}\n{head}{inc}" + "\n".join(body) + "\n"
+
+
+def run(deck_path, corner, out, params=None, temp=None, vdd=None, blocks=None, env=None):
+    os.makedirs(out, exist_ok=True)
+    text = build(deck_path, corner, params, temp, vdd, blocks)
+    run_sp = os.path.join(out, "run.sp")
+    with open(run_sp, "w") as fh:
+        fh.write(text)
+    with open(os.path.join(out, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    e = dict(os.environ)
+    e.update(env or {})
+    e["SPICE_USERINIT_DIR"] = out
+    log = os.path.join(out, "run.log")
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=fh,
+                           stderr=subprocess.STDOUT, env=e)
+    return p.returncode, log
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--param", action="append", default=[])
+    ap.add_argument("--out")
+    a = ap.parse_args()
+    params = dict(p.split("=", 1) for p in a.param)
+    out = a.out or os.path.join(ROOT, "build", "runs",
+                                os.path.splitext(os.path.basename(a.deck))[0], a.corner)
+    try:
+        rc, log = run(a.deck, a.corner, out, params, a.temp, a.vdd)
+    except (_corner.CornerError, FileNotFoundError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)
+    sys.stdout.write(open(log).read())
+    sys.exit(rc)
+
+
+if __name__ == "__main__":
+    main()
