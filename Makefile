@@ -1,0 +1,48 @@
+# botvcsel: a 3.2 Gb/s NRZ VCSEL driver lane on SKY130.
+#   make lane [CORNER=tt] [TEMP=<corner's>] [MOD_CODE=160]   the transistor lane at one corner
+#   make test                                              the project's tests and signoff
+# Other targets: inputs tables channel logic lane-ideal; not built yet: tracking budget layout datasheet.
+
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+MOD_CODE ?= 160
+
+.PHONY: lane lane-ideal inputs tables channel logic test pytest signoff tracking budget layout datasheet
+
+lane: inputs
+	$(PYTHON) bench/lane.py --corner $(CORNER) --temp "$(TEMP)" --mod-code $(MOD_CODE)
+
+lane-ideal: inputs
+	$(PYTHON) bench/lane.py --ideal --corner $(CORNER) --temp "$(TEMP)" --mod-code $(MOD_CODE)
+
+# PRBS7 words from the RTL generator (Icarus) and the thermometer sources of the lane's decks
+inputs:
+	$(PYTHON) bench/make_inputs.py
+
+tables:
+	$(PYTHON) sizing/gmid.py
+
+channel:
+	$(PYTHON) channel/make_channel.py
+	$(PYTHON) channel/bench.py
+
+logic:
+	$(PYTHON) rtl/bench.py
+
+# The project's own tests, then signoff; signoff/pending is printed, and SIGNOFF FAIL fails.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log
+	@echo "--- signoff/pending (open items, each with its reason) ---"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	  { echo "make test: signoff did not end in PASS or OPEN" >&2; exit 1; }
+
+tracking budget layout datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2

@@ -1,0 +1,115 @@
+"""Bias start-up bench: run bench/bias_startup.sp at one corner and print its figures.
+
+    python3 bench/bias_startup.py --corner ff [--iref-missing | --iref-ua 40] [--out build/chain/x]
+
+bias_en is low for 200 ns, then rises (1 ns edge, 50 % at 200.5 ns); the run lasts 1.4 us.
+Figures (one 'name value' line each):
+  off_max_ua        largest |current| of any output while bias_en is low (100..199 ns)
+  ib_<pin>_ua       each ib_* output at the end of the run; iref_dac_ua likewise
+  own_ua            supply current at the end less the output currents (the block's own use)
+  t_ok_ns           bias_en rising (50 %) to bias_ok above vdd/2 (nan if it never rises)
+  t_settle_ns       bias_en rising to the last output entering 2 % of its final value
+  ok_low_max_v      bias_ok's highest level over the whole run (for the iref-missing run)
+Every figure comes from the run this call makes; a failed run exits 1.
+
+    python3 bench/bias_startup.py --post [DIR]
+
+is the post step of signoff's bench `bias` (the deck run by signoff in DIR, default
+$SIGNOFF_DIR): it prints t_ok_ns, t_settle_ns, off_max_ua and ok_without_iref (1 if bias_ok
+ever rose above vdd/2 in a run with iref missing, else 0) as 'name = number' lines.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import corner as _corner  # noqa: E402
+import spicerun  # noqa: E402
+
+DECK = os.path.join(HERE, "bias_startup.sp")
+PINS = ["ib_mux", "ib_a1", "ib_a2", "ib_a3", "ib_a4", "ib_b1", "ib_b2", "ib_b3", "ib_b4",
+        "iref_dac"]
+T_EN = 200.5e-9
+
+
+def figures(path, vdd):
+    d = np.loadtxt(path)
+    t = d[:, 0]
+    v = d[:, 1::2]
+    ok = v[:, 1]
+    cur = v[:, 2:12]           # output currents, into the loads (A)
+    ivdd = -v[:, 12]
+    out = {}
+    off = (t > 100e-9) & (t < 199e-9)
+    out["off_max_ua"] = np.max(np.abs(cur[off])) * 1e6
+    fin = cur[-1]
+    for k, p in enumerate(PINS):
+        out[(p if p != "iref_dac" else "iref_dac") + "_ua"] = fin[k] * 1e6
+    out["own_ua"] = (ivdd[-1] - fin.sum()) * 1e6
+    after = t > T_EN
+    hi = np.where(after & (ok > vdd / 2))[0]
+    out["t_ok_ns"] = (t[hi[0]] - T_EN) * 1e9 if hi.size else float("nan")
+    ts = 0.0
+    for k in range(len(PINS)):
+        bad = np.where(after & (np.abs(cur[:, k] - fin[k]) > 0.02 * abs(fin[k])))[0]
+        if bad.size:
+            ts = max(ts, t[min(bad[-1] + 1, len(t) - 1)] - T_EN)
+    out["t_settle_ns"] = ts * 1e9
+    out["ok_low_max_v"] = float(np.max(ok))
+    return out
+
+
+def post(run_dir):
+    wave = os.path.join(run_dir, "startup.txt")
+    if not os.path.exists(wave):
+        print(f"error: no {wave}: the run did not finish", file=sys.stderr)
+        sys.exit(1)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    iref = float(os.environ["SIGNOFF_IREF_UA"])
+    f = figures(wave, vdd)
+    if iref > 0:
+        for k in ("t_ok_ns", "t_settle_ns", "off_max_ua"):
+            if not np.isfinite(f[k]):
+                print(f"error: {k} could not be measured (bias_ok never rose)", file=sys.stderr)
+                sys.exit(1)
+            print(f"{k} = {f[k]:.4g}")
+    else:
+        print(f"ok_without_iref = {int(f['ok_low_max_v'] > vdd / 2)}")
+        print(f"off_max_ua = {f['off_max_ua']:.4g}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--iref-missing", action="store_true", help="iref = 0 A")
+    ap.add_argument("--iref-ua", type=float, default=100.0, help="iref in uA (default 100)")
+    ap.add_argument("--out")
+    ap.add_argument("--post", nargs="?", const=os.environ.get("SIGNOFF_DIR", "."),
+                    help="print the figures of a run already made in this folder")
+    a = ap.parse_args()
+    if a.post is not None:
+        post(a.post)
+        return
+    iref = 0.0 if a.iref_missing else a.iref_ua
+    tag = a.corner + ("" if iref == 100.0 else f"_iref{iref:g}")
+    out = a.out or os.path.join(ROOT, "build", "chain", "startup_" + tag)
+    params = {"iref_ua": iref}
+    rc, log = spicerun.run(DECK, a.corner, out, params=params)
+    wave = os.path.join(out, "startup.txt")
+    if rc != 0 or not os.path.exists(wave):
+        sys.stderr.write(open(log).read()[-3000:])
+        print(f"error: ngspice failed at {a.corner} (rc {rc}); log {log}", file=sys.stderr)
+        sys.exit(1)
+    vdd = _corner.corner(a.corner)[3]
+    f = figures(wave, vdd)
+    print(f"corner {a.corner} iref {iref:g} uA")
+    for k, v in f.items():
+        print(f"{k} {v:.4g}")
+
+
+if __name__ == "__main__":
+    main()

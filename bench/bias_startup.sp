@@ -1,0 +1,38 @@
+bias start-up: bias_en low 200 ns then high; iref from the parameter iref_ua (100 or 0)
+* Loads as in the lane: each ib_* into the receiving block's diode (cml_buf / predrv_deg:
+* nfet w=2.5 l=0.5; cml_mux4: nfet w=2 l=0.5), iref_dac into the DAC's diode (nfet w=20 l=1
+* nf=2). Output currents are read in 0 V sources. bench/bias_startup.py prints the figures.
+* iref_ua is given by the run (bench/bias_startup.py: --param iref_ua=100, or 0 for the
+* iref-missing run); the deck does not set it, so a run without it fails.
+Vdd vdd 0 {vdd}
+Iref 0 iref {iref_ua*1u}
+Ven bias_en 0 PWL(0 0 200n 0 201n {vdd})
+Xb iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok vdd 0 bias
+Vmux ib_mux dmux 0
+XDmux dmux dmux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+Va1 ib_a1 da1 0
+XDa1 da1 da1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Va2 ib_a2 da2 0
+XDa2 da2 da2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Va3 ib_a3 da3 0
+XDa3 da3 da3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Va4 ib_a4 da4 0
+XDa4 da4 da4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Vb1 ib_b1 db1 0
+XDb1 db1 db1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Vb2 ib_b2 db2 0
+XDb2 db2 db2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Vb3 ib_b3 db3 0
+XDb3 db3 db3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Vb4 ib_b4 db4 0
+XDb4 db4 db4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+Vdac iref_dac ddac 0
+XDdac ddac ddac 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
+* bias_ok drives one logic input
+Cok bias_ok 0 5f
+.control
+set num_threads=1
+tran 0.2n 1.4u
+wrdata startup.txt v(bias_en) v(bias_ok) i(vmux) i(va1) i(va2) i(va3) i(va4) i(vb1) i(vb2) i(vb3) i(vb4) i(vdac) i(vdd) v(xb.pg) v(xb.vfb) v(xb.ca) v(xb.cb)
+.endc
+.end

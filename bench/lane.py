@@ -1,0 +1,97 @@
+"""make lane: the transistor lane at one corner, outside signoff.
+
+    python3 bench/lane.py [--corner tt] [--temp C] [--mod-code 160] [--ideal]
+
+Runs bench/lane.sp (the deck that signoff runs as bench `lane`) with the corner's models, the
+blocks in spice/ and the RTL's PRBS7 words, then bench/lane_post.py. Prints the bit errors, the
+eye, power, and for each figure whether it comes from schematic or extracted layout.
+Exit status: 0 run done (whatever the figures), 1 the simulation or its post failed, 2 bad input.
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import corner as _corner  # noqa: E402
+import spicerun  # noqa: E402
+
+RATED_T = (-40.0, 85.0)
+CODES = 189
+
+# The netlist each block is simulated from. No block is drawn yet, so every one is its schematic;
+# the output stages' extracted layout joins here when it exists.
+SOURCES = {b: "schematic" for b in spicerun.BLOCKS}
+
+
+def fail(msg, code=2):
+    print(f"make lane: {msg}", file=sys.stderr)
+    sys.exit(code)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", default="")
+    ap.add_argument("--mod-code", default="160")
+    ap.add_argument("--ideal", action="store_true",
+                    help="the behavioural driver (bench/lane_ideal.sp) in place of the transistors")
+    a = ap.parse_args()
+    try:
+        _fet, _res, _cap, vdd, temp0 = _corner.corner(a.corner)
+    except _corner.CornerError as e:
+        fail(str(e))
+    try:
+        temp = float(a.temp) if str(a.temp).strip() else temp0
+    except ValueError:
+        fail(f"TEMP '{a.temp}' is not a number")
+    if not RATED_T[0] <= temp <= RATED_T[1]:
+        fail(f"TEMP {temp:g} C is outside the lane's rating, {RATED_T[0]:g} to {RATED_T[1]:g} C")
+    try:
+        code = int(a.mod_code)
+    except ValueError:
+        fail(f"MOD_CODE '{a.mod_code}' is not a whole number")
+    if not 0 <= code <= CODES:
+        fail(f"MOD_CODE {code} is out of range: the tail DACs take 0 to {CODES}")
+    missing = [b for b in spicerun.BLOCKS
+               if not os.path.exists(os.path.join(ROOT, "spice", b + ".sp"))]
+    if missing and not a.ideal:
+        fail(f"blocks missing from spice/: {', '.join(missing)}", 1)
+    deck = os.path.join(HERE, "lane_ideal.sp" if a.ideal else "lane.sp")
+    tag = f"{a.corner}_{temp:g}C_code{code}" + ("_ideal" if a.ideal else "")
+    out = os.path.join(ROOT, "build", "lane", tag)
+    print(f"lane at {a.corner} ({vdd} V, {temp:g} C), mod_code {code} "
+          f"(+-{code * 0.05:.2f} mA at 50 ohm loads); run folder {os.path.relpath(out, ROOT)}")
+    t_wall = time.time()
+    rc, log = spicerun.run(deck, a.corner, out, params={"mod_code": code}, temp=temp)
+    p = subprocess.run([sys.executable, os.path.join(HERE, "lane_post.py"), out],
+                       capture_output=True, text=True)
+    ch = os.times()
+    cpu = ch.children_user + ch.children_system
+    if rc != 0 or p.returncode != 0:
+        sys.stderr.write(p.stderr)
+        fail(f"the run failed (ngspice exit {rc}); see {os.path.relpath(log, ROOT)}", 1)
+    fig = {}
+    for ln in p.stdout.splitlines():
+        k, eq, v = ln.partition(" = ")
+        if eq and k.isidentifier():
+            fig[k] = float(v)
+    src = "behavioural driver" if a.ideal else (
+        "schematic" if set(SOURCES.values()) == {"schematic"} else
+        ", ".join(f"{b} {s}" for b, s in SOURCES.items()))
+    rows = [("bit errors", f"{int(fig['errors'])} of {int(fig['bits_checked'])} bits checked"),
+            ("eye height", f"{fig['eye_height_mv']:.0f} mV (differential, at the laser)"),
+            ("eye width", f"{fig['eye_width_ui']:.3f} UI"),
+            ("least laser current", f"{fig['laser_min_ma']:.2f} mA"),
+            ("mean laser current off bias", f"{fig['bias_error_pct']:.2f} %"),
+            ("lane power", f"{fig['power_mw']:.1f} mW")]
+    for name, val in rows:
+        print(f"  {name:<28} {val:<44} [{src}]")
+    print(f"  ({cpu:.0f} CPU-s, {time.time() - t_wall:.0f} s)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+botvcsel lane, behavioural driver: proves the bench (channel, junction, laser, sampler, checker) on an ideal driver
+* Bench only (never in spice/): an ideal serializer (the serial PRBS7 line v(bit) from the RTL's words)
+* and two ideal current-steering output stages with 50 ohm loads and 0.55 pF a side (the plan's output
+* node: pad, ESD, pair drain, loads). Tail current per path: mod_code x 100 uA.
+.include ../channel/channel.sp
+.include laser.inc
+.include prbs7_bits.inc
+.param itail={mod_code*100u}
+vsupply vpwr 0 {vdd}
+* 30 ps RC on the ideal line: a driver edge of about 65 ps 10-90 %
+Rbit bit bitf 1k
+Cbit bitf 0 30f
+RAp vpwr padA_p 50
+RAn vpwr padA_n 50
+RBp vpwr padB_p 50
+RBn vpwr padB_n 50
+CAp padA_p 0 0.55p
+CAn padA_n 0 0.55p
+CBp padB_p 0 0.55p
+CBn padB_n 0 0.55p
+BAp padA_p 0 I = {itail}*(1 - v(bitf))/2
+BAn padA_n 0 I = {itail}*(1 + v(bitf))/2
+BBp padB_p 0 I = {itail}*(1 - v(bitf))/2
+BBn padB_n 0 I = {itail}*(1 + v(bitf))/2
+* two 50 ohm lines a side, joined on the board, then one 25 ohm line a side to the laser
+xchAp padA_p jp 0 line50
+xchAn padA_n jn 0 line50
+xchBp padB_p jp 0 line50
+xchBn padB_n jn 0 line50
+xl25p jp lp 0 line25
+xl25n jn ln 0 line25
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply)
+tran 5p 53.5n
+wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply)
+.endc
+.end

@@ -1,0 +1,80 @@
+walk1: walking-one word through ser16to4 + cml_mux4 (design review R4)
+* Plain ngspice deck; bench/spicerun.py puts the corner's model header and the blocks in front.
+* Word j (after nzero all-zero words) has only bit (j mod 16) set, so the single 1 of each
+* 16-UI frame on the line must sit at position j mod 16. bench/walk1.py slices the result.
+*
+* Timing, as the serializer brief states it: UI = 312.5 ps; ck0/ck90/ck180/ck270 800 MHz
+* rail-to-rail, 50 % duty, 40 ps edges (10-90 % not specified: linear 0-100 % ramps of 40 ps),
+* ck90 = ck0 + 1 UI, ck180 = ~ck0, ck270 = ~ck90; first ck0 rising edge at tck.
+* ck200 200 MHz rail-to-rail, its rising edge ck200_skew ps from a ck0 rising edge.
+* The words change 0.5 ns after each ck200 rising edge (logic flops on the same clock).
+.param ck200_skew=0
+.param tck=0.2n
+.param ui=312.5p
+.param nzero=0
+.param nword=16
+.param tstop={tck + (nzero + nword)*5n + 25*ui}
+.param t200={tck + ck200_skew*1e-12}
+*
+* supplies: the serializer, the mux and the bench's bias source apart, to measure each
+Vser vdds 0 {vdd}
+Vmux vddm 0 {vdd}
+Vbias vddb 0 {vdd}
+*
+* clocks (PULSE: the 50 % point of each edge sits at the nominal time)
+Vck0 ck0 0 PULSE(0 {vdd} {tck-20p} 40p 40p 585p 1.25n)
+Vck90 ck90 0 PULSE(0 {vdd} {tck+ui-20p} 40p 40p 585p 1.25n)
+Vck180 ck180 0 PULSE({vdd} 0 {tck-20p} 40p 40p 585p 1.25n)
+Vck270 ck270 0 PULSE({vdd} 0 {tck+ui-20p} 40p 40p 585p 1.25n)
+Vck200 ck200 0 PULSE(0 {vdd} {t200-20p} 40p 40p 2.46n 5n)
+*
+* words: w_i is high for 5 ns once every 16 words, from 0.5 ns after ck200 edge nzero + i
+Vw0 w0 0 PULSE(0 {vdd} {t200+(nzero+0)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw1 w1 0 PULSE(0 {vdd} {t200+(nzero+1)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw2 w2 0 PULSE(0 {vdd} {t200+(nzero+2)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw3 w3 0 PULSE(0 {vdd} {t200+(nzero+3)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw4 w4 0 PULSE(0 {vdd} {t200+(nzero+4)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw5 w5 0 PULSE(0 {vdd} {t200+(nzero+5)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw6 w6 0 PULSE(0 {vdd} {t200+(nzero+6)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw7 w7 0 PULSE(0 {vdd} {t200+(nzero+7)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw8 w8 0 PULSE(0 {vdd} {t200+(nzero+8)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw9 w9 0 PULSE(0 {vdd} {t200+(nzero+9)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw10 w10 0 PULSE(0 {vdd} {t200+(nzero+10)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw11 w11 0 PULSE(0 {vdd} {t200+(nzero+11)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw12 w12 0 PULSE(0 {vdd} {t200+(nzero+12)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw13 w13 0 PULSE(0 {vdd} {t200+(nzero+13)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw14 w14 0 PULSE(0 {vdd} {t200+(nzero+14)*5n+0.48n} 40p 40p 4.96n 80n)
+Vw15 w15 0 PULSE(0 {vdd} {t200+(nzero+15)*5n+0.48n} 40p 40p 4.96n 80n)
+*
+Xser w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 ck200 ck0 ck90 ck180 ck270
++ d0 d1 d2 d3 d0b d1b d2b d3b vdds 0 ser16to4
+Xmux d0 d1 d2 d3 d0b d1b d2b d3b ck0 ck180 ck90 ck270 ck180 ck0 ck270 ck90
++ out_p out_n ib vddm 0 cml_mux4
+*
+* load: two cml_buf m=1 inputs (about 15 fF) and 10 fF of wire per side
+Cl_p out_p 0 25f
+Cl_n out_n 0 25f
+*
+* ib: the bias block's replica bias, emulated. A replica of one side of the mux load (two
+* res_high_po_5p73 l=6.34 in parallel, the same as in cml_mux4) carries 0.1 V / R_actual; ib is
+* that current times 50 uA x rload_tt / 0.1 V, so ib = 50 uA at tt and 50 uA x R_tt/R_actual
+* at the other corners (R_tt = 215.9 ohm by op at tt).
+.param rload_tt=215.9
+Vrep rep 0 0.1
+XRrep1 rep rsense 0 sky130_fd_pr__res_high_po_5p73 l=6.34
+XRrep2 rep rsense 0 sky130_fd_pr__res_high_po_5p73 l=6.34
+Vsense rsense 0 0
+Fib vddb ib Vsense {50e-6*rload_tt/0.1}
+*
+* Run-time options (budget 60 CPU-s a run): KLU, device bypass, reltol 3e-3, trtol 20,
+* chgtol 1e-13, abstol 1e-10, vntol 1e-5, at most 100 ps a step. Compared at tt (skew 0, one
+* leading zero word) with a run at the defaults and at most 5 ps a step: every slice of
+* out_p - out_n within 7.3 mV (of about 500 mV), out_p swing 504.9 against 503.7 mV, the
+* ser16to4 mean current 1.3 % higher; 3421 against 20517 time points.
+.options klu bypass=1 reltol=3e-3 trtol=20 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+.tran 100p {tstop}
+.control
+run
+wrdata walk1_out.txt v(out_p) v(out_n) i(Vser) i(Vmux) i(Vbias)
+.endc
+.end

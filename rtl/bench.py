@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""`logic` command bench: runs every cocotb test of rtl/ on Icarus and prints
+
+    failures = N
+    tests = N
+
+from the cocotb results files, nothing else on stdout. Builds in $SIGNOFF_DIR if set,
+else build/rtl/. Exits non-zero, printing no figures, if a simulator could not build or
+run, a results file is missing or unreadable, or a module reports fewer tests than it
+defines (a check that can't run fails). Exits 0 otherwise, failures or not: the figure
+carries the verdict.
+"""
+import os
+import re
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+RTL = Path(__file__).resolve().parent
+TESTS = RTL / "tests"
+SEED = 20240601          # fixed cocotb seed
+
+# (name, HDL sources relative to rtl/, HDL top, cocotb module)
+SUITES = [
+    ("prbs_gen", ["prbs_gen.sv"], "prbs_gen", "cocotb_prbs_gen"),
+    ("gearbox", ["gearbox.sv", "tb/tb_gearbox.sv"], "tb_gearbox", "cocotb_gearbox"),
+    ("prbs_chk", ["prbs_chk.sv"], "prbs_chk", "cocotb_prbs_chk"),
+]
+
+
+class CannotRun(Exception):
+    pass
+
+
+def defined_tests(module):
+    return len(re.findall(r"^@cocotb\.test\(", (TESTS / f"{module}.py").read_text(), re.M))
+
+
+def parse_results(path):
+    if not path.is_file():
+        raise CannotRun(f"no results file {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise CannotRun(f"unreadable results file {path}: {e}")
+    cases = list(root.iter("testcase"))
+    failed = [c for c in cases if c.find("failure") is not None or c.find("error") is not None]
+    return len(cases), len(failed)
+
+
+def run_suite(runner_cls, base, name, sources, top, module):
+    work = base / "cocotb" / name
+    work.mkdir(parents=True, exist_ok=True)
+    results = work / "results.xml"
+    if results.exists():
+        results.unlink()
+    runner = runner_cls()
+    try:
+        runner.build(sources=[RTL / s for s in sources], hdl_toplevel=top,
+                     build_dir=work, timescale=("1ns", "1ps"), always=True,
+                     build_args=["-Wall"], log_file=work / "build.log")
+        runner.test(test_module=module, hdl_toplevel=top, build_dir=work, test_dir=work,
+                    results_xml=str(results), seed=SEED, log_file=work / "sim.log")
+    except (Exception, SystemExit) as e:   # noqa: BLE001 - any failure to run is fatal
+        raise CannotRun(f"{name}: simulator failed ({e!r}); see {work}/build.log, sim.log")
+    n, failed = parse_results(results)
+    want = defined_tests(module)
+    if n < want:
+        raise CannotRun(f"{name}: {n} results for {want} tests defined")
+    return n, failed
+
+
+def main():
+    base = Path(os.environ.get("SIGNOFF_DIR") or RTL.parent / "build" / "rtl").resolve()
+    base.mkdir(parents=True, exist_ok=True)
+    sys.path[:0] = [str(TESTS), str(RTL)]         # the runner passes sys.path as PYTHONPATH
+    try:
+        from cocotb_tools.runner import get_runner
+        runner_cls = type(get_runner("icarus"))
+    except Exception as e:   # noqa: BLE001
+        print(f"bench.py: cocotb runner unavailable: {e!r}", file=sys.stderr)
+        return 2
+    total = failures = 0
+    try:
+        for suite in SUITES:
+            n, f = run_suite(runner_cls, base, *suite)
+            print(f"bench.py: {suite[0]}: {n} tests, {f} failed", file=sys.stderr)
+            total += n
+            failures += f
+    except CannotRun as e:
+        print(f"bench.py: {e}", file=sys.stderr)
+        return 2
+    if total == 0:
+        print("bench.py: no tests ran", file=sys.stderr)
+        return 2
+    print(f"failures = {failures}")
+    print(f"tests = {total}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

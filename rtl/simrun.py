@@ -1,0 +1,54 @@
+"""Compile and run a small Icarus testbench in a fresh folder under build/rtl/.
+
+Shared by words.py and chk.py. Any compile or run failure raises SimError with the
+tool's output; a run that does not end with "$finish" or that calls $fatal fails.
+"""
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+RTL = Path(__file__).resolve().parent
+ROOT = RTL.parent
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def build_root():
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl")
+    base.mkdir(parents=True, exist_ok=True)
+    return base
+
+
+def run(top, sources, plusargs, files=None, keep=False):
+    """Compile `sources` (paths relative to rtl/) with top `top`, run with `plusargs`.
+
+    `files` maps a file name to text written into the run folder first; the plusarg
+    value "@name" is replaced by that file's absolute path. Returns stdout lines.
+    """
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimError(f"{tool} not found")
+    work = Path(tempfile.mkdtemp(prefix=top + "_", dir=build_root()))
+    try:
+        for name, text in (files or {}).items():
+            (work / name).write_text(text)
+        srcs = [str(RTL / s) for s in sources]
+        comp = subprocess.run(
+            ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(work / "sim.vvp")] + srcs,
+            cwd=work, capture_output=True, text=True)
+        if comp.returncode != 0:
+            raise SimError(f"iverilog failed ({comp.returncode}):\n{comp.stdout}{comp.stderr}")
+        args = [a.replace("@", str(work) + "/", 1) if "=@" in a else a for a in plusargs]
+        sim = subprocess.run(["vvp", "-N", str(work / "sim.vvp")] + args,
+                             cwd=work, capture_output=True, text=True, timeout=600)
+        out = sim.stdout + sim.stderr
+        if sim.returncode != 0 or "FATAL" in out or "$finish called" not in out:
+            raise SimError(f"vvp failed ({sim.returncode}):\n{out}")
+        return sim.stdout.splitlines()
+    finally:
+        if not keep:
+            shutil.rmtree(work, ignore_errors=True)

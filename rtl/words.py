@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""word16 stream of the logic: prbs_gen -> gearbox, simulated in Icarus.
+
+word16_stream(n, sel=0) returns the first n valid word16 values after reset, in line
+order (word16 bit 0 is the first bit on the line). They are read from a run of the RTL
+(rtl/tb/tb_words.sv), not computed here. Any simulator failure raises.
+
+CLI: python3 rtl/words.py N [SEL]   prints N hex words, one a line; exits non-zero on failure.
+"""
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simrun  # noqa: E402
+
+SOURCES = ["prbs_gen.sv", "gearbox.sv", "tb/tb_words.sv"]
+_LINE = re.compile(r"^w16 ([0-9a-f]{4})$")
+
+
+def word16_stream(n, sel=0):
+    n = int(n)
+    sel = int(sel)
+    if n < 1 or sel not in (0, 1, 2, 3):
+        raise ValueError("need n >= 1 and sel in 0..3")
+    lines = simrun.run("tb_words", SOURCES, [f"+N={n}", f"+SEL={sel}"])
+    words = []
+    for line in lines:
+        m = _LINE.match(line.strip())
+        if m:
+            words.append(int(m.group(1), 16))
+    if len(words) != n or "done" not in (l.strip() for l in lines):
+        raise simrun.SimError(f"tb_words printed {len(words)} of {n} words")
+    return words
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: words.py N [SEL]", file=sys.stderr)
+        return 2
+    try:
+        ws = word16_stream(int(argv[1]), int(argv[2]) if len(argv) == 3 else 0)
+    except (simrun.SimError, ValueError) as e:
+        print(f"words.py: {e}", file=sys.stderr)
+        return 1
+    for w in ws:
+        print(f"{w:04x}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,47 @@
+"""The lane bench closed on a behavioural driver (bench/lane_ideal.sp): the RTL's PRBS7 words,
+the channel, the junction, the laser, the sampler and the RTL checker, before any transistor.
+Also the coupling capacitors' start (review finding R2) and the laser's bias (R1) on that driver."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lane_ideal")
+    sys.path.insert(0, os.path.join(ROOT, "bench"))
+    import spicerun
+    rc, log = spicerun.run(os.path.join(ROOT, "bench", "lane_ideal.sp"), "tt", str(out),
+                           params={"mod_code": 160})
+    assert rc == 0, open(log).read()[-2000:]
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "lane_post.py"), str(out)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    f = {}
+    for ln in p.stdout.splitlines():
+        k, eq, v = ln.partition(" = ")
+        if eq:
+            f[k] = float(v)
+    return f
+
+
+def test_prbs7_error_free_on_ideal_driver(figures):
+    assert figures["errors"] == 0
+    assert figures["bits_checked"] >= 127
+
+
+def test_coupling_starts_settled_r2(figures):
+    assert figures["bias_error_pct"] <= 2
+
+
+def test_laser_above_threshold_r1(figures):
+    assert figures["laser_min_ma"] >= 1.0
+
+
+def test_eye_open(figures):
+    assert figures["eye_height_mv"] > 450
+    assert figures["eye_width_ui"] > 0.65

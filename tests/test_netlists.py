@@ -1,0 +1,120 @@
+"""The blocks in spice/ are transistor netlists on the kit, and the lane deck stays within its
+MOSFET budget (review finding R8: at most 1,800 MOSFETs in the lane deck).
+
+Allowed elements: X (the kit's devices and the project's blocks), R with a kit resistor model,
+the wire loads Cw* (estimated wire capacitance on long nets, marked 'wire load') and the pad's
+200 fF ideal capacitor in pad_esd (no pad is drawn). No B, E, G, A or S element, no plain R or
+other plain C."""
+import glob
+import os
+import re
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICE = os.path.join(ROOT, "spice")
+MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt)?$")
+
+
+def cards(path):
+    """Logical lines (continuations joined), comments dropped, lower case."""
+    out = []
+    for ln in open(path).read().splitlines():
+        s = ln.split("$")[0].rstrip()
+        if not s.strip() or s.lstrip().startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:]
+        else:
+            out.append(s)
+    return [c.lower() for c in out]
+
+
+def subckts():
+    defs = {}
+    for f in sorted(glob.glob(os.path.join(SPICE, "*.sp"))):
+        cur = None
+        for c in cards(f):
+            tok = c.split()
+            if tok[0] == ".subckt":
+                cur = tok[1]
+                defs[cur] = {"file": os.path.basename(f), "ports": [t for t in tok[2:] if "=" not in t],
+                             "body": []}
+            elif tok[0] == ".ends":
+                cur = None
+            elif cur:
+                defs[cur]["body"].append(c)
+    return defs
+
+
+def x_target(tok):
+    names = [t for t in tok[1:] if "=" not in t]
+    return names[-1]
+
+
+def mosfets(defs, name, memo=None):
+    memo = {} if memo is None else memo
+    if name in memo:
+        return memo[name]
+    n = 0
+    for c in defs[name]["body"]:
+        tok = c.split()
+        if tok[0][0] == "x":
+            t = x_target(tok)
+            if MOSFET.match(t):
+                n += 1
+            elif t in defs:
+                n += mosfets(defs, t, memo)
+    memo[name] = n
+    return n
+
+
+def test_only_kit_devices_and_documented_elements():
+    bad = []
+    for f in sorted(glob.glob(os.path.join(SPICE, "*.sp"))):
+        base = os.path.basename(f)
+        for c in cards(f):
+            tok = c.split()
+            k = tok[0][0]
+            if k in ".x":
+                continue
+            if k == "r" and any(t.startswith("sky130_fd_pr__res_") for t in tok[3:]):
+                continue
+            if k == "c" and tok[0].startswith("cw"):
+                continue
+            if k == "c" and base == "pad_esd.sp" and tok[0] == "cpad":
+                continue
+            bad.append(f"{base}: {c}")
+    assert not bad, "elements that are not the kit's devices:\n" + "\n".join(bad)
+
+
+def test_wire_loads_are_marked():
+    for f in sorted(glob.glob(os.path.join(SPICE, "*.sp"))):
+        text = open(f).read().lower()
+        if re.search(r"^cw", text, re.M):
+            assert "wire load" in text, os.path.basename(f)
+
+
+def test_every_x_resolves():
+    defs = subckts()
+    missing = []
+    for name, d in defs.items():
+        for c in d["body"]:
+            tok = c.split()
+            if tok[0][0] == "x":
+                t = x_target(tok)
+                if not t.startswith("sky130_fd_pr__") and t not in defs:
+                    missing.append(f"{name}: {t}")
+    assert not missing, missing
+
+
+def test_blocks_end_with_supplies():
+    defs = subckts()
+    for name, d in defs.items():
+        assert d["ports"][-1] == "vss", name
+        assert d["ports"][-2] in ("vdd", "avdd"), name
+
+
+def test_lane_mosfet_budget_r8():
+    defs = subckts()
+    n = mosfets(defs, "lane")
+    print(f"lane: {n} MOSFETs")
+    assert 0 < n <= 1800

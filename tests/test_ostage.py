@@ -1,0 +1,128 @@
+"""Tests of the output stage blocks: ostage, tail_dac, ostage_pair (pytest, plain ngspice runs).
+
+- R10: one 50 ohm load at tt is within 5 % of 50 ohm (bench/ostage_load.sp, a DC run).
+- The DAC's tail current at codes 40, 160 and 189 at tt is within 3 % of code x 100 uA, in
+  both paths of ostage_pair (bench/ostage_dc.sp, one operating point a code).
+- drv_en low at code 189 leaves less than 1 uA in each tail (bench/ostage_dc.sp, en=0).
+- ostage_pair flattens to at most 790 MOSFETs (counted from the netlists).
+
+Every figure is read from a "result NAME VALUE" line of the run; a run that crashes or
+prints no such line fails the test.
+"""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import spicerun  # noqa: E402
+
+OUT = os.path.join(ROOT, "build", "ostage", "pytest")
+CODES = (40, 160, 189)
+
+
+def _run(deck, corner, name, params=None):
+    out = os.path.join(OUT, name)
+    rc, log = spicerun.run(os.path.join(ROOT, "bench", deck), corner, out, params=params)
+    text = open(log).read()
+    assert rc == 0, f"{deck} at {corner} {params}: ngspice exit {rc}, see {log}"
+    res = {}
+    for m in re.finditer(r"^result (\S+) (\S+)\s*$", text, re.M):
+        res[m.group(1)] = float(m.group(2))
+    return res, log
+
+
+def _get(res, key, log):
+    assert key in res, f"no 'result {key}' in {log}"
+    return res[key]
+
+
+@pytest.fixture(scope="module")
+def runs():
+    jobs = {"load": ("ostage_load.sp", "tt", "load_tt", None)}
+    for c in CODES:
+        jobs[f"code{c}"] = ("ostage_dc.sp", "tt", f"dc_tt_{c}", {"code": c, "en": 1})
+    jobs["off189"] = ("ostage_dc.sp", "tt", "dc_tt_189_off", {"code": 189, "en": 0})
+    with ThreadPoolExecutor(max_workers=2) as ex:  # at most 2 ngspice runs at once
+        fut = {k: ex.submit(_run, *v) for k, v in jobs.items()}
+        return {k: f.result() for k, f in fut.items()}
+
+
+def test_r10_load_is_50_ohm_at_tt(runs):
+    res, log = runs["load"]
+    for side in ("rload_p", "rload_n"):
+        r = _get(res, side, log)
+        assert abs(r - 50.0) <= 0.05 * 50.0, f"{side} = {r:.2f} ohm at tt (50 ohm +- 5 %)"
+
+
+@pytest.mark.parametrize("code", CODES)
+def test_dac_current_at_code_tt(runs, code):
+    res, log = runs[f"code{code}"]
+    want = code * 0.1  # mA
+    for path in ("a", "b"):
+        i = _get(res, f"itail_{path}_ma", log)
+        assert abs(i - want) <= 0.03 * want, (
+            f"path {path.upper()} tail {i:.3f} mA at code {code}, tt (want {want:.1f} mA +- 3 %)")
+
+
+def test_drv_en_low_holds_units_off(runs):
+    res, log = runs["off189"]
+    for path in ("a", "b"):
+        i_ua = _get(res, f"itail_{path}_ma", log) * 1e3
+        assert abs(i_ua) < 1.0, f"path {path.upper()} tail {i_ua:.3f} uA with drv_en low (< 1 uA)"
+
+
+# --- MOSFET count from the netlists -------------------------------------------------------
+
+_FET = re.compile(r"^sky130_fd_pr__[np]fet_", re.I)
+
+
+def _subckts():
+    """Every .subckt in the output stage's spice files: name -> list of (element, model)."""
+    subs = {}
+    for f in ("ostage.sp", "tail_dac.sp", "ostage_pair.sp", "pad_esd.sp"):
+        lines, cur = [], None
+        for raw in open(os.path.join(ROOT, "spice", f)):
+            raw = raw.split("$")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw.strip() and not raw.lstrip().startswith("*"):
+                lines.append(raw.strip())
+        for ln in lines:
+            tok = ln.split()
+            low = tok[0].lower()
+            if low == ".subckt":
+                cur = tok[1].lower()
+                subs[cur] = []
+            elif low == ".ends":
+                cur = None
+            elif cur and low[0] == "x":
+                model = [t for t in tok[1:] if "=" not in t][-1].lower()
+                subs[cur].append((tok[0], model))
+            elif cur and low[0] == "m":
+                raise AssertionError(f"{f}: bare M element {tok[0]}: use the kit's subckts")
+    return subs
+
+
+def _count(name, subs, seen=()):
+    assert name not in seen, f"recursive subckt {name}"
+    n = 0
+    for _, model in subs[name]:
+        if _FET.match(model):
+            n += 1
+        elif model in subs:
+            n += _count(model, subs, seen + (name,))
+        elif not model.startswith("sky130_fd_pr__"):
+            raise AssertionError(f"{name}: instance of unknown subckt {model}")
+    return n
+
+
+def test_mosfet_count_of_ostage_pair():
+    subs = _subckts()
+    assert "ostage_pair" in subs, "no .subckt ostage_pair in spice/"
+    n = _count("ostage_pair", subs)
+    assert n <= 790, f"ostage_pair has {n} MOSFETs (<= 790)"
+    assert _count("tail_dac", subs) <= 390, "tail_dac over 390 MOSFETs"

@@ -1,0 +1,205 @@
+"""Serializer tests: walking-one order (R4), dff_tg timing at ss, MOSFET counts, the fault.
+
+    python3 -m pytest tests/test_serializer.py
+
+- walking-one through ser16to4 + cml_mux4 at tt with the ck200 edge at -150, 0, +150 ps from
+  a ck0 edge (bench/walk1.py; the specified tolerance is +-150 ps);
+- dff_tg at ss (1.71 V, 85 C), 15 fF on q and on qb: clk->q <= 300 ps and setup <= 120 ps
+  (architecture, Blocks and ports), both data edges;
+- MOSFET counts: dff_tg <= 18, ser16to4 <= 700, cml_mux4 <= 24 (serializer brief);
+- the bench's ib replica has the geometry of the cml_mux4 load;
+- tests/faults/swap_streams.patch, applied to a temporary copy, makes the walking-one fail.
+A simulation that fails or can't be read fails its test.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import spicerun  # noqa: E402
+
+OUT = os.path.join(ROOT, "build", "ser", "test")
+
+
+# ---------------------------------------------------------------- walking-one
+def run_walk1(root, skew, out):
+    p = subprocess.run([sys.executable, os.path.join(root, "bench", "walk1.py"),
+                        "--corner", "tt", "--skew", str(skew), "--out", out],
+                       capture_output=True, text=True)
+    return p.returncode, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("skew", [-150, 0, 150])
+def test_walking_one_tt(skew):
+    rc, text = run_walk1(ROOT, skew, os.path.join(OUT, f"walk1_tt_skew{skew}"))
+    print(text)
+    assert rc == 0 and "walking-one order: PASS" in text, text
+
+
+def test_swap_streams_fault_is_caught(tmp_path):
+    """The deliberate test bug, applied to a copy, must make the walking-one fail (rc 1)."""
+    copy = tmp_path / "copy"
+    for d in ("bench", "spice", "tests"):
+        shutil.copytree(os.path.join(ROOT, d), copy / d,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    patch = os.path.join(ROOT, "tests", "faults", "swap_streams.patch")
+    p = subprocess.run(["patch", "-p1", "-i", patch], cwd=copy, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    rc, text = run_walk1(str(copy), 0, str(tmp_path / "walk1"))
+    print(text)
+    assert rc == 1 and "walking-one order: FAIL" in text, text
+
+
+# ---------------------------------------------------------------- dff_tg timing
+OFFSETS_PS = [400, 300, 200, 150, 120, 110, 100, 90, 80, 70, 60, 50, 40, 30, 20]
+T_EDGE = 3e-9
+
+
+def dff_deck():
+    """Plain deck: one flop per (data edge, offset); ck rises at 1 ns (known state) and 3 ns."""
+    lines = ["dff_tg clk->q and setup at one corner", "Vdd vdd 0 {vdd}",
+             "Vck ck 0 PWL(0 0 0.98n 0 1.02n {vdd} 1.98n {vdd} 2.02n 0 2.98n 0 3.02n {vdd})"]
+    vecs = []
+    for pol in ("r", "f"):
+        a, b = ("0", "{vdd}") if pol == "r" else ("{vdd}", "0")
+        for i, o in enumerate(OFFSETS_PS):
+            n = f"{pol}{i}"
+            t = T_EDGE - o * 1e-12
+            lines += [f"Vd{n} d{n} 0 PWL(0 {a} {t - 20e-12:.5g} {a} {t + 20e-12:.5g} {b})",
+                      f"X{n} d{n} ck q{n} qb{n} vdd 0 dff_tg",
+                      f"Cq{n} q{n} 0 15f", f"Cqb{n} qb{n} 0 15f"]
+            vecs.append(f"v(q{n})")
+    lines += [".tran 5p 4.2n", ".control", "run",
+              "wrdata dff_out.txt v(ck) " + " ".join(vecs), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(t, v, t0, level):
+    m = t > t0
+    tt, vv = t[m], v[m]
+    s = vv > level
+    i = np.where(s[1:] != s[:-1])[0]
+    if len(i) == 0:
+        return None
+    i = i[0]
+    return tt[i] + (level - vv[i]) * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i])
+
+
+def dff_timing(corner):
+    out = os.path.join(OUT, f"dff_tg_{corner}")
+    os.makedirs(out, exist_ok=True)
+    deck = os.path.join(out, "dff.sp")
+    with open(deck, "w") as fh:
+        fh.write(dff_deck())
+    res = os.path.join(out, "dff_out.txt")
+    if os.path.exists(res):
+        os.remove(res)
+    rc, log = spicerun.run(deck, corner, out, blocks=[os.path.join(ROOT, "spice", "dff_tg.sp")])
+    assert rc == 0 and os.path.exists(res), f"dff_tg simulation failed, see {log}"
+    d = np.loadtxt(res)
+    t = d[:, 0]
+    vdd = spicerun._corner.corner(corner)[3]
+    result = {}
+    for k, pol in enumerate(("r", "f")):
+        tcq = []
+        for i, o in enumerate(OFFSETS_PS):
+            q = d[:, 2 * (1 + k * len(OFFSETS_PS) + i) + 1]
+            final_ok = q[-1] > vdd / 2 if pol == "r" else q[-1] < vdd / 2
+            tq = crossing(t, q, T_EDGE - 0.5e-9, vdd / 2)
+            tcq.append((tq - T_EDGE) * 1e12 if (final_ok and tq is not None) else None)
+        base = tcq[0]
+        assert base is not None, f"{corner} {pol}: flop missed data 400 ps before the edge"
+        # setup: the smallest offset down to which every offset captures within 1.1 x clk->q
+        setup = None
+        for o, x in zip(OFFSETS_PS, tcq):
+            if x is None or x > 1.1 * base:
+                break
+            setup = o
+        result[pol] = (base, setup, tcq)
+    return result
+
+
+def test_dff_tg_timing_ss():
+    r = dff_timing("ss")
+    for pol, (tcq, setup, row) in r.items():
+        print(f"ss, data {'rising' if pol == 'r' else 'falling'}: clk->q {tcq:.1f} ps, "
+              f"setup {setup} ps (offset grid {OFFSETS_PS[-1]}-{OFFSETS_PS[0]} ps); "
+              "clk->q by offset " + str([None if x is None else round(float(x), 1) for x in row]))
+        assert tcq <= 300.0, f"clk->q {tcq:.1f} ps > 300 ps"
+        assert setup is not None and setup <= 120, f"setup {setup} ps > 120 ps"
+
+
+# ---------------------------------------------------------------- netlist checks
+def subckts():
+    """name -> list of (instance line tokens) for every .subckt in spice/*.sp."""
+    out = {}
+    for f in sorted(os.listdir(os.path.join(ROOT, "spice"))):
+        if not f.endswith(".sp"):
+            continue
+        cur = None
+        lines = open(os.path.join(ROOT, "spice", f)).read().splitlines()
+        joined = []
+        for ln in lines:
+            if ln.startswith("+") and joined:
+                joined[-1] += " " + ln[1:]
+            else:
+                joined.append(ln)
+        for ln in joined:
+            tok = ln.split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            if tok[0].lower() == ".subckt":
+                cur = tok[1]
+                out[cur] = []
+            elif tok[0].lower() == ".ends":
+                cur = None
+            elif cur is not None:
+                out[cur].append(tok)
+    return out
+
+
+def mosfets(name, lib):
+    n = 0
+    for tok in lib[name]:
+        if tok[0][0].upper() != "X":
+            continue
+        model = [t for t in tok[1:] if "=" not in t][-1]
+        if re.match(r"sky130_fd_pr__[np]fet_", model):
+            n += 1
+        elif model in lib:
+            n += mosfets(model, lib)
+        elif not model.startswith("sky130_fd_pr__res_"):
+            raise AssertionError(f"{name}: unknown instance model {model}")
+    return n
+
+
+def test_mosfet_counts():
+    lib = subckts()
+    counts = {b: mosfets(b, lib) for b in ("dff_tg", "ser16to4", "cml_mux4")}
+    print(counts)
+    assert counts["dff_tg"] <= 18
+    assert counts["ser16to4"] <= 700
+    assert counts["cml_mux4"] <= 24
+
+
+def test_blocks_are_transistor_level():
+    """No behavioural elements (B, E, G, A, S, F, H) inside the serializer's blocks."""
+    lib = subckts()
+    for b in ("dff_tg", "ser16to4", "cml_mux4"):
+        bad = [" ".join(t) for t in lib[b] if t[0][0].upper() in "BEGASFH"]
+        assert not bad, f"{b}: {bad}"
+
+
+def test_ib_replica_matches_mux_load():
+    mux = open(os.path.join(ROOT, "spice", "cml_mux4.sp")).read()
+    bench = open(os.path.join(ROOT, "bench", "walk1.sp")).read()
+    load = re.findall(r"^XR[pn]\d+ vdd out_[pn] vss (\S+) (l=\S+)\s*$", mux, re.M)
+    rep = re.findall(r"^XRrep\d+ rep rsense 0 (\S+) (l=\S+)\s*$", bench, re.M)
+    assert len(load) == 4 and len(rep) == 2
+    assert len(set(load)) == 1 and set(rep) == set(load), (load, rep)
