@@ -11,6 +11,9 @@
 * switching units' channel charge, ~100 uA per path at full code, restored within ~100 ns
 * (see tail_dac).
 * MOSFETs: 2 x 2 (pairs) + 2 x 189 x 2 (units) + 5 (bias) = 765 (limit 790).
+* Supply port avdd, not vdd: ngspice 45 rewrites a node named like a .param (the corner's vdd)
+* when it is the 100th or later node of an X line, and the instance lines of this file's
+* blocks are about 200 nodes long (docs/failures.md).
 .subckt ostage_pair inA_p inA_n inB_p inB_n outA_p outA_n outB_p outB_n
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
 + th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23
@@ -28,11 +31,11 @@
 + th156 th157 th158 th159 th160 th161 th162 th163 th164 th165 th166 th167
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ drv_en iref vdd vss
++ drv_en iref avdd vss
 * one diode for both DACs
-XBIAS drv_en iref vb vdd vss dac_bias
+XBIAS drv_en iref vb avdd vss dac_bias
 * path A
-XOA inA_p inA_n outA_p outA_n tailA vdd vss ostage
+XOA inA_p inA_n outA_p outA_n tailA avdd vss ostage
 XDA
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
 + th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23
@@ -50,9 +53,9 @@ XDA
 + th156 th157 th158 th159 th160 th161 th162 th163 th164 th165 th166 th167
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ tailA vb vdd vss dac_array
++ tailA vb avdd vss dac_array
 * path B
-XOB inB_p inB_n outB_p outB_n tailB vdd vss ostage
+XOB inB_p inB_n outB_p outB_n tailB avdd vss ostage
 XDB
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
 + th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23
@@ -70,5 +73,5 @@ XDB
 + th156 th157 th158 th159 th160 th161 th162 th163 th164 th165 th166 th167
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ tailB vb vdd vss dac_array
++ tailB vb avdd vss dac_array
 .ends ostage_pair

@@ -9,8 +9,8 @@
 * Both diodes take rs_int = 0, as the kit's own diode_*_05v5_esd wrappers do: the base
 * models' rs_int of about 1e-9 ohm gives each diode an internal node that stalled the
 * output-stage transient here ("timestep too small", 2.5e-24 s, with the 0.5 ohm strap).
-* The pad's metal strap to the core is a 0.5 ohm resistor (a subckt cannot short
-* two ports); it is a wire, not a device.
+* The pad's metal strap to the core is a metal-3 wire (a subckt cannot short two ports),
+* given as the kit's metal resistor so that it stays a kit device: 0.46 ohm at tt.
 .subckt pad_esd pad core vdd vss
 * pad capacitance: ideal 200 fF (bond pad and its metal stack, per the specification)
 CPAD pad vss 200f
@@ -18,6 +18,6 @@ CPAD pad vss 200f
 XDN vss pad sky130_fd_pr__diode_pw2nd_05v5 area=56.25 perim=30 rs_int=0
 * to vdd: 9 x 9 um p+/n-well, about 50 fF at 0.5 V reverse bias (cj 0.74 fF/um2 at 0 V, tt)
 XDP pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=81 perim=36 rs_int=0
-* metal strap pad -> core: a wire of ~0.5 ohm
-RSTRAP pad core 0.5
+* metal strap pad -> core: metal 3, 10 um wide, 100 um long (10 squares of 0.046 ohm: 0.46 ohm)
+RSTRAP pad core sky130_fd_pr__res_generic_m3 w=10 l=100
 .ends pad_esd

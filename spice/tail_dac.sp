@@ -31,7 +31,10 @@
 * C_vb/(C_vb + C) and lengthen its settling by the inverse; none is fitted (area).
 
 * one unit: 100 uA when th is high and vb is biased
-.subckt dac_unit th tail vb vdd vss
+* Supply port avdd, not vdd: ngspice 45 rewrites a node named like a .param (the corner's vdd)
+* when it is the 100th or later node of an X line, and the instance lines of this file's
+* blocks are about 200 nodes long (docs/failures.md).
+.subckt dac_unit th tail vb avdd vss
 * gate resistor: 24.8 kohm at tt (0p35: 963 ohm + 995 ohm/um) into the switch gate's
 * ~55 fF: gate edge 10-90 % 1.9 ns rise / 1.6 ns fall at tt, 1.8 / 1.35 at ff, 2.0 / 1.8 at ss
 XRG th g vss sky130_fd_pr__res_high_po_0p35 l=24
@@ -62,200 +65,200 @@ XCS x vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 + th156 th157 th158 th159 th160 th161 th162 th163 th164 th165 th166 th167
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ tail vb vdd vss
-XU0 th0 tail vb vdd vss dac_unit
-XU1 th1 tail vb vdd vss dac_unit
-XU2 th2 tail vb vdd vss dac_unit
-XU3 th3 tail vb vdd vss dac_unit
-XU4 th4 tail vb vdd vss dac_unit
-XU5 th5 tail vb vdd vss dac_unit
-XU6 th6 tail vb vdd vss dac_unit
-XU7 th7 tail vb vdd vss dac_unit
-XU8 th8 tail vb vdd vss dac_unit
-XU9 th9 tail vb vdd vss dac_unit
-XU10 th10 tail vb vdd vss dac_unit
-XU11 th11 tail vb vdd vss dac_unit
-XU12 th12 tail vb vdd vss dac_unit
-XU13 th13 tail vb vdd vss dac_unit
-XU14 th14 tail vb vdd vss dac_unit
-XU15 th15 tail vb vdd vss dac_unit
-XU16 th16 tail vb vdd vss dac_unit
-XU17 th17 tail vb vdd vss dac_unit
-XU18 th18 tail vb vdd vss dac_unit
-XU19 th19 tail vb vdd vss dac_unit
-XU20 th20 tail vb vdd vss dac_unit
-XU21 th21 tail vb vdd vss dac_unit
-XU22 th22 tail vb vdd vss dac_unit
-XU23 th23 tail vb vdd vss dac_unit
-XU24 th24 tail vb vdd vss dac_unit
-XU25 th25 tail vb vdd vss dac_unit
-XU26 th26 tail vb vdd vss dac_unit
-XU27 th27 tail vb vdd vss dac_unit
-XU28 th28 tail vb vdd vss dac_unit
-XU29 th29 tail vb vdd vss dac_unit
-XU30 th30 tail vb vdd vss dac_unit
-XU31 th31 tail vb vdd vss dac_unit
-XU32 th32 tail vb vdd vss dac_unit
-XU33 th33 tail vb vdd vss dac_unit
-XU34 th34 tail vb vdd vss dac_unit
-XU35 th35 tail vb vdd vss dac_unit
-XU36 th36 tail vb vdd vss dac_unit
-XU37 th37 tail vb vdd vss dac_unit
-XU38 th38 tail vb vdd vss dac_unit
-XU39 th39 tail vb vdd vss dac_unit
-XU40 th40 tail vb vdd vss dac_unit
-XU41 th41 tail vb vdd vss dac_unit
-XU42 th42 tail vb vdd vss dac_unit
-XU43 th43 tail vb vdd vss dac_unit
-XU44 th44 tail vb vdd vss dac_unit
-XU45 th45 tail vb vdd vss dac_unit
-XU46 th46 tail vb vdd vss dac_unit
-XU47 th47 tail vb vdd vss dac_unit
-XU48 th48 tail vb vdd vss dac_unit
-XU49 th49 tail vb vdd vss dac_unit
-XU50 th50 tail vb vdd vss dac_unit
-XU51 th51 tail vb vdd vss dac_unit
-XU52 th52 tail vb vdd vss dac_unit
-XU53 th53 tail vb vdd vss dac_unit
-XU54 th54 tail vb vdd vss dac_unit
-XU55 th55 tail vb vdd vss dac_unit
-XU56 th56 tail vb vdd vss dac_unit
-XU57 th57 tail vb vdd vss dac_unit
-XU58 th58 tail vb vdd vss dac_unit
-XU59 th59 tail vb vdd vss dac_unit
-XU60 th60 tail vb vdd vss dac_unit
-XU61 th61 tail vb vdd vss dac_unit
-XU62 th62 tail vb vdd vss dac_unit
-XU63 th63 tail vb vdd vss dac_unit
-XU64 th64 tail vb vdd vss dac_unit
-XU65 th65 tail vb vdd vss dac_unit
-XU66 th66 tail vb vdd vss dac_unit
-XU67 th67 tail vb vdd vss dac_unit
-XU68 th68 tail vb vdd vss dac_unit
-XU69 th69 tail vb vdd vss dac_unit
-XU70 th70 tail vb vdd vss dac_unit
-XU71 th71 tail vb vdd vss dac_unit
-XU72 th72 tail vb vdd vss dac_unit
-XU73 th73 tail vb vdd vss dac_unit
-XU74 th74 tail vb vdd vss dac_unit
-XU75 th75 tail vb vdd vss dac_unit
-XU76 th76 tail vb vdd vss dac_unit
-XU77 th77 tail vb vdd vss dac_unit
-XU78 th78 tail vb vdd vss dac_unit
-XU79 th79 tail vb vdd vss dac_unit
-XU80 th80 tail vb vdd vss dac_unit
-XU81 th81 tail vb vdd vss dac_unit
-XU82 th82 tail vb vdd vss dac_unit
-XU83 th83 tail vb vdd vss dac_unit
-XU84 th84 tail vb vdd vss dac_unit
-XU85 th85 tail vb vdd vss dac_unit
-XU86 th86 tail vb vdd vss dac_unit
-XU87 th87 tail vb vdd vss dac_unit
-XU88 th88 tail vb vdd vss dac_unit
-XU89 th89 tail vb vdd vss dac_unit
-XU90 th90 tail vb vdd vss dac_unit
-XU91 th91 tail vb vdd vss dac_unit
-XU92 th92 tail vb vdd vss dac_unit
-XU93 th93 tail vb vdd vss dac_unit
-XU94 th94 tail vb vdd vss dac_unit
-XU95 th95 tail vb vdd vss dac_unit
-XU96 th96 tail vb vdd vss dac_unit
-XU97 th97 tail vb vdd vss dac_unit
-XU98 th98 tail vb vdd vss dac_unit
-XU99 th99 tail vb vdd vss dac_unit
-XU100 th100 tail vb vdd vss dac_unit
-XU101 th101 tail vb vdd vss dac_unit
-XU102 th102 tail vb vdd vss dac_unit
-XU103 th103 tail vb vdd vss dac_unit
-XU104 th104 tail vb vdd vss dac_unit
-XU105 th105 tail vb vdd vss dac_unit
-XU106 th106 tail vb vdd vss dac_unit
-XU107 th107 tail vb vdd vss dac_unit
-XU108 th108 tail vb vdd vss dac_unit
-XU109 th109 tail vb vdd vss dac_unit
-XU110 th110 tail vb vdd vss dac_unit
-XU111 th111 tail vb vdd vss dac_unit
-XU112 th112 tail vb vdd vss dac_unit
-XU113 th113 tail vb vdd vss dac_unit
-XU114 th114 tail vb vdd vss dac_unit
-XU115 th115 tail vb vdd vss dac_unit
-XU116 th116 tail vb vdd vss dac_unit
-XU117 th117 tail vb vdd vss dac_unit
-XU118 th118 tail vb vdd vss dac_unit
-XU119 th119 tail vb vdd vss dac_unit
-XU120 th120 tail vb vdd vss dac_unit
-XU121 th121 tail vb vdd vss dac_unit
-XU122 th122 tail vb vdd vss dac_unit
-XU123 th123 tail vb vdd vss dac_unit
-XU124 th124 tail vb vdd vss dac_unit
-XU125 th125 tail vb vdd vss dac_unit
-XU126 th126 tail vb vdd vss dac_unit
-XU127 th127 tail vb vdd vss dac_unit
-XU128 th128 tail vb vdd vss dac_unit
-XU129 th129 tail vb vdd vss dac_unit
-XU130 th130 tail vb vdd vss dac_unit
-XU131 th131 tail vb vdd vss dac_unit
-XU132 th132 tail vb vdd vss dac_unit
-XU133 th133 tail vb vdd vss dac_unit
-XU134 th134 tail vb vdd vss dac_unit
-XU135 th135 tail vb vdd vss dac_unit
-XU136 th136 tail vb vdd vss dac_unit
-XU137 th137 tail vb vdd vss dac_unit
-XU138 th138 tail vb vdd vss dac_unit
-XU139 th139 tail vb vdd vss dac_unit
-XU140 th140 tail vb vdd vss dac_unit
-XU141 th141 tail vb vdd vss dac_unit
-XU142 th142 tail vb vdd vss dac_unit
-XU143 th143 tail vb vdd vss dac_unit
-XU144 th144 tail vb vdd vss dac_unit
-XU145 th145 tail vb vdd vss dac_unit
-XU146 th146 tail vb vdd vss dac_unit
-XU147 th147 tail vb vdd vss dac_unit
-XU148 th148 tail vb vdd vss dac_unit
-XU149 th149 tail vb vdd vss dac_unit
-XU150 th150 tail vb vdd vss dac_unit
-XU151 th151 tail vb vdd vss dac_unit
-XU152 th152 tail vb vdd vss dac_unit
-XU153 th153 tail vb vdd vss dac_unit
-XU154 th154 tail vb vdd vss dac_unit
-XU155 th155 tail vb vdd vss dac_unit
-XU156 th156 tail vb vdd vss dac_unit
-XU157 th157 tail vb vdd vss dac_unit
-XU158 th158 tail vb vdd vss dac_unit
-XU159 th159 tail vb vdd vss dac_unit
-XU160 th160 tail vb vdd vss dac_unit
-XU161 th161 tail vb vdd vss dac_unit
-XU162 th162 tail vb vdd vss dac_unit
-XU163 th163 tail vb vdd vss dac_unit
-XU164 th164 tail vb vdd vss dac_unit
-XU165 th165 tail vb vdd vss dac_unit
-XU166 th166 tail vb vdd vss dac_unit
-XU167 th167 tail vb vdd vss dac_unit
-XU168 th168 tail vb vdd vss dac_unit
-XU169 th169 tail vb vdd vss dac_unit
-XU170 th170 tail vb vdd vss dac_unit
-XU171 th171 tail vb vdd vss dac_unit
-XU172 th172 tail vb vdd vss dac_unit
-XU173 th173 tail vb vdd vss dac_unit
-XU174 th174 tail vb vdd vss dac_unit
-XU175 th175 tail vb vdd vss dac_unit
-XU176 th176 tail vb vdd vss dac_unit
-XU177 th177 tail vb vdd vss dac_unit
-XU178 th178 tail vb vdd vss dac_unit
-XU179 th179 tail vb vdd vss dac_unit
-XU180 th180 tail vb vdd vss dac_unit
-XU181 th181 tail vb vdd vss dac_unit
-XU182 th182 tail vb vdd vss dac_unit
-XU183 th183 tail vb vdd vss dac_unit
-XU184 th184 tail vb vdd vss dac_unit
-XU185 th185 tail vb vdd vss dac_unit
-XU186 th186 tail vb vdd vss dac_unit
-XU187 th187 tail vb vdd vss dac_unit
-XU188 th188 tail vb vdd vss dac_unit
++ tail vb avdd vss
+XU0 th0 tail vb avdd vss dac_unit
+XU1 th1 tail vb avdd vss dac_unit
+XU2 th2 tail vb avdd vss dac_unit
+XU3 th3 tail vb avdd vss dac_unit
+XU4 th4 tail vb avdd vss dac_unit
+XU5 th5 tail vb avdd vss dac_unit
+XU6 th6 tail vb avdd vss dac_unit
+XU7 th7 tail vb avdd vss dac_unit
+XU8 th8 tail vb avdd vss dac_unit
+XU9 th9 tail vb avdd vss dac_unit
+XU10 th10 tail vb avdd vss dac_unit
+XU11 th11 tail vb avdd vss dac_unit
+XU12 th12 tail vb avdd vss dac_unit
+XU13 th13 tail vb avdd vss dac_unit
+XU14 th14 tail vb avdd vss dac_unit
+XU15 th15 tail vb avdd vss dac_unit
+XU16 th16 tail vb avdd vss dac_unit
+XU17 th17 tail vb avdd vss dac_unit
+XU18 th18 tail vb avdd vss dac_unit
+XU19 th19 tail vb avdd vss dac_unit
+XU20 th20 tail vb avdd vss dac_unit
+XU21 th21 tail vb avdd vss dac_unit
+XU22 th22 tail vb avdd vss dac_unit
+XU23 th23 tail vb avdd vss dac_unit
+XU24 th24 tail vb avdd vss dac_unit
+XU25 th25 tail vb avdd vss dac_unit
+XU26 th26 tail vb avdd vss dac_unit
+XU27 th27 tail vb avdd vss dac_unit
+XU28 th28 tail vb avdd vss dac_unit
+XU29 th29 tail vb avdd vss dac_unit
+XU30 th30 tail vb avdd vss dac_unit
+XU31 th31 tail vb avdd vss dac_unit
+XU32 th32 tail vb avdd vss dac_unit
+XU33 th33 tail vb avdd vss dac_unit
+XU34 th34 tail vb avdd vss dac_unit
+XU35 th35 tail vb avdd vss dac_unit
+XU36 th36 tail vb avdd vss dac_unit
+XU37 th37 tail vb avdd vss dac_unit
+XU38 th38 tail vb avdd vss dac_unit
+XU39 th39 tail vb avdd vss dac_unit
+XU40 th40 tail vb avdd vss dac_unit
+XU41 th41 tail vb avdd vss dac_unit
+XU42 th42 tail vb avdd vss dac_unit
+XU43 th43 tail vb avdd vss dac_unit
+XU44 th44 tail vb avdd vss dac_unit
+XU45 th45 tail vb avdd vss dac_unit
+XU46 th46 tail vb avdd vss dac_unit
+XU47 th47 tail vb avdd vss dac_unit
+XU48 th48 tail vb avdd vss dac_unit
+XU49 th49 tail vb avdd vss dac_unit
+XU50 th50 tail vb avdd vss dac_unit
+XU51 th51 tail vb avdd vss dac_unit
+XU52 th52 tail vb avdd vss dac_unit
+XU53 th53 tail vb avdd vss dac_unit
+XU54 th54 tail vb avdd vss dac_unit
+XU55 th55 tail vb avdd vss dac_unit
+XU56 th56 tail vb avdd vss dac_unit
+XU57 th57 tail vb avdd vss dac_unit
+XU58 th58 tail vb avdd vss dac_unit
+XU59 th59 tail vb avdd vss dac_unit
+XU60 th60 tail vb avdd vss dac_unit
+XU61 th61 tail vb avdd vss dac_unit
+XU62 th62 tail vb avdd vss dac_unit
+XU63 th63 tail vb avdd vss dac_unit
+XU64 th64 tail vb avdd vss dac_unit
+XU65 th65 tail vb avdd vss dac_unit
+XU66 th66 tail vb avdd vss dac_unit
+XU67 th67 tail vb avdd vss dac_unit
+XU68 th68 tail vb avdd vss dac_unit
+XU69 th69 tail vb avdd vss dac_unit
+XU70 th70 tail vb avdd vss dac_unit
+XU71 th71 tail vb avdd vss dac_unit
+XU72 th72 tail vb avdd vss dac_unit
+XU73 th73 tail vb avdd vss dac_unit
+XU74 th74 tail vb avdd vss dac_unit
+XU75 th75 tail vb avdd vss dac_unit
+XU76 th76 tail vb avdd vss dac_unit
+XU77 th77 tail vb avdd vss dac_unit
+XU78 th78 tail vb avdd vss dac_unit
+XU79 th79 tail vb avdd vss dac_unit
+XU80 th80 tail vb avdd vss dac_unit
+XU81 th81 tail vb avdd vss dac_unit
+XU82 th82 tail vb avdd vss dac_unit
+XU83 th83 tail vb avdd vss dac_unit
+XU84 th84 tail vb avdd vss dac_unit
+XU85 th85 tail vb avdd vss dac_unit
+XU86 th86 tail vb avdd vss dac_unit
+XU87 th87 tail vb avdd vss dac_unit
+XU88 th88 tail vb avdd vss dac_unit
+XU89 th89 tail vb avdd vss dac_unit
+XU90 th90 tail vb avdd vss dac_unit
+XU91 th91 tail vb avdd vss dac_unit
+XU92 th92 tail vb avdd vss dac_unit
+XU93 th93 tail vb avdd vss dac_unit
+XU94 th94 tail vb avdd vss dac_unit
+XU95 th95 tail vb avdd vss dac_unit
+XU96 th96 tail vb avdd vss dac_unit
+XU97 th97 tail vb avdd vss dac_unit
+XU98 th98 tail vb avdd vss dac_unit
+XU99 th99 tail vb avdd vss dac_unit
+XU100 th100 tail vb avdd vss dac_unit
+XU101 th101 tail vb avdd vss dac_unit
+XU102 th102 tail vb avdd vss dac_unit
+XU103 th103 tail vb avdd vss dac_unit
+XU104 th104 tail vb avdd vss dac_unit
+XU105 th105 tail vb avdd vss dac_unit
+XU106 th106 tail vb avdd vss dac_unit
+XU107 th107 tail vb avdd vss dac_unit
+XU108 th108 tail vb avdd vss dac_unit
+XU109 th109 tail vb avdd vss dac_unit
+XU110 th110 tail vb avdd vss dac_unit
+XU111 th111 tail vb avdd vss dac_unit
+XU112 th112 tail vb avdd vss dac_unit
+XU113 th113 tail vb avdd vss dac_unit
+XU114 th114 tail vb avdd vss dac_unit
+XU115 th115 tail vb avdd vss dac_unit
+XU116 th116 tail vb avdd vss dac_unit
+XU117 th117 tail vb avdd vss dac_unit
+XU118 th118 tail vb avdd vss dac_unit
+XU119 th119 tail vb avdd vss dac_unit
+XU120 th120 tail vb avdd vss dac_unit
+XU121 th121 tail vb avdd vss dac_unit
+XU122 th122 tail vb avdd vss dac_unit
+XU123 th123 tail vb avdd vss dac_unit
+XU124 th124 tail vb avdd vss dac_unit
+XU125 th125 tail vb avdd vss dac_unit
+XU126 th126 tail vb avdd vss dac_unit
+XU127 th127 tail vb avdd vss dac_unit
+XU128 th128 tail vb avdd vss dac_unit
+XU129 th129 tail vb avdd vss dac_unit
+XU130 th130 tail vb avdd vss dac_unit
+XU131 th131 tail vb avdd vss dac_unit
+XU132 th132 tail vb avdd vss dac_unit
+XU133 th133 tail vb avdd vss dac_unit
+XU134 th134 tail vb avdd vss dac_unit
+XU135 th135 tail vb avdd vss dac_unit
+XU136 th136 tail vb avdd vss dac_unit
+XU137 th137 tail vb avdd vss dac_unit
+XU138 th138 tail vb avdd vss dac_unit
+XU139 th139 tail vb avdd vss dac_unit
+XU140 th140 tail vb avdd vss dac_unit
+XU141 th141 tail vb avdd vss dac_unit
+XU142 th142 tail vb avdd vss dac_unit
+XU143 th143 tail vb avdd vss dac_unit
+XU144 th144 tail vb avdd vss dac_unit
+XU145 th145 tail vb avdd vss dac_unit
+XU146 th146 tail vb avdd vss dac_unit
+XU147 th147 tail vb avdd vss dac_unit
+XU148 th148 tail vb avdd vss dac_unit
+XU149 th149 tail vb avdd vss dac_unit
+XU150 th150 tail vb avdd vss dac_unit
+XU151 th151 tail vb avdd vss dac_unit
+XU152 th152 tail vb avdd vss dac_unit
+XU153 th153 tail vb avdd vss dac_unit
+XU154 th154 tail vb avdd vss dac_unit
+XU155 th155 tail vb avdd vss dac_unit
+XU156 th156 tail vb avdd vss dac_unit
+XU157 th157 tail vb avdd vss dac_unit
+XU158 th158 tail vb avdd vss dac_unit
+XU159 th159 tail vb avdd vss dac_unit
+XU160 th160 tail vb avdd vss dac_unit
+XU161 th161 tail vb avdd vss dac_unit
+XU162 th162 tail vb avdd vss dac_unit
+XU163 th163 tail vb avdd vss dac_unit
+XU164 th164 tail vb avdd vss dac_unit
+XU165 th165 tail vb avdd vss dac_unit
+XU166 th166 tail vb avdd vss dac_unit
+XU167 th167 tail vb avdd vss dac_unit
+XU168 th168 tail vb avdd vss dac_unit
+XU169 th169 tail vb avdd vss dac_unit
+XU170 th170 tail vb avdd vss dac_unit
+XU171 th171 tail vb avdd vss dac_unit
+XU172 th172 tail vb avdd vss dac_unit
+XU173 th173 tail vb avdd vss dac_unit
+XU174 th174 tail vb avdd vss dac_unit
+XU175 th175 tail vb avdd vss dac_unit
+XU176 th176 tail vb avdd vss dac_unit
+XU177 th177 tail vb avdd vss dac_unit
+XU178 th178 tail vb avdd vss dac_unit
+XU179 th179 tail vb avdd vss dac_unit
+XU180 th180 tail vb avdd vss dac_unit
+XU181 th181 tail vb avdd vss dac_unit
+XU182 th182 tail vb avdd vss dac_unit
+XU183 th183 tail vb avdd vss dac_unit
+XU184 th184 tail vb avdd vss dac_unit
+XU185 th185 tail vb avdd vss dac_unit
+XU186 th186 tail vb avdd vss dac_unit
+XU187 th187 tail vb avdd vss dac_unit
+XU188 th188 tail vb avdd vss dac_unit
 .ends dac_array
 
 * bias of vb: diode at iref, and the drv_en gate of the shared line (R7)
-.subckt dac_bias drv_en iref vb vdd vss
+.subckt dac_bias drv_en iref vb avdd vss
 * diode: the unit source's size (1:1): 100 uA in, 100 uA a unit out
 XD iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 * pass switch: connects the diode's gate to vb while drv_en is high; carries no DC
@@ -267,7 +270,7 @@ XPASS iref drv_en vb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
 * pull-down: holds vb at vss while drv_en is low, every unit off
 XPD vb drv_enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * inverter for drv_enb: minimum-size, drives one gate
-XINP drv_enb drv_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XINP drv_enb drv_en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XINN drv_enb drv_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends dac_bias
 
@@ -289,8 +292,8 @@ XINN drv_enb drv_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + th156 th157 th158 th159 th160 th161 th162 th163 th164 th165 th166 th167
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ drv_en tail iref vdd vss
-XB drv_en iref vb vdd vss dac_bias
++ drv_en tail iref avdd vss
+XB drv_en iref vb avdd vss dac_bias
 XA
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
 + th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23
@@ -308,5 +311,5 @@ XA
 + th156 th157 th158 th159 th160 th161 th162 th163 th164 th165 th166 th167
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ tail vb vdd vss dac_array
++ tail vb avdd vss dac_array
 .ends tail_dac

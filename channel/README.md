@@ -8,7 +8,7 @@ paths join on the board and a lossless 25 Ω line per side (`line25`) goes to th
 | subckt | ports | what |
 |---|---|---|
 | `line50` | `a b ref` | 50 Ω RLGC line, 150 ps, 2.1 dB at 1.6 GHz; R, L, C only |
-| `line25` | `a b ref` | lossless 25 Ω, 100 ps: `T1 a ref b ref z0=25 td=100p` |
+| `line25` | `a b ref` | lossless 25 Ω, 100 ps: an LC ladder of 40 cells of 2.5 ps (a T element stalled the lane's transient next to the 10 nF coupling capacitor; docs/failures.md) |
 
 The lane uses four `line50` (A_p, A_n, B_p, B_n), joins A_p with B_p and A_n with B_n, and
 one `line25` per side.
