@@ -78,7 +78,7 @@ def slice_walk(t, vp, vn, tck, nzero, nword):
         p = np.interp(ts, t, vp)
         bits = v > 0
         want = j % 16
-        ones = list(np.where(bits)[0])
+        ones = [int(i) for i in np.where(bits)[0]]
         if ones != [want]:
             fails.append(f"word {j}: ones at {ones}, expected [{want}]")
         lo.append(np.min(np.abs(v)))
@@ -123,6 +123,9 @@ def main():
             print(f"walk1: simulation failed (ngspice rc {rc}); see {log}")
             sys.exit(2)
         t, (vp, vn, iser, imux, ibias) = read_wrdata(wr, 5)
+        t_need = p["tck"] + (p["nzero"] + p["nword"]) * 5e-9 + 24 * UI
+        if t[-1] < t_need:
+            raise ValueError(f"run ends at {t[-1] * 1e9:.2f} ns, slicing needs {t_need * 1e9:.2f} ns")
     except (OSError, ValueError, spicerun._corner.CornerError) as e:
         print(f"walk1: simulation failed: {e}")
         sys.exit(2)

@@ -67,10 +67,10 @@ Vsense rsense 0 0
 Fib vddb ib Vsense {50e-6*rload_tt/0.1}
 *
 * Run-time options (budget 60 CPU-s a run): KLU, device bypass, reltol 3e-3, trtol 20,
-* chgtol 1e-13, abstol 1e-10, vntol 1e-5, at most 100 ps a step. Compared at tt (skew 0, one
-* leading zero word) with a run at the defaults and at most 5 ps a step: every slice of
-* out_p - out_n within 7.3 mV (of about 500 mV), out_p swing 504.9 against 503.7 mV, the
-* ser16to4 mean current 1.3 % higher; 3421 against 20517 time points.
+* chgtol 1e-13, abstol 1e-10, vntol 1e-5, at most 100 ps a step. Compared at tt (skew 0,
+* tck 1 ns, one leading zero word) with a run at the defaults and at most 5 ps a step: every
+* slice of out_p - out_n within 6.9 mV (of about 500 mV), out_p swing 505.2 against 503.9 mV,
+* the ser16to4 mean current 1.2 % higher; 3421 against 20517 time points.
 .options klu bypass=1 reltol=3e-3 trtol=20 chgtol=1e-13 abstol=1e-10 vntol=1e-5
 .tran 100p {tstop}
 .control

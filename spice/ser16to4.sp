@@ -29,9 +29,11 @@
 *
 * Outputs: d_k = not qb and d_kb = not q of the stream's output flop, one inverter each
 * (n 2 / p 4) sized to drive a cml_mux4 data gate (about 26 fF): the flop alone into that load
-* took 325 ps clk->q at ss against the 300 ps budget (design failure noted). d_kb trails d_k by
-* one inverter (about 80 ps at ss); both move 2 UI before the stream's mux window, while that
-* stack is off, so the skew costs no window margin: settled >= 1 UI before the window.
+* took 325 ps clk->q at ss against the 300 ps budget (design failure noted). Both move 2 UI
+* before the stream's mux window, while that stack is off. Measured at ss (the walking-one deck
+* with d0..d3b probed): every d_k and d_kb crosses mid-rail 120-200 ps after its step edge, so
+* >= 429 ps before its window opens; d_k to d_kb skew <= 80 ps (the q path is one stage longer
+* than the qb path), which costs no window margin.
 * Clocks come straight from the bench/lane clock sources (rail-to-rail, 40 ps edges).
 * MOSFETs: 34 dff_tg x 18 = 612, 12 load muxes x 4 = 48, 2 nor2 x 4 = 8, 1 inverter = 2,
 * 8 output inverters = 16: 686 (budget 700).
@@ -60,18 +62,18 @@ XW15 w15 ck200 r15 rb15 vdd vss dff_tg
 XFA ck200 ck180 fa fab vdd vss dff_tg
 XFB fa ck180 fb fbb vdd vss dff_tg
 * ld180 = nor(fab, fb): drives 6 TG gates, E and K (about 15 fF); n 0.65 each, p 2 x 1.3 in series
-XMn1a ld180 fab vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMn1b ld180 fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMn1c ld180 fab pn1 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
-XMn1d pn1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+XMn1a ld180 fab vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMn1b ld180 fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMn1c ld180 fab pn1 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMn1d pn1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * ld180b for the six pfet/nfet TG gates of stream d0: n 0.65 / p 1.3
-XMi1a ld180b ld180 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMi1b ld180b ld180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+XMi1a ld180b ld180 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMi1b ld180b ld180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * pre270 = nor(fa, fb): one flop input, minimum-ish n 0.42, p 2 x 0.84 in series
-XMn2a pre270 fa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMn2b pre270 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMn2c pre270 fa pn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMn2d pn2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMn2a pre270 fa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2b pre270 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2c pre270 fa pn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2d pn2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XFE ld180 ck0 ld0 ld0b vdd vss dff_tg
 XFK ld180 ck90 ld90 ld90b vdd vss dff_tg
 XFH pre270 ck0 fh fhb vdd vss dff_tg
@@ -80,102 +82,102 @@ XFJ fh ck270 ld270 ld270b vdd vss dff_tg
 * load muxes: TG n 0.65 / p 1.0 (equal halves), each into one dff_tg input (about 6 fF)
 * stream d0 = w0 w4 w8 w12: steps on ck180, loads when ld180 is high
 *   output flop: load w0, shift Q1
-XMlo0n r0 ld180 mo0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlo0p r0 ld180b mo0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMso0n qa0 ld180b mo0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMso0p qa0 ld180 mo0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlo0n r0 ld180 mo0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlo0p r0 ld180b mo0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMso0n qa0 ld180b mo0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMso0p qa0 ld180 mo0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q1: load w4, shift Q2
-XMla0n r4 ld180 ma0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMla0p r4 ld180b ma0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsa0n qb0 ld180b ma0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsa0p qb0 ld180 ma0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMla0n r4 ld180 ma0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMla0p r4 ld180b ma0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsa0n qb0 ld180b ma0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsa0p qb0 ld180 ma0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q2: load w8, shift w12 from the word register
-XMlb0n r8 ld180 mb0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlb0p r8 ld180b mb0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsb0n r12 ld180b mb0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsb0p r12 ld180 mb0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlb0n r8 ld180 mb0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlb0p r8 ld180b mb0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsb0n r12 ld180b mb0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsb0p r12 ld180 mb0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQb0 mb0 ck180 qb0 nb0 vdd vss dff_tg
 XQa0 ma0 ck180 qa0 na0 vdd vss dff_tg
 XQo0 mo0 ck180 qo0 qob0 vdd vss dff_tg
 *   mux gate drivers: d0 = not qob0, d0b = not qo0; n 2 / p 4 drive one data gate of
 *   cml_mux4 (20 um lvt, about 26 fF, 1.3 fF/um from the sizing tables) in about 70 ps at ss
-XMo0a d0 qob0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo0b d0 qob0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMo0c d0b qo0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo0d d0b qo0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMo0a d0 qob0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo0b d0 qob0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo0c d0b qo0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo0d d0b qo0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * stream d1 = w1 w5 w9 w13: steps on ck270, loads when ld270 is high
 *   output flop: load w1, shift Q1
-XMlo1n r1 ld270 mo1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlo1p r1 ld270b mo1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMso1n qa1 ld270b mo1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMso1p qa1 ld270 mo1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlo1n r1 ld270 mo1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlo1p r1 ld270b mo1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMso1n qa1 ld270b mo1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMso1p qa1 ld270 mo1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q1: load w5, shift Q2
-XMla1n r5 ld270 ma1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMla1p r5 ld270b ma1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsa1n qb1 ld270b ma1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsa1p qb1 ld270 ma1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMla1n r5 ld270 ma1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMla1p r5 ld270b ma1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsa1n qb1 ld270b ma1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsa1p qb1 ld270 ma1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q2: load w9, shift w13 from the word register
-XMlb1n r9 ld270 mb1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlb1p r9 ld270b mb1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsb1n r13 ld270b mb1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsb1p r13 ld270 mb1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlb1n r9 ld270 mb1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlb1p r9 ld270b mb1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsb1n r13 ld270b mb1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsb1p r13 ld270 mb1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQb1 mb1 ck270 qb1 nb1 vdd vss dff_tg
 XQa1 ma1 ck270 qa1 na1 vdd vss dff_tg
 XQo1 mo1 ck270 qo1 qob1 vdd vss dff_tg
 *   mux gate drivers: d1 = not qob1, d1b = not qo1; n 2 / p 4 drive one data gate of
 *   cml_mux4 (20 um lvt, about 26 fF, 1.3 fF/um from the sizing tables) in about 70 ps at ss
-XMo1a d1 qob1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo1b d1 qob1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMo1c d1b qo1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo1d d1b qo1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMo1a d1 qob1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo1b d1 qob1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo1c d1b qo1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo1d d1b qo1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * stream d2 = w2 w6 w10 w14: steps on ck0, loads when ld0 is high
 *   output flop: load w2, shift Q1
-XMlo2n r2 ld0 mo2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlo2p r2 ld0b mo2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMso2n qa2 ld0b mo2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMso2p qa2 ld0 mo2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlo2n r2 ld0 mo2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlo2p r2 ld0b mo2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMso2n qa2 ld0b mo2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMso2p qa2 ld0 mo2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q1: load w6, shift Q2
-XMla2n r6 ld0 ma2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMla2p r6 ld0b ma2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsa2n qb2 ld0b ma2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsa2p qb2 ld0 ma2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMla2n r6 ld0 ma2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMla2p r6 ld0b ma2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsa2n qb2 ld0b ma2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsa2p qb2 ld0 ma2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q2: load w10, shift w14 from the word register
-XMlb2n r10 ld0 mb2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlb2p r10 ld0b mb2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsb2n r14 ld0b mb2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsb2p r14 ld0 mb2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlb2n r10 ld0 mb2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlb2p r10 ld0b mb2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsb2n r14 ld0b mb2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsb2p r14 ld0 mb2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQb2 mb2 ck0 qb2 nb2 vdd vss dff_tg
 XQa2 ma2 ck0 qa2 na2 vdd vss dff_tg
 XQo2 mo2 ck0 qo2 qob2 vdd vss dff_tg
 *   mux gate drivers: d2 = not qob2, d2b = not qo2; n 2 / p 4 drive one data gate of
 *   cml_mux4 (20 um lvt, about 26 fF, 1.3 fF/um from the sizing tables) in about 70 ps at ss
-XMo2a d2 qob2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo2b d2 qob2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMo2c d2b qo2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo2d d2b qo2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMo2a d2 qob2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo2b d2 qob2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo2c d2b qo2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo2d d2b qo2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * stream d3 = w3 w7 w11 w15: steps on ck90, loads when ld90 is high
 *   output flop: load w3, shift Q1
-XMlo3n r3 ld90 mo3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlo3p r3 ld90b mo3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMso3n qa3 ld90b mo3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMso3p qa3 ld90 mo3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlo3n r3 ld90 mo3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlo3p r3 ld90b mo3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMso3n qa3 ld90b mo3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMso3p qa3 ld90 mo3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q1: load w7, shift Q2
-XMla3n r7 ld90 ma3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMla3p r7 ld90b ma3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsa3n qb3 ld90b ma3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsa3p qb3 ld90 ma3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMla3n r7 ld90 ma3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMla3p r7 ld90b ma3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsa3n qb3 ld90b ma3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsa3p qb3 ld90 ma3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   Q2: load w11, shift w15 from the word register
-XMlb3n r11 ld90 mb3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMlb3p r11 ld90b mb3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMsb3n r15 ld90b mb3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMsb3p r15 ld90 mb3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMlb3n r11 ld90 mb3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMlb3p r11 ld90b mb3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsb3n r15 ld90b mb3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMsb3p r15 ld90 mb3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQb3 mb3 ck90 qb3 nb3 vdd vss dff_tg
 XQa3 ma3 ck90 qa3 na3 vdd vss dff_tg
 XQo3 mo3 ck90 qo3 qob3 vdd vss dff_tg
 *   mux gate drivers: d3 = not qob3, d3b = not qo3; n 2 / p 4 drive one data gate of
 *   cml_mux4 (20 um lvt, about 26 fF, 1.3 fF/um from the sizing tables) in about 70 ps at ss
-XMo3a d3 qob3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo3b d3 qob3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMo3c d3b qo3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMo3d d3b qo3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMo3a d3 qob3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo3b d3 qob3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo3c d3b qo3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo3d d3b qo3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ser16to4

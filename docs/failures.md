@@ -97,3 +97,45 @@
   prbs_gen and gearbox meet 5 ns in that run; prbs_chk is still −2.4 ns there at 5 ns and meets
   10 ns (the checker takes word32 from the bench sampler at 100 MHz). The flow, not built yet, has
   the final word.
+
+## cml_mux4: tail starved in the first cut
+
+- What: the first cut (mirror ratio 64, standard-Vt data pairs 8 µm and clock switches 12 µm) drew
+  1.8 mA in place of 3.2 mA at tt, with the tail node at 0.12 V.
+- Cause: the stack was sized from a guessed current density about four times too high; the sizing
+  tables give about 70 µA/µm at VGS = 1 V.
+- Fix: sized from the tables and an operating-point sweep: lvt devices (data 20 µm, clocks 32 µm),
+  ratio 48 (2.4 mA at tt), 216 Ω loads, tail L = 0.3: 0.505 V a side at tt, 0.485 V at ss_rlow. The
+  architecture's 4 mA is a budget; with ib rising as 1/R, a ratio of 80 would take 4.6 mA at ss_rlow.
+
+## ser16to4: flop too slow into the mux's data gate
+
+- What: dff_tg driving 30 fF took 325 ps clk→q at ss (budget 300); the first sizes gave 281 ps and
+  92 ps of setup even at 15 fF.
+- Cause: the q inverter and the qb storage node drove a mux data gate directly.
+- Fix: a larger flop and one 2/4 µm inverter a serializer output; dff_tg is now 172/221 ps clk→q and
+  80/40 ps setup at ss with 15 fF.
+
+## walk1 bench far too slow
+
+- What: the walking-one run took 400 to 550 s.
+- Cause: `.meas` lines with `run` in `.control` made ngspice run the transient twice, and `.tran 2p`
+  capped the step at 2 ps.
+- Fix: the supply currents averaged from the written vectors, `.tran 100p`, KLU and device bypass:
+  51 to 62 CPU-s at tt (slices within 6.9 mV of a run at default settings with a 5 ps step).
+
+## ostage, tail_dac, pad_esd (first cut)
+
+- Outputs near 0 V in the pair bench: the ngspice 45 node rewrite above; the benches name their
+  supply `vpwr`.
+- Transient stalled at 2.5e-24 s next to pad_esd: the kit diodes' rs_int (about 1e-9 Ω) makes an
+  internal node; pad_esd passes rs_int = 0, as the kit's own `_esd` wrappers do.
+- A load of 700 Ω in place of 50 Ω: `mult=` and `m=` on the kit's resistor subckt do not put segments
+  in parallel (mult only feeds its mismatch term); 16 segment lines, each its own device.
+- DAC knee at 0.47 V at ss (limit 0.45 V): a 20/1 µm source in soft saturation and 56 mV across an
+  8 µm switch; source 40/1 µm and switch 16/0.5 µm give 0.44 V.
+- A unit's gate edge of 0.98 ns at tt (needs ≥ 1 ns) after the wider switch: gate resistor l = 12 to
+  24 µm (1.6 to 1.9 ns).
+- Code-step kick settled slowly (τ ≈ 140 ns): the 2 µm drv_en pass switch added to the diode's
+  resistance; a 20 µm switch gives τ ≈ 45 ns. The kick's height (about 110 µA a path at 188→189 at
+  ss) is unchanged and is still open: the glitch row is measured by the glitch bench, not built yet.
