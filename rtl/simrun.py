@@ -44,7 +44,7 @@ def run(top, sources, plusargs, files=None, keep=False):
             raise SimError(f"iverilog failed ({comp.returncode}):\n{comp.stdout}{comp.stderr}")
         args = [a.replace("@", str(work) + "/", 1) if "=@" in a else a for a in plusargs]
         sim = subprocess.run(["vvp", "-N", str(work / "sim.vvp")] + args,
-                             cwd=work, capture_output=True, text=True, timeout=600)
+                             cwd=work, capture_output=True, text=True)
         out = sim.stdout + sim.stderr
         if sim.returncode != 0 or "FATAL" in out or "$finish called" not in out:
             raise SimError(f"vvp failed ({sim.returncode}):\n{out}")

@@ -9,11 +9,13 @@ passes through the window while it ramps up; own consumption <= 1 mA. A run that
 no figure fails the test.
 """
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchfigs  # noqa: E402
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,16 +29,7 @@ CASES = [(c, i) for c in CORNERS for i in (100, 0, 40)]
 def _run(case):
     corner, iref = case
     out = os.path.join(ROOT, "build", "chain", f"test_startup_{corner}_{iref}")
-    cmd = [sys.executable, BENCH, "--corner", corner, "--out", out, "--iref-ua", str(iref)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        k, _, v = ln.partition(" ")
-        try:
-            figs[k] = float(v)
-        except ValueError:
-            pass
-    return p.returncode, figs, p.stderr
+    return benchfigs.run(BENCH, "--corner", corner, "--out", out, "--iref-ua", str(iref))
 
 
 @pytest.fixture(scope="module")

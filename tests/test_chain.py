@@ -7,11 +7,13 @@ side at all three corners, every stage's delay <= 45 ps at ss. A run that fails 
 figure fails the test.
 """
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchfigs  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "chain_swing.py")
@@ -21,16 +23,7 @@ STAGES = ["a1", "a2", "a3", "pd"]
 
 def _run(corner):
     out = os.path.join(ROOT, "build", "chain", "test_swing_" + corner)
-    p = subprocess.run([sys.executable, BENCH, "--corner", corner, "--out", out],
-                       capture_output=True, text=True, timeout=600)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        k, _, v = ln.partition(" ")
-        try:
-            figs[k] = float(v)
-        except ValueError:
-            pass
-    return p.returncode, figs, p.stderr
+    return benchfigs.run(BENCH, "--corner", corner, "--out", out)
 
 
 @pytest.fixture(scope="module")

@@ -30,7 +30,52 @@ transistor netlist on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/botvcsel.toml` on 2026-12-19 (verdict SIGNOFF
+OPEN; per-run figures from its run folders `build/signoff/botvcsel/spec/<bench>/<corner>_.../`), all
+blocks simulated from their schematics (no layout is drawn yet). Rows not listed here are open, each
+with its reason, in `signoff/pending`.
+
+| row (specification) | limit | result | where |
+|---|---|---|---|
+| prbs7_errors, prbs7_errors_typical | 0 | 0 errors at every corner | tt, ss, ss_rlow, ff; codes 40 and 160 |
+| prbs7_bits | ≥ 127 | 128 bits checked by the RTL checker | every corner and code |
+| eye_height | ≥ 450 mV | 809 mV (ss), 696 mV (ss_rlow) | code 160 |
+| eye_width | ≥ 0.65 UI | 0.972 UI (ss), 0.967 UI (ss_rlow) | code 160 |
+| laser_above_threshold | ≥ 1.0 mA | least 5.46 mA (ss, code 160) | every corner and code |
+| coupling_settled | ≤ 2 % | largest 1.27 % (tt, code 160) | every corner and code |
+| lane_power | ≤ 300 mW | 118.3 mW | tt, code 189 |
+| channel_loss | 2.0 to 2.2 dB | 2.099 dB at 1.6 GHz | channel bench |
+| channel_pulse_fit | ≤ 3 % | 1.14 % | channel bench |
+| logic_failures, logic_tests | 0, ≥ 1 | 0 failures in 20 tests | logic bench (cocotb on Icarus) |
+| bias_start (project row, second review case 1) | ≤ 1000 ns | 224 to 446 ns (worst ss) | bias bench, every corner |
+| bias_settle (project row) | ≤ 1000 ns | 160 to 274 ns | bias bench, every corner |
+| bias_ok_without_iref (project row) | 0 | 0 at every corner | bias bench |
+
+The lane at every corner (same run; eye is the differential laser voltage, 128 bits after 40 settling
+bits, sliced at the laser current less its 14 mA bias):
+
+| corner | code | errors | eye height | eye width | least laser current | lane power |
+|---|---|---|---|---|---|---|
+| tt | 40 | 0 | 184 mV | 0.965 UI | 11.78 mA | 61.6 mW |
+| tt | 160 | 0 | 756 mV | 0.966 UI | 5.88 mA | 107.4 mW |
+| tt | 189 | 0 | 869 mV | 0.965 UI | 4.62 mA | 118.3 mW |
+| ss | 40 | 0 | 198 mV | 0.972 UI | 11.64 mA | 50.0 mW |
+| ss | 160 | 0 | 809 mV | 0.972 UI | 5.46 mA | 92.4 mW |
+| ss_rlow | 40 | 0 | 168 mV | 0.966 UI | 11.98 mA | 60.8 mW |
+| ss_rlow | 160 | 0 | 696 mV | 0.967 UI | 6.66 mA | 103.5 mW |
+| ff | 40 | 0 | 164 mV | 0.960 UI | 11.90 mA | 77.7 mW |
+| ff | 160 | 0 | 661 mV | 0.961 UI | 6.51 mA | 127.1 mW |
+
+![eye at tt, code 160](docs/eye_tt.png)
+
+The eye at tt, code 160, from the signoff run above (its run folder
+`build/signoff/botvcsel/spec/lane/tt_mod_code_160`: 756 mV, 0.966 UI, 0 errors in 128 bits), drawn by
+`bench/plot_eye.py RUN_DIR docs/eye_tt.png`.
+
+Bench costs (CPU-s a run, one thread, measured here on 2026-12-19 with other runs sharing the machine):
+lane 206 to 241 (over the plan's 200: docs/failures.md), walking-one 51 to 78, channel 3 to 4,
+logic 17, bias start-up 3 to 5, chain swing 8 to 9; the whole `signoff run` took 459 s of wall time for
+its rows and 100 s for its fault on 8 cores.
 
 ## Set-up and use
 
