@@ -22,9 +22,9 @@ SEED = 20240601          # fixed cocotb seed
 
 # (name, HDL sources relative to rtl/, HDL top, cocotb module)
 SUITES = [
-    ("prbs_gen", ["prbs_gen.sv"], "prbs_gen", "cocotb_prbs_gen"),
+    ("prbs_gen", ["prbs_pkg.sv", "prbs_gen.sv"], "prbs_gen", "cocotb_prbs_gen"),
     ("gearbox", ["gearbox.sv", "tb/tb_gearbox.sv"], "tb_gearbox", "cocotb_gearbox"),
-    ("prbs_chk", ["prbs_chk.sv"], "prbs_chk", "cocotb_prbs_chk"),
+    ("prbs_chk", ["prbs_pkg.sv", "prbs_chk.sv"], "prbs_chk", "cocotb_prbs_chk"),
 ]
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import simrun  # noqa: E402
 
-SOURCES = ["prbs_chk.sv", "tb/tb_chk.sv"]
+SOURCES = ["prbs_pkg.sv", "prbs_chk.sv", "tb/tb_chk.sv"]
 MAX_WORDS = 1 << 16        # tb_chk's memory
 _RESULT = re.compile(r"^errors=(\d+) checked=(\d+) locked=([01])$")
 

@@ -22,7 +22,9 @@
 // A change of sel keeps the history (the received bits do not depend on sel).
 // Reset: rst_n asserts asynchronously (clears history, counters, locked);
 // its release is expected synchronous to clk.
-module prbs_chk (
+module prbs_chk
+    import prbs_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic [1:0]  sel,
@@ -45,15 +47,6 @@ module prbs_chk (
         endcase
     end
 
-    /* verilator lint_off UNUSEDSIGNAL */  // each polynomial taps two of the 31 bits
-    function automatic logic predict(input logic [30:0] h, input logic [1:0] s);
-        case (s)
-            2'd0:    predict = h[6]  ^ h[5];    // r[n-7]  ^ r[n-6]
-            2'd1:    predict = h[14] ^ h[13];   // r[n-15] ^ r[n-14]
-            default: predict = h[30] ^ h[27];   // r[n-31] ^ r[n-28]
-        endcase
-    endfunction
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // 32 bits, unrolled: predict each bit from the 31 received before it, compare.
     // Every order is below 32, so after one valid word the history is full (full_q)
@@ -69,7 +62,7 @@ module prbs_chk (
             logic [30:0] h;              // h[k] = the bit k+1 before word[i]
             for (int k = 0; k < 31; k++) h[k] = r[30 + i - k];
             cmp_vec[i] = full_q || (6'(i) >= order);
-            err_vec[i] = cmp_vec[i] && (word[i] != predict(h, sel));
+            err_vec[i] = cmp_vec[i] && (word[i] != prbs_next(h, sel));
         end
         for (int k = 0; k < 31; k++) hist_d[k] = word[31 - k];
     end

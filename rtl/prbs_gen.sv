@@ -15,7 +15,9 @@
 // Timing: word and valid are registered; valid follows en by one cycle (word is the
 // 32 bits computed on the edge where en was high). With en low the state and word hold.
 // Reset: rst_n asserts asynchronously; its release is expected synchronous to clk.
-module prbs_gen (
+module prbs_gen
+    import prbs_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -29,16 +31,6 @@ module prbs_gen (
     logic [31:0] word_d;
     logic [1:0]  sel_q;
 
-    // One step of the recurrence for the selected polynomial.
-    /* verilator lint_off UNUSEDSIGNAL */  // each polynomial taps two of the 31 bits
-    function automatic logic next_bit(input logic [30:0] h, input logic [1:0] s);
-        case (s)
-            2'd0:    next_bit = h[6]  ^ h[5];    // b[n-7]  ^ b[n-6]
-            2'd1:    next_bit = h[14] ^ h[13];   // b[n-15] ^ b[n-14]
-            default: next_bit = h[30] ^ h[27];   // b[n-31] ^ b[n-28]
-        endcase
-    endfunction
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // 32 steps of one polynomial, unrolled: {new history, word}. With a fixed polynomial
     // every output bit is an XOR of a few history bits (a shallow XOR tree).
@@ -48,7 +40,7 @@ module prbs_gen (
         logic        b;
         h = h0;
         for (int i = 0; i < 32; i++) begin
-            b    = next_bit(h, s);
+            b    = prbs_next(h, s);
             w[i] = b;
             h    = {h[29:0], b};
         end

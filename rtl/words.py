@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import simrun  # noqa: E402
 
-SOURCES = ["prbs_gen.sv", "gearbox.sv", "tb/tb_words.sv"]
+SOURCES = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "tb/tb_words.sv"]
 _LINE = re.compile(r"^w16 ([0-9a-f]{4})$")
 
 

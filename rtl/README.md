@@ -7,6 +7,7 @@ inversion); sel 0/1/2 = 7/15/31, sel 3 = PRBS31.
 
 | module | ports | latency |
 |---|---|---|
+| prbs_pkg | (package) prbs_next(h, sel): the PRBS recurrences, defined once for prbs_gen and prbs_chk | — |
 | prbs_gen | clk rst_n en sel[1:0] word[31:0] valid | word/valid registered: valid = en one edge later; 32 bits a cycle; reset and each change of sel start from the all-ones seed |
 | gearbox | clk100 clk200 rst_n in_word[31:0] in_valid out_word[15:0] out_valid | in_word[15:0] on out_word 1 clk200 cycle after the clk100 edge that launched it, in_word[31:16] after 2; capture on the non-coincident clk200 edge found by a phase toggle |
 | prbs_chk | clk rst_n sel[1:0] word[31:0] valid count_en errors[31:0] checked[31:0] locked | locked on the word's edge; errors/checked from the 4th edge (3 pipeline stages); counters saturate at 2^32-1 |
