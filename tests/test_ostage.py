@@ -44,8 +44,8 @@ def _get(res, key, log):
 def runs():
     jobs = {"load": ("ostage_load.sp", "tt", "load_tt", None)}
     for c in CODES:
-        jobs[f"code{c}"] = ("ostage_dc.sp", "tt", f"dc_tt_{c}", {"code": c, "en": 1})
-    jobs["off189"] = ("ostage_dc.sp", "tt", "dc_tt_189_off", {"code": 189, "en": 0})
+        jobs[f"code{c}"] = ("ostage_dc.sp", "tt", f"dc_tt_{c}", {"mod_code": c, "en": 1})
+    jobs["off189"] = ("ostage_dc.sp", "tt", "dc_tt_189_off", {"mod_code": 189, "en": 0})
     with ThreadPoolExecutor(max_workers=2) as ex:  # at most 2 ngspice runs at once
         fut = {k: ex.submit(_run, *v) for k, v in jobs.items()}
         return {k: f.result() for k, f in fut.items()}
