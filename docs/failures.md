@@ -123,6 +123,7 @@
   capped the step at 2 ps.
 - Fix: the supply currents averaged from the written vectors, `.tran 100p`, KLU and device bypass:
   51 to 62 CPU-s at tt (slices within 6.9 mV of a run at default settings with a 5 ps step).
+  Still over the 60 CPU-s planned at ff (75 to 78 CPU-s): unmet, the tests run it at tt only.
 
 ## ostage, tail_dac, pad_esd (first cut)
 

@@ -7,8 +7,8 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 
 | finding | what it guards | test or run | status |
 |---|---|---|---|
-| R1 laser bias below the modulation | bench laser biased at 14 mA, Rs 46 Ω; least laser current ≥ 1 mA | row `laser_above_threshold` (lane bench, every corner, codes 40 and 160); tests/test_lane_ideal.py | built; met at tt (see README), other corners in signoff/pending |
-| R2 coupling capacitors started at a static-data point | coupling capacitors start at the balanced-data point of the corner and code (bench/clocks.inc: every clock low at the operating point, so both paths sit balanced) | row `coupling_settled` (mean laser current within 2 % of the bias); tests/test_lane_ideal.py | built; met at tt, other corners in signoff/pending |
+| R1 laser bias below the modulation | bench laser biased at 14 mA, Rs 46 Ω; least laser current ≥ 1 mA | row `laser_above_threshold` (lane bench, every corner, codes 40 and 160); tests/test_lane_ideal.py | built; met at every corner and both codes in the signoff run of 2026-12-19 (least 5.46 mA, ss, code 160; README) |
+| R2 coupling capacitors started at a static-data point | coupling capacitors start at the balanced-data point of the corner and code (bench/clocks.inc: every clock low at the operating point, so both paths sit balanced) | row `coupling_settled` (mean laser current within 2 % of the bias); tests/test_lane_ideal.py | built; met at every corner and both codes in the signoff run of 2026-12-19 (largest 1.27 %, tt, code 160; README) |
 | R3 sampler sliced v(laser) at 0 V | slice the laser current less the bias at the eye centre found from the run's crossings | tests/test_sampler.py (a waveform made with known offsets in time and current, and a laser voltage near 2.6 V) | built, passing |
 | R4 serializer retiming scrambled the bit order | each shift register on the phase 2 UI before its window; framing from ck200 with every path ≥ 2 UI | tests/test_serializer.py walking-one through ser16to4 and cml_mux4 at tt; signoff fault `swapped_streams` (tests/faults/swap_streams.patch: streams d1 and d2 swapped) | built: walking-one passes at tt (and, run once each, at ss, ss_rlow and ff); the fault is caught in the signoff run |
 | R5 temperature table ended at 84 °C | 33 entries to 88 °C; tests at −40.0, 84.875, 85.0, 85.125 °C | — | pending: the modulation loop is not built |
