@@ -7,6 +7,10 @@ PYTHON ?= python3
 CORNER ?= tt
 TEMP ?=
 MOD_CODE ?= 160
+# TEMP is the lane's temperature here, not a folder: Make would export it (and TMP) to every recipe,
+# where Icarus and other tools take it as their temporary folder (design review R11). The tools also
+# run with their own run folder as the temporary folder (rtl/simrun.py, bench/spicerun.py).
+unexport TEMP TMP
 
 .PHONY: lane lane-ideal inputs tables channel logic test pytest signoff tracking budget layout datasheet
 

@@ -87,7 +87,10 @@ def main():
             ("eye width", f"{fig['eye_width_ui']:.3f} UI"),
             ("least laser current", f"{fig['laser_min_ma']:.2f} mA"),
             ("mean laser current off bias", f"{fig['bias_error_pct']:.2f} %"),
-            ("lane power", f"{fig['power_mw']:.1f} mW")]
+            ("lane power", f"{fig['power_mw']:.1f} mW"),
+            ("energy per bit", f"{fig['energy_pj_per_bit']:.1f} pJ"),
+            ("laser current rise / fall", f"{fig['rise_ps']:.0f} / {fig['fall_ps']:.0f} ps (20-80 %)"),
+            ("deterministic jitter", f"{fig['dj_pp_ps']:.1f} ps pp (crossing spread)")]
     for name, val in rows:
         print(f"  {name:<28} {val:<44} [{src}]")
     print(f"  ({cpu:.0f} CPU-s, {time.time() - t_wall:.0f} s)")

@@ -2,8 +2,11 @@
 
 Reads lane.dat (written by the deck's wrdata) in the run folder ($SIGNOFF_DIR under signoff, or the
 folder given as the first argument). Prints errors, bits_checked, eye_height_mv, eye_width_ui,
-power_mw, bias_error_pct and laser_min_ma as 'name = number' lines. Exits 1 when any of them can't be
-made (a missing or short waveform, a shut eye, a checker that did not run).
+power_mw, bias_error_pct and laser_min_ma as 'name = number' lines, and figures that no row judges:
+rise_ps and fall_ps (the laser current's 20-80 % transition times), dj_pp_ps (the spread of its
+crossings: deterministic jitter, peak to peak) and energy_pj_per_bit (lane power over 3.2 Gb/s).
+Exits 1 when any of them can't be made (a missing or short waveform, a shut eye, a checker that did
+not run).
 """
 import os
 import sys
@@ -17,6 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "rtl"))
 import sampler  # noqa: E402
 
 I_BIAS = 14e-3   # bench/laser.inc
+BIT_RATE = 3.2e9  # b/s
 
 
 def figures(run_dir):
@@ -46,6 +50,11 @@ def figures(run_dir):
         "power_mw": p * 1e3,
         "bias_error_pct": abs(e["laser_mean_a"] - I_BIAS) / I_BIAS * 100,
         "laser_min_ma": e["laser_min_a"] * 1e3,
+        # figures that no row judges (README's lane table)
+        "rise_ps": e["rise_s"] * 1e12,
+        "fall_ps": e["fall_s"] * 1e12,
+        "dj_pp_ps": e["dj_pp_s"] * 1e12,
+        "energy_pj_per_bit": p / BIT_RATE * 1e12,
     }
 
 
@@ -60,7 +69,8 @@ def main():
           f"counted window {e['window'][0]*1e9:.3f} to {e['window'][1]*1e9:.3f} ns")
     for k in ("errors", "bits_checked"):
         print(f"{k} = {int(f[k])}")
-    for k in ("eye_height_mv", "eye_width_ui", "power_mw", "bias_error_pct", "laser_min_ma"):
+    for k in ("eye_height_mv", "eye_width_ui", "power_mw", "bias_error_pct", "laser_min_ma",
+              "rise_ps", "fall_ps", "dj_pp_ps", "energy_pj_per_bit"):
         print(f"{k} = {f[k]:.4g}")
 
 

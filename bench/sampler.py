@@ -62,6 +62,8 @@ def eye(t, i_las, v_las, i_bias, n_bits=SETTLE + COUNTED, ui=UI):
     width = float(1.0 - (dev.max() - dev.min()))
     win = (t >= t_start + phase * ui) & (t <= t_end + phase * ui)
     i_win = np.asarray(i_las, float)[win]
+    one_a, zero_a = float(xs[c][bits[c] == 1].mean()), float(xs[c][bits[c] == 0].mean())
+    rise, fall = transition_times(t, x, tc, zero_a, one_a, ui)
     return {
         "phase_ui": float(phase),
         "bits": bits,
@@ -70,7 +72,52 @@ def eye(t, i_las, v_las, i_bias, n_bits=SETTLE + COUNTED, ui=UI):
         "laser_min_a": float(i_win.min()),
         "laser_mean_a": float(np.trapezoid(i_win, t[win]) / (t[win][-1] - t[win][0])),
         "window": (t_start + phase * ui, t_end + phase * ui),
+        # deterministic jitter: the spread of the counted crossings (peak to peak)
+        "dj_pp_s": float((dev.max() - dev.min()) * ui),
+        # 20-80 % transition times of the laser current, between the mean zero and one levels at
+        # the eye centre, mean over the counted edges that reach both levels within one UI
+        "rise_s": rise,
+        "fall_s": fall,
     }
+
+
+def _level_time(t, x, t_from, t_to, level):
+    """First time in [t_from, t_to] where x crosses `level`, interpolated (None if it doesn't)."""
+    m = (t >= t_from) & (t <= t_to)
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        return None
+    tt, xx = t[idx[0]:idx[-1] + 1], x[idx[0]:idx[-1] + 1] - level
+    tcs = crossings(tt, xx)
+    return float(tcs[0]) if len(tcs) else None
+
+
+def transition_times(t, x, tc, zero, one, ui=UI):
+    """Mean 20-80 % rise and fall times (s) of x about the crossings tc of the middle level.
+
+    Each edge is taken from its 20 % (80 % falling) point within half a UI before the crossing to its
+    80 % (20 %) point within half a UI after it; an edge that does not reach both levels there (a
+    short bit after a long run) is left out. Raises SamplerError if no edge of a kind is found.
+    """
+    lo, hi = zero + 0.2 * (one - zero), zero + 0.8 * (one - zero)
+    rises, falls = [], []
+    for tx in tc:
+        k = np.searchsorted(t, tx)
+        if k <= 0 or k >= len(t):
+            continue
+        rising = x[k] > x[k - 1]
+        a, b = (lo, hi) if rising else (hi, lo)
+        # the last pass of the start level before the crossing, the first of the end level after
+        m = (t >= tx - 0.5 * ui) & (t <= tx)
+        before = crossings(t[m], x[m] - a)
+        t_a = float(before[-1]) if len(before) else None
+        t_b = _level_time(t, x, tx, tx + 0.5 * ui, b)
+        if t_a is None or t_b is None:
+            continue
+        (rises if rising else falls).append(t_b - t_a)
+    if not rises or not falls:
+        raise SamplerError(f"no whole 20-80 % edge found ({len(rises)} rising, {len(falls)} falling)")
+    return float(np.mean(rises)), float(np.mean(falls))
 
 
 def words(bits):

@@ -50,17 +50,18 @@ def inline(deck_path):
     return out
 
 
-def build(deck_path, corner, params=None, temp=None, vdd=None, blocks=None):
+def build(deck_path, corner, params=None, temp=None, vdd=None, blocks=None, res=None, cap=None):
     lines = inline(deck_path)
     title, body = lines[0], lines[1:]
-    head = _corner.header(corner, temp=temp, vdd=vdd, params=params)
+    head = _corner.header(corner, temp=temp, vdd=vdd, params=params, res=res, cap=cap)
     inc = "".join(f".include {f}\n" for f in (block_files() if blocks is None else blocks))
     return f"{title}\n{head}{inc}" + "\n".join(body) + "\n"
 
 
-def run(deck_path, corner, out, params=None, temp=None, vdd=None, blocks=None, env=None):
+def run(deck_path, corner, out, params=None, temp=None, vdd=None, blocks=None, env=None,
+        res=None, cap=None):
     os.makedirs(out, exist_ok=True)
-    text = build(deck_path, corner, params, temp, vdd, blocks)
+    text = build(deck_path, corner, params, temp, vdd, blocks, res=res, cap=cap)
     run_sp = os.path.join(out, "run.sp")
     with open(run_sp, "w") as fh:
         fh.write(text)
@@ -69,6 +70,10 @@ def run(deck_path, corner, out, params=None, temp=None, vdd=None, blocks=None, e
     e = dict(os.environ)
     e.update(env or {})
     e["SPICE_USERINIT_DIR"] = out
+    # the run's own folder as the temporary folder: Make exports command-line variables such as
+    # TEMP to its recipes (design review R11), and tools read TMPDIR, TMP and TEMP as folders
+    for k in ("TMPDIR", "TMP", "TEMP"):
+        e[k] = os.path.abspath(out)
     log = os.path.join(out, "run.log")
     with open(log, "w") as fh:
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=fh,

@@ -17,6 +17,19 @@ class SimError(RuntimeError):
     pass
 
 
+def tool_env(folder):
+    """The environment for Icarus: its temporary folder is `folder`, whatever TMPDIR, TMP and TEMP say.
+
+    iverilog writes its temporary files into $TMP, $TMPDIR or $TEMP; Make exports command-line
+    variables to its recipes, so `make lane TEMP=85` once sent them into a folder named 85 (design
+    review R11). The run folder is a real, writable folder of the run's own.
+    """
+    env = dict(os.environ)
+    for k in ("TMPDIR", "TMP", "TEMP"):
+        env[k] = str(folder)
+    return env
+
+
 def build_root():
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl")
     base.mkdir(parents=True, exist_ok=True)
@@ -39,12 +52,12 @@ def run(top, sources, plusargs, files=None, keep=False):
         srcs = [str(RTL / s) for s in sources]
         comp = subprocess.run(
             ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(work / "sim.vvp")] + srcs,
-            cwd=work, capture_output=True, text=True)
+            cwd=work, capture_output=True, text=True, env=tool_env(work))
         if comp.returncode != 0:
             raise SimError(f"iverilog failed ({comp.returncode}):\n{comp.stdout}{comp.stderr}")
         args = [a.replace("@", str(work) + "/", 1) if "=@" in a else a for a in plusargs]
         sim = subprocess.run(["vvp", "-N", str(work / "sim.vvp")] + args,
-                             cwd=work, capture_output=True, text=True)
+                             cwd=work, capture_output=True, text=True, env=tool_env(work))
         out = sim.stdout + sim.stderr
         if sim.returncode != 0 or "FATAL" in out or "$finish called" not in out:
             raise SimError(f"vvp failed ({sim.returncode}):\n{out}")

@@ -3,7 +3,11 @@
 * An nfet switch pair steers the tail DAC's current (0 to 18.9 mA) between two 50 ohm
 * res_high_po loads to vdd; the pads, the 50 ohm lines and the far-end terminations sit
 * beyond out_p/out_n. Non-inverting: in_p high -> out_p high (the device whose gate is
-* in_p has its drain on out_n). Inputs come from predrv_deg: high = vdd, low = vdd - 0.5 V.
+* in_p has its drain on out_n). Inputs come from predrv_deg: high = vdd, low = vdd - 0.375 vdd
+* (replica-biased swing, design review R9: 0.641 V at 1.71 V, 0.675 V at 1.8 V, at every resistor
+* corner). The pair is sized below to steer fully with 0.5 V in, so the predriver's swing leaves
+* it 0.14 V or more of margin; the benches that stand in for the predriver (ostage_dc, the dac,
+* glitch and power-up decks) state the levels they use.
 *
 * Loads (design review R10): one res_high_po cannot make 50 ohm (its head alone is about
 * 59 ohm), so each load is 16 parallel segments, w = 5.73 um, l = 12.84 um. From a DC run
