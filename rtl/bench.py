@@ -4,7 +4,8 @@
     failures = N
     tests = N
 
-from the cocotb results files, nothing else on stdout. Builds in $SIGNOFF_DIR if set,
+from the cocotb results files, nothing else on stdout (`bench.py SUITE ...` runs only those
+suites, while working; signoff runs them all). Builds in $SIGNOFF_DIR if set,
 else build/rtl/. Exits non-zero, printing no figures, if a simulator could not build or
 run, a results file is missing or unreadable, or a module reports fewer tests than it
 defines (a check that can't run fails). Exits 0 otherwise, failures or not: the figure
@@ -20,11 +21,21 @@ RTL = Path(__file__).resolve().parent
 TESTS = RTL / "tests"
 SEED = 20240601          # fixed cocotb seed
 
-# (name, HDL sources relative to rtl/, HDL top, cocotb module)
+# vcsel_ctrl and its harness (rtl/tb/tb_vcsel_ctrl.sv)
+CTRL_SOURCES = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "prbs_chk.sv", "tick.sv", "therm.sv",
+                "bringup.sv", "modloop.sv", "regs.sv", "vcsel_ctrl.sv", "tb/th_watch.sv", "tb/tb_vcsel_ctrl.sv"]
+
+# (name, HDL sources relative to rtl/, HDL top, cocotb module[, HDL top's parameters])
 SUITES = [
     ("prbs_gen", ["prbs_pkg.sv", "prbs_gen.sv"], "prbs_gen", "cocotb_prbs_gen"),
     ("gearbox", ["gearbox.sv", "tb/tb_gearbox.sv"], "tb_gearbox", "cocotb_gearbox"),
     ("prbs_chk", ["prbs_pkg.sv", "prbs_chk.sv"], "prbs_chk", "cocotb_prbs_chk"),
+    ("therm", ["tick.sv", "therm.sv", "modloop.sv", "tb/th_watch.sv", "tb/tb_loop.sv"], "tb_loop",
+     "cocotb_therm"),
+    ("bringup", CTRL_SOURCES, "tb_vcsel_ctrl", "cocotb_bringup", {"CHK": 0}),
+    ("regs", CTRL_SOURCES, "tb_vcsel_ctrl", "cocotb_regs", {"CHK": 0}),
+    ("modloop", CTRL_SOURCES, "tb_vcsel_ctrl", "cocotb_modloop", {"CHK": 0}),
+    ("vcsel_ctrl", CTRL_SOURCES, "tb_vcsel_ctrl", "cocotb_vcsel_ctrl", {"CHK": 1}),
 ]
 
 
@@ -48,7 +59,7 @@ def parse_results(path):
     return len(cases), len(failed)
 
 
-def run_suite(runner_cls, base, name, sources, top, module):
+def run_suite(runner_cls, base, name, sources, top, module, params=None):
     work = base / "cocotb" / name
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results.xml"
@@ -56,8 +67,8 @@ def run_suite(runner_cls, base, name, sources, top, module):
         results.unlink()
     runner = runner_cls()
     try:
-        runner.build(sources=[RTL / s for s in sources], hdl_toplevel=top,
-                     build_dir=work, timescale=("1ns", "1ps"), always=True,
+        runner.build(sources=[RTL / s for s in sources], hdl_toplevel=top, includes=[RTL],
+                     build_dir=work, timescale=("1ns", "1ps"), always=True, parameters=params or {},
                      build_args=["-Wall"], log_file=work / "build.log")
         runner.test(test_module=module, hdl_toplevel=top, build_dir=work, test_dir=work,
                     results_xml=str(results), seed=SEED, log_file=work / "sim.log")
@@ -73,16 +84,23 @@ def run_suite(runner_cls, base, name, sources, top, module):
 def main():
     base = Path(os.environ.get("SIGNOFF_DIR") or RTL.parent / "build" / "rtl").resolve()
     base.mkdir(parents=True, exist_ok=True)
-    sys.path[:0] = [str(TESTS), str(RTL)]         # the runner passes sys.path as PYTHONPATH
+    sys.path[:0] = [str(TESTS), str(RTL), str(RTL.parent / "model")]   # the runner passes sys.path as PYTHONPATH
     try:
         from cocotb_tools.runner import get_runner
         runner_cls = type(get_runner("icarus"))
     except Exception as e:   # noqa: BLE001
         print(f"bench.py: cocotb runner unavailable: {e!r}", file=sys.stderr)
         return 2
+    names = sys.argv[1:]               # optional: only these suites (while working)
+    unknown = set(names) - {s[0] for s in SUITES}
+    if unknown:
+        print(f"bench.py: no suite {sorted(unknown)}", file=sys.stderr)
+        return 2
     total = failures = 0
     try:
         for suite in SUITES:
+            if names and suite[0] not in names:
+                continue
             n, f = run_suite(runner_cls, base, *suite)
             print(f"bench.py: {suite[0]}: {n} tests, {f} failed", file=sys.stderr)
             total += n

@@ -1,0 +1,139 @@
+"""Shared helpers of the cocotb tests that drive vcsel_ctrl through rtl/tb/tb_vcsel_ctrl.sv: the
+register map (the logic README, section Register map), reset, bus cycles, and waits on the
+lane's state."""
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, ReadOnly, Timer
+
+# Register map (the logic README, section Register map)
+ID, CTRL, TEMP, CODE, STATE, FLAGS = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
+CHK_ERR_LO, CHK_ERR_HI, CHK_BITS_LO, CHK_BITS_HI = 0x06, 0x07, 0x08, 0x09
+TABLE0, TABLE32 = 0x20, 0x40
+ID_VALUE = 0xBC01
+UNMAPPED = 0xDEAD
+# CTRL fields
+EN, LOOP_EN, CHK_EN = 0x0001, 0x0008, 0x0010
+# FLAGS bits
+TEMP_RANGE, CODE_SAT, BIAS_TIMEOUT, BIAS_LOST, BAD_ADDR = 1, 2, 4, 8, 16
+# STATE codes (bringup)
+OFF, BIAS, DATA, DRIVE, RAMP, RUN, DOWN, STOP, FAULT = range(9)
+STATE_NAMES = ["OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN", "DOWN", "STOP", "FAULT"]
+
+
+def ctrl(enable=0, sel=0, loop=0, chk=0, man=0):
+    return (man << 8) | (chk << 4) | (loop << 3) | (sel << 1) | enable
+
+
+async def start(dut, bias_kill=0):
+    """Clocks run (the harness makes them); reset asserted between edges, released just
+    after a clk100 falling edge (synchronous release)."""
+    dut.clk_stop.value = 0
+    dut.rst_n.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    dut.reg_re.value = 0
+    dut.bias_kill.value = bias_kill
+    dut.flip.value = 0
+    dut.loopback.value = 0
+    await Timer(23, unit="ns")
+    await FallingEdge(dut.clk100)
+    dut.rst_n.value = 1
+    dut._watch0 = _counts(dut)          # the watch's counters run on across the tests of a run
+
+
+async def write(dut, addr, data):
+    await FallingEdge(dut.clk100)
+    dut.reg_addr.value = addr
+    dut.reg_wdata.value = data
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk100)
+    dut.reg_we.value = 0
+
+
+async def read(dut, addr):
+    await FallingEdge(dut.clk100)
+    dut.reg_addr.value = addr
+    dut.reg_re.value = 1
+    await FallingEdge(dut.clk100)
+    dut.reg_re.value = 0
+    return dut.reg_rdata.value.to_unsigned()
+
+
+def state(dut):
+    return int(dut.u_dut.u_bringup.state.value)
+
+
+def code(dut):
+    return dut.u_dut.code.value.to_unsigned()
+
+
+def th(dut):
+    return dut.th.value.to_unsigned()
+
+
+def is_therm(v, n):
+    return v == (1 << n) - 1
+
+
+def now():
+    return cocotb.utils.get_sim_time("ns")
+
+
+async def wait_state(dut, want, limit_us):
+    """Wait until bringup is in state `want` (woken by its changes only); returns the time in
+    ns. Fails after limit_us."""
+    sig = dut.u_dut.u_bringup.state
+    deadline = now() + limit_us * 1000
+    while state(dut) != want:
+        left = deadline - now()
+        assert left > 0, (f"state {STATE_NAMES[want]} not reached in {limit_us} us "
+                          f"(in {STATE_NAMES[state(dut)]}, code {code(dut)})")
+        await First(sig.value_change, Timer(left, unit="ns"))
+    return now()
+
+
+async def bring_up(dut, ctrl_value, limit_us=60):
+    """Write CTRL (with enable) and wait for RUN."""
+    await write(dut, CTRL, ctrl_value | EN)
+    return await wait_state(dut, RUN, limit_us)
+
+
+class StateLog:
+    """Records every state bringup enters, with its time."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.log = [(now(), state(dut))]
+        self.task = cocotb.start_soon(self._run())
+
+    async def _run(self):
+        sig = self.dut.u_dut.u_bringup.state
+        while True:
+            await sig.value_change
+            self.log.append((now(), state(self.dut)))
+
+    def names(self):
+        return [STATE_NAMES[s] for _, s in self.log]
+
+    def stop(self):
+        self.task.cancel()
+
+
+async def wait_code(dut, want, limit_us):
+    """Wait, a microsecond at a time, until the code is `want`."""
+    for _ in range(limit_us):
+        if code(dut) == want:
+            return
+        await Timer(1, unit="us")
+    assert code(dut) == want, f"code {code(dut)} after {limit_us} us, not {want}"
+
+
+def _counts(dut):
+    return {k: int(getattr(dut, k).value) for k in
+            ("th_multi", "th_offtick", "th_notherm", "th_clears", "th_steps")}
+
+
+def watch(dut):
+    """The harness's thermometer counters since this test's reset release."""
+    base = getattr(dut, "_watch0", None) or {}
+    return {k: v - base.get(k, 0) for k, v in _counts(dut).items()}

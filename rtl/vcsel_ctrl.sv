@@ -1,0 +1,97 @@
+// vcsel_ctrl: the lane's logic (the plan, section Logic): host registers, the 1 MHz tick,
+// bring-up, the modulation loop and its thermometer, the PRBS word path to the serializer,
+// and the checker on the bench sampler's words.
+//
+// Clocks: clk100 for everything but the gearbox's output side; clk200 = 2 x clk100 with
+// rising edges aligned (one clock tree). word16 leaves on clk200 (gearbox). chk_word and
+// chk_valid come from the bench sampler on clk100.
+// Reset: rst_n asserts asynchronously in every module (th, bias_en and drv_en go to 0 with no
+// clock); its release is expected synchronous to clk100 (a clk100 edge is a clk200 edge too).
+// Outputs th, bias_en, drv_en, reg_rdata, word16 and irq are flop outputs.
+// CHK = 0 leaves the bench-side checker out (a flow of the product alone): CHK_ERR and
+// CHK_BITS then read 0, and chk_word, chk_valid are not used.
+module vcsel_ctrl #(
+    parameter bit CHK = 1'b1
+) (
+    input  logic         clk100,
+    input  logic         clk200,
+    input  logic         rst_n,
+    input  logic [7:0]   reg_addr,
+    input  logic [15:0]  reg_wdata,
+    input  logic         reg_we,
+    input  logic         reg_re,
+    output logic [15:0]  reg_rdata,
+    output logic [15:0]  word16,
+    output logic [188:0] th,
+    output logic         bias_en,
+    output logic         drv_en,
+    input  logic         bias_ok,
+    input  logic [31:0]  chk_word,
+    input  logic         chk_valid,
+    output logic         irq
+);
+    logic        stb;
+    logic        enable, loop_en, chk_en;
+    logic [1:0]  prbs_sel;
+    logic [7:0]  man_code, code, goal;
+    logic signed [11:0] temp;
+    logic [33*12-1:0] table_q;
+    logic        bias_fault;
+    logic [3:0]  state;
+    logic        data_en, run, to_zero, clr, set_timeout, set_lost, bias_ok_s, at_goal;
+    logic        up, dn, temp_range, code_sat;
+    logic [31:0] gen_word;
+    logic        gen_valid;
+    /* verilator lint_off UNUSEDSIGNAL */   // the serializer takes every word16; bring-up times
+    logic        word16_valid;              // its framing in cycles (DATA), not from this valid
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [31:0] chk_err, chk_bits;
+    logic        chk_locked;
+
+    tick u_tick (.clk(clk100), .rst_n, .stb);
+
+    regs u_regs (
+        .clk(clk100), .rst_n,
+        .reg_addr, .reg_wdata, .reg_we, .reg_re, .reg_rdata,
+        .enable, .prbs_sel, .loop_en, .chk_en, .man_code, .temp, .table_q,
+        .code, .goal, .state, .bias_en, .drv_en, .bias_ok_s, .chk_locked, .chk_err, .chk_bits,
+        .set_temp_range(temp_range), .set_code_sat(code_sat),
+        .set_bias_timeout(set_timeout), .set_bias_lost(set_lost),
+        .bias_fault, .irq
+    );
+
+    bringup u_bringup (
+        .clk(clk100), .rst_n, .stb, .enable,
+        .fault_hold(bias_fault),
+        .bias_ok, .code, .at_goal,
+        .bias_en, .drv_en, .data_en, .run, .to_zero, .clr,
+        .set_timeout, .set_lost, .bias_ok_s, .state
+    );
+
+    modloop u_modloop (
+        .clk(clk100), .rst_n, .run, .to_zero, .loop_en, .man_code, .temp, .table_q, .code,
+        .up, .dn, .goal, .at_goal, .temp_range, .code_sat
+    );
+
+    therm u_therm (.clk(clk100), .rst_n, .stb, .up, .dn, .clr, .th, .code);
+
+    prbs_gen u_gen (.clk(clk100), .rst_n, .en(data_en), .sel(prbs_sel),
+                    .word(gen_word), .valid(gen_valid));
+
+    gearbox u_gearbox (.clk100, .clk200, .rst_n, .in_word(gen_word), .in_valid(gen_valid),
+                       .out_word(word16), .out_valid(word16_valid));
+
+    if (CHK) begin : g_chk
+        prbs_chk u_chk (.clk(clk100), .rst_n, .sel(prbs_sel), .word(chk_word), .valid(chk_valid),
+                        .count_en(chk_en), .errors(chk_err), .checked(chk_bits),
+                        .locked(chk_locked));
+    end else begin : g_no_chk
+        /* verilator lint_off UNUSEDSIGNAL */   // the checker's inputs have no load without it
+        logic unused;
+        assign unused = ^{chk_word, chk_valid, chk_en};
+        /* verilator lint_on UNUSEDSIGNAL */
+        assign chk_err    = '0;
+        assign chk_bits   = '0;
+        assign chk_locked = 1'b0;
+    end
+endmodule
