@@ -84,6 +84,10 @@ def run_suite(runner_cls, base, name, sources, top, module, params=None):
 def main():
     base = Path(os.environ.get("SIGNOFF_DIR") or RTL.parent / "build" / "rtl").resolve()
     base.mkdir(parents=True, exist_ok=True)
+    # Icarus takes TMPDIR, TMP or TEMP as its temporary folder; Make exports command-line variables
+    # such as TEMP to its recipes (design review R11): the build folder stands in for all three
+    for k in ("TMPDIR", "TMP", "TEMP"):
+        os.environ[k] = str(base)
     sys.path[:0] = [str(TESTS), str(RTL), str(RTL.parent / "model")]   # the runner passes sys.path as PYTHONPATH
     try:
         from cocotb_tools.runner import get_runner
