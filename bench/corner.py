@@ -28,9 +28,19 @@ def corner(name):
     return CORNERS[name]
 
 
-def header(name, temp=None, vdd=None, params=None):
-    """SPICE lines that load the kit's models at corner `name`."""
-    fet, res, cap, vdd0, temp0 = corner(name)
+def header(name, temp=None, vdd=None, params=None, res=None, cap=None):
+    """SPICE lines that load the kit's models at corner `name`.
+
+    temp, vdd, res and cap ("nom", "high", "low"), when given, replace the corner's own: a
+    crossing of the corners (bench/crossed.py) keeps the corner's transistor section and moves
+    the rest. Left out, the corner is exactly as the table above has it.
+    """
+    fet, res0, cap0, vdd0, temp0 = corner(name)
+    res = res0 if res is None else res
+    cap = cap0 if cap is None else cap
+    for what, v in (("res", res), ("cap", cap)):
+        if v not in _RESCAP:
+            raise CornerError(f"{what} '{v}' is none of {', '.join(_RESCAP)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CornerError("PDK_ROOT is not set: the sky130A kit is needed")

@@ -13,20 +13,28 @@
 * inside the 25..100 uA window at iref = 100 uA; iref missing reads as A high.
 * bias_en low: MPEN1/MPEN2 pull the PMOS gate lines to vdd and MNSW opens the iref copy branch,
 * so every output current is zero and bias_ok is low.
-* 39 MOSFETs. PMOS mirrors are pfet_01v8_lvt: the standard pfet's |VT| is 0.94 V at ss and
+* 40 MOSFETs. PMOS mirrors are pfet_01v8_lvt: the standard pfet's |VT| is 0.94 V at ss and
 * 1.12 V at ff (sizing tables), which leaves no room for a mirror, its output and the OTA.
 .subckt bias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok
 + vdd vss
 *
-* -- iref side: nfet unit w = 5 l = 2 (12.5 uA, 2.5 uA/um: VGS ~ 0.8 V); L = 2 so that the
-*    0.2..0.3 V of VDS between diode and copies moves iref_dac by < 1 %
-XMNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8
-* copy for iref_dac (100 uA), opened by MNSW when bias_en is low; both diodes' VDS ~ 0.85 V
-XMNCP ncp iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8
+* -- iref side: nfet unit w = 10 l = 4 (12.5 uA, 2.5 uA/um: VGS ~ 0.75 V); L = 4 because the
+*    copy's VDS sits 0.22 V below the diode's at ss, 1.71 V, -40 C (pd2 low: the PMOS diode's
+*    VSG is 1.08 V there) and 0.13 V above it at ff: at L = 2 that cost iref_dac -2.2 % at that
+*    crossing (docs/failures.md), at L = 4 -1.2 %, and +0.8 % at ff
+XMNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=8
+* copy for iref_dac (100 uA), opened by MNSW when bias_en is low
+XMNCP ncp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=8
 XMNSW pd2 bias_en ncp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * comparator sinks: iref/2 at node A, iref/8 at node B
-XMNCA ca iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4
-XMNCB cb iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2
+XMNCA ca iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4
+XMNCB cb iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4
+* node B's own sink, ~1 uA from the OTA's resistor bias (0.42/5 of MNB), present with or without
+* iref: with iref missing and bias_en low no device held node B, and at ss, 1.71 V, -40 C its
+* leakage balance left it at 0.86 V (read as 'I_rep present'), so the filter charged before
+* bias_en and bias_ok rose with bias_en for 400 ns (docs/failures.md). B's threshold becomes
+* iref/8 + 1 uA: I_rep > 27 uA against its 41..64 uA
+XMNCL cb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 * OTA tail, ~12.5 uA from its own resistor bias, not from iref: the replica then ramps at the same
 * speed whatever iref is, and runs without it (node A then reads 'iref missing')
 XRB vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=84
@@ -34,11 +42,12 @@ XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2
 XMNOT ot nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2
 *
 * -- PMOS lvt unit w = 4 l = 1 at 25 uA (6.25 uA/um, VSG ~ 0.9 V); L = 1 for matching
-* iref_dac: diode MPD2 and its 1:1 copy, 4 x (w = 8 l = 2: the unit's density at twice its L,
-* for the 2 % that iref_dac must hold); pin sits at the DAC's diode (~0.8 V),
-* VSD 1.0 V against the diode's 0.9 V
-XMPD2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4
-XMPDAC iref_dac pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4
+* iref_dac: diode MPD2 and its 1:1 copy, 4 x (w = 16 l = 4: the unit's density at four times
+* its L, for the 2 % that iref_dac must hold at every corner and crossing); pin sits at the DAC's
+* diode (~0.8 V), VSD 0.9 V against the diode's 1.08 V at ss, 1.71 V, -40 C (L = 2 gave -0.7 %
+* there, L = 4 about half)
+XMPD2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4
+XMPDAC iref_dac pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4
 XMPEN2 pd2 bias_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 *
 * -- replica: V_ref = 3/5 vdd (five segments w = 1.41 l = 60, 14 kohm each, 26 uA)

@@ -61,11 +61,15 @@ XW15 w15 ck200 r15 rb15 vdd vss dff_tg
 * frame detection
 XFA ck200 ck180 fa fab vdd vss dff_tg
 XFB fa ck180 fb fbb vdd vss dff_tg
-* ld180 = nor(fab, fb): drives 6 TG gates, E and K (about 15 fF); n 0.65 each, p 2 x 1.3 in series
+* ld180 = nor(fab, fb): drives 6 TG gates, E and K (about 15 fF); n 0.65 each, p 2 x 2.6 in series.
+* Its rise is the 2 UI path A (ck180 at 2) -> E (ck0 at 4). With p 2 x 1.3 it reached 75 % of vdd
+* 587-636 ps after the ck180 edge at ss, 1.71 V, -40 C (slow pfets, cold) and E missed it in half
+* the frames (d2 not loaded: 16 errors in the lane there), and 619-650 ps at ss; p 2 x 2.6 gives
+* 250-274 ps at that crossing (docs/failures.md)
 XMn1a ld180 fab vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMn1b ld180 fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMn1c ld180 fab pn1 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMn1d pn1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMn1c ld180 fab pn1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMn1d pn1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * ld180b for the six pfet/nfet TG gates of stream d0: n 0.65 / p 1.3
 XMi1a ld180b ld180 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMi1b ld180b ld180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
