@@ -15,6 +15,8 @@
 * so every output current is zero and bias_ok is low.
 * 40 MOSFETs. PMOS mirrors are pfet_01v8_lvt: the standard pfet's |VT| is 0.94 V at ss and
 * 1.12 V at ff (sizing tables), which leaves no room for a mirror, its output and the OTA.
+* Multiplied MOSFETs carry mult equal to m: the kit's mismatch term divides by sqrt(l*w*mult), and
+* ngspice's instance m does not reach it (docs/failures.md). mult changes nothing else in the model.
 .subckt bias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok
 + vdd vss
 *
@@ -22,12 +24,12 @@
 *    copy's VDS sits 0.22 V below the diode's at ss, 1.71 V, -40 C (pd2 low: the PMOS diode's
 *    VSG is 1.08 V there) and 0.13 V above it at ff: at L = 2 that cost iref_dac -2.2 % at that
 *    crossing (docs/failures.md), at L = 4 -1.2 %, and +0.8 % at ff
-XMNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=8
+XMNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=8 mult=8
 * copy for iref_dac (100 uA), opened by MNSW when bias_en is low
-XMNCP ncp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=8
+XMNCP ncp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=8 mult=8
 XMNSW pd2 bias_en ncp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * comparator sinks: iref/2 at node A, iref/8 at node B
-XMNCA ca iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4
+XMNCA ca iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 mult=4
 XMNCB cb iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4
 * node B's own sink, ~1 uA from the OTA's resistor bias (0.42/5 of MNB), present with or without
 * iref: with iref missing and bias_en low no device held node B, and at ss, 1.71 V, -40 C its
@@ -46,8 +48,8 @@ XMNOT ot nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2
 * its L, for the 2 % that iref_dac must hold at every corner and crossing); pin sits at the DAC's
 * diode (~0.8 V), VSD 0.9 V against the diode's 1.08 V at ss, 1.71 V, -40 C (L = 2 gave -0.7 %
 * there, L = 4 about half)
-XMPD2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4
-XMPDAC iref_dac pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4
+XMPD2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4
+XMPDAC iref_dac pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4
 XMPEN2 pd2 bias_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 *
 * -- replica: V_ref = 3/5 vdd (five segments w = 1.41 l = 60, 14 kohm each, 26 uA)
@@ -68,7 +70,7 @@ XMPL2 pg od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 * gain well below the pole at vfb (21.6 kohm with the OTA's gate); start-up overshoot ~5 %
 XCC pg vfb sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * replica PMOS (2 units, 50 uA) into R_rep
-XMPREP vfb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
+XMPREP vfb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
 XMPEN1 pg bias_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 * R_rep: 24 series units of the CML load resistor (2.85 x 6.64 um, 900 ohm at tt) = 21.6 kohm
 XRR1 vfb rr1 vss sky130_fd_pr__res_high_po w=2.85 l=6.64
@@ -98,15 +100,15 @@ XRR24 rr23 vss vss sky130_fd_pr__res_high_po w=2.85 l=6.64
 *
 * -- outputs: 2 lvt units each (50 uA), same gate line as MPREP; VSD ~ 0.8..1.0 V into the
 * receiving blocks' diodes against MPREP's 0.72 V (V_ref 1.08 V)
-XMPO0 ib_mux pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO1 ib_a1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO2 ib_a2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO3 ib_a3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO4 ib_a4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO5 ib_b1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO6 ib_b2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO7 ib_b3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMPO8 ib_b4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
+XMPO0 ib_mux pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO1 ib_a1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO2 ib_a2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO3 ib_a3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO4 ib_a4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO5 ib_b1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO6 ib_b2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO7 ib_b3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
+XMPO8 ib_b4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2
 *
 * -- replica current comparator: I_rep/2 (one unit) against iref/2 (A) and iref/8 (B)
 XMPA ca pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
