@@ -140,3 +140,168 @@
 - Code-step kick settled slowly (τ ≈ 140 ns): the 2 µm drv_en pass switch added to the diode's
   resistance; a 20 µm switch gives τ ≈ 45 ns. The kick's height (about 110 µA a path at 188→189 at
   ss) is unchanged and is still open: the glitch row is measured by the glitch bench, not built yet.
+
+### logic bench: vcsel_ctrl simulated 20 times slower than planned
+
+- What: the first bring-up test through vcsel_ctrl took 14 s of Icarus for 16 µs of simulated
+  time; a whole 0 → 189 → 0 ramp at 1 MHz would have taken several minutes.
+- Cause: prbs_chk's accumulator helpers (h + 1 and the group ANDs, rebuilt every clk100 cycle
+  in loops of functions) and its 32 × 31 prediction loop cost Icarus about 0.1 to 8 ms a cycle,
+  idle or not; the first thermometer watch also counted 189 bits every cycle.
+- Fix: vcsel_ctrl's CHK parameter (the flow's; CHK = 0 leaves the checker out) builds the
+  suites that need no checker without it; the sampler stand-in feeds the checker only while a
+  test loops back; the watch counts only when th or the code moved; the whole ramp runs on
+  tick, modloop and therm alone at the product's 1 MHz. The logic bench takes about 32 CPU-s.
+
+### pair bench: over its CPU budget in the first cut
+
+- What: the first pair deck (24 bits a path, 27-UI windows, 20 ps print step) took 34 CPU-s a
+  sample (budget 20, the plan's section Benches and CI budget).
+- Cause: the ~850 MOSFETs of two chains, ostage_pair and the bias evaluated at every step (matrix
+  load 14.6 of 20 s), plus 5 s of reading the kit's models and 300 operating-point iterations
+  (plain Newton fails, then gmin stepping).
+- Fix: 16 bits (both edges after runs of 1 to 4), 18-UI windows, a 100 ps print step and
+  `noopiter`: 19.1 CPU-s a sample (20 samples, 381 CPU-s). The coarser step costs about ±0.5 ps of
+  skew against a 5 ps step (one sample: 1.05 against 0.75 ps), well inside the 4 and 8 ps rows.
+
+### ostage_pair: the DACs' gate line vb ripples with the data (design review R17)
+
+- What: at ss, code 160, both paths switching as in the lane, vb moves 4.9 mV pp at the data rate.
+- Cause: each transition swings the tail nodes (0.50 to 0.63 V) and couples through the 378
+  units onto the one diode-held line.
+- Measured (bench/pair_r17.py: bench/pair.sp at ss, 63 PRBS7 bits on both paths, vb as designed
+  against vb held at its operating point by 1 µF, which leaves 0.0004 mV pp; each bit's far-end level
+  at its centre, the two runs compared bit by bit): the first bit after each transition loses 6.5
+  to 11.3 mV a side of the 797 mV amplitude (up to 1.4 %), bits within runs move −1.9 to +2.2 mV;
+  the pattern-dependent amplitude is 13.6 mV pp over the ones (1.7 % of the amplitude; at the laser
+  the same share, about 0.12 mA a side of ±8.6 mA at ss); the mean level moves 5.1 mV (a gain, which
+  the code takes). The eye at the bit centre (least one less greatest zero) is 762.7 mV against
+  767.5 mV with vb held: 4.9 mV (0.6 %).
+- Fix: none needed; bounded at 1.7 % pattern-dependent amplitude and 0.6 % of eye height at ss. The
+  loss falls on the transition bits, which the predriver's peaking puts outermost (848 to 828 mV
+  outer opening), so it narrows the ISI spread more than it closes the eye. A capacitor on vb (for
+  the glitch row) lowers the ripple by C_vb/(C_vb + C); rerun bench/pair_r17.py after one is fitted.
+
+### cml_buf, predrv_deg, bias: kit mismatch of a multiplied instance counts one unit
+
+- What: under signoff's mismatch, 20 instances of `nfet_01v8 w=2.5 l=0.5 m=60` spread their current
+  by 3.1 to 4.4 % (σ, two samples), against 0.40 % for 20 single devices of w = 150.
+- Cause: the kit's mismatch term divides by sqrt(l·w·mult), and ngspice's instance multiplier `m`
+  does not set the subckt's `mult`: each m-instance draws the mismatch of one unit, √m too large
+  (the tails m = 15·m and 60, the pairs m = 2, 4, 8, the bias mirrors m = 2 to 8).
+- Fix: not applied (the blocks are not this bench's): `mult=` equal to `m` beside each MOSFET `m=`
+  gives 0.40 to 0.56 % in the same trial. The pair rows pass either way: with the blocks as they are,
+  skew ≤ 1.38 ps and amplitude mismatch ≤ 0.22 % over 20 samples; with mult added in local copies,
+  ≤ 0.91 ps and ≤ 0.15 % over 10 seeds.
+
+### power-up bench: code 0 read as 63 µA of modulation and 650 µA before the ramp
+
+- What: the first tt run of bench/powerup.sp read 63 µA of modulation in the data bursts at code 0
+  (drv_en high, every DAC unit off) and a laser excursion of 650 µA before the ramp.
+- Cause: each ideal 50 ps predriver edge couples through the output pair's gate-drain capacitance
+  into a spike of about ±0.65 mA, some 50 ps wide, at the laser at any code; the post script's
+  sampling span ran 0.35 ns past the next input edge, into that spike.
+- Fix: the span ends 0.1 ns past the edge (the laser sees it about 0.2 ns later); the predriver
+  sources take 150 ps edges (the predriver's own 90 ps, 20-80 %); the deviation before the ramp is
+  read outside the bursts, and the bursts are judged by their modulation (0.2 to 1.1 µA at code 0).
+
+### power-up bench: trapezoidal ringing in the laser network
+
+- What: between bursts the laser current alternated by ±6 µA from one time point to the next for
+  microseconds; laser_dev_before_ramp_ua read 6.2 µA at tt with no DAC unit on.
+- Cause: numerical: the trapezoidal rule does not damp the ideal LC of the coupling capacitors and
+  the bias tee when the step grows after a burst.
+- Fix: `method=gear` in the deck: 0.015 µA at tt, the modulation figures within 0.5 µA of the
+  trapezoidal run, 157 to 123 CPU-s at tt.
+
+### glitch bench: references one PRBS7 period earlier moved with the start, not with the step
+
+- What: the first glitch deck compared each bit after the code step with the same bit one PRBS7
+  period (127 bits) earlier at the old code; at tt it read kicks of 158 and 214 µA at 188 ↔ 189, and
+  in the static part of a run at code 189 a one fell by about 250 µA and a zero rose by 150 µA from
+  one period to the next.
+- Cause: the balanced operating point (design review R2) holds the output pairs' common source at
+  0.54 V (tt); the data lift it to about 0.68 V mean, and through the 378 units this lifts vb by about
+  5 mV, which recovers over about 100 ns, as a kick does. The coupling network and the tee add a drift
+  of 7 to 12 µA a period after the start (PRBS7's extra one).
+- Fix: four runs a step pair with the same data and start (step up, step down, static at each code),
+  each compared bit against the same bit of both static runs, so the start's recovery cancels; the
+  runs shrank from 57 to 21 ns (12 runs: 476 to 520 CPU-s a corner, outside signoff).
+
+### glitch bench: device bypass made part of the kick
+
+- What: with the lane's `.option klu bypass=1` the kick at ss, 127 → 128 read 49.5 µA, and vb of the
+  two static runs differed by up to 80 µV from one run to the other.
+- Cause: device bypass keeps a device's last evaluation while its terminals move less than a tolerance;
+  the 756 DAC devices see sub-millivolt moves of vb, and the kick itself is 0.4 mV on vb.
+- Fix: bypass off in the glitch deck: 32 µA (34 µA with bypass on and reltol 1e-4), for about a
+  quarter more CPU time. Benches that resolve tens of µA between two transients may want the same check.
+
+### ser16to4: stream d2 not loaded at ss, 1.71 V, −40 °C (crossed corners)
+
+- What: the lane at ss transistors, 1.71 V, −40 °C, resistors and capacitors high (crossing X1 of
+  docs/crossed-corners.md) gave 16 bit errors in 128 and 4.1 % mean laser current off bias, with an
+  open eye (789 mV); six bits of stream d2 were wrong. The walking-one passed there.
+- Cause: ld180 = nor(fab, fb) rose through two series 1.3 µm pfets into about 15 fF and reached 75 %
+  of vdd 587–636 ps after the ck180 edge, while flop E (ck0) samples it 625 ps after that edge (the
+  2 UI path A → E): E missed it in half the frames and d2 shifted in place of loading. At ss it was
+  619–650 ps: met with no margin.
+- Fix: the NOR's pfets 2 × 2.6 µm: 250–274 ps at that crossing; the lane there 0 errors, 0.49 % off
+  bias; tests/test_serializer.py passes; walking-one passes at ss, ss_rlow, ff and at the crossings
+  (±150 ps of ck200 skew at X1 and X3).
+
+### bias: bias_ok high for 400 ns with iref missing at ss, 1.71 V, −40 °C (crossed corners)
+
+- What: bench/bias_startup.sp with iref = 0 at that crossing: bias_ok rose with bias_en and stayed
+  high for about 400 ns (row bias_ok_without_iref would fail there).
+- Cause: with iref missing and bias_en low no device drove node B (its sink copies iref, the replica
+  is off); at −40 °C leakage left it at 0.86 V ("replica present") and node A at 0.34 V, so the
+  window read "ok" and charged the filter before bias_en, which gates after the filter.
+- Fix: node B's own sink, a 0.42/2 µm nfet from the OTA's resistor bias (about 1 µA, with or without
+  iref): bias_ok stays at 0 V with iref missing at the crossings and at every locked corner; B's
+  threshold becomes iref/8 + 1 µA against the replica's 41–64 µA.
+
+### bias: iref_dac 2.2 % low at ss, 1.71 V, −40 °C (crossed corners)
+
+- What: 97.84 µA at that crossing; the bias tests hold iref_dac within 2 %.
+- Cause: the PMOS diode's VSG is 1.08 V there, so the nfet copy's VDS sits 0.22 V below its diode's
+  and the PMOS copy's VSD 0.18 V below its own; at L = 2 µm that cost −1.5 % and −0.7 %.
+- Fix: the iref mirrors at L = 4 µm, same densities (nfet unit w = 10, PMOS w = 16): 98.76 µA at the
+  crossing; 99.58 / 100.16 / 99.58 / 100.79 µA at ss / tt / ss_rlow / ff.
+
+### tail_dac: compliance 0.49 V at ss, 1.71 V, −40 °C (crossed corners, open)
+
+- What: bench/tail_dac_dc.sp at code 189 gives a knee of 0.49 V at that crossing against the plan's
+  0.45 V (0.44 V at ss, 0.42 and 0.36 V at the other crossings).
+- Cause: there the unit's switch (gate at vdd, threshold high in the cold) stays in triode up to a
+  tail of 0.75 V, so the source sees the tail less about 20 mV and its current rises about 1 % for each
+  0.1 V up to there (97.0 µA at 0.45 V, 99.96 µA at 0.9 V), while the bench's line over 0.7–0.9 V is
+  flatter. Longer sources (W/L 60/1.5 and 80/2 µm, same W/L) give 0.49 and 0.48 V: not a length effect.
+- Fix: none yet. The tails there are 15.77 mA at code 160 and 18.59 mA at code 189, and the tail node
+  stays at 0.55 V or more while switching; the case stands in signoff/pending with its reason.
+
+### model: the path deck took 297 CPU-s (budget 60)
+
+- What: the first cut of bench/budget_pulse.sp (path A, 24.4 ns) took 297 CPU-s at tt; the budget
+  bench may take 60 CPU-s, and agreement 300 with the lane deck alone at 250 to 300.
+- Cause: `tran 2p` held the time step at 2 ps over the whole run, and an explicit `op` before the
+  transient solved the operating point twice (each about 11 s with KLU on this deck).
+- Fix: `tran 20p` (the step stays under truncation-error control; the eye moved 0.2 %), the op read
+  from the transient's first point, 60 bits (18.75 ns), and a .noise sweep of 10 points a decade:
+  about 31 CPU-s for the transient and 15 for the noise deck (43 to 54 CPU-s a budget run).
+
+### model: eye 4 to 6.5 % under the lane's (isolated edges, a static-data start)
+
+- What: the first model (path A alone with path B quiet, its pulse from a rising and a falling edge
+  after runs of 16 bits, the run starting from a static-data op) gave a PRBS7 eye of 706 mV at tt
+  against the lane's 755 mV; 4.4 to 5.6 % under the lane at ss, ss_rlow and ff.
+- Cause: not the junction, line and laser: the same model on the behavioural driver agrees with the
+  behavioural lane within 0.3 %. The tail DACs: after a start with the pairs balanced (as the lane's
+  op holds the mux), their current under data runs about 7 % above the op's (path A 17.06 mA at
+  code 160, tt, against 15.81 mA at the op; the same with device bypass off) through the run; after
+  a static-data start it stays near 16.0 mA. The lane starts balanced.
+- Fix: the path deck starts balanced as the lane does, both chains take the input, and the pulse is
+  fitted by least squares to path A's far end under 56 bits of PRBS7 (checked on 11 bits left out of
+  the fit, within 2 % of the swing): 0.2 to 1.8 % from the lane at the four corners. The DAC's
+  data-dependent current itself is left to the DAC's owner (the dac bench's operating points cannot
+  see it).
