@@ -1,0 +1,212 @@
+"""After a glitch run (bench/glitch.sp): the code-step kick at the laser, the ramp term and overshoot_ua.
+
+    python3 bench/glitch_post.py [RUN_DIR]     (default $SIGNOFF_DIR, else .)
+
+Reads glitch_<code>_<up|dn|st>.dat (the deck's wrdata) in the run folder. For each pair c <-> c + 1 of
+design review R6 (0-1, 127-128, 188-189) the deck ran four transients with the same data and the same
+balanced start: U starts at c and steps up, D starts at c + 1 and steps down, both at the same time; S_c
+and S_c+1 stay at their codes.
+
+Kick (design review R13). The laser current less its 14 mA bias is sampled at the eye centre, found
+from the crossings of S_c+1 (the modulated one at 0-1). Each of the 48 bits from the step is set against
+the same bit at the old code and at the new code, both from the static runs; a bit's excess is how far
+it lies outside the span of those two levels, and a step's kick is its largest excess. ISI moves a bit
+and both its references alike, so it is not counted; so does the slow recovery of vb and of the
+coupling network from the balanced start, which all four runs share (each scales with the code, and a
+mix of the two codes' responses stays inside their span).
+
+Ramp (design review R14). bench/glitch_ramp.sp (no transistors) is run once a pair in RUN_DIR/ramp_<c>:
+the four outputs as ideal sources of their per-code DC levels, read from the operating points of the
+pair's two static runs (first point of each transient, balanced inputs: mean of the four outputs), behind
+rout = |dv| / 50 uA, stepped by one code once a microsecond for 16 ticks. Its largest |i(vlas) - bias|
+is the ramp term; a ramp down is the same with the sign turned.
+
+Prints kick_<from>_<to>_ua for the six steps, ramp_<c>_<c+1>_ua, dv_<c>_<c+1>_mv, rout_<c>_<c+1>_ohm,
+code_step_<c>_<c+1>_ua (the mean step of the ones' level in the compared bits, for scale), and
+overshoot_ua = the largest kick + ramp term of its pair over the six steps, as 'name = number' lines.
+The ramp term is its largest value over the whole ramp, though at a tick it is still near its least
+(the tee's response peaks about 0.45 us after each tick, when a kick has long decayed): the sum is an
+upper bound. Exits 1 when any can't be made (a missing or short waveform, no crossings, a
+failed ramp run).
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import sampler  # noqa: E402
+
+UI = 312.5e-12
+T0 = 0.5e-9            # first bit at the predriver input (bench/glitch_inputs.py)
+KTH = 24               # the stepped line moves at bit KTH (bench/glitch.sp: kth)
+NWIN = 48              # compared bit slots from the step
+SETTLE = 8             # bit slots after the start that the eye centre leaves out
+I_BIAS = 14e-3         # bench/laser.inc
+I_CODE_SIDE = 50e-6    # one code: 100 uA of tail, half of it in each load at balanced data
+PAIRS = (0, 127, 188)
+COLS = ["time", "i(vlas)", "v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)", "v(xop.vb)", "v(vpwr)"]
+
+
+class GlitchError(RuntimeError):
+    pass
+
+
+def t_step():
+    return T0 + KTH * UI
+
+
+def load(path):
+    """Columns of one run's waveform file, by lower-case vector name."""
+    if not os.path.exists(path):
+        raise GlitchError(f"no waveform {path}: the simulation did not finish")
+    with open(path) as fh:
+        names = [n.lower() for n in fh.readline().split()]
+    missing = [c for c in COLS if c not in names]
+    if missing:
+        raise GlitchError(f"{os.path.basename(path)} lacks {missing} (has {names})")
+    try:
+        d = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise GlitchError(f"{os.path.basename(path)}: unreadable ({e})")
+    if d.shape[0] < 10 or d.shape[1] != len(names):
+        raise GlitchError(f"{os.path.basename(path)}: {d.shape[0]} rows of {d.shape[1]} columns")
+    return {n: d[:, k] for k, n in enumerate(names)}
+
+
+def eye_phase(t, x, t_from, t_to):
+    """Mean crossing phase (in UI, from t = 0) of x about 0 between t_from and t_to."""
+    tc = sampler.crossings(np.asarray(t, float), np.asarray(x, float))
+    tc = tc[(tc >= t_from) & (tc <= t_to)]
+    if len(tc) < 8:
+        raise GlitchError(f"only {len(tc)} crossings of the bias level before the step: "
+                          "the laser is not modulated")
+    ph = (tc / UI) % 1.0
+    return float((np.angle(np.mean(np.exp(2j * np.pi * ph))) / (2 * np.pi)) % 1.0)
+
+
+def slots(phase, t_end):
+    """Eye-centre times of bit slots 0, 1, ... up to t_end (slot n starts at (n + phase) UI)."""
+    n = int((t_end / UI) - phase - 0.5)
+    return (np.arange(n) + phase + 0.5) * UI
+
+
+def step_kick(x_run, x_old, x_new, win):
+    """A step's kick: the largest excess of the run's bits in `win` beyond the span of their references.
+
+    x_run: the stepping run's levels per bit slot (uA); x_old, x_new: the static runs at the old and
+    the new code, same slots; win: the compared slots. Returns (kick, excess per compared bit).
+    """
+    win = np.asarray(win)
+    if len(win) == 0:
+        raise GlitchError("no compared bits")
+    if win.max() >= min(len(x_run), len(x_old), len(x_new)):
+        raise GlitchError("the run ends before the last compared bit")
+    old, new, x = x_old[win], x_new[win], x_run[win]
+    hi, lo = np.maximum(old, new), np.minimum(old, new)
+    excess = np.maximum(np.maximum(x - hi, lo - x), 0.0)
+    return float(excess.max()), excess
+
+
+def pair_levels(run_dir, c):
+    """The pair's four runs, eye phase, levels (uA) at the bit slots and the compared slots."""
+    runs = {k: load(os.path.join(run_dir, f"glitch_{k}.dat"))
+            for k in (f"{c}_up", f"{c + 1}_dn", f"{c}_st", f"{c + 1}_st")}
+    ts = t_step()
+    t_end = min(r["time"][-1] for r in runs.values())
+    if t_end < ts + (NWIN + 1) * UI:
+        raise GlitchError(f"pair {c}: a run ends at {t_end * 1e9:.3f} ns, before the last "
+                          f"compared bit ({(ts + (NWIN + 1) * UI) * 1e9:.3f} ns)")
+    ref = runs[f"{c + 1}_st"]
+    ph = eye_phase(ref["time"], ref["i(vlas)"] - I_BIAS, T0 + SETTLE * UI, t_end)
+    cen = slots(ph, t_end)
+    x = {k: np.interp(cen, r["time"], r["i(vlas)"] - I_BIAS) * 1e6 for k, r in runs.items()}
+    win = np.nonzero(cen >= ts)[0][:NWIN]
+    if len(win) < NWIN:
+        raise GlitchError(f"pair {c}: {len(win)} compared bits of {NWIN}")
+    return runs, ph, x, win
+
+
+def op_level(run):
+    """Mean DC level of the four outputs at the run's operating point (balanced inputs)."""
+    return float(np.mean([run[k][0] for k in ("v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)")]))
+
+
+def ramp_term(run_dir, c, vbal, dv):
+    """Largest |laser current - bias| (uA) of the passive ramp deck with this pair's per-code step."""
+    rout = abs(dv) / I_CODE_SIDE
+    out = os.path.join(run_dir, f"ramp_{c}")
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(HERE, "glitch_ramp.sp")) as fh:
+        lines = fh.read().splitlines()
+    body = []
+    for ln in lines[1:]:
+        m = re.match(r"^\s*\.include\s+(\S+)", ln, re.I)
+        if m:
+            ln = ".include " + os.path.normpath(os.path.join(HERE, m.group(1)))
+        body.append(ln)
+    text = (lines[0] + "\n" + f".param vbal={vbal:.9g} dv={dv:.9g} rout={rout:.9g}\n"
+            + "\n".join(body) + "\n")
+    with open(os.path.join(out, "ramp.sp"), "w") as fh:
+        fh.write(text)
+    env = dict(os.environ)
+    env["SPICE_USERINIT_DIR"] = out
+    with open(os.path.join(out, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\n")
+    with open(os.path.join(out, "ramp.log"), "w") as fh:
+        p = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=out, stdout=fh,
+                           stderr=subprocess.STDOUT, env=env)
+    if p.returncode != 0:
+        raise GlitchError(f"the ramp deck failed (ngspice exit {p.returncode}); see {out}/ramp.log")
+    path = os.path.join(out, "ramp.dat")
+    if not os.path.exists(path):
+        raise GlitchError(f"the ramp deck wrote no {path}")
+    r = np.loadtxt(path, skiprows=1, ndmin=2)
+    if r.shape[0] < 100 or r[-1, 0] < 23e-6:
+        raise GlitchError(f"the ramp deck stopped at {r[-1, 0] * 1e6:.2f} us")
+    return float(np.abs(r[:, 1] - I_BIAS).max() * 1e6), rout
+
+
+def figures(run_dir, ramp=True):
+    f = {}
+    steps = []
+    for c in PAIRS:
+        runs, ph, x, win = pair_levels(run_dir, c)
+        lo, hi = x[f"{c}_st"], x[f"{c + 1}_st"]
+        f[f"kick_{c}_{c + 1}_ua"] = step_kick(x[f"{c}_up"], lo, hi, win)[0]
+        f[f"kick_{c + 1}_{c}_ua"] = step_kick(x[f"{c + 1}_dn"], hi, lo, win)[0]
+        ones = hi[win] > 0
+        f[f"code_step_{c}_{c + 1}_ua"] = float(np.mean(hi[win][ones] - lo[win][ones]))
+        v0, v1 = op_level(runs[f"{c}_st"]), op_level(runs[f"{c + 1}_st"])
+        dv = v1 - v0
+        f[f"dv_{c}_{c + 1}_mv"] = dv * 1e3
+        if ramp:
+            if not dv < 0:
+                raise GlitchError(f"pair {c}: the outputs' DC level did not fall with the code "
+                                  f"({v0:.6f} V at {c}, {v1:.6f} V at {c + 1})")
+            r, rout = ramp_term(run_dir, c, v0, dv)
+            f[f"ramp_{c}_{c + 1}_ua"] = r
+            f[f"rout_{c}_{c + 1}_ohm"] = rout
+        else:
+            r = 0.0
+        steps += [f[f"kick_{c}_{c + 1}_ua"] + r, f[f"kick_{c + 1}_{c}_ua"] + r]
+    f["overshoot_ua"] = max(steps)
+    return f
+
+
+def main():
+    run_dir = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        f = figures(run_dir)
+    except (GlitchError, sampler.SamplerError, OSError, ValueError) as ex:
+        print(f"glitch post: {ex}", file=sys.stderr)
+        sys.exit(1)
+    for k, v in f.items():
+        print(f"{k} = {v:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+"""The glitch bench's comparison (bench/glitch_post.py; design review R13): on a synthetic run
+(tests/cases/glitch_synth.py) it must find a known kick, must not count ISI (the ones spread by 0.8 mA)
+or the start's slow recovery, and must refuse bad input. The ramp deck is not run here (it needs ngspice);
+the figures come from the comparison alone. Also: the bench's generated sources are current."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+import glitch_post as gp  # noqa: E402
+import glitch_synth  # noqa: E402
+
+STEPS = ["kick_0_1_ua", "kick_1_0_ua", "kick_127_128_ua", "kick_128_127_ua",
+         "kick_188_189_ua", "kick_189_188_ua"]
+
+
+def test_finds_a_kick_and_counts_no_isi(tmp_path):
+    glitch_synth.write(str(tmp_path), isi=800.0, drift=10.0,
+                       kicks={"188_up": 60.0, "128_dn": 40.0}, tau=100e-9)
+    f = gp.figures(str(tmp_path), ramp=False)
+    # the kicks: their first bit is 3 bits after the step, so exp(-0 / tau) there
+    assert f["kick_188_189_ua"] == pytest.approx(60.0, abs=1.0)
+    assert f["kick_128_127_ua"] == pytest.approx(40.0, abs=1.0)
+    # steps with ISI, the code step and the drift but no kick: nothing counted
+    for k in ("kick_0_1_ua", "kick_1_0_ua", "kick_127_128_ua", "kick_189_188_ua"):
+        assert f[k] < 1.0, (k, f[k])
+    assert f["code_step_188_189_ua"] == pytest.approx(50.0, abs=8.0)
+    assert f["overshoot_ua"] == pytest.approx(60.0, abs=1.0)
+    assert f["dv_188_189_mv"] == pytest.approx(-2.9, abs=1e-3)
+
+
+def test_isi_against_one_end_value_would_count(tmp_path):
+    """The same run read the naive way (each bit against one end level) reports the ISI spread."""
+    glitch_synth.write(str(tmp_path), isi=800.0, drift=0.0, kicks={})
+    _, _, x, win = gp.pair_levels(str(tmp_path), 127)
+    xu = x["127_up"]
+    ones = xu[win][xu[win] > 0]
+    assert ones.max() - ones.min() > 500.0
+    assert gp.step_kick(xu, x["127_st"], x["128_st"], win)[0] < 1.0
+
+
+def test_bad_input(tmp_path):
+    glitch_synth.write(str(tmp_path), kicks={})
+    # a missing run: main exits 1 and says which
+    os.remove(tmp_path / "glitch_127_up.dat")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "glitch_post.py"), str(tmp_path)],
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and "glitch_127_up.dat" in p.stderr
+    assert "overshoot_ua" not in p.stdout
+    # a run that stopped early
+    glitch_synth.write(str(tmp_path), kicks={})
+    path = tmp_path / "glitch_188_up.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(gp.GlitchError, match="before the last compared bit"):
+        gp.figures(str(tmp_path), ramp=False)
+    # a run without the laser current
+    glitch_synth.write(str(tmp_path), kicks={})
+    path = tmp_path / "glitch_0_up.dat"
+    lines = path.read_text().splitlines()
+    path.write_text(lines[0].replace("i(vlas)", "i(vx)") + "\n" + "\n".join(lines[1:]) + "\n")
+    with pytest.raises(gp.GlitchError, match="lacks"):
+        gp.figures(str(tmp_path), ramp=False)
+    # no modulation where the eye centre is found (static code 1 run flat): no crossings
+    glitch_synth.write(str(tmp_path), kicks={})
+    path = tmp_path / "glitch_1_st.dat"
+    d = np.loadtxt(path, skiprows=1)
+    d[:, 1] = gp.I_BIAS + 1e-6
+    with open(path, "w") as fh:
+        fh.write(" " + " ".join(glitch_synth.HEADER.split()) + "\n")
+        np.savetxt(fh, d, fmt="%.10e")
+    with pytest.raises(gp.GlitchError, match="crossings"):
+        gp.figures(str(tmp_path), ramp=False)
+
+
+def test_generated_sources_current():
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "glitch_inputs.py"), "--check"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
