@@ -1,7 +1,8 @@
 # botvcsel: a 3.2 Gb/s NRZ VCSEL driver lane on SKY130.
 #   make lane [CORNER=tt] [TEMP=<corner's>] [MOD_CODE=160]   the transistor lane at one corner
 #   make test                                              the project's tests and signoff
-# Other targets: inputs tables channel logic lane-ideal; not built yet: tracking budget layout datasheet.
+#   make budget [CORNER=tt] [MOD_CODE=160]                  the model's peak-distortion eye and budget tables
+# Other targets: inputs tables table channel logic lane-ideal; not built yet: tracking layout datasheet.
 
 PYTHON ?= python3
 CORNER ?= tt
@@ -12,7 +13,7 @@ MOD_CODE ?= 160
 # run with their own run folder as the temporary folder (rtl/simrun.py, bench/spicerun.py).
 unexport TEMP TMP
 
-.PHONY: lane lane-ideal inputs tables channel logic test pytest signoff tracking budget layout datasheet
+.PHONY: lane lane-ideal budget inputs tables table channel logic test pytest signoff tracking layout datasheet
 
 lane: inputs
 	$(PYTHON) bench/lane.py --corner $(CORNER) --temp "$(TEMP)" --mod-code $(MOD_CODE)
@@ -24,8 +25,17 @@ lane-ideal: inputs
 inputs:
 	$(PYTHON) bench/make_inputs.py
 
+# The model's pulse responses simulated at the corner, then its peak-distortion eye, the voltage and
+# timing budgets, the bathtub and the skew tolerance (model/budget.py)
+budget:
+	$(PYTHON) model/budget.py --corner $(CORNER) --mod-code $(MOD_CODE)
+
 tables:
 	$(PYTHON) sizing/gmid.py
+
+# The modulation loop's temperature table from the model's eta(T) (rtl/table_init.svh, generated)
+table:
+	$(PYTHON) rtl/gen_table.py
 
 channel:
 	$(PYTHON) channel/make_channel.py
@@ -48,5 +58,5 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make test: signoff did not end in PASS or OPEN" >&2; exit 1; }
 
-tracking budget layout datasheet:
+tracking layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2

@@ -6,7 +6,8 @@ work is run from the project root as a user types it:
 
 - `make lane CORNER=ss TEMP=85` runs to the end (the transistor lane at ss, 85 C: about 250 CPU-s) and
   prints the bit errors over the checked bits, the eye, and where each figure comes from;
-- `make budget` prints the peak-distortion eye and the voltage and timing budget;
+- `make budget` prints the peak-distortion eye and the voltage and timing budget from the pulse
+  responses it simulates at the corner (tt by default: about 40 CPU-s);
 - `make tracking TSTART=-40 TEND=85`, `make layout` and `make datasheet` are not built yet (they stand
   in signoff/pending): each says so and exits 2, which these tests hold until they are built.
 """
@@ -35,6 +36,17 @@ def test_make_lane_ss_85_as_written():
         assert re.search(rf"^\s+{name}\s", out, re.M), f"'{name}' missing:\n{out}"
     # each figure says which netlist it comes from
     assert out.count("[schematic]") + out.count("[extracted") >= 6, out
+
+
+def test_make_budget_as_written():
+    p = sh("make budget")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    out = p.stdout
+    assert "budget at tt" in out, out
+    assert re.search(r"^peak-distortion eye at the laser: \d+ mV, [\d.]+ UI", out, re.M), out
+    assert "voltage budget at the laser" in out and "timing budget" in out, out
+    assert re.search(r"^\s+eye height at 1e-12\s+\d", out, re.M), out
+    assert re.search(r"^\s+eye width at 1e-12 \(bathtub", out, re.M), out
 
 
 def test_make_tracking_as_written_not_built_yet():

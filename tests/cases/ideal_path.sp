@@ -1,0 +1,30 @@
+ideal path for the model's test: the behavioural driver of bench/lane_ideal.sp into one matched line
+* tests/test_model.py: the model fits its pulse here and predicts the behavioural lane's eye.
+* One path of bench/lane_ideal.sp (50 ohm loads, 0.55 pF a side, ideal current steering of
+* mod_code x 100 uA, 30 ps RC on the bit line) into its 50 ohm line, matched at the far end as
+* bench/budget_path.inc does; the bit line v(bit) (+-1, 0 balanced) comes from ideal_bits.inc, which
+* the test writes from the budget deck's symbols.
+.include ../../channel/channel.sp
+.include ideal_bits.inc
+.param itail={mod_code*100u}
+vsupo vpo 0 {vdd}
+Rbit bit bitf 1k
+Cbit bitf 0 30f
+RAp vpo padA_p 50
+RAn vpo padA_n 50
+CAp padA_p 0 0.55p
+CAn padA_n 0 0.55p
+BAp padA_p 0 I = {itail}*(1 - v(bitf))/2
+BAn padA_n 0 I = {itail}*(1 + v(bitf))/2
+xchAp padA_p farA_p 0 line50
+xchAn padA_n farA_n 0 line50
+RfarAp farA_p cmA 50
+RfarAn farA_n cmA 50
+CcmA cmA 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 18.75n
+wrdata budget_pulse.dat v(farA_p) v(farA_n) v(padA_p) v(padA_n) i(vsupo) v(vpo)
+.endc
+.end

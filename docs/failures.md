@@ -139,7 +139,8 @@
   24 µm (1.6 to 1.9 ns).
 - Code-step kick settled slowly (τ ≈ 140 ns): the 2 µm drv_en pass switch added to the diode's
   resistance; a 20 µm switch gives τ ≈ 45 ns. The kick's height (about 110 µA a path at 188→189 at
-  ss) is unchanged and is still open: the glitch row is measured by the glitch bench, not built yet.
+  ss) is unchanged; at the laser the glitch bench reads it as 45.8 µA at ss and 51.1 µA at ff
+  (188→189), 78.5 µA at most with the ramp's excursion added (row code_step_glitch, limit 100 µA).
 
 ### logic bench: vcsel_ctrl simulated 20 times slower than planned
 
@@ -305,3 +306,23 @@
   the fit, within 2 % of the swing): 0.2 to 1.8 % from the lane at the four corners. The DAC's
   data-dependent current itself is left to the DAC's owner (the dac bench's operating points cannot
   see it).
+
+### dac bench: DC sweep restarts
+
+- What: the first dac deck (operating points of ostage_pair, pads, the channel's line50 and line25
+  ladders and the laser in band; design review R12) restarted nearly every code of its DC sweep with
+  dynamic gmin stepping: about 1,400 Newton iterations a point, 5 minutes for one polarity at ss
+  (budget 150 CPU-s a run). An `alter` and `op` a code and polarity was no way out: each `op` starts
+  from scratch, about 5 s each, 366 of them.
+- Cause: two. (1) The ladders' inductors in a DC sweep: with any ladder in the deck every point
+  restarted; with 1 ohm stand-ins, few did. (2) ngspice's DC sweep starts each point's first Newton
+  pass from device states extrapolated from the last two points, and each code step switches a
+  different DAC unit: the unit switched last is predicted to jump again, the new one not to move.
+  The laser diode in the loop is needed for the failure (a 4 ohm stand-in converged); tolerances
+  (reltol to 1e-2, abstol, vntol), itl2 (3 to 200), pivrel 0.1 and 0.5, bypass, noopiter, the
+  sweep's direction and ramped thermometer lines (2 or 4 sub-steps a code, worse) did not cure it.
+- Fix: the lines as their DC forms (bench/dac_lines.inc, generated from channel/channel.sp and
+  checked by tests/test_dac.py: line50 is 2 ohm at DC, line25 a short), which is exact for
+  operating points. The predictor's restarts remain at 20 (ss) and 35 (ss_rlow) of the 300 points
+  and take most of the run: about 95 and 118 CPU-s (signoff sim, one core), inside the 150 budget.
+  Open: a deck without them would take about 30 CPU-s.
