@@ -190,8 +190,8 @@
 - Cause: the kit's mismatch term divides by sqrt(l·w·mult), and ngspice's instance multiplier `m`
   does not set the subckt's `mult`: each m-instance draws the mismatch of one unit, √m too large
   (the tails m = 15·m and 60, the pairs m = 2, 4, 8, the bias mirrors m = 2 to 8).
-- Fix: not applied (the blocks are not this bench's): `mult=` equal to `m` beside each MOSFET `m=`
-  gives 0.40 to 0.56 % in the same trial. The pair rows pass either way: with the blocks as they are,
+- Fix: `mult=` equal to `m` beside each multiplied MOSFET of cml_buf, predrv_deg and bias (applied
+  after the pair bench was built; it changes only the mismatch term): 0.40 to 0.56 % in the same trial. The pair rows pass either way: with the blocks as they are,
   skew ≤ 1.38 ps and amplitude mismatch ≤ 0.22 % over 20 samples; with mult added in local copies,
   ≤ 0.91 ps and ≤ 0.15 % over 10 seeds.
 
@@ -326,3 +326,28 @@
   operating points. The predictor's restarts remain at 20 (ss) and 35 (ss_rlow) of the 300 points
   and take most of the run: about 95 and 118 CPU-s (signoff sim, one core), inside the 150 budget.
   Open: a deck without them would take about 30 CPU-s.
+
+### lane: the tails run 6 to 10 % above their operating point through the counted bits (open)
+
+- What: after the lane's balanced start (design review R2), path A's tail at code 160 reads 15.81 mA
+  at the operating point and 17.06 mA averaged under data at tt (ss 15.59 → 16.59, ss_rlow 15.61 →
+  16.70, ff 16.04 → 17.60 mA; the budget bench prints tail_ma and tail_data_ma). The lane's eyes,
+  laser currents and power are measured in that state, so they read up to that much above a steady
+  state under long data; the model's agreement compares like with like (the same start).
+- Cause: the data lift the output pairs' common source from about 0.64 to 0.72 V; through the 378
+  units' capacitances that lifts the DACs' shared gate line vb by a few mV, and the one 1:1 diode at
+  100 µA restores vb with a time constant of about 90 ns in ostage_pair, longer than the 53 ns run.
+  A static-data start does not show it (the path stays near 16.0 mA).
+- Bound: every row holds with the excess taken off: eye height at ss 809 mV × 15.59/16.59 ≈ 760 mV,
+  at ss_rlow 696 × 15.61/16.70 ≈ 651 mV (limit 450); mod_max is read from operating points (dac
+  bench), which do not carry the excess.
+- Attempt 1 (measured on a copy, not adopted in this issue): iref mirrored 1:10 into a vb diode ten
+  units wide (1 mA, 1/gm ≈ 90 Ω, no pass switch; 1.9 mW more). vb's time constant fell from ~40 to
+  ~4 ns in one DAC; the excess under data fell to 4.7 % (tt) and 4.2 % (ss); the glitch row at ss
+  fell from 78.5 to 67.5 µA; the knee (0.44 V at ss), the dac rows, the power-up rows at tt and ss,
+  drv_en low and the lane at ss (0 errors, 785 mV) all held. Not adopted yet: it halves the effect
+  rather than removing it (in ostage_pair one diode holds 378 gates, so τ ≈ 9 ns against the 19 ns
+  that the budget deck averages), the model's tail reading (the supply current of ostage_pair less
+  nothing) would count the mirror's 1.1 mA, and the glitch bench at ff and the lane at tt, ss_rlow
+  and ff were not rerun. The common-centroid layout of ostage_pair (a later issue) redraws dac_bias:
+  the change goes in with it, or the benches start from a settled vb.
