@@ -39,6 +39,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sampler  # noqa: E402
+import wavefile  # noqa: E402
 
 UI = 312.5e-12
 T0 = 0.5e-9            # first bit at the predriver input (bench/glitch_inputs.py)
@@ -61,20 +62,7 @@ def t_step():
 
 def load(path):
     """Columns of one run's waveform file, by lower-case vector name."""
-    if not os.path.exists(path):
-        raise GlitchError(f"no waveform {path}: the simulation did not finish")
-    with open(path) as fh:
-        names = [n.lower() for n in fh.readline().split()]
-    missing = [c for c in COLS if c not in names]
-    if missing:
-        raise GlitchError(f"{os.path.basename(path)} lacks {missing} (has {names})")
-    try:
-        d = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise GlitchError(f"{os.path.basename(path)}: unreadable ({e})")
-    if d.shape[0] < 10 or d.shape[1] != len(names):
-        raise GlitchError(f"{os.path.basename(path)}: {d.shape[0]} rows of {d.shape[1]} columns")
-    return {n: d[:, k] for k, n in enumerate(names)}
+    return wavefile.read(path, COLS, GlitchError)
 
 
 def eye_phase(t, x, t_from, t_to):

@@ -30,6 +30,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wavefile  # noqa: E402
+
 UI = 312.5e-12  # s, bench/pair.sp .param ui
 COLUMNS = ["time", "v(pata)", "v(patb)", "v(fara_p)", "v(fara_n)", "v(farb_p)", "v(farb_n)"]
 VB = "v(xop.vb)"  # written only by bench/pair_r17.py's runs
@@ -40,23 +43,7 @@ class PairError(Exception):
 
 
 def load(run_dir):
-    path = os.path.join(run_dir, "pair.dat")
-    if not os.path.exists(path):
-        raise PairError(f"no waveform {path}: the simulation did not finish")
-    with open(path) as fh:
-        names = [n.lower() for n in fh.readline().split()]
-    missing = [n for n in COLUMNS if n not in names]
-    if missing:
-        raise PairError(f"pair.dat lacks {missing} (has {names})")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise PairError(f"pair.dat: unreadable line ({e})")
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise PairError(f"pair.dat: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise PairError("pair.dat holds a value that is not a number")
-    return {n: data[:, k] for k, n in enumerate(names)}
+    return wavefile.read(os.path.join(run_dir, "pair.dat"), COLUMNS, PairError)
 
 
 def crossings(t, v, level):

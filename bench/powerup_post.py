@@ -38,6 +38,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wavefile  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 PWL = os.path.join(HERE, "powerup_pwl.inc")
@@ -82,17 +85,9 @@ def read_header(path):
 
 
 def read_wave(run_dir):
-    path = os.path.join(run_dir, "powerup.dat")
-    if not os.path.exists(path):
-        raise PostError(f"no waveform {path}: the simulation did not finish")
-    with open(path) as fh:
-        names = [n.lower() for n in fh.readline().split()]
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
     need = ["time", "i(vlas)", "v(bias_ok)", "v(bias_en)"]
-    miss = [n for n in need if n not in names]
-    if miss:
-        raise PostError(f"powerup.dat lacks {miss} (has {names})")
-    return {n: data[:, names.index(n)] for n in need}
+    w = wavefile.read(os.path.join(run_dir, "powerup.dat"), need, PostError)
+    return {n: w[n] for n in need}
 
 
 def first(ev, name, val, after=-1.0):
