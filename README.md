@@ -36,10 +36,11 @@ the eye, the noise and jitter budget and the bathtub.
 
 Every figure in this section is from one `signoff run signoff/botvcsel.toml` of 2026-12-20 (00:54 to
 01:19 UTC, on commit d22facb; verdict **SIGNOFF OPEN**, spec 32 of 38 items passed, both faults caught;
-run folders `build/signoff/botvcsel/spec/<bench>/<corner>_.../`). Every block is simulated from its
-schematic (no layout is drawn yet). The six rows not met are not built yet (the logic's flow and the
-tracking run, later issues); they and every other open item are listed, each with its reason, in
-`signoff/pending`.
+run folders `build/signoff/botvcsel/spec/<bench>/<corner>_.../`); `.ci/run` on a fresh clone of
+commit 05be3f2 with an empty HOME gave the same figures, value for value. Every block is simulated
+from its schematic (no layout is drawn yet). The six rows not met are not built yet (the logic's flow
+and the tracking run, later issues); they and every other open item are listed, each with its reason,
+in `signoff/pending`.
 
 | row (specification) | limit | result (worst over its corners) | where |
 |---|---|---|---|
