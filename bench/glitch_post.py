@@ -30,8 +30,6 @@ upper bound. Exits 1 when any can't be made (a missing or short waveform, no cro
 failed ramp run).
 """
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -39,6 +37,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sampler  # noqa: E402
+import spicerun  # noqa: E402
 import wavefile  # noqa: E402
 
 UI = 312.5e-12
@@ -127,34 +126,16 @@ def ramp_term(run_dir, c, vbal, dv):
     """Largest |laser current - bias| (uA) of the passive ramp deck with this pair's per-code step."""
     rout = abs(dv) / I_CODE_SIDE
     out = os.path.join(run_dir, f"ramp_{c}")
-    os.makedirs(out, exist_ok=True)
-    with open(os.path.join(HERE, "glitch_ramp.sp")) as fh:
-        lines = fh.read().splitlines()
-    body = []
-    for ln in lines[1:]:
-        m = re.match(r"^\s*\.include\s+(\S+)", ln, re.I)
-        if m:
-            ln = ".include " + os.path.normpath(os.path.join(HERE, m.group(1)))
-        body.append(ln)
+    lines = spicerun.inline(os.path.join(HERE, "glitch_ramp.sp"))
     text = (lines[0] + "\n" + f".param vbal={vbal:.9g} dv={dv:.9g} rout={rout:.9g}\n"
-            + "\n".join(body) + "\n")
-    with open(os.path.join(out, "ramp.sp"), "w") as fh:
-        fh.write(text)
-    env = dict(os.environ)
-    env["SPICE_USERINIT_DIR"] = out
-    with open(os.path.join(out, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\n")
-    with open(os.path.join(out, "ramp.log"), "w") as fh:
-        p = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=out, stdout=fh,
-                           stderr=subprocess.STDOUT, env=env)
-    if p.returncode != 0:
-        raise GlitchError(f"the ramp deck failed (ngspice exit {p.returncode}); see {out}/ramp.log")
-    path = os.path.join(out, "ramp.dat")
-    if not os.path.exists(path):
-        raise GlitchError(f"the ramp deck wrote no {path}")
-    r = np.loadtxt(path, skiprows=1, ndmin=2)
-    if r.shape[0] < 100 or r[-1, 0] < 23e-6:
-        raise GlitchError(f"the ramp deck stopped at {r[-1, 0] * 1e6:.2f} us")
+            + "\n".join(lines[1:]) + "\n")
+    rc, log = spicerun.run_text(text, out, "ramp")
+    if rc != 0:
+        raise GlitchError(f"the ramp deck failed (ngspice exit {rc}); see {log}")
+    w = wavefile.read(os.path.join(out, "ramp.dat"), ["time", "i(vlas)"], GlitchError, min_rows=100)
+    if w["time"][-1] < 23e-6:
+        raise GlitchError(f"the ramp deck stopped at {w['time'][-1] * 1e6:.2f} us")
+    r = np.column_stack([w["time"], w["i(vlas)"]])
     return float(np.abs(r[:, 1] - I_BIAS).max() * 1e6), rout
 
 

@@ -25,17 +25,14 @@ of the ramp, 1 us after bias_ok is lost, and 1 us and 3 us after iref is back.
 """
 import argparse
 import os
-import shutil
-import subprocess
 import sys
-import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 OUT = os.path.join(HERE, "powerup_pwl.inc")
 TB = os.path.join(HERE, "tb_powerup.sv")
-RTL = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "prbs_chk.sv", "tick.sv", "therm.sv",
-       "modloop.sv", "bringup.sv", "regs.sv", "vcsel_ctrl.sv"]
+sys.path.insert(0, os.path.join(ROOT, "rtl"))
+import simrun  # noqa: E402  (Icarus runs and the logic's source list)
 
 CODES = 189
 UI_NS = 0.3125
@@ -68,39 +65,19 @@ class GenError(RuntimeError):
 
 
 def icarus_events():
-    """Run the testbench on the RTL; return its event lines as (t_ns, name, value)."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise GenError(f"{tool} not found")
-    base = os.path.join(ROOT, "build", "powerup")
-    os.makedirs(base, exist_ok=True)
-    work = tempfile.mkdtemp(prefix="tb_", dir=base)
-    env = dict(os.environ)
-    for k in ("TMPDIR", "TMP", "TEMP"):   # design review R11: Icarus's temporary folder
-        env[k] = work
+    """Run the testbench on the RTL (rtl/simrun.py); return its event lines as (t_ns, name, value)."""
+    params = {"RISE_NS": f"{ASSUMED_RISE_NS:g}", "FALL_NS": f"{ASSUMED_FALL_NS:g}",
+              "CODE": MANUAL_CODE, "IREF_AFTER_RUN_NS": f"{IREF_OFF_AFTER_RUN_NS:g}",
+              "IREF_OFF_NS": f"{IREF_OFF_NS:g}"}
     try:
-        srcs = [os.path.join(ROOT, "rtl", s) for s in RTL] + [TB]
-        for s in srcs:
-            if not os.path.exists(s):
-                raise GenError(f"missing source {s}")
-        comp = subprocess.run(["iverilog", "-g2012", "-s", "tb_powerup", "-o", "sim.vvp",
-                               "-I", os.path.join(ROOT, "rtl"),
-                               f"-Ptb_powerup.RISE_NS={ASSUMED_RISE_NS:g}",
-                               f"-Ptb_powerup.FALL_NS={ASSUMED_FALL_NS:g}",
-                               f"-Ptb_powerup.CODE={MANUAL_CODE}",
-                               f"-Ptb_powerup.IREF_AFTER_RUN_NS={IREF_OFF_AFTER_RUN_NS:g}",
-                               f"-Ptb_powerup.IREF_OFF_NS={IREF_OFF_NS:g}"] + srcs,
-                              cwd=work, capture_output=True, text=True, env=env)
-        if comp.returncode != 0:
-            raise GenError(f"iverilog failed:\n{comp.stdout}{comp.stderr}")
-        sim = subprocess.run(["vvp", "-N", "sim.vvp"], cwd=work, capture_output=True, text=True,
-                             env=env)
-        out = sim.stdout + sim.stderr
-        if sim.returncode != 0 or "FAIL" in out or "TB DONE" not in out:
-            raise GenError(f"testbench failed ({sim.returncode}):\n{out[-4000:]}")
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
-    return parse_events(sim.stdout)
+        lines = simrun.run("tb_powerup", simrun.VCSEL_CTRL + [TB], [],
+                           compile_args=[f"-Ptb_powerup.{k}={v}" for k, v in params.items()])
+    except simrun.SimError as e:
+        raise GenError(str(e)[-4000:])
+    out = "\n".join(lines)
+    if "FAIL" in out or "TB DONE" not in out:
+        raise GenError(f"testbench failed:\n{out[-4000:]}")
+    return parse_events(out)
 
 
 def parse_events(text):

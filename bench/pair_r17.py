@@ -19,19 +19,11 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "rtl"))
+import prbs_ref  # noqa: E402
 import spicerun  # noqa: E402
 
 UI_PS = 312.5
-
-
-def prbs7(n):
-    """x^7 + x^6 + 1 from all ones (the lane's PRBS7)."""
-    s, out = [1] * 7, []
-    for _ in range(n):
-        b = s[-7] ^ s[-6]
-        s.append(b)
-        out.append(b)
-    return out
 
 
 def pwl(bits):
@@ -76,7 +68,7 @@ def main():
     ap.add_argument("--bits", type=int, default=63)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "pair", "r17"))
     a = ap.parse_args()
-    bits = prbs7(a.bits)
+    bits = prbs_ref.bits(a.bits)  # the lane's PRBS7 (rtl/prbs_ref.py)
     runs = []
     for vbhold in (0, 1):
         out = os.path.join(a.out, f"{a.corner}_vbhold{vbhold}")

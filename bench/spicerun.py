@@ -15,7 +15,9 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "rtl"))
 import corner as _corner  # noqa: E402
+from simrun import tool_env  # noqa: E402
 
 # Leaf blocks, in the order they are loaded; a run loads each file that exists.
 BLOCKS = ["dff_tg", "ser16to4", "cml_mux4", "cml_buf", "predrv_deg", "tail_dac",
@@ -31,8 +33,13 @@ def block_files():
     return out
 
 
-def inline(deck_path):
-    """The deck's lines with its .include files made absolute."""
+def inline(deck_path, expand_under=None, _seen=()):
+    """The deck's lines with its .include files made absolute.
+
+    With expand_under (a folder), the files below it are inlined in place, recursively (each marked
+    by a comment line), and only the others (the kit's) stay as .include lines: a deck then runs from
+    any folder, as a command bench's decks run in $SIGNOFF_DIR.
+    """
     base = os.path.dirname(os.path.abspath(deck_path))
     out = []
     with open(deck_path) as fh:
@@ -45,6 +52,10 @@ def inline(deck_path):
                 f = os.path.normpath(os.path.join(base, f))
             if not os.path.exists(f):
                 raise FileNotFoundError(f"{deck_path}: .include {m.group(1)}: no such file")
+            if expand_under and f.startswith(expand_under + os.sep) and f not in _seen:
+                out.append(f"* --- {os.path.relpath(f, expand_under)} ---")
+                out += inline(f, expand_under, _seen + (f,))
+                continue
             ln = f".include {f}"
         out.append(ln)
     return out
@@ -62,21 +73,24 @@ def run(deck_path, corner, out, params=None, temp=None, vdd=None, blocks=None, e
         res=None, cap=None):
     os.makedirs(out, exist_ok=True)
     text = build(deck_path, corner, params, temp, vdd, blocks, res=res, cap=cap)
-    run_sp = os.path.join(out, "run.sp")
-    with open(run_sp, "w") as fh:
+    return run_text(text, out, "run", env)
+
+
+def run_text(text, out, name="run", env=None):
+    """Write `text` as out/NAME.sp and run it in batch in folder out (one thread, the run folder as
+    its temporary folder); returns (ngspice's exit status, the path of out/NAME.log)."""
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, name + ".sp"), "w") as fh:
         fh.write(text)
     with open(os.path.join(out, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    e = dict(os.environ)
+    # the run's own folder as the temporary folder (rtl/simrun.py, design review R11)
+    e = tool_env(os.path.abspath(out))
     e.update(env or {})
     e["SPICE_USERINIT_DIR"] = out
-    # the run's own folder as the temporary folder: Make exports command-line variables such as
-    # TEMP to its recipes (design review R11), and tools read TMPDIR, TMP and TEMP as folders
-    for k in ("TMPDIR", "TMP", "TEMP"):
-        e[k] = os.path.abspath(out)
-    log = os.path.join(out, "run.log")
+    log = os.path.join(out, name + ".log")
     with open(log, "w") as fh:
-        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=fh,
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=out, stdout=fh,
                            stderr=subprocess.STDOUT, env=e)
     return p.returncode, log
 

@@ -19,7 +19,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -32,6 +31,8 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, BENCH)
 import link  # noqa: E402
 import optics  # noqa: E402
+import spicerun  # noqa: E402
+import wavefile  # noqa: E402
 
 # --- the path deck's stimulus (bench/budget_bits.inc) ---
 UI = link.UI
@@ -80,70 +81,32 @@ class RunError(RuntimeError):
     pass
 
 
-def inline(path, seen=()):
-    """A project deck's text with its project .include files inlined (kit files stay included)."""
-    base = os.path.dirname(os.path.abspath(path))
-    out = []
-    with open(path) as fh:
-        lines = fh.read().splitlines()
-    for ln in lines:
-        m = re.match(r"^\s*\.include\s+(\S+)", ln, re.I)
-        if m:
-            f = m.group(1).strip("'\"")
-            if not os.path.isabs(f):
-                f = os.path.normpath(os.path.join(base, f))
-            if not os.path.exists(f):
-                raise RunError(f"{path}: .include {m.group(1)}: no such file")
-            if f.startswith(ROOT + os.sep) and f not in seen:
-                out.append(f"* --- {os.path.relpath(f, ROOT)} ---")
-                out += inline(f, seen + (f,))
-                continue
-            ln = f".include {f}"
-        out.append(ln)
-    return out
-
-
 def deck_text(deck, prefix):
-    """Title line, the corner's models and the blocks (prefix), then the deck's own lines."""
-    lines = inline(deck)
+    """Title line, the corner's models and the blocks (prefix), then the deck's own lines with the
+    project's include files inlined (bench/spicerun.py), so that it runs in any folder."""
+    lines = spicerun.inline(deck, expand_under=ROOT)
     return lines[0] + "\n" + prefix + "\n".join(lines[1:]) + "\n"
 
 
 def ngspice(text, out, name):
-    """Run one deck in folder out; return its CPU seconds. Raises RunError when it fails."""
-    os.makedirs(out, exist_ok=True)
-    with open(os.path.join(out, name + ".sp"), "w") as fh:
-        fh.write(text)
-    with open(os.path.join(out, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=out, OMP_NUM_THREADS="1")
-    for k in ("TEMP", "TMP", "TMPDIR"):      # Make exports command-line variables (review R11)
-        env.pop(k, None)
+    """Run one deck in folder out (bench/spicerun.py); return its CPU seconds. Raises RunError when
+    it fails: a non-zero exit, or an error line in its log."""
     c0 = os.times()
-    with open(os.path.join(out, name + ".log"), "w") as fh:
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=out, stdout=fh,
-                           stderr=subprocess.STDOUT, env=env)
+    rc, logpath = spicerun.run_text(text, out, name, env={"OMP_NUM_THREADS": "1"})
     c1 = os.times()
     cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
-    log = open(os.path.join(out, name + ".log")).read()
+    log = open(logpath).read()
     bad = [ln for ln in log.splitlines()
            if re.search(r"(^|\s)(error|fatal)|timestep too small|singular matrix|aborted", ln, re.I)
            and "warning" not in ln.lower()]
-    if p.returncode != 0 or bad:
-        raise RunError(f"ngspice {name}.sp failed (exit {p.returncode}): "
-                       f"{bad[0] if bad else 'see ' + os.path.join(out, name + '.log')}")
+    if rc != 0 or bad:
+        raise RunError(f"ngspice {name}.sp failed (exit {rc}): {bad[0] if bad else 'see ' + logpath}")
     return cpu
 
 
-def read_dat(path):
-    if not os.path.exists(path):
-        raise RunError(f"no output {path}: the simulation did not write it")
-    with open(path) as fh:
-        names = [n.lower() for n in fh.readline().split()]
-    d = np.atleast_2d(np.loadtxt(path, skiprows=1))
-    if d.shape[0] < 2 and "time" in names:
-        raise RunError(f"{path} is empty")
-    return {n: d[:, k] for k, n in enumerate(names)}
+def read_dat(path, need):
+    """The vectors of a wrdata file (bench/wavefile.py)."""
+    return wavefile.read(path, need, RunError, min_rows=2)
 
 
 # --- the path: run and read ---
@@ -159,7 +122,8 @@ def run_path(out, prefix, noise=True):
 
 def read_path(out, noise=True):
     """What the model reads from a path run's folder."""
-    w = read_dat(os.path.join(out, "budget_pulse.dat"))
+    w = read_dat(os.path.join(out, "budget_pulse.dat"),
+                 ["time", "v(fara_p)", "v(fara_n)", "v(pada_p)", "v(pada_n)", "i(vsupo)", "v(vpo)"])
     t = w["time"]
     if t[-1] < N_BITS * UI - UI:
         raise RunError(f"the path run ended at {t[-1]*1e9:.2f} ns, before its last bit")
@@ -170,8 +134,8 @@ def read_path(out, noise=True):
     i_data = abs(float(np.trapezoid(w["i(vsupo)"][run], t[run]) / (t[run][-1] - t[run][0]))) / 2
     path = {"t": t, "v": v, "i_tail": i_tail, "v_drop": v_drop, "i_tail_data": i_data}
     if noise:
-        n0 = read_dat(os.path.join(out, "budget_noise0.dat"))
-        n1 = read_dat(os.path.join(out, "budget_noise1.dat"))
+        n0 = read_dat(os.path.join(out, "budget_noise0.dat"), ["frequency", "onoise_spectrum"])
+        n1 = read_dat(os.path.join(out, "budget_noise1.dat"), ["frequency", "onoise_spectrum"])
         path.update(f_noise=n0["frequency"], noise_zero=n0["onoise_spectrum"],
                     noise_cross=n1["onoise_spectrum"])
     return path
@@ -335,7 +299,6 @@ def main():
             sys.exit(2)
     else:
         import corner as _corner
-        import spicerun
         try:
             temp = _corner.corner(a.corner)[4]
             code = int(a.mod_code)

@@ -51,7 +51,9 @@ from scipy.special import erfc
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "channel"))
+sys.path.insert(0, os.path.join(ROOT, "rtl"))
 import make_channel as _ch  # noqa: E402
+import prbs_ref  # noqa: E402
 
 # --- coefficients, each stated once with its source ---
 UI = 312.5e-12            # s, 3.2 Gb/s (specification)
@@ -77,13 +79,8 @@ K_B, Q_E = 1.380649e-23, 1.602176634e-19
 
 
 def prbs7(n):
-    """PRBS7, x^7 + x^6 + 1 (rtl/prbs_pkg.sv): b[n] = b[n-7] ^ b[n-6], from all ones."""
-    s = [1] * 7
-    out = []
-    for _ in range(n):
-        s.append(s[-7] ^ s[-6])
-        out.append(s[-1])
-    return np.array(out, dtype=int)
+    """PRBS7, x^7 + x^6 + 1 from all ones, b[0] first: the project's reference (rtl/prbs_ref.py)."""
+    return np.array(prbs_ref.bits(n, sel=0), dtype=int)
 
 
 def rd(temp_c, i_bias=I_BIAS):

@@ -19,11 +19,12 @@ from pathlib import Path
 
 RTL = Path(__file__).resolve().parent
 TESTS = RTL / "tests"
+sys.path.insert(0, str(RTL))
+from simrun import VCSEL_CTRL, tool_env  # noqa: E402
 SEED = 20240601          # fixed cocotb seed
 
 # vcsel_ctrl and its harness (rtl/tb/tb_vcsel_ctrl.sv)
-CTRL_SOURCES = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "prbs_chk.sv", "tick.sv", "therm.sv",
-                "bringup.sv", "modloop.sv", "regs.sv", "vcsel_ctrl.sv", "tb/th_watch.sv", "tb/tb_vcsel_ctrl.sv"]
+CTRL_SOURCES = VCSEL_CTRL + ["tb/th_watch.sv", "tb/tb_vcsel_ctrl.sv"]
 
 # (name, HDL sources relative to rtl/, HDL top, cocotb module[, HDL top's parameters])
 SUITES = [
@@ -86,8 +87,7 @@ def main():
     base.mkdir(parents=True, exist_ok=True)
     # Icarus takes TMPDIR, TMP or TEMP as its temporary folder; Make exports command-line variables
     # such as TEMP to its recipes (design review R11): the build folder stands in for all three
-    for k in ("TMPDIR", "TMP", "TEMP"):
-        os.environ[k] = str(base)
+    os.environ.update(tool_env(base))
     sys.path[:0] = [str(TESTS), str(RTL), str(RTL.parent / "model")]   # the runner passes sys.path as PYTHONPATH
     try:
         from cocotb_tools.runner import get_runner

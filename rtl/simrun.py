@@ -1,7 +1,10 @@
 """Compile and run a small Icarus testbench in a fresh folder under build/rtl/.
 
-Shared by words.py and chk.py. Any compile or run failure raises SimError with the
-tool's output; a run that does not end with "$finish" or that calls $fatal fails.
+Shared by words.py, chk.py and bench/make_powerup.py. Any compile or run failure raises
+SimError with the tool's output; a run that does not end with "$finish" or that calls $fatal
+fails. VCSEL_CTRL is the product logic's source list (vcsel_ctrl and what it holds), in compile
+order, for every tool that reads it (the logic bench, its lint and synthesis test, the power-up
+bench's generator).
 """
 import os
 import shutil
@@ -10,6 +13,8 @@ import tempfile
 from pathlib import Path
 
 RTL = Path(__file__).resolve().parent
+VCSEL_CTRL = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "prbs_chk.sv", "tick.sv", "therm.sv",
+              "bringup.sv", "modloop.sv", "regs.sv", "vcsel_ctrl.sv"]
 ROOT = RTL.parent
 
 
@@ -36,11 +41,12 @@ def build_root():
     return base
 
 
-def run(top, sources, plusargs, files=None, keep=False):
-    """Compile `sources` (paths relative to rtl/) with top `top`, run with `plusargs`.
+def run(top, sources, plusargs, files=None, keep=False, compile_args=()):
+    """Compile `sources` (paths relative to rtl/, or absolute) with top `top`, run with `plusargs`.
 
     `files` maps a file name to text written into the run folder first; the plusarg
-    value "@name" is replaced by that file's absolute path. Returns stdout lines.
+    value "@name" is replaced by that file's absolute path; `compile_args` go to iverilog
+    (e.g. -P parameters). Returns stdout lines.
     """
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -51,7 +57,8 @@ def run(top, sources, plusargs, files=None, keep=False):
             (work / name).write_text(text)
         srcs = [str(RTL / s) for s in sources]
         comp = subprocess.run(
-            ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(work / "sim.vvp")] + srcs,
+            ["iverilog", "-g2012", "-Wall", "-I", str(RTL), "-s", top, "-o", str(work / "sim.vvp")]
+            + list(compile_args) + srcs,
             cwd=work, capture_output=True, text=True, env=tool_env(work))
         if comp.returncode != 0:
             raise SimError(f"iverilog failed ({comp.returncode}):\n{comp.stdout}{comp.stderr}")

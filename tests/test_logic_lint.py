@@ -20,8 +20,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-PRODUCT = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "prbs_chk.sv", "tick.sv", "therm.sv",
-           "bringup.sv", "modloop.sv", "regs.sv", "vcsel_ctrl.sv"]
+sys.path.insert(0, str(RTL))
+from simrun import VCSEL_CTRL as PRODUCT  # noqa: E402  the product logic's sources
 LATCHES = r"t:$dlatch t:$adlatch t:$dlatchsr t:$sr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
 
 

@@ -27,7 +27,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "rtl"))
 import glitch_post as gp  # noqa: E402
+import prbs_ref  # noqa: E402
 
 HEADER = "time i(vlas) v(padA_p) v(padA_n) v(padB_p) v(padB_n) v(xop.vb) v(vpwr)"
 TSTOP = 23.9375e-9
@@ -35,19 +37,9 @@ LATENCY = 3            # bits from the step to the first kicked bit
 PERIOD = 127
 
 
-def prbs7(n):
-    s = [1] * 7
-    out = []
-    for _ in range(n):
-        b = s[-7] ^ s[-6]
-        s.append(b)
-        out.append(b)
-    return out
-
-
 def run_levels(code, step, n, phase, isi, drift, kick, tau):
     """Modulation (A) at the centres of bit slots 0..n-1, and those centres' times."""
-    bits = prbs7(PERIOD)
+    bits = prbs_ref.bits(PERIOD)
     s = np.array([2 * bits[k % PERIOD] - 1 for k in range(n)], float)
     diff = np.zeros(n)
     for j in (1, 2):
