@@ -15,9 +15,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(ROOT, "rtl"))
 import corner as _corner  # noqa: E402
-from simrun import tool_env  # noqa: E402
 
 # Leaf blocks, in the order they are loaded; a run loads each file that exists.
 BLOCKS = ["dff_tg", "ser16to4", "cml_mux4", "cml_buf", "predrv_deg", "tail_dac",
@@ -84,8 +82,12 @@ def run_text(text, out, name="run", env=None):
         fh.write(text)
     with open(os.path.join(out, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    # the run's own folder as the temporary folder (rtl/simrun.py, design review R11)
-    e = tool_env(os.path.abspath(out))
+    # the run's own folder as the temporary folder: Make exports command-line variables such as
+    # TEMP to its recipes (design review R11), and tools read TMPDIR, TMP and TEMP as folders.
+    # (rtl/simrun.py does the same for Icarus; bench/ runs without rtl/ beside it in the tests'
+    # fault copies, so the three lines stand here too.)
+    e = dict(os.environ, TMPDIR=os.path.abspath(out), TMP=os.path.abspath(out),
+             TEMP=os.path.abspath(out))
     e.update(env or {})
     e["SPICE_USERINIT_DIR"] = out
     log = os.path.join(out, name + ".log")
