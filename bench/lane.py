@@ -3,7 +3,8 @@
     python3 bench/lane.py [--corner tt] [--temp C] [--mod-code 160] [--ideal]
 
 Runs bench/lane.sp (the deck that signoff runs as bench `lane`) with the corner's models, the
-blocks in spice/ and the RTL's PRBS7 words, then bench/lane_post.py. Prints the bit errors, the
+blocks in spice/ (ostage_pair from its extracted layout, build/layout/ostage_pair.ext.spice, which
+`make layout` writes) and the RTL's PRBS7 words, then bench/lane_post.py. Prints the bit errors, the
 eye, power, and for each figure whether it comes from schematic or extracted layout.
 Exit status: 0 run done (whatever the figures), 1 the simulation or its post failed, 2 bad input.
 """
@@ -22,9 +23,10 @@ import spicerun  # noqa: E402
 RATED_T = (-40.0, 85.0)
 CODES = 189
 
-# The netlist each block is simulated from. No block is drawn yet, so every one is its schematic;
-# the output stages' extracted layout joins here when it exists.
-SOURCES = {b: "schematic" for b in spicerun.BLOCKS}
+# The netlist each block is simulated from: the drawn block (ostage_pair) from its capacitance-
+# extracted layout (written by `make layout`, which `make lane` runs first), the others from their
+# schematics.
+SOURCES = spicerun.sources(extracted=True)
 
 
 def fail(msg, code=2):
@@ -66,7 +68,11 @@ def main():
     print(f"lane at {a.corner} ({vdd} V, {temp:g} C), mod_code {code} "
           f"(+-{code * 0.05:.2f} mA at 50 ohm loads); run folder {os.path.relpath(out, ROOT)}")
     t_wall = time.time()
-    rc, log = spicerun.run(deck, a.corner, out, params={"mod_code": code}, temp=temp)
+    try:
+        rc, log = spicerun.run(deck, a.corner, out, params={"mod_code": code}, temp=temp,
+                               extracted=not a.ideal)
+    except spicerun.NoExtraction as e:
+        fail(str(e), 1)
     p = subprocess.run([sys.executable, os.path.join(HERE, "lane_post.py"), out],
                        capture_output=True, text=True)
     ch = os.times()
@@ -79,9 +85,10 @@ def main():
         k, eq, v = ln.partition(" = ")
         if eq and k.isidentifier():
             fig[k] = float(v)
+    drawn = [b for b, s in SOURCES.items() if s != "schematic"]
     src = "behavioural driver" if a.ideal else (
-        "schematic" if set(SOURCES.values()) == {"schematic"} else
-        ", ".join(f"{b} {s}" for b, s in SOURCES.items()))
+        "schematic" if not drawn else
+        ", ".join(f"{b}: {SOURCES[b]}" for b in drawn) + "; the rest schematic")
     rows = [("bit errors", f"{int(fig['errors'])} of {int(fig['bits_checked'])} bits checked"),
             ("eye height", f"{fig['eye_height_mv']:.0f} mV (differential, at the laser)"),
             ("eye width", f"{fig['eye_width_ui']:.3f} UI"),

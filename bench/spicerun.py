@@ -22,13 +22,34 @@ BLOCKS = ["dff_tg", "ser16to4", "cml_mux4", "cml_buf", "predrv_deg", "tail_dac",
           "ostage", "ostage_pair", "pad_esd", "bias"]
 
 
-def block_files():
+# Drawn blocks: the capacitance-extracted netlist that `make layout` writes (layout/check.py), in
+# the schematic's form, with the schematic's port order.
+EXTRACTED = {"ostage_pair": os.path.join(ROOT, "build", "layout", "ostage_pair.ext.spice")}
+
+
+class NoExtraction(FileNotFoundError):
+    pass
+
+
+def block_files(extracted=False):
+    """The blocks' netlists; with extracted=True each drawn block's extracted netlist stands in for
+    its schematic (and must exist: `make layout` writes it)."""
     out = []
     for b in BLOCKS:
         f = os.path.join(ROOT, "spice", b + ".sp")
+        if extracted and b in EXTRACTED:
+            f = EXTRACTED[b]
+            if not os.path.exists(f):
+                raise NoExtraction(f"{os.path.relpath(f, ROOT)} is missing: run `make layout`")
         if os.path.exists(f):
             out.append(f)
     return out
+
+
+def sources(extracted=False):
+    """What each block is simulated from, for the reports: 'schematic' or 'extracted layout'."""
+    return {b: ("extracted layout" if extracted and b in EXTRACTED else "schematic")
+            for b in BLOCKS if os.path.exists(os.path.join(ROOT, "spice", b + ".sp"))}
 
 
 def inline(deck_path, expand_under=None, _seen=()):
@@ -59,18 +80,21 @@ def inline(deck_path, expand_under=None, _seen=()):
     return out
 
 
-def build(deck_path, corner, params=None, temp=None, vdd=None, blocks=None, res=None, cap=None):
+def build(deck_path, corner, params=None, temp=None, vdd=None, blocks=None, res=None, cap=None,
+          extracted=False):
     lines = inline(deck_path)
     title, body = lines[0], lines[1:]
     head = _corner.header(corner, temp=temp, vdd=vdd, params=params, res=res, cap=cap)
-    inc = "".join(f".include {f}\n" for f in (block_files() if blocks is None else blocks))
+    inc = "".join(f".include {f}\n" for f in (block_files(extracted) if blocks is None
+                                               else blocks))
     return f"{title}\n{head}{inc}" + "\n".join(body) + "\n"
 
 
 def run(deck_path, corner, out, params=None, temp=None, vdd=None, blocks=None, env=None,
-        res=None, cap=None):
+        res=None, cap=None, extracted=False):
     os.makedirs(out, exist_ok=True)
-    text = build(deck_path, corner, params, temp, vdd, blocks, res=res, cap=cap)
+    text = build(deck_path, corner, params, temp, vdd, blocks, res=res, cap=cap,
+                 extracted=extracted)
     return run_text(text, out, "run", env)
 
 

@@ -10,7 +10,8 @@ bench/budget_noise.sp: its output noise), runs the model (model/link.py) and pri
 peak-distortion eye, the voltage and timing budgets, the skew tolerance and the figures as
 'name = number' lines. Under signoff ($SIGNOFF_DIR set) the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and run in $SIGNOFF_DIR; outside it, bench/corner.py's header and the blocks in
-spice/, in build/model/<corner>_code<code>/. With --agreement the script goes on to the lane deck
+spice/ (ostage_pair from its extracted layout, which `make layout` writes), in
+build/model/<corner>_code<code>/. With --agreement the script goes on to the lane deck
 (bench/lane.sp, as the lane bench runs it), measures its eye as bench/lane_post.py does, predicts
 the same PRBS7 bits from the model and prints eye_error_pct.
 Exit status: 0 done (whatever the figures), 1 a simulation or a figure failed, 2 bad input.
@@ -305,8 +306,8 @@ def main():
             if not 0 < code <= 189:
                 raise ValueError(f"MOD_CODE {code} is out of range: the tail DACs take 1 to 189")
             prefix = _corner.header(a.corner, params={"mod_code": code}) + "".join(
-                f".include {f}\n" for f in spicerun.block_files())
-        except (_corner.CornerError, ValueError) as ex:
+                f".include {f}\n" for f in spicerun.block_files(extracted=True))
+        except (_corner.CornerError, ValueError, spicerun.NoExtraction) as ex:
             print(f"make budget: {ex}", file=sys.stderr)
             sys.exit(2)
         corner = a.corner

@@ -47,6 +47,15 @@ XSW tail g x vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 XCS x vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 .ends dac_unit
 
+* dummy unit: the unit's three devices with every terminal on vss. The layout rings the two
+* arrays with 106 of them (two rows of 44, two columns of 9) so that every unit sees the same
+* neighbours; ostage_pair holds them too, so that LVS compares like with like.
+.subckt dac_dummy vss
+XRG vss vss vss sky130_fd_pr__res_high_po_0p35 l=24
+XSW vss vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
+XCS vss vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
+.ends dac_dummy
+
 * 189 units on one source-bias line; unit i switched by th<i>
 .subckt dac_array
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11

@@ -4,12 +4,15 @@
 Icarus took it as its temporary folder. Here every command line of the specification's statement of
 work is run from the project root as a user types it:
 
-- `make lane CORNER=ss TEMP=85` runs to the end (the transistor lane at ss, 85 C: about 250 CPU-s) and
-  prints the bit errors over the checked bits, the eye, and where each figure comes from;
+- `make lane CORNER=ss TEMP=85` runs to the end (the transistor lane at ss, 85 C, with ostage_pair's
+  extracted layout, which it makes first if it is not up to date) and prints the bit errors over the
+  checked bits, the eye, and where each figure comes from;
 - `make budget` prints the peak-distortion eye and the voltage and timing budget from the pulse
   responses it simulates at the corner (tt by default: about 40 CPU-s);
-- `make tracking TSTART=-40 TEND=85`, `make layout` and `make datasheet` are not built yet (they stand
-  in signoff/pending): each says so and exits 2, which these tests hold until they are built.
+- `make layout` draws ostage_pair, states its trunks (design review R16) and prints DRC 0, LVS match
+  and the extraction, each with its report (about 2.5 minutes);
+- `make tracking TSTART=-40 TEND=85` and `make datasheet` are not built yet (they stand in
+  signoff/pending): each says so and exits 2, which these tests hold until they are built.
 """
 import os
 import re
@@ -34,8 +37,8 @@ def test_make_lane_ss_85_as_written():
     for name in ("eye height", "eye width", "lane power", "energy per bit",
                  "laser current rise / fall", "deterministic jitter"):
         assert re.search(rf"^\s+{name}\s", out, re.M), f"'{name}' missing:\n{out}"
-    # each figure says which netlist it comes from
-    assert out.count("[schematic]") + out.count("[extracted") >= 6, out
+    # each figure says which netlist it comes from: ostage_pair is the extracted layout
+    assert out.count("[ostage_pair: extracted layout; the rest schematic]") >= 6, out
 
 
 def test_make_budget_as_written():
@@ -55,10 +58,20 @@ def test_make_tracking_as_written_not_built_yet():
     assert "not built yet" in p.stderr
 
 
-def test_make_layout_as_written_not_built_yet():
+def test_make_layout_as_written():
     p = sh("make layout")
-    assert p.returncode == 2, p.stdout + p.stderr
-    assert "not built yet" in p.stderr
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    out = p.stdout
+    assert re.search(r"^layout: build/layout/ostage_pair.gds: ostage_pair [\d.]+ x [\d.]+ um", out,
+                     re.M), out
+    assert re.search(r"^DRC: 0 errors \(report: build/layout/drc.txt\)", out, re.M), out
+    assert re.search(r"^LVS: match.*\(report: build/layout/lvs.txt\)", out, re.M), out
+    m = re.search(r"^Extraction: (\d+) devices .* ([\d.]+) fF in \d+ capacitors", out, re.M)
+    assert m and int(m.group(1)) > 0 and float(m.group(2)) > 0, out
+    assert os.path.getsize(os.path.join(ROOT, "build", "layout", "ostage_pair.ext.spice")) > 0
+    # R16: each trunk's width, resistance and drop
+    for trunk in ("tailA", "tailB", "vss", "avdd"):
+        assert re.search(rf"^\s+{trunk}\s.* um\s+[\d.]+ ohm\s+[\d.]+ mV$", out, re.M), out
 
 
 def test_make_datasheet_as_written_not_built_yet():

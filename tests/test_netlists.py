@@ -109,6 +109,8 @@ def test_every_x_resolves():
 def test_blocks_end_with_supplies():
     defs = subckts()
     for name, d in defs.items():
+        if d["ports"] == ["vss"]:       # a dummy (tail_dac's dac_dummy): every terminal on vss
+            continue
         assert d["ports"][-1] == "vss", name
         assert d["ports"][-2] in ("vdd", "avdd"), name
 

@@ -1,0 +1,100 @@
+"""After a skew run: the A/B output crossing-time difference of ostage_pair (row ab_skew).
+
+Reads skew.dat (written by bench/skew.sp's wrdata) in the run folder ($SIGNOFF_DIR under signoff, or
+the folder given as the first argument). Both paths take the same source, so every data edge gives one
+crossing on each path:
+- edges: the pattern source's crossings of 0.5 (v(pat), 0 = zero, 1 = one);
+- tA, tB: the first zero crossing of outA_p - outA_n (outB_p - outB_n) in the edge's direction within
+  one UI after the source edge, as the root of the cubic through the four time points about it (the
+  pair bench's crossing);
+- ab_skew_ps = |mean over the edges of (tA - tB)|, the row's figure; ab_skew_max_ps = the largest
+  single edge's |tA - tB|; delay_a_ps, delay_b_ps = mean time from the source edge to the crossing;
+- in_rise_ps, in_fall_ps: 20-80 % of the differential input at path A's pins, on the rise after the
+  long run of zeros and on the fall after the four ones (the source's edge as the cell sees it).
+Exits 1 when a figure can't be made (a missing or short waveform, a missing crossing), so that the
+run fails.
+
+    python3 bench/skew_post.py [RUN_DIR]
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wavefile  # noqa: E402
+from pair_post import crossings  # noqa: E402
+
+UI = 312.5e-12  # s, bench/skew.sp .param ui
+EDGES = 10      # bench/skew.sp: the pattern's edges
+COLUMNS = ["time", "v(pat)", "v(ina_p)", "v(ina_n)", "v(outa_p)", "v(outa_n)", "v(outb_p)",
+           "v(outb_n)"]
+
+
+class SkewError(Exception):
+    pass
+
+
+def output_crossings(t, v, te, de, name):
+    tc, dc = crossings(t, v, 0.0)
+    out = []
+    for tk, dk in zip(te, de):
+        sel = np.where((tc > tk) & (tc < tk + UI) & (dc == dk))[0]
+        if len(sel) == 0:
+            raise SkewError(f"path {name}: no output crossing within one UI after the source edge "
+                            f"at {tk * 1e12:.1f} ps")
+        out.append(tc[sel[0]])
+    return np.array(out)
+
+
+def edge_2080(t, v, tk, lo, hi):
+    """20-80 % time of the edge of v about tk between the settled levels lo and hi."""
+    m = (t > tk - UI / 2) & (t < tk + UI / 2)
+    tt, vv = t[m], (v[m] - lo) / (hi - lo)
+    if vv[-1] < vv[0]:
+        vv = 1 - vv
+    if not (vv[0] < 0.2 and vv[-1] > 0.8):
+        raise SkewError(f"input edge at {tk * 1e12:.1f} ps does not span 20-80 % within one UI")
+    t20 = np.interp(0.2, vv, tt)  # vv rises through the window (a monotonic ramp through R and C)
+    t80 = np.interp(0.8, vv, tt)
+    return t80 - t20
+
+
+def figures(run_dir):
+    w = wavefile.read(os.path.join(run_dir, "skew.dat"), COLUMNS, SkewError)
+    t = w["time"]
+    te, de = crossings(t, w["v(pat)"], 0.5)
+    if len(te) != EDGES:
+        raise SkewError(f"{len(te)} source edges, {EDGES} expected: the run did not finish")
+    if te[-1] + UI > t[-1]:
+        raise SkewError("the run ends less than one UI after the last source edge")
+    ta = output_crossings(t, w["v(outa_p)"] - w["v(outa_n)"], te, de, "A")
+    tb = output_crossings(t, w["v(outb_p)"] - w["v(outb_n)"], te, de, "B")
+    d = ta - tb
+    vin = w["v(ina_p)"] - w["v(ina_n)"]
+    lo = np.interp(te[0] - UI / 2, t, vin)       # settled zero before the first edge
+    hi = np.interp(te[7] - UI / 2, t, vin)       # settled one at the end of the four ones
+    return {
+        "ab_skew_ps": 1e12 * abs(float(np.mean(d))),
+        "ab_skew_max_ps": 1e12 * float(np.max(np.abs(d))),
+        "delay_a_ps": 1e12 * float(np.mean(ta - te)),
+        "delay_b_ps": 1e12 * float(np.mean(tb - te)),
+        "in_rise_ps": 1e12 * edge_2080(t, vin, te[0], lo, hi),
+        "in_fall_ps": 1e12 * edge_2080(t, vin, te[7], lo, hi),
+    }
+
+
+def main(argv):
+    run_dir = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out = figures(run_dir)
+    except SkewError as e:
+        print(f"skew: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

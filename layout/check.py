@@ -1,0 +1,590 @@
+"""The drawn cell's own layout checks: DRC in Magic, LVS in netgen, capacitance-only extraction.
+
+    python3 layout/check.py [--gds build/layout/ostage_pair.gds] [--cell ostage_pair]
+                            [--out build/layout] [--schematic FILE ...] [--keep-going]
+
+1. DRC. Magic reads the GDS and checks the cell and everything under it with the kit's full rule
+   deck (drc style drc(full)); every error box, with its rule and its place in um, goes to
+   OUT/drc.txt. Prints "DRC: N errors".
+2. LVS. Magic extracts the layout and writes it flat in its LVS form (ext2spice lvs) to
+   OUT/CELL.lvs.spice; the schematic's files, ngspice comments taken out, are joined in
+   OUT/CELL.schematic.spice; netgen compares the two under the kit's setup, which merges the
+   drawn fingers of a device as parallel devices (w added) and ignores nf. netgen's report is
+   OUT/lvs.txt. Prints "LVS: match" only for "Circuits match uniquely" with no property errors
+   and matched pins.
+3. Extraction. From the same extraction (area, fringe and coupling capacitance, no resistance),
+   ext2spice writes the netlist for ngspice, every capacitor kept (cthresh 0), one line a finger;
+   this script merges the fingers of a MOSFET (same model, w, l and nets) into one line in the
+   schematic's form, `X.. d g s b sky130_fd_pr__nfet_01v8 ad= pd= as= ps= l= w=<total> nf=<fingers>`,
+   with the diffusion areas and perimeters summed on each net (Magic's own merge keeps the first
+   finger's, which in an arrayed subcell holds the whole shared diffusion, and gives w a finger's
+   with M, under which the kit's mismatch, scaled by sqrt(l w mult), would be a finger's), and puts
+   the ports in the schematic's order: OUT/CELL.ext.spice. Resistors are never merged (ngspice
+   ignores M on the kit's resistor subcircuits). Prints the devices and the total capacitance in fF.
+
+Labels: a pin is a port only as text on a metal's pin purpose (met1 68/16) or text over a pin
+shape; text on 68/5 alone names a net. Extraction names a label's unconnected pieces apart
+(extract do unique), so a net is joined by its geometry, never by its name; a pin drawn in
+unconnected pieces shows as a port <pin>_uq<n> and fails LVS.
+DRC runs in a Magic process of its own: in one session, a full DRC check before `extract all`
+loses the res_high_po devices from the extraction (seen with Magic 8.3.629).
+Each step prints one result line with its report; the first failed step ends the run with exit
+status 1 (with --keep-going every step runs, and the status is still 1). A step that cannot run,
+or whose result cannot be read, fails.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCHEMATIC = ["spice/ostage_pair.sp", "spice/ostage.sp", "spice/tail_dac.sp"]
+TIMEOUT = 3600  # s for one tool run; the full cell takes far less
+
+
+class StepError(Exception):
+    """A step that could not run or whose result could not be read."""
+
+
+def rel(path):
+    p = os.path.relpath(path)
+    return path if p.startswith("..") else p
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StepError("PDK_ROOT is not set: the sky130A kit is needed")
+    tech = os.path.join(root, "sky130A", "libs.tech")
+    files = {"magicrc": os.path.join(tech, "magic", "sky130A.magicrc"),
+             "netgen": os.path.join(tech, "netgen", "sky130A_setup.tcl")}
+    for f in files.values():
+        if not os.path.isfile(f):
+            raise StepError(f"the kit has no {f}")
+    return files
+
+
+def run_tool(cmd, cwd, log, timeout):
+    """Run one tool with no input; its stdout and stderr go to `log`; returns the text."""
+    exe = shutil.which(cmd[0])
+    if exe is None:
+        raise StepError(f"'{cmd[0]}' is not on PATH")
+    try:
+        r = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, errors="replace",
+                           timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout or ""
+        out = out.decode(errors="replace") if isinstance(out, bytes) else out
+        with open(log, "w") as fh:
+            fh.write(out)
+        raise StepError(f"{cmd[0]} did not finish in {timeout} s (log: {rel(log)})")
+    with open(log, "w") as fh:
+        fh.write(r.stdout)
+    if r.returncode != 0:
+        raise StepError(f"{cmd[0]} exited with status {r.returncode} (log: {rel(log)})")
+    return r.stdout
+
+
+def magic(script, work, log, rc, timeout):
+    """Run a Magic batch script (Tcl) in folder `work`. The script marks its result lines with
+    CHECK_; CHECK_ERROR ends it, and a script that never reaches CHECK_DONE failed."""
+    path = os.path.join(work, os.path.basename(log).replace(".log", ".tcl"))
+    body = ("proc check_fail {msg} {\n    puts \"CHECK_ERROR $msg\"\n    quit -noprompt\n}\n"
+            f"if {{[catch {{\n{script}\n}} err]}} {{ check_fail \"Tcl: $err\" }}\n"
+            "puts CHECK_DONE\nquit -noprompt\n")
+    with open(path, "w") as fh:
+        fh.write(body)
+    out = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", rc, path], work, log, timeout)
+    errs = re.findall(r"^CHECK_ERROR (.*)$", out, re.M)
+    if errs:
+        raise StepError(f"Magic: {errs[0]} (log: {rel(log)})")
+    if not re.search(r"^CHECK_DONE$", out, re.M):
+        raise StepError(f"Magic stopped before the end of its script (log: {rel(log)})")
+    return out
+
+
+def tcl_str(s):
+    return "{" + s + "}"
+
+
+def read_cell(gds, cell):
+    """Tcl that reads the GDS and opens `cell` as the top, or stops."""
+    return f"""
+    gds read {tcl_str(gds)}
+    if {{[lsearch -exact [cellname list allcells] {tcl_str(cell)}] < 0}} {{
+        check_fail "the GDS has no cell {cell}"
+    }}
+    load {tcl_str(cell)}
+    select top cell
+    expand"""
+
+
+# ---------------------------------------------------------------- SPICE text
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined, comments (whole-line '*', ngspice's inline
+    '$ ', ';' and '//') and blank lines removed."""
+    out = []
+    for raw in text.splitlines():
+        ln = raw.rstrip()
+        s = ln.lstrip()
+        if not s or s.startswith("*"):
+            continue
+        for mark in (" $ ", "\t$ ", ";", "//"):
+            i = ln.find(mark)
+            if i >= 0:
+                ln = ln[:i].rstrip()
+        if ln.endswith(" $"):
+            ln = ln[:-2].rstrip()
+        s = ln.strip()
+        if not s:
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise StepError("a continuation line before any line")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckts(lines):
+    """{name (lower case): port list} of the .subckt lines."""
+    found = {}
+    for ln in lines:
+        t = ln.split()
+        if t[0].lower() == ".subckt" and len(t) >= 2:
+            found[t[1].lower()] = [p for p in t[2:] if "=" not in p]
+    return found
+
+
+def wrap(head, names, per_line=12):
+    rows = [head + (" " + " ".join(names[:per_line]) if names else "")]
+    for i in range(per_line, len(names), per_line):
+        rows.append("+ " + " ".join(names[i:i + per_line]))
+    return rows
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "meg": 1e6,
+          "k": 1e3, "g": 1e9, "t": 1e12}
+
+
+def spice_value(s):
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumakgt])?[a-zA-Z]*", s)
+    if not m:
+        raise StepError(f"cannot read the value '{s}'")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def regions(boxes):
+    """The boxes (rule, x0, y0, x1, y1) joined, per rule, where they touch or overlap; returns
+    one (rule, x0, y0, x1, y1) per joined region (its bounding box), by rule and x."""
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    eps = 1e-6
+    order = sorted(range(len(boxes)), key=lambda i: (boxes[i][0], boxes[i][1]))
+    active = []
+    for i in order:
+        why, x0, y0, x1, y1 = boxes[i]
+        active = [j for j in active if boxes[j][0] == why and boxes[j][3] >= x0 - eps]
+        for j in active:
+            _, u0, v0, u1, v1 = boxes[j]
+            if v0 <= y1 + eps and y0 <= v1 + eps:
+                parent[find(i)] = find(j)
+        active.append(i)
+    groups = {}
+    for i in range(len(boxes)):
+        groups.setdefault(find(i), []).append(boxes[i])
+    out = []
+    for g in sorted(groups.values(), key=lambda g: (g[0][0], min(b[1] for b in g))):
+        out.append((g[0][0], min(b[1] for b in g), min(b[2] for b in g),
+                    max(b[3] for b in g), max(b[4] for b in g)))
+    return out
+
+
+# ---------------------------------------------------------------- steps
+
+def step_drc(a, k, work):
+    report = os.path.join(a.out, "drc.txt")
+    raw = os.path.join(work, "drc_raw.txt")
+    if os.path.exists(report):
+        os.remove(report)
+    script = read_cell(a.gds, a.cell) + f"""
+    set scale [cif scale out]
+    drc euclidean on
+    drc style drc(full)
+    if {{[drc list style] ne "drc(full)"}} {{
+        check_fail "the DRC style is [drc list style], not drc(full)"
+    }}
+    drc check
+    drc catchup
+    set f [open {tcl_str(raw)} w]
+    set n 0
+    foreach {{why boxes}} [drc listall why] {{
+        foreach b $boxes {{
+            incr n
+            puts $f "[lindex $b 0] [lindex $b 1] [lindex $b 2] [lindex $b 3]\\t$why"
+        }}
+    }}
+    close $f
+    puts "CHECK_SCALE $scale"
+    puts "CHECK_DRC_BOXES $n"
+    puts "CHECK_DRC_COUNT [drc list count total]"
+    """
+    out = magic(script, work, os.path.join(work, "drc.log"), k["magicrc"], a.timeout)
+    m_scale = re.search(r"^CHECK_SCALE (\S+)$", out, re.M)
+    m_n = re.search(r"^CHECK_DRC_BOXES (\d+)$", out, re.M)
+    m_count = re.search(r"^CHECK_DRC_COUNT (.*)$", out, re.M)
+    if not (m_scale and m_n and m_count) or not os.path.isfile(raw):
+        raise StepError(f"could not read Magic's DRC count (log: {rel(work)}/drc.log)")
+    scale = float(m_scale.group(1))
+    boxes = []
+    with open(raw) as fh:
+        for ln in fh:
+            box, _, why = ln.rstrip("\n").partition("\t")
+            x0, y0, x1, y1 = (float(v) * scale for v in box.split())
+            boxes.append((why, x0, y0, x1, y1))
+    if len(boxes) != int(m_n.group(1)):
+        raise StepError(f"Magic listed {m_n.group(1)} error boxes and {len(boxes)} were read "
+                        f"(log: {rel(work)}/drc.log)")
+    try:
+        total = int(m_count.group(1))
+    except ValueError:
+        raise StepError(f"could not read Magic's DRC count {m_count.group(1)!r} "
+                        f"(log: {rel(work)}/drc.log)") from None
+    # Magic lists an error as the tiles it is made of: the touching boxes of one rule are one
+    # error, reported by its bounding box
+    errors = regions(boxes)
+    n = len(errors)
+    if (n == 0) != (total == 0):
+        raise StepError(f"Magic's DRC report disagrees with itself: {len(boxes)} error boxes "
+                        f"listed, error count {total} (log: {rel(work)}/drc.log)")
+    rules = {}
+    for why, *_ in errors:
+        rules[why] = rules.get(why, 0) + 1
+    with open(report, "w") as fh:
+        fh.write(f"# DRC of {a.cell} in {rel(a.gds)}: Magic, sky130A, style drc(full)\n")
+        fh.write(f"# {n} errors ({len(boxes)} error boxes; Magic's count {total})\n")
+        for why, c in sorted(rules.items(), key=lambda kv: -kv[1]):
+            fh.write(f"#   {c:6d}  {why}\n")
+        fh.write("# rule\tx0 y0 x1 y1 (um)\n")
+        for why, x0, y0, x1, y1 in errors:
+            fh.write(f"{why}\t{x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}\n")
+    return n == 0, f"DRC: {n} errors", report
+
+
+def join_schematic(a):
+    """The schematic's files joined in one file for netgen; returns (path, top's ports)."""
+    path = os.path.join(a.out, f"{a.cell}.schematic.spice")
+    lines, logical = [f"* {a.cell}: schematic for LVS, joined from "
+                      f"{', '.join(map(rel, a.schematic))}"], []
+    for f in a.schematic:
+        if not os.path.isfile(f):
+            raise StepError(f"no schematic file {f}")
+        with open(f) as fh:
+            text = fh.read()
+        for ln in logical_lines(text):
+            if ln.split()[0].lower() in (".include", ".lib"):
+                raise StepError(f"{f}: the schematic must not include other files ({ln})")
+            if ln.split()[0].lower() == ".end":
+                continue
+            logical.append(ln)
+            lines += wrap(ln.split()[0], ln.split()[1:], 12) if ln.startswith(".subckt") \
+                else [ln]
+    tops = subckts(logical)
+    if a.cell.lower() not in tops:
+        raise StepError(f"no .subckt {a.cell} in {', '.join(map(rel, a.schematic))}")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n.end\n")
+    return path, tops[a.cell.lower()]
+
+
+def step_lvs(a, k, work):
+    report = os.path.join(a.out, "lvs.txt")
+    layout = os.path.join(a.out, f"{a.cell}.lvs.spice")
+    feedback = os.path.join(work, "extract_warnings.txt")
+    schem, ports = join_schematic(a)
+    for f in (report, layout):
+        if os.path.exists(f):
+            os.remove(f)
+    # one extraction serves LVS and the C netlist: capacitance and coupling, no resistance
+    script = "    drc off" + read_cell(a.gds, a.cell) + f"""
+    extract do capacitance
+    extract do coupling
+    extract do adjust
+    extract no resistance
+    extract no length
+    extract do unique
+    extract all
+    puts "CHECK_FEEDBACK [feedback count]"
+    if {{[feedback count] > 0}} {{ feedback save {tcl_str(feedback)} }}
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuits top on
+    ext2spice -o {tcl_str(layout)}
+    """
+    out = magic(script, work, os.path.join(work, "extract.log"), k["magicrc"], a.timeout)
+    m_fb = re.search(r"^CHECK_FEEDBACK (\d+)$", out, re.M)
+    if not m_fb:
+        raise StepError("could not read Magic's extraction warnings "
+                        f"(log: {rel(work)}/extract.log)")
+    warnings = []
+    if int(m_fb.group(1)):
+        if not os.path.isfile(feedback):
+            raise StepError(f"Magic wrote no file of its {m_fb.group(1)} extraction warnings")
+        text = open(feedback, errors="replace").read()
+        for m in re.finditer(r'^feedback add "((?:[^"\\]|\\.)*)"', text, re.M):
+            warnings.append(" ".join(m.group(1).replace('\\"', '"').split()))
+        if len(warnings) != int(m_fb.group(1)):
+            raise StepError(f"could not read Magic's extraction warnings ({rel(feedback)})")
+    if not os.path.isfile(layout) or os.path.getsize(layout) == 0:
+        raise StepError(f"Magic wrote no LVS netlist {rel(layout)}")
+    lay_ports = subckts(logical_lines(open(layout).read())).get(a.cell.lower())
+    if lay_ports is None:
+        raise StepError(f"no .subckt {a.cell} in {rel(layout)}")
+    missing = [p for p in ports if p.lower() not in {q.lower() for q in lay_ports}]
+    extra = [p for p in lay_ports if p.lower() not in {q.lower() for q in ports}]
+    run_tool(["netgen", "-batch", "lvs", f"{layout} {a.cell}", f"{schem} {a.cell}", k["netgen"],
+              report], a.out, os.path.join(work, "netgen.log"), a.timeout)
+    if not os.path.isfile(report):
+        raise StepError(f"netgen wrote no report {rel(report)}")
+    text = open(report, errors="replace").read()
+    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    if not finals:
+        raise StepError(f"no final result in netgen's report {rel(report)}")
+    final = finals[-1].strip()
+    ok = (final.startswith("Circuits match uniquely")
+          and "Property errors were found" not in text
+          and "failed pin matching" not in text)
+    kinds = sorted({re.sub(r"\s*[:;].*", "", w) for w in warnings})
+    note = (f"; {len(warnings)} extraction warnings: {'; '.join(kinds[:3])} ({rel(feedback)})"
+            if warnings else "")
+    if ok and extra:
+        # a pin drawn on unconnected pieces: Magic names the second piece <pin>_uq<n>, a port
+        # that netgen passes when nothing but the pin is on it
+        ok = False
+        line = (f"LVS: no match (layout ports that are no schematic pin: {' '.join(extra[:8])}"
+                f"{' ...' if len(extra) > 8 else ''}; <pin>_uq<n> is a pin drawn in unconnected "
+                f"pieces){note}")
+    elif ok:
+        line = "LVS: match" + note
+    else:
+        # the last cell's failure is the final line; a netlist mismatch anywhere comes first
+        why = ("netlists do not match" if "Netlists do not match" in text
+               else "property errors" if "Property errors were found" in text
+               else final.rstrip("."))
+        line = f"LVS: no match ({why})"
+        if missing:
+            line += (f"; schematic pins that are no port in the layout: {' '.join(missing[:8])}"
+                     f"{' ...' if len(missing) > 8 else ''} (a port is text on met pin, 68/16, "
+                     "or text over a 68/16 shape)")
+        line += note
+    return ok, line, report
+
+
+AREAS = ("ad", "as", "pd", "ps")
+
+
+def num(v):
+    return f"{v:.6g}"
+
+
+def merge_fingers(devs):
+    """MOSFET fingers in parallel (same model, gate, body, the same two source/drain nets, same
+    w, l) as one line with M = their count; the diffusion areas and perimeters on each net are
+    summed over the fingers and given back per finger, so that M x ad is the drawn area.
+
+    Magic's own merge (ext2spice merge) keeps the first finger's ad/as: in an arrayed subcell
+    Magic gives a shared diffusion's whole area to one finger, and the merged line then counts it
+    M times. Each dev is (name, nodes, model, {param: value}); returns the lines."""
+    groups, order = {}, []
+    for name, nodes, model, params in devs:
+        fet = "fet" in model and len(nodes) == 4
+        rest = tuple(sorted((k, v) for k, v in params.items() if k not in AREAS + ("m",)))
+        key = ((model, nodes[1], nodes[3], frozenset((nodes[0], nodes[2])), rest) if fet
+               else ("single", name))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((name, nodes, model, params, fet))
+    lines = []
+    for key in order:
+        g = groups[key]
+        name, nodes, model, params, fet = g[0]
+        if not fet:
+            lines.append(" ".join([name] + nodes + [model] +
+                                  [f"{k}={v}" for k, v in params.items()]))
+            continue
+        n, area, perim = 0, {}, {}
+        for _, (d, _g, s_, _b), _, p, _ in g:
+            m = spice_value(p.get("m", "1"))
+            n += m
+            for net, a_, p_ in ((d, "ad", "pd"), (s_, "as", "ps")):
+                area[net] = area.get(net, 0.0) + m * spice_value(p.get(a_, "0"))
+                perim[net] = perim.get(net, 0.0) + m * spice_value(p.get(p_, "0"))
+        d, gate, s_, b = nodes
+        half = 2 if d == s_ else 1          # both terminals on one net: its area shared
+        out = {"ad": num(area[d] / half), "pd": num(perim[d] / half),
+               "as": num(area[s_] / half), "ps": num(perim[s_] / half)}
+        out.update((k, v) for k, v in params.items() if k not in AREAS + ("m", "w", "nf"))
+        # the schematic's form: w the fingers' total, nf their count, the areas the device's
+        # (the kit's mismatch scales with sqrt(l w mult), so w must be the total, as drawn)
+        nf = n * spice_value(params.get("nf", "1"))
+        out["w"] = num(n * spice_value(params["w"]))
+        out["nf"] = num(nf)
+        line = " ".join([name, d, gate, s_, b, model] + [f"{k}={v}" for k, v in out.items()])
+        lines.append(line)
+    return lines
+
+
+def step_ext(a, k, work, ports):
+    net = os.path.join(a.out, f"{a.cell}.ext.spice")
+    raw = os.path.join(work, f"{a.cell}.ext_magic.spice")
+    for f in (net, raw):
+        if os.path.exists(f):
+            os.remove(f)
+    # every finger on its own line (merge none), the merging done below
+    script = f"""
+    ext2spice format ngspice
+    ext2spice scale off
+    ext2spice hierarchy off
+    ext2spice subcircuits top on
+    ext2spice extresist off
+    ext2spice rthresh infinite
+    ext2spice cthresh 0
+    ext2spice merge none
+    ext2spice global off
+    ext2spice -o {tcl_str(raw)} {tcl_str(a.cell)}
+    """
+    magic(script, work, os.path.join(work, "ext2spice.log"), k["magicrc"], a.timeout)
+    if not os.path.isfile(raw) or os.path.getsize(raw) == 0:
+        raise StepError(f"Magic wrote no extracted netlist for {a.cell}")
+    lines = logical_lines(open(raw).read())
+    heads = [i for i, ln in enumerate(lines) if ln.split()[0].lower() == ".subckt"]
+    if len(heads) != 1 or lines[heads[0]].split()[1].lower() != a.cell.lower():
+        raise StepError(f"the extracted netlist is not one flat .subckt {a.cell}")
+    got = [p for p in lines[heads[0]].split()[2:] if "=" not in p]
+    have = {p.lower(): p for p in got}
+    missing = [p for p in ports if p.lower() not in have]
+    extra = [p for p in got if p.lower() not in {q.lower() for q in ports}]
+    if missing or extra:
+        raise StepError(f"the extracted ports are not the schematic's: missing {missing[:8]}, "
+                        f"extra {extra[:8]}")
+    devs, caps, ctot, kinds = [], [], 0.0, {}
+    for ln in lines[heads[0] + 1:]:
+        t = ln.split()
+        c0 = t[0][0].upper()
+        if t[0].lower() == ".ends":
+            break
+        if c0 == "C":
+            if len(t) < 4:
+                raise StepError(f"cannot read the capacitor line '{ln}'")
+            ctot += spice_value(t[3])
+            caps.append(ln)
+        elif c0 == "X":
+            params = {p.split("=", 1)[0].lower(): p.split("=", 1)[1] for p in t if "=" in p}
+            pos = [p for p in t if "=" not in p]
+            model = pos[-1]
+            if not model.startswith("sky130_fd_pr__"):
+                raise StepError(f"a device that is not the kit's: '{ln}'")
+            need = ("w", "l") if "fet" in model else ("l",) if "__res_" in model else ()
+            lost = [p for p in need if p not in params]
+            if lost:
+                raise StepError(f"a device without {', '.join(lost)}: '{ln}'")
+            devs.append((pos[0], pos[1:-1], model, params))
+            kinds[model] = kinds.get(model, 0) + 1
+        elif c0 == "R":
+            raise StepError(f"a resistor in a capacitance-only extraction: '{ln}'")
+        else:
+            raise StepError(f"a line the extraction should not hold: '{ln}'")
+    if not devs:
+        raise StepError("the extracted netlist holds no device")
+    merged = merge_fingers(devs)
+    with open(net, "w") as fh:
+        fh.write(f"* {a.cell}: extracted from {rel(a.gds)} by Magic (layout/check.py), "
+                 "capacitance only (no resistance),\n"
+                 "* every capacitor kept; the fingers of a MOSFET merged into one line, "
+                 "w their total, nf their count,\n"
+                 "* ad/as/pd/ps the device's; ports in the schematic's order\n")
+        for model, c in sorted(kinds.items()):
+            fh.write(f"*   {c} x {model}\n")
+        fh.write(f"*   {len(devs)} devices drawn, {len(merged)} lines after merging; "
+                 f"{len(caps)} capacitors, {ctot * 1e15:.2f} fF in all\n")
+        fh.write("\n".join(wrap(f".subckt {a.cell}", [have[p.lower()] for p in ports])) + "\n")
+        for ln in merged + caps:
+            fh.write(ln + "\n")
+        fh.write(f".ends {a.cell}\n")
+    line = (f"Extraction: {len(merged)} devices ({len(devs)} drawn, fingers merged), "
+            f"{ctot * 1e15:.1f} fF in {len(caps)} capacitors")
+    return True, line, net
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--gds", default="build/layout/ostage_pair.gds")
+    ap.add_argument("--cell", default="ostage_pair")
+    ap.add_argument("--out", default="build/layout")
+    ap.add_argument("--schematic", nargs="+", default=[os.path.join(ROOT, f) for f in SCHEMATIC],
+                    help="the schematic's files, the cell's .subckt among them")
+    ap.add_argument("--keep-going", action="store_true",
+                    help="run every step even after one fails (the exit status is still 1)")
+    ap.add_argument("--timeout", type=int, default=TIMEOUT, help="s for one tool run")
+    a = ap.parse_args(argv)
+    a.gds = os.path.abspath(a.gds)
+    a.out = os.path.abspath(a.out)
+    a.schematic = [os.path.abspath(f) for f in a.schematic]
+    work = os.path.join(a.out, "check")
+    failed = False
+    steps = ["DRC", "LVS", "Extraction"]
+    done = 0
+    try:
+        k = kit()
+        if not os.path.isfile(a.gds):
+            raise StepError(f"no GDS {a.gds}")
+        if os.path.isdir(work):
+            shutil.rmtree(work)
+        os.makedirs(work)
+        for name in steps:
+            t0 = time.time()
+            try:
+                if name == "DRC":
+                    ok, line, report = step_drc(a, k, work)
+                elif name == "LVS":
+                    ok, line, report = step_lvs(a, k, work)
+                else:
+                    if not os.path.isfile(os.path.join(work, f"{a.cell}.ext")):
+                        raise StepError("no extraction to write (the LVS step makes it)")
+                    ok, line, report = step_ext(a, k, work, join_schematic(a)[1])
+            except StepError as e:
+                ok, line, report = False, f"{name}: FAIL: {e}", None
+            except Exception as e:  # a result this script could not read fails its step
+                ok, line, report = False, f"{name}: FAIL: {type(e).__name__}: {e}", None
+            done += 1
+            where = f" (report: {rel(report)})" if report else ""
+            print(f"{line}{where} [{time.time() - t0:.1f} s]", flush=True)
+            if not ok:
+                failed = True
+                if not a.keep_going:
+                    break
+    except StepError as e:
+        print(f"{steps[done]}: FAIL: {e}", flush=True)
+        failed = True
+        done += 1
+    for name in steps[done:]:
+        print(f"{name}: not run (an earlier step failed)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

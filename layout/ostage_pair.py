@@ -1,0 +1,788 @@
+"""ostage_pair layout: both output stages and both tail DACs as one common-centroid cell (botvcsel).
+
+Draws build/layout/ostage_pair.gds (top cell ostage_pair), states each trunk's width, resistance
+and drop at full code (design review R16; also build/layout/trunks.json) and writes a small PNG of
+the cell (docs/layout.png). The schematic is spice/ostage_pair.sp with spice/ostage.sp and
+spice/tail_dac.sp; the plan's Layout section says what is drawn and why.
+
+    python3 layout/ostage_pair.py [--out build/layout] [--png docs/layout.png]
+
+Floor plan (bottom to top):
+  DAC array   9 rows x 21 slots; a slot holds unit i of path A and unit i of path B side by side
+              (their gate resistors adjacent, th<i> on one met1 strap to both); slots left of the
+              centre are A|B, right of it B|A (the pattern mirrors about the centre; the centre
+              column alternates by row); a ring of dummy units (all on vss) around it. Codes fill
+              the slots from the centre out, so the first units on sit where gradients cancel.
+  bias band   dac_bias (diode, pass switch, pull-down, inverter) at the left, the tail buses.
+  switch pair 120 segments of two fingers (W = 5 um each, L = 0.15 um) in the order
+              A1 B1 A2 B2 B2 A2 B1 A1 ..., so both pairs share one centroid.
+  out buses   the four outputs, met3.
+  loads       64 res_high_po_5p73 segments, interleaved Ap Bp An Bn Bn An Bp Ap ...; avdd above.
+Metal: li and met1 inside devices; met2 rows of th tracks and the vb line; met3 row buses (tailA,
+tailB, vss); met4 vertical trunks (tailA, vss, tailB in every slot, vb in the centre slot); met5
+vss plane over the DAC array. One gdstk script; units are cells placed many times.
+"""
+import argparse
+import json
+import math
+import os
+import sys
+
+import gdstk
+
+# kit layers (GDS layer, datatype)
+DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
+POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
+LI, MCON = (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), \
+    (70, 44), (71, 20), (71, 44), (72, 20)
+NSDM, PSDM, NPC, RPM = (93, 44), (94, 20), (95, 20), (86, 20)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
+
+# sheet resistances (ohm/sq, the kit's typical values) for the trunks' stated resistance
+SHEET = {M1: 0.125, M2: 0.125, M3: 0.047, M4: 0.047, M5: 0.0285}
+
+GRID = 0.005
+
+
+def g(v):
+    """snap to the 5 nm manufacturing grid"""
+    return round(round(v / GRID) * GRID, 3)
+
+
+def rect(c, lay, x0, y0, x1, y1):
+    c.add(gdstk.rectangle((g(min(x0, x1)), g(min(y0, y1))), (g(max(x0, x1)), g(max(y0, y1))),
+                          layer=lay[0], datatype=lay[1]))
+
+
+def cuts(c, lay, size, space, x0, y0, x1, y1):
+    """as many square cuts as fit in the box (already shrunk by the enclosure), centred"""
+    nx = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
+    ny = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
+    wx = nx * size + (nx - 1) * space
+    wy = ny * size + (ny - 1) * space
+    ox = g((x0 + x1 - wx) / 2)
+    oy = g((y0 + y1 - wy) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            xa = ox + i * (size + space)
+            ya = oy + j * (size + space)
+            rect(c, lay, xa, ya, xa + size, ya + size)
+
+
+# via stacks: (cut, size, space, lower enclosure, upper enclosure, lower, upper)
+VIAS = {
+    1: (VIA1, 0.15, 0.17, 0.085, 0.085, M1, M2),
+    2: (VIA2, 0.20, 0.20, 0.085, 0.065, M2, M3),
+    3: (VIA3, 0.20, 0.20, 0.09, 0.065, M3, M4),
+    4: (VIA4, 0.80, 0.80, 0.19, 0.31, M4, M5),
+}
+
+
+def via(c, n, x0, y0, x1, y1, pads=True):
+    """via n (1: met1-met2 ... 4: met4-met5) cuts filling a box that both metals cover; pads adds
+    the metals (at least the enclosure around the cuts)"""
+    cut, size, space, elo, ehi, lo, hi = VIAS[n]
+    e = max(elo, ehi)
+    cuts(c, cut, size, space, x0 + e, y0 + e, x1 - e, y1 - e)
+    if pads:
+        rect(c, lo, x0, y0, x1, y1)
+        rect(c, hi, x0, y0, x1, y1)
+
+
+def via_pad(c, n, xc, yc, half=None):
+    """one via n centred at (xc, yc) with metal pads big enough for the area rules"""
+    cut, size, space, elo, ehi, lo, hi = VIAS[n]
+    h = half if half is not None else max(size / 2 + max(elo, ehi), 0.25 if n >= 2 else 0.16)
+    via(c, n, xc - h, yc - h, xc + h, yc + h)
+
+
+def stack(c, n0, n1, xc, yc, hx, hy):
+    """vias n0..n1 stacked in one box"""
+    for n in range(n0, n1 + 1):
+        via(c, n, xc - hx, yc - hy, xc + hx, yc + hy)
+
+
+def sd_column(c, xc, y0, y1, metal=True):
+    """source/drain contact column on diffusion: licons, li, mcons and (optionally) a met1 strap"""
+    cuts(c, LICON, 0.17, 0.17, xc - 0.085, y0 + 0.12, xc + 0.085, y1 - 0.12)
+    rect(c, LI, xc - 0.085, y0 + 0.04, xc + 0.085, y1 - 0.04)
+    cuts(c, MCON, 0.17, 0.19, xc - 0.085, y0 + 0.12, xc + 0.085, y1 - 0.12)
+    if metal:
+        rect(c, M1, xc - 0.115, y0 + 0.06, xc + 0.115, y1 - 0.06)
+
+
+def nfet(c, x0, y0, w, l, nf, ext_lo=0.13, ext_hi=0.13, metal=True):
+    """nfet_01v8 with vertical gates: diffusion x0.., y0..y0+w; returns the contact columns' x and
+    the gates' x ranges. Gate poly runs ext_lo below and ext_hi above the diffusion."""
+    sd = 0.29
+    pitch = l + sd
+    width = sd + nf * pitch
+    rect(c, DIFF, x0, y0, x0 + width, y0 + w)
+    rect(c, NSDM, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
+    cols = [x0 + sd / 2 + k * pitch for k in range(nf + 1)]
+    gates = [(x0 + sd + k * pitch, x0 + sd + k * pitch + l) for k in range(nf)]
+    for xc in cols:
+        sd_column(c, xc, y0, y0 + w, metal)
+    for xa, xb in gates:
+        rect(c, POLY, xa, y0 - ext_lo, xb, y0 + w + ext_hi)
+    return cols, gates
+
+
+def polycon(c, xc, yc, m1=True):
+    """a contact from poly (the caller draws the poly under it, >= 0.33 x 0.33) up to met1"""
+    rect(c, LICON, xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    rect(c, NPC, xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+    rect(c, LI, xc - 0.085, yc - 0.17, xc + 0.085, yc + 0.17)
+    rect(c, MCON, xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    if m1:
+        rect(c, M1, xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
+
+
+def hpres(c, xc, y0, w, l, heads=("a", "b")):
+    """res_high_po of width w (0.35 or 5.73), body length l, vertical, from y0 (poly's lower end);
+    returns the poly's top. Heads: licon slots 0.19 x 2.0 every 0.71 um, li, mcons and met1."""
+    head = 2.08
+    y1 = y0 + l + 2 * head
+    rect(c, POLY, xc - w / 2, y0, xc + w / 2, y1)
+    rect(c, POLYRES, xc - w / 2, y0 + head, xc + w / 2, y1 - head)
+    rect(c, RPM, xc - max(w / 2 + 0.2, 0.635), y0 - 0.2, xc + max(w / 2 + 0.2, 0.635), y1 + 0.2)
+    rect(c, PSDM, xc - w / 2 - 0.11, y0 - 0.11, xc + w / 2 + 0.11, y1 + 0.11)
+    rect(c, NPC, xc - w / 2 - 0.095, y0 - 0.095, xc + w / 2 + 0.095, y1 + 0.095)
+    nslot = max(1, int((w - 0.19 - 0.16) // 0.71) + 1) if w > 1 else 1
+    span = (nslot - 1) * 0.71
+    for ya in (y0 + 0.08, y1 - head):
+        for k in range(nslot):
+            xs = xc - span / 2 + k * 0.71
+            rect(c, LICON, xs - 0.095, ya, xs + 0.095, ya + 2.0)
+        yb = ya - 0.08
+        rect(c, LI, xc - w / 2, yb, xc + w / 2, yb + 2.16)
+        cuts(c, MCON, 0.17, 0.19, xc - w / 2 + 0.08, yb + 0.08, xc + w / 2 - 0.08, yb + 2.08)
+        rect(c, M1, xc - w / 2 + 0.05, yb + 0.03, xc + w / 2 - 0.05, yb + 2.13)
+    return y1
+
+
+# ----------------------------------------------------------------------------------------------
+# DAC unit (design in spice/tail_dac.sp, dac_unit): 8.0 x 30.5 um, drawn for the left unit of a
+# slot (transistors left, gate resistor at the slot's centre); the right unit is its mirror.
+UW, RH = 8.0, 30.5
+SLOT = 2 * UW
+Y_VSS = (0.0, 1.0)          # met1 vss bus and the substrate tap under it
+Y_VB = (1.45, 2.15)         # met2 vb line (row-wide)
+Y_CS = (2.5, 12.5)          # current source, W = 10 um fingers
+Y_XBAR = (12.9, 13.4)       # met1: the source's drains to the switch's sources (node x)
+Y_SW = (13.9, 21.9)         # cascode switch, W = 8 um fingers
+Y_SWG = (22.2, 22.7)        # switch gate strap (poly)
+Y_TA = (23.3, 25.3)         # met3 tailA row bus
+Y_TB = (26.0, 28.0)         # met3 tailB row bus
+Y_M3VSS = (0.0, 1.2)        # met3 vss row bus
+RES_X = 7.25                # gate resistor's centre (0.35 x 24 um body)
+RES_Y0 = 1.4
+TH_Y0, TH_PITCH, TH_W = 13.2, 0.6, 0.3   # th tracks (met2), 11 a side
+X_TAIL_STUB = 2.825         # switch drain column
+X_VSS_STACK = 6.3           # vss via stack (met1 to met4) in each unit
+
+
+def unit_devices(c, dummy=False):
+    """the devices of one DAC unit with their local wiring; dummy: every terminal on vss
+    (one met1 plate over the unit, on the vss bus)"""
+    # substrate tap strip under the vss bus (vss; the resistors' body terminal is the substrate)
+    rect(c, TAP, 0.3, 0.25, UW - 0.3, 0.75)
+    rect(c, PSDM, 0.0, 0.125, UW, 0.875)      # to the unit's edges: one strip along the row
+    cuts(c, LICON, 0.17, 0.17, 0.35, 0.415, UW - 0.35, 0.585)
+    rect(c, LI, 0.3, 0.29, UW - 0.3, 0.71)
+    cuts(c, MCON, 0.17, 0.19, 0.4, 0.415, UW - 0.4, 0.585)
+    rect(c, M1, 0.0, Y_VSS[0], UW, Y_VSS[1])
+    # current source: w=40 l=1 nf=4 as 4 fingers of 10 um; gates joined by a poly strap below,
+    # contacted under the two drain columns (vb)
+    cols, gates = nfet(c, 0.6, Y_CS[0], 10.0, 1.0, 4, ext_lo=0.45, ext_hi=0.15)
+    rect(c, POLY, gates[0][0], 1.55, gates[-1][1], 2.05)
+    for xc in (cols[1], cols[3]):
+        polycon(c, xc, 1.8, m1=True)
+        if not dummy:
+            via_pad(c, 1, xc, 1.8)
+    # sources (cols 0, 2, 4) down to the vss bus, drains (1, 3) up to the x bar; column 0's strap
+    # runs on up to a second substrate tap beside the switch (every n-diffusion within 15 um of a
+    # tap, LU.2)
+    for k in (0, 2, 4):
+        rect(c, M1, cols[k] - 0.115, Y_VSS[1] - 0.1, cols[k] + 0.115, Y_CS[0] + 0.2)
+    rect(c, M1, cols[0] - 0.115, Y_CS[1] - 0.2, cols[0] + 0.115, Y_SW[1])
+    rect(c, TAP, 0.33, Y_SW[0], 1.16, Y_SW[1])
+    rect(c, PSDM, 0.205, Y_SW[0] - 0.125, 1.285, Y_SW[1] + 0.125)
+    sd_column(c, cols[0], Y_SW[0], Y_SW[1], metal=False)
+    for k in (1, 3):
+        rect(c, M1, cols[k] - 0.115, Y_CS[1] - 0.2, cols[k] + 0.115, Y_XBAR[1])
+    rect(c, M1, cols[1] - 0.115, Y_XBAR[0], cols[3] + 0.115, Y_XBAR[1])
+    # cascode switch: w=16 l=0.5 nf=2, sources (x) at both ends, drain (tail) in the middle
+    scols, sgates = nfet(c, 1.89, Y_SW[0], 8.0, 0.5, 2, ext_lo=0.13, ext_hi=Y_SWG[1] - Y_SW[1])
+    for k in (0, 2):
+        rect(c, M1, scols[k] - 0.115, Y_XBAR[0], scols[k] + 0.115, Y_SW[0] + 0.2)
+    rect(c, M1, scols[1] - 0.115, Y_SW[1] - 0.2, scols[1] + 0.115, Y_TA[0] + 0.2)
+    # gate strap to a contact beside the switch, toward the resistor
+    rect(c, POLY, sgates[0][0], Y_SWG[0], 5.45, Y_SWG[1])
+    polycon(c, 5.2, sum(Y_SWG) / 2)
+    # gate resistor: res_high_po_0p35, l = 24 um; lower head th (strapped to the other unit of
+    # the slot), upper head g (met1 down to the switch gate)
+    ytop = hpres(c, RES_X, RES_Y0, 0.35, 24.0)
+    # the resistor's implant on to the unit's edge, where the mirrored unit's meets it (rpm.2: no
+    # 0.23 um gap between the slot's two resistors)
+    rect(c, RPM, RES_X, RES_Y0 - 0.2, UW, ytop + 0.2)
+    rect(c, M1, 5.05, Y_SWG[0], 6.6, Y_SWG[1])
+    rect(c, M1, 6.2, Y_SWG[0], 6.6, ytop - 0.3)
+    rect(c, M1, 6.2, ytop - 0.8, RES_X + 0.125, ytop - 0.3)
+    if dummy:
+        # every terminal on vss: one met1 plate over the devices and the resistor heads
+        rect(c, M1, 0.0, 0.0, UW, RH - 0.6)
+
+
+def make_unit_cells(lib):
+    u = gdstk.Cell("dac_unit_l")
+    unit_devices(u)
+    d = gdstk.Cell("dac_dummy_l")
+    unit_devices(d, dummy=True)
+    lib.add(u, d)
+    return u, d
+
+
+# ----------------------------------------------------------------------------------------------
+# DAC array: 9 rows x 21 slots and the dummy ring; origin at the ring's lower-left corner
+NROW, NSLOT = 9, 21
+CSLOT = NSLOT // 2                         # the centre column
+AW = (2 * NSLOT + 2) * UW                  # array width with the dummy columns
+AH = (NROW + 2) * RH
+# met4 straps of a slot (x from the slot's left edge): tailA, vss, tailB; the centre slot's vss
+# strap splits around the vb strap
+M4_TA, M4_VSS, M4_TB = (0.6, 4.6), (5.6, 10.4), (11.4, 15.4)
+M4_VSS_C, M4_VB = ((5.6, 6.9), (9.1, 10.4)), (7.4, 8.6)
+
+
+def code_order():
+    """slots (row, column) in the order the thermometer fills them: from the centre out"""
+    slots = [(r, c) for r in range(NROW) for c in range(NSLOT)]
+    rc, cc = (NROW - 1) / 2, (NSLOT - 1) / 2
+    return sorted(slots, key=lambda s: (((s[0] - rc) * RH) ** 2 + ((s[1] - cc) * SLOT) ** 2,
+                                        s[0], s[1]))
+
+
+def slot_paths(r, c):
+    """(path of the left unit, path of the right unit): A|B left of the centre, B|A right of it;
+    the centre column alternates by row"""
+    if c < CSLOT or (c == CSLOT and r % 2 == 0):
+        return "A", "B"
+    return "B", "A"
+
+
+def place_unit(top, cell, u, v):
+    """unit column u (0 .. 2 NSLOT + 1), row v; odd columns drawn as is, even ones mirrored"""
+    x0, y0 = u * UW, v * RH
+    if u % 2 == 1:
+        top.add(gdstk.Reference(cell, (x0, y0)))
+    else:
+        top.add(gdstk.Reference(cell, (x0 + UW, y0), rotation=math.pi, x_reflection=True))
+
+
+def th_track_y(c):
+    """track index of slot c's th line: tracks nearer the edge sit lower (no strap crosses one)"""
+    t = c if c < CSLOT else NSLOT - 1 - c
+    return TH_Y0 + t * TH_PITCH
+
+
+def build_dac(top, unit, dummy, pins):
+    order = code_order()
+    code_at = {s: i for i, s in enumerate(order)}
+    for v in range(NROW + 2):
+        for u in range(2 * NSLOT + 2):
+            real = 1 <= v <= NROW and 1 <= u <= 2 * NSLOT
+            place_unit(top, unit if real else dummy, u, v)
+        y0 = v * RH
+        # met3 vss row bus, vss straps and via3 boxes, via4 to the met5 plane
+        rect(top, M3, 0, y0 + Y_M3VSS[0], AW, y0 + Y_M3VSS[1])
+        # each unit's vss: met1 bus up to the met4 strap (in the top cell: a contact may not
+        # partly overlap another cell's), 6 to 4 cuts a level (about 2.4 ohm, 0.24 mV at 100 uA)
+        for u in range(2 * NSLOT + 2):
+            xv = u * UW + (X_VSS_STACK if u % 2 == 1 else UW - X_VSS_STACK)
+            stack(top, 1, 3 if 1 <= u <= 2 * NSLOT else 2, xv, y0 + 0.6, 0.6, 0.5)
+        for c in range(NSLOT):
+            xs = UW + c * SLOT
+            vss_straps = M4_VSS_C if c == CSLOT else (M4_VSS,)
+            for a, b in vss_straps:
+                via(top, 4, xs + a, y0 + 4.0, xs + b, y0 + 12.0, pads=False)
+        if not 1 <= v <= NROW:
+            continue
+        r = v - 1
+        # row buses: vb (met2), tailA and tailB (met3)
+        rect(top, M2, UW, y0 + Y_VB[0], AW - UW, y0 + Y_VB[1])
+        rect(top, M3, UW, y0 + Y_TA[0], AW - UW, y0 + Y_TA[1])
+        rect(top, M3, UW, y0 + Y_TB[0], AW - UW, y0 + Y_TB[1])
+        for c in range(NSLOT):
+            xs = UW + c * SLOT
+            left, right = slot_paths(r, c)
+            # tail stubs: switch drain (met1) -> via1 -> met2 -> via2 on its path's bus
+            for xd, path in ((xs + X_TAIL_STUB, left), (xs + SLOT - X_TAIL_STUB, right)):
+                yb = sum(Y_TA if path == "A" else Y_TB) / 2
+                via_pad(top, 1, xd, y0 + Y_TA[0])
+                rect(top, M2, xd - 0.16, y0 + Y_TA[0] - 0.16, xd + 0.16, y0 + yb)
+                via_pad(top, 2, xd, y0 + yb)
+            # tail straps meet their buses
+            via(top, 3, xs + M4_TA[0], y0 + Y_TA[0], xs + M4_TA[1], y0 + Y_TA[1], pads=False)
+            via(top, 3, xs + M4_TB[0], y0 + Y_TB[0], xs + M4_TB[1], y0 + Y_TB[1], pads=False)
+            # th<i>: met1 strap joining both lower heads, via1, met2 up to its track, to the edge
+            i = code_at[(r, c)]
+            xm = xs + UW
+            rect(top, M1, xs + RES_X - 0.125, y0 + 2.6, xs + SLOT - RES_X + 0.125, y0 + 3.5)
+            via_pad(top, 1, xm, y0 + 3.05)
+            yt = y0 + th_track_y(c)
+            rect(top, M2, xm - 0.15, y0 + 3.05, xm + 0.15, yt + TH_W / 2)
+            xe = 0.0 if c < CSLOT else AW
+            rect(top, M2, xe, yt - TH_W / 2, xm + 0.15 if c < CSLOT else xm - 0.15, yt + TH_W / 2)
+            pins.append((f"th{i}", M2, xe, yt - TH_W / 2, xe + (0.3 if xe == 0 else -0.3),
+                         yt + TH_W / 2))
+        # vb: the centre slot's met4 strap reaches every row's met2 line
+        xv = UW + CSLOT * SLOT + sum(M4_VB) / 2
+        stack(top, 2, 3, xv, y0 + sum(Y_VB) / 2, 0.25, 0.25)
+    # met4 trunks over the whole array, on up to the bias band (extended by the caller)
+    for c in range(NSLOT):
+        xs = UW + c * SLOT
+        straps = [M4_TA, M4_TB] + (list(M4_VSS_C) + [M4_VB] if c == CSLOT else [M4_VSS])
+        for a, b in straps:
+            rect(top, M4, xs + a, 0, xs + b, AH)
+    rect(top, M5, 0, 0, AW, AH)
+    pins.append(("vss", M5, AW / 2 - 5, AH / 2 - 5, AW / 2 + 5, AH / 2 + 5))
+    return order
+
+
+# ----------------------------------------------------------------------------------------------
+# Above the array (y from AH): tail collectors, vb line, gate lines, switch pairs, outputs, loads
+YB = AH
+Y_CA = (YB + 0.5, YB + 4.5)             # met3 tailA collector
+Y_CB = (YB + 5.5, YB + 9.5)             # met3 tailB collector
+Y_VBR = (YB + 10.5, YB + 11.5)          # met3 vb line to the centre slot's strap
+# gate lines (and output lines) in the order Ap Bp An Bn: mirrored (Ap <-> Bn, Bp <-> An) the stack
+# is the same, lines side by side carry the same polarity except the middle pair (set wider apart),
+# and every stub runs the whole stack's height, so both paths see the same wiring (ab_skew) and a
+# path's p and n lines do not sit side by side (their coupling counts twice). docs/failures.md has
+# the stacks tried.
+Y_GATE = {"inA_p": YB + 12.9, "inB_p": YB + 14.0, "inA_n": YB + 15.6, "inB_n": YB + 16.7}
+Y_GATE_LO = min(Y_GATE.values()) - 0.3
+GATE_HW = 0.3                           # met3 gate lines, 0.6 um
+Y_PG = YB + 19.0                        # gate contacts of the switch segments
+Y_PD = (YB + 19.6, YB + 24.6)           # switch diffusion, W = 5 um fingers
+Y_OUT = {"outA_p": (YB + 26.0, YB + 28.2), "outB_p": (YB + 28.8, YB + 31.0),
+         "outA_n": (YB + 32.6, YB + 34.8), "outB_n": (YB + 35.4, YB + 37.6)}
+Y_OUT_LO, Y_OUT_HI = YB + 26.0, YB + 37.6
+Y_LOAD0 = YB + 41.4                     # load resistors' lower poly end
+NSEG, SEG_PITCH = 120, 1.9
+Y_TAP_SW = YB + 18.1                    # substrate tap strip under the switch row
+X_SWVSS = 57.0                          # its tie to the vss plane
+LOAD_PITCH = 6.5
+XC = AW / 2                             # the cell's vertical axis of symmetry
+X0 = XC - 32 * LOAD_PITCH               # the cell's left edge (the loads are the widest row)
+X1 = XC + 32 * LOAD_PITCH
+
+# switch devices: (pair, device) -> gate, drain, tail (spice/ostage.sp: XM1 out_n in_p tail,
+# XM2 out_p in_n tail)
+SWITCH = {("A", 1): ("inA_p", "outA_n", "A"), ("A", 2): ("inA_n", "outA_p", "A"),
+          ("B", 1): ("inB_p", "outB_n", "B"), ("B", 2): ("inB_n", "outB_p", "B")}
+# A B A B B A B A about each group's centre; neighbours carry the same polarity but for two pairs
+# in eight (neighbours of opposite polarity couple twice in the differential mode)
+SEG_PATTERN = [("A", 1), ("B", 1), ("A", 2), ("B", 2), ("B", 2), ("A", 2), ("B", 1), ("A", 1)]
+LOAD_PATTERN = ["outA_p", "outB_p", "outA_n", "outB_n", "outB_n", "outA_n", "outB_p", "outA_p"]
+
+
+def segment_cell(lib):
+    """one switch segment: two fingers W = 5 um, L = 0.15 um (S G D G S), gates joined below the
+    drain column and contacted there"""
+    c = gdstk.Cell("sw_seg")
+    cols, gates = nfet(c, 0.0, Y_PD[0] - YB, 5.0, 0.15, 2, ext_lo=Y_PD[0] - Y_PG - 0.165,
+                       ext_hi=0.13)
+    yp = Y_PG - YB
+    rect(c, POLY, gates[0][0], yp - 0.165, gates[1][1], yp + 0.165)
+    polycon(c, cols[1], yp)
+    via_pad(c, 1, cols[1], yp)
+    lib.add(c)
+    return c, cols
+
+
+def build_switches(top, seg, cols, pins):
+    """120 segments, 30 for each of the four devices, in the order A1 B1 A2 B2 B2 A2 B1 A1"""
+    x_start = XC - NSEG * SEG_PITCH / 2
+    xs_list = []
+    for k in range(NSEG):
+        pair, dev = SEG_PATTERN[k % 8]
+        gate, drain, tail = SWITCH[(pair, dev)]
+        xs = x_start + k * SEG_PITCH
+        xs_list.append(xs)
+        top.add(gdstk.Reference(seg, (xs, YB)))
+        # gate: met2 from the contact down to its met3 line
+        xg = xs + cols[1]
+        yg = Y_GATE[gate]
+        rect(top, M2, xg - 0.16, Y_GATE_LO, xg + 0.16, Y_PG + 0.16)
+        via_pad(top, 2, xg, yg)
+        # sources: met1 straps on down to the path's collector, via1 and via2 there
+        yc = sum(Y_CA if tail == "A" else Y_CB) / 2
+        for xk in (xs + cols[0], xs + cols[2]):
+            rect(top, M1, xk - 0.115, yc, xk + 0.115, Y_PD[0] + 0.2)
+            stack(top, 1, 2, xk, yc, 0.2, 1.2)
+        # drain: met1 up, via1, met2 to its output line, via2
+        xd = xs + cols[1]
+        yo = Y_OUT[drain]
+        rect(top, M1, xd - 0.115, Y_PD[1] - 0.2, xd + 0.115, Y_PD[1] + 0.6)
+        via_pad(top, 1, xd, Y_PD[1] + 0.45)
+        rect(top, M2, xd - 0.16, Y_PD[1] + 0.29, xd + 0.16, Y_OUT_HI)
+        stack(top, 2, 2, xd, sum(yo) / 2, 0.2, 0.9)
+    # nsdm over the whole row (segments 0.73 um apart)
+    x_end = xs_list[-1] + 1.17
+    rect(top, NSDM, x_start - 0.125, Y_PD[0] - 0.125, x_end + 0.125, Y_PD[1] + 0.125)
+    # substrate tap strip under the gate contacts (LU.2), tied on li to a vss stack at its left
+    yt = Y_TAP_SW
+    rect(top, TAP, x_start, yt - 0.2, x_end, yt + 0.2)
+    rect(top, PSDM, x_start - 0.125, yt - 0.325, x_end + 0.125, yt + 0.325)
+    cuts(top, LICON, 0.17, 0.17, x_start + 0.05, yt - 0.085, x_end - 0.05, yt + 0.085)
+    rect(top, LI, X_SWVSS - 0.4, yt - 0.2, x_end, yt + 0.2)
+    cuts(top, MCON, 0.17, 0.19, X_SWVSS - 0.35, yt - 0.085, X_SWVSS + 0.35, yt + 0.085)
+    stack(top, 1, 3, X_SWVSS, yt, 0.6, 0.6)
+    via(top, 4, X_SWVSS - 0.8, yt - 0.8, X_SWVSS + 0.8, yt + 0.8)
+    # gate lines
+    xa, xb = x_start - 1.0, xs_list[-1] + 2.5
+    for name, yg in Y_GATE.items():
+        rect(top, M3, xa, yg - GATE_HW, xb, yg + GATE_HW)
+        pins.append((name, M3, xb - 0.8, yg - GATE_HW, xb, yg + GATE_HW))
+    return x_start, xs_list[-1] + 1.17
+
+
+Y_AVDD = (YB + 56.2, YB + 61.2)         # met3 and met4 avdd lines over the loads' upper heads
+Y_AVDD5 = (YB + 42.0, YB + 61.2)        # met5 avdd plane over the loads
+
+
+def build_loads(top, pins):
+    """64 res_high_po_5p73 segments, l = 12.84 um, 16 an output, interleaved Ap Bp An Bn Bn An
+    Bp Ap; lower heads down to the output lines on met4 (the switches' drains come up on met2),
+    upper heads to the avdd lines"""
+    ytop = 0
+    for k in range(64):
+        xc = X0 + (k + 0.5) * LOAD_PITCH
+        out = LOAD_PATTERN[k % 8]
+        ytop = hpres(top, xc, Y_LOAD0, 5.73, 12.84)
+        yo = sum(Y_OUT[out]) / 2
+        for dx in (-1.6, 1.6):
+            stack(top, 1, 3, xc + dx, Y_LOAD0 + 1.08, 0.3, 0.8)
+            rect(top, M4, xc + dx - 0.3, Y_OUT_LO, xc + dx + 0.3, Y_LOAD0 + 1.88)
+            via(top, 3, xc + dx - 0.3, yo - 0.9, xc + dx + 0.3, yo + 0.9)
+        stack(top, 1, 2, xc, ytop - 1.08, 2.6, 0.8)
+    # one implant and marker over the row (the segments are 0.77 um apart)
+    rect(top, RPM, X0 + 0.2, Y_LOAD0 - 0.2, X1 - 0.2, ytop + 0.2)
+    rect(top, PSDM, X0 + 0.2, Y_LOAD0 - 0.11, X1 - 0.2, ytop + 0.11)
+    rect(top, NPC, X0 + 0.2, Y_LOAD0 - 0.095, X1 - 0.2, ytop + 0.095)
+    rect(top, M3, X0, Y_AVDD[0], X1, Y_AVDD[1])
+    rect(top, M4, X0, Y_AVDD[0], X1, Y_AVDD[1])
+    via(top, 3, X0 + 1.0, Y_AVDD[0], X1 - 1.0, Y_AVDD[1], pads=False)
+    rect(top, M5, X0, Y_AVDD5[0], X1, Y_AVDD5[1])
+    via(top, 4, X0 + 1.0, Y_AVDD[0], X1 - 1.0, Y_AVDD[1], pads=False)
+    pins.append(("avdd", M5, XC - 5.0, Y_AVDD5[1] - 2.0, XC + 5.0, Y_AVDD5[1]))
+    return ytop
+
+
+def build_outputs(top, pins):
+    for name, (ya, yb) in Y_OUT.items():
+        rect(top, M3, X0, ya, X1, yb)
+        pins.append((name, M3, X1 - 1.0, ya, X1, yb))
+
+
+def pfet(c, x0, y0, w, l):
+    """pfet_01v8, one finger, vertical gate; the caller draws the n-well and its tap"""
+    sd = 0.29
+    rect(c, DIFF, x0, y0, x0 + 2 * sd + l, y0 + w)
+    rect(c, PSDM, x0 - 0.125, y0 - 0.125, x0 + 2 * sd + l + 0.125, y0 + w + 0.125)
+    cols = [x0 + sd / 2, x0 + sd + l + sd / 2]
+    for xc in cols:
+        sd_column(c, xc, y0, y0 + w)
+    return cols, (x0 + sd, x0 + sd + l)
+
+
+BIAS_X, BIAS_Y = 5.75, YB + 12.2        # dac_bias cell origin; its avdd tap sits at x = 20
+BIAS_LINES = {"iref": 11.5, "vb": 9.5, "drv_enb": 7.5, "drv_en": 13.7, "drv_enb_g": 12.0}
+
+
+def bias_cell(lib):
+    """dac_bias (spice/tail_dac.sp): the diode at iref (the unit source's size, 1:1), the pass
+    switch to vb, the pull-down and the drv_en inverter, in one row over a vss bus. Each net is a
+    horizontal met2 line (BIAS_LINES, y in the cell) that its straps reach by via1."""
+    c = gdstk.Cell("dac_bias")
+    Lc = BIAS_LINES
+    # substrate tap and vss bus along the bottom
+    rect(c, TAP, 0.3, 0.25, 13.0, 0.75)
+    rect(c, PSDM, 0.175, 0.125, 13.125, 0.875)
+    cuts(c, LICON, 0.17, 0.17, 0.35, 0.415, 12.95, 0.585)
+    rect(c, LI, 0.3, 0.29, 13.0, 0.71)
+    cuts(c, MCON, 0.17, 0.19, 0.4, 0.415, 12.9, 0.585)
+    rect(c, M1, 0.0, 0.0, 13.0, 1.0)
+    # diode XD: w=40 l=1 nf=4, gates strapped above and tied to the drains by a met1 bar
+    cols, gates = nfet(c, 0.6, 2.5, 10.0, 1.0, 4, ext_lo=0.13, ext_hi=0.7)
+    rect(c, POLY, gates[0][0], 12.7, gates[-1][1], 13.2)
+    for k in (0, 2, 4):
+        rect(c, M1, cols[k] - 0.115, 0.9, cols[k] + 0.115, 2.7)
+    for k in (1, 3):
+        rect(c, M1, cols[k] - 0.115, 12.3, cols[k] + 0.115, 13.6)
+        via_pad(c, 1, cols[k], Lc["iref"])
+    xg = [(a + b) / 2 for a, b in gates]
+    for x in xg:
+        polycon(c, x, 12.95)
+        rect(c, M1, x - 0.145, 12.95, x + 0.145, 13.6)
+    rect(c, M1, xg[0] - 0.145, 13.3, xg[-1] + 0.145, 13.6)
+    # pass switch XPASS: w=20 l=0.15 nf=2; sources iref, drain vb, gate drv_en (pad above)
+    pc, pg = nfet(c, 7.0, 2.5, 10.0, 0.15, 2, ext_lo=0.13, ext_hi=1.2)
+    rect(c, POLY, pg[0][0], Lc["drv_en"] - 0.165, pg[1][1], Lc["drv_en"] + 0.165)
+    polycon(c, pc[1], Lc["drv_en"])
+    via_pad(c, 1, pc[1], Lc["drv_en"])
+    for k in (0, 2):
+        via_pad(c, 1, pc[k], Lc["iref"])
+    via_pad(c, 1, pc[1], Lc["vb"])
+    # pull-down XPD: w=2 l=0.15; source vss, drain vb, gate drv_enb (pad above)
+    dc, dg = nfet(c, 9.0, 2.5, 2.0, 0.15, 1, ext_lo=0.13, ext_hi=0.13)
+    rect(c, M1, dc[0] - 0.115, 0.9, dc[0] + 0.115, 2.7)
+    rect(c, M1, dc[1] - 0.115, 4.3, dc[1] + 0.115, Lc["vb"] + 0.16)
+    via_pad(c, 1, dc[1], Lc["vb"])
+    rect(c, POLY, dg[0][0], 4.5, dg[0][1], Lc["drv_enb_g"])
+    rect(c, POLY, dg[0][0] - 0.09, Lc["drv_enb_g"] - 0.165, dg[0][0] + 0.24,
+         Lc["drv_enb_g"] + 0.165)
+    polycon(c, dg[0][0] + 0.075, Lc["drv_enb_g"])
+    via_pad(c, 1, dg[0][0] + 0.075, Lc["drv_enb_g"])
+    # inverter nfet XINN: w=0.5 l=0.15; source vss, drain drv_enb, gate drv_en
+    nc, ng = nfet(c, 11.0, 2.5, 0.5, 0.15, 1, ext_lo=0.13, ext_hi=0.13)
+    rect(c, M1, nc[0] - 0.115, 0.9, nc[0] + 0.115, 2.9)
+    rect(c, M1, nc[1] - 0.115, 2.6, nc[1] + 0.115, Lc["drv_enb"] + 0.16)
+    via_pad(c, 1, nc[1], Lc["drv_enb"])
+    rect(c, POLY, ng[0][0], 3.0, ng[0][1], Lc["drv_en"])
+    rect(c, POLY, ng[0][0] - 0.09, Lc["drv_en"] - 0.165, ng[0][0] + 0.24, Lc["drv_en"] + 0.165)
+    polycon(c, ng[0][0] + 0.075, Lc["drv_en"])
+    via_pad(c, 1, ng[0][0] + 0.075, Lc["drv_en"])
+    # inverter pfet XINP: w=1 l=0.15 in an n-well with its avdd tap at its left
+    rect(c, NWELL, 13.6, 4.4, 16.4, 8.3)
+    rect(c, TAP, 13.9, 5.0, 14.6, 6.0)
+    rect(c, NSDM, 13.775, 4.875, 14.725, 6.125)
+    sd_column(c, 14.25, 5.0, 6.0)
+    qc, qg = pfet(c, 15.0, 5.0, 1.0, 0.15)
+    rect(c, M1, 14.135, 5.3, qc[0] + 0.115, 5.7)
+    rect(c, M1, qc[1] - 0.115, 5.06, qc[1] + 0.115, Lc["drv_enb"] + 0.16)
+    via_pad(c, 1, qc[1], Lc["drv_enb"])
+    rect(c, POLY, qg[0], 4.87, qg[1], Lc["drv_en"])
+    rect(c, POLY, qg[0] - 0.09, Lc["drv_en"] - 0.165, qg[0] + 0.24, Lc["drv_en"] + 0.165)
+    polycon(c, qg[0] + 0.075, Lc["drv_en"])
+    via_pad(c, 1, qg[0] + 0.075, Lc["drv_en"])
+    # avdd: the tap up to met4 (the spine)
+    stack(c, 1, 3, 14.25, 5.5, 0.3, 0.3)
+    # met2 lines; drv_enb jumps in met3 from the drains' line to XPD's gate line
+    rect(c, M2, -2.0, Lc["iref"] - 0.16, pc[2] + 0.16, Lc["iref"] + 0.16)
+    rect(c, M2, -2.0, Lc["drv_en"] - 0.16, qg[0] + 0.235, Lc["drv_en"] + 0.16)
+    rect(c, M2, pc[1] - 0.16, Lc["vb"] - 0.16, 18.75, Lc["vb"] + 0.16)
+    rect(c, M2, nc[1] - 0.16, Lc["drv_enb"] - 0.16, 17.25, Lc["drv_enb"] + 0.16)
+    rect(c, M2, dg[0][0] - 0.085, Lc["drv_enb_g"] - 0.16, 17.25, Lc["drv_enb_g"] + 0.16)
+    via_pad(c, 2, 17.0, Lc["drv_enb"])
+    via_pad(c, 2, 17.0, Lc["drv_enb_g"])
+    rect(c, M3, 16.75, Lc["drv_enb"], 17.25, Lc["drv_enb_g"])
+    # vb down to the band's met3 vb line
+    via_pad(c, 2, 18.5, Lc["vb"])
+    rect(c, M3, 18.25, Y_VBR[0] - BIAS_Y, 18.75, Lc["vb"])
+    # vss up to the met5 plane
+    for x in (3.0, 9.5):
+        stack(c, 1, 3, x, 0.5, 0.8, 0.4)
+        via(c, 4, x - 0.8, -0.3, x + 0.8, 1.3)
+    lib.add(c)
+    return c
+
+
+def build(lib):
+    top = gdstk.Cell("ostage_pair")
+    lib.add(top)
+    pins = []
+    unit, dummy = make_unit_cells(lib)
+    order = build_dac(top, unit, dummy, pins)
+    # tail collectors: every slot's tail straps end on their path's met3 line
+    rect(top, M3, UW, Y_CA[0], AW - UW, Y_CA[1])
+    rect(top, M3, UW, Y_CB[0], AW - UW, Y_CB[1])
+    for c in range(NSLOT):
+        xs = UW + c * SLOT
+        rect(top, M4, xs + M4_TA[0], AH, xs + M4_TA[1], Y_CA[1])
+        rect(top, M4, xs + M4_TB[0], AH, xs + M4_TB[1], Y_CB[1])
+        via(top, 3, xs + M4_TA[0], Y_CA[0], xs + M4_TA[1], Y_CA[1], pads=False)
+        via(top, 3, xs + M4_TB[0], Y_CB[0], xs + M4_TB[1], Y_CB[1], pads=False)
+    # vb: the centre slot's strap up to the met3 line from dac_bias
+    xv = UW + CSLOT * SLOT + sum(M4_VB) / 2
+    rect(top, M4, UW + CSLOT * SLOT + M4_VB[0], AH, UW + CSLOT * SLOT + M4_VB[1], Y_VBR[1])
+    rect(top, M3, BIAS_X + 18.25, Y_VBR[0], xv + 0.6, Y_VBR[1])
+    via(top, 3, xv - 0.6, Y_VBR[0], xv + 0.6, Y_VBR[1], pads=False)
+    # dac_bias, its pins, its avdd spine and the vss plane over it
+    bias = bias_cell(lib)
+    top.add(gdstk.Reference(bias, (BIAS_X, BIAS_Y)))
+    for name in ("iref", "drv_en"):
+        y = BIAS_Y + BIAS_LINES[name]
+        pins.append((name, M2, BIAS_X - 2.0, y - 0.16, BIAS_X - 1.5, y + 0.16))
+    rect(top, M4, 19.4, BIAS_Y + 5.2, 20.6, Y_AVDD[1])
+    rect(top, M5, 0.0, AH - 1.0, BIAS_X + 13.5, BIAS_Y + 2.5)
+    rect(top, M5, 0.0, AH - 1.0, X_SWVSS + 0.8, Y_TAP_SW + 0.8)
+    # switches, outputs, loads
+    seg, cols = segment_cell(lib)
+    build_switches(top, seg, cols, pins)
+    build_outputs(top, pins)
+    build_loads(top, pins)
+    for name, lay, x0, y0, x1, y1 in pins:
+        rect(top, PIN[lay], x0, y0, x1, y1)
+        top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[lay][0],
+                            texttype=LABEL[lay][1]))
+    # inner nets named as in the schematic (text only, no pin: not ports), so that a bench probes
+    # them by the schematic's names (v(xop.vb))
+    for name, lay, x, y in (("vb", M3, BIAS_X + 30.0, sum(Y_VBR) / 2),
+                            ("tailA", M3, UW + 2.0, sum(Y_CA) / 2),
+                            ("tailB", M3, UW + 2.0, sum(Y_CB) / 2)):
+        top.add(gdstk.Label(name, (x, y), layer=LABEL[lay][0], texttype=LABEL[lay][1]))
+    return top, order
+
+
+# ----------------------------------------------------------------------------------------------
+# Trunks (design review R16): capacitance-only extraction sees no IR drop, so each trunk's
+# resistance comes from its own geometry (sheet resistance x squares, the kit's typical values) and
+# its drop at full code (code 189: 18.9 mA a path) is stated beside it. Each figure is the drop seen
+# by the worst unit (the farthest from where the trunk is fed), and R = drop / current.
+R_CUT = {1: 4.5, 2: 3.41, 3: 3.41, 4: 0.38}     # ohm a cut (via, via2, via3, via4)
+I_PATH = 18.9e-3
+I_UNIT = 100e-6
+
+
+def n_cuts(n, x0, y0, x1, y1):
+    cut, size, space, elo, ehi, lo, hi = VIAS[n]
+    e = max(elo, ehi)
+    nx = max(1, int((x1 - x0 - 2 * e + space + 1e-9) // (size + space)))
+    ny = max(1, int((y1 - y0 - 2 * e + space + 1e-9) // (size + space)))
+    return nx * ny
+
+
+def sq(layer, length, width):
+    return SHEET[layer] * length / width
+
+
+def trunks():
+    """each trunk's width, resistance and drop at full code; returns a dict for the R16 deck"""
+    t = {}
+    # tailA/tailB: a unit's stub (one via1, one via2), its row's met3 line to the nearest strap
+    # (at most 8 um of 2 um), the 21 met4 straps (4 um) from the bottom row to the collector with
+    # the current joining row by row (mean path (n+1)/2n of the length), the collector's lateral run
+    # from the outer straps to the switch row (the outer straps' share of the current), and the
+    # switch segments' two met1 source straps (0.23 um, with their via stacks) in parallel over
+    # the 30 segments that carry the current.
+    n_straps = NSLOT
+    y_row1 = RH + sum(Y_TA) / 2
+    l_strap = sum(Y_CA) / 2 - y_row1
+    r_strap = sq(M4, l_strap, M4_TA[1] - M4_TA[0]) / n_straps
+    f_dist = (NROW + 1) / (2 * NROW)
+    x_sw0 = XC - NSEG * SEG_PITCH / 2
+    outer = [x for x in (UW + c * SLOT + sum(M4_TA) / 2 for c in range(NSLOT)) if x < x_sw0]
+    i_strap = I_PATH / n_straps
+    # the lateral run carries the outer straps' summed current over each strap's spacing
+    v_coll = 0.0
+    xs_sorted = sorted(outer)
+    for k in range(len(xs_sorted)):
+        x_next = xs_sorted[k + 1] if k + 1 < len(xs_sorted) else x_sw0
+        v_coll += sq(M3, x_next - xs_sorted[k], Y_CA[1] - Y_CA[0]) * i_strap * (k + 1)
+    l_src = Y_PD[0] - sum(Y_CA) / 2
+    r_seg = (sq(M1, l_src, 0.23) + R_CUT[1] / n_cuts(1, -0.2, -1.2, 0.2, 1.2)
+             + R_CUT[2] / n_cuts(2, -0.2, -1.2, 0.2, 1.2)) / 2
+    v_unit = I_UNIT * (R_CUT[1] + R_CUT[2] + sq(M3, UW, Y_TA[1] - Y_TA[0]))
+    v_tail = (v_unit + I_PATH * r_strap * f_dist + v_coll + (I_PATH / 30) * r_seg)
+    for p in ("tailA", "tailB"):
+        t[p] = {"layer": "met4 straps, met3 collector, met1 source straps",
+                "width_um": M4_TA[1] - M4_TA[0], "straps": n_straps,
+                "drop_mv": 1e3 * v_tail, "ohm": v_tail / I_PATH}
+    # vss: a unit's three source straps and its stack (6, 4, 4 cuts) to its met4 strap, the strap
+    # to the row's via4 box (at most one row), and the met5 plane (about one square) from the
+    # farthest corner to its centre, both paths' current
+    v_unit = I_UNIT * (R_CUT[1] / n_cuts(1, -0.6, -0.5, 0.6, 0.5) + R_CUT[2] / n_cuts(2, -0.6, -0.5,
+                       0.6, 0.5) + R_CUT[3] / n_cuts(3, -0.6, -0.5, 0.6, 0.5)
+                       + sq(M1, UW / 2, Y_VSS[1] - Y_VSS[0]))
+    r_plane = sq(M5, math.hypot(AW, AH) / 2, min(AW, AH))
+    v_vss = v_unit + 2 * I_PATH * r_plane / 2
+    t["vss"] = {"layer": "met5 plane over the array", "width_um": min(AW, AH),
+                "drop_mv": 1e3 * v_vss, "ohm": v_vss / (2 * I_PATH)}
+    # avdd: met3, met4 and met5 lines over the upper heads, fed at the centre; the loads' current
+    # (both paths) spread along them: drop at the ends = I/2 x R(half length) / 2
+    w_avdd = Y_AVDD[1] - Y_AVDD[0]
+    r_half = 1 / (1 / sq(M3, (X1 - X0) / 2, w_avdd) + 1 / sq(M4, (X1 - X0) / 2, w_avdd)
+                  + 1 / sq(M5, (X1 - X0) / 2, Y_AVDD5[1] - Y_AVDD5[0]))
+    v_avdd = (2 * I_PATH / 2) * r_half / 2
+    t["avdd"] = {"layer": "met3, met4 and met5 lines over the loads", "width_um": w_avdd,
+                 "drop_mv": 1e3 * v_avdd, "ohm": v_avdd / (2 * I_PATH)}
+    # outputs: each met3 line carries its side's current from its 16 loads to the switch row; the
+    # loads outside the switch row's span send theirs along the line
+    for name, (ya, yb) in Y_OUT.items():
+        w = yb - ya
+        xs_load = [X0 + (k + 0.5) * LOAD_PITCH for k in range(64) if LOAD_PATTERN[k % 8] == name]
+        i_load = I_PATH / 16
+        left = sorted([x for x in xs_load if x < x_sw0])
+        v = 0.0
+        for k in range(len(left)):
+            x_next = left[k + 1] if k + 1 < len(left) else x_sw0
+            v += sq(M3, x_next - left[k], w) * i_load * (k + 1)
+        t[name] = {"layer": "met3 line", "width_um": w, "drop_mv": 1e3 * v, "ohm": v / I_PATH}
+    return t
+
+
+def plot(lib, top, path):
+    """a small picture of the cell: diffusion, poly, resistors and the five metals"""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    show = [(DIFF, "#3a9d3a"), (POLY, "#c03030"), (POLYRES, "#ff9f00"), (M1, "#4060d0"),
+            (M2, "#c040c0"), (M3, "#30a0a0"), (M4, "#909030"), (M5, "#808080")]
+    fig, ax = plt.subplots(figsize=(6.6, 6.0), dpi=100)
+    polys = top.get_polygons(include_paths=False)
+    for lay, colour in show:
+        pts = [p.points for p in polys if (p.layer, p.datatype) == lay]
+        alpha = 0.12 if lay in (M4, M5) else 0.55
+        ax.add_collection(PolyCollection(pts, facecolors=colour, edgecolors="none", alpha=alpha))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    ax.set_xlim(x0, x1)
+    ax.set_ylim(y0, y1)
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.set_title(f"ostage_pair: {x1 - x0:.0f} x {y1 - y0:.0f} um, drawn by layout/ostage_pair.py",
+                 fontsize=9)
+    for text, y in (("DAC arrays A+B\n(189 slots,\ndummy ring)", AH / 2),
+                    ("dac_bias, tails", YB + 8), ("switch pairs", Y_PD[1] - 2),
+                    ("outputs", Y_OUT_LO + 5), ("loads, avdd", Y_LOAD0 + 9)):
+        ax.annotate(text, (x1, y), xytext=(x1 + 8, y), fontsize=7, va="center",
+                    annotation_clip=False)
+    fig.subplots_adjust(left=0.1, right=0.8)
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"layout picture: {path}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default="build/layout")
+    ap.add_argument("--png", default="docs/layout.png")
+    a = ap.parse_args(argv)
+    os.makedirs(a.out, exist_ok=True)
+    lib = gdstk.Library("botvcsel", unit=1e-6, precision=5e-9)
+    top, order = build(lib)
+    gds = os.path.join(a.out, "ostage_pair.gds")
+    lib.write_gds(gds)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"layout: {gds}: ostage_pair {x1 - x0:.1f} x {y1 - y0:.1f} um = "
+          f"{(x1 - x0) * (y1 - y0):.0f} um^2")
+    t = trunks()
+    print("trunks at full code (design review R16): width, resistance seen by the worst unit, drop")
+    for name, d in t.items():
+        print(f"  {name:7s} {d['layer']:52s} {d['width_um']:6.2f} um  {d['ohm']:7.4f} ohm  "
+              f"{d['drop_mv']:6.2f} mV")
+    with open(os.path.join(a.out, "trunks.json"), "w") as f:
+        json.dump({k: round(v["ohm"], 5) for k, v in t.items()}, f, indent=1)
+    if a.png:
+        plot(lib, top, a.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

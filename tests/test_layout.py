@@ -1,0 +1,100 @@
+"""The drawn cell's flow: layout/check.py on a toy (tests/cases/layout_toy.py, its schematic
+tests/cases/layout_toy.sp) and the trunks that layout/ostage_pair.py states (design review R16).
+
+- the clean toy passes DRC, LVS and extraction, and its extracted netlist holds the two fingers as
+  one line in the schematic's form (w=2 nf=2) and the resistor with its drawn length;
+- a met1 sliver (variant drc) fails DRC, in a subcell too (variant hier), with the place reported;
+- a schematic that differs from the drawing (w=3) fails LVS;
+- a missing GDS fails the command (a check that can't run is never a pass);
+- the layout script's trunk table (R16) holds every trunk, each drop under the 60 mV that the tail
+  has above the DAC's knee at ss.
+`make layout` itself (the whole cell, about 2.5 minutes) runs in tests/test_commands.py.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOY = os.path.join(ROOT, "tests", "cases", "layout_toy.py")
+TOY_SP = os.path.join(ROOT, "tests", "cases", "layout_toy.sp")
+CHECK = os.path.join(ROOT, "layout", "check.py")
+
+
+def toy(tmp_path, variant="clean", schematic=TOY_SP):
+    gds = tmp_path / f"toy_{variant}.gds"
+    subprocess.run([sys.executable, TOY, str(gds), "--variant", variant], check=True, cwd=ROOT)
+    out = tmp_path / f"out_{variant}"
+    return subprocess.run([sys.executable, CHECK, "--gds", str(gds), "--cell", "toy", "--out",
+                           str(out), "--schematic", str(schematic)],
+                          capture_output=True, text=True, cwd=ROOT), out
+
+
+def test_toy_clean_passes_every_step(tmp_path):
+    p, out = toy(tmp_path)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert re.search(r"^DRC: 0 errors", p.stdout, re.M), p.stdout
+    assert re.search(r"^LVS: match", p.stdout, re.M), p.stdout
+    assert re.search(r"^Extraction: \d+ devices", p.stdout, re.M), p.stdout
+    net = open(out / "toy.ext.spice").read()
+    fet = [ln for ln in net.splitlines() if "nfet_01v8" in ln and ln.startswith("X")]
+    assert len(fet) == 1 and " w=2 " in fet[0] + " " and "nf=2" in fet[0], fet
+    res = [ln for ln in net.splitlines() if "res_high_po_0p35" in ln and ln.startswith("X")]
+    assert len(res) == 1 and "l=2" in res[0], res
+
+
+@pytest.mark.parametrize("variant", ["drc", "hier"])
+def test_toy_sliver_fails_drc(tmp_path, variant):
+    p, out = toy(tmp_path, variant)
+    assert p.returncode == 1, p.stdout + p.stderr
+    m = re.search(r"^DRC: (\d+) errors", p.stdout, re.M)
+    assert m and int(m.group(1)) >= 1, p.stdout
+    assert "met1" in open(out / "drc.txt").read().lower()
+
+
+def test_toy_wrong_width_fails_lvs(tmp_path):
+    wrong = tmp_path / "toy_w3.sp"
+    wrong.write_text(open(TOY_SP).read().replace("w=2 l=0.15", "w=3 l=0.15"))
+    p, _ = toy(tmp_path, schematic=wrong)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert re.search(r"^LVS: ", p.stdout, re.M) and not re.search(r"^LVS: match", p.stdout, re.M)
+
+
+def test_missing_gds_fails(tmp_path):
+    p = subprocess.run([sys.executable, CHECK, "--gds", str(tmp_path / "none.gds"), "--cell", "toy",
+                        "--out", str(tmp_path / "o"), "--schematic", TOY_SP],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode != 0, p.stdout + p.stderr
+
+
+def test_trunk_table(tmp_path):
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "ostage_pair.py"), "--out",
+                        str(tmp_path), "--png", ""], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stdout + p.stderr
+    t = json.load(open(tmp_path / "trunks.json"))
+    for k in ("tailA", "tailB", "vss", "avdd", "outA_p", "outA_n", "outB_p", "outB_n"):
+        assert k in t and t[k] > 0, t
+    drops = dict(re.findall(r"^\s+(\w+)\s.*\s([\d.]+) mV$", p.stdout, re.M))
+    assert set(drops) >= {"tailA", "tailB", "vss", "avdd"}, p.stdout
+    assert all(float(v) < 60 for v in drops.values()), drops
+
+
+def test_r16_deck_on_the_layouts_trunks(tmp_path):
+    """R16: the trunks' resistances in series at ss with data: every unit above its knee; the
+    deck's own failing case (3 ohm on both tails, R16's example) is tests/cases/trunks_r16_3ohm.json"""
+    subprocess.run([sys.executable, os.path.join(ROOT, "layout", "ostage_pair.py"), "--out",
+                    str(tmp_path), "--png", ""], check=True, capture_output=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "r16.py"),
+                        str(tmp_path / "trunks.json"), "--codes", "189", "--out",
+                        str(tmp_path / "r16")], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stdout + p.stderr
+    m = re.search(r"^headroom_mv = ([-\d.e+]+)$", p.stdout, re.M)
+    assert m and float(m.group(1)) > 0, p.stdout
+    bad = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "r16.py"),
+                          os.path.join(ROOT, "tests", "cases", "trunks_r16_3ohm.json"), "--codes",
+                          "189", "--out", str(tmp_path / "r16_3ohm")],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert bad.returncode == 1, bad.stdout + bad.stderr

@@ -351,3 +351,56 @@
   nothing) would count the mirror's 1.1 mA, and the glitch bench at ff and the lane at tt, ss_rlow
   and ff were not rerun. The common-centroid layout of ostage_pair (a later issue) redraws dac_bias:
   the change goes in with it, or the benches start from a settled vb.
+
+### ostage_pair layout: n-diffusion more than 15 µm from a tap (LU.2)
+
+- What: Magic's full rules flagged every DAC unit's cascode switch (21 µm above the row's tap
+  strip) and then the 120 switch segments (no tap in their row).
+- Cause: one substrate tap strip a row, under the vss line at the unit's foot.
+- Fix: a second tap beside each unit's switch, on the current source's first source strap (vss);
+  a tap strip under the switch row's gate contacts, tied on li to a vss stack.
+
+### ostage_pair layout: a contact partly over another cell's contact
+
+- What: 11,088 "can't abut or partially overlap between subcells" errors in the first array.
+- Cause: each unit held its vss via stack (met1 to met3) while the top cell drew via3 boxes over
+  the row's vss line at the same places; Magic keeps via2 and via3 on the met3 plane, and a contact
+  may not partly overlap another cell's.
+- Fix: the whole stack (met1 to met4, 6 to 4 cuts a level) in the top cell, one for each unit.
+
+### ostage_pair layout: drv_enb joined to outA_p (LVS)
+
+- What: the first whole cell matched nothing: 960 nets against 961; outA_p carried the inverter's
+  pfet and the pull-down's gate.
+- Cause: dac_bias's met3 jump from the inverter's drains to the pull-down's gate line ran 0.8 µm into
+  the outA_p line, which spans the cell's width.
+- Fix: the pull-down's gate line moved down (12.0 µm in the cell), the jump ends 1.8 µm under the
+  output lines.
+
+### ostage_pair: the kit's extraction gave every finger its own MOSFET
+
+- What: Magic's extraction (as signoff writes it) holds 3,152 nfets for the schematic's 765 (every
+  finger a line), which would have put about 3,900 MOSFETs in the lane deck (R8: 1,800).
+- Cause: neither Magic's nor signoff's extraction merges parallel fingers; Magic's own merge gives a
+  finger's w with M, under which the kit's mismatch (scaled by sqrt(l w mult)) is a finger's, and
+  keeps one finger's diffusion area.
+- Fix: layout/check.py merges the fingers of each MOSFET into the schematic's form (w their total,
+  nf their count, the areas summed on each net); the configuration's `extracted` key points
+  signoff at that netlist (it must still match the schematic). The 106 dummy units merge into two
+  lines (all on vss): the lane deck keeps 1,544 MOSFETs.
+
+### ostage_pair: A/B skew from the gate and output lines (ab_skew)
+
+- What: extracted, with the same input into both paths: 0.64 ps at tt with the lines stacked
+  Ap An Bp Bn and each stub ending on its own line (A's stubs crossed more lines); 2.7 to 3.1 ps
+  (B late) with an A B B A stack (An Bn Bp Ap), where B's p and n lines sat side by side and their
+  coupling counted twice.
+- Cause: the stubs from the switch segments to the four gate lines (and to the four output lines)
+  crossed different lines for each path, and side-by-side lines of opposite polarity couple in
+  the differential mode.
+- Fix: every stub runs the whole stack's height (each crosses the other three lines), and the stack
+  is Ap Bp An Bn: mirrored (Ap <-> Bn, Bp <-> An) it is the same, and only the middle pair (one of
+  each path) is of opposite polarity, set 1.0 µm apart instead of 0.5: 0.13 to 0.16 ps at tt, ss,
+  ff. With the whole-height stubs on the first stack the output lines carried 410 fF a pin and the
+  laser current's 20-80 % rise grew from 85 to 120 ps at ss; the new stack and 2.2 µm output lines
+  (from 3 µm) brought them to about 320 fF.

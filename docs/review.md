@@ -14,7 +14,7 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R5 temperature table ended at 84 °C | 33 entries to 88 °C; flag only outside −40.0…85.0 °C; tests at −40.0, 84.875, 85.0, 85.125 °C | rtl/tests/cocotb_modloop.py (r5_edges: −40.0, 84.875, 85.0, 85.125 °C and −40.125 and the extremes; table_and_model: 182 readings against the model's code(T); code_sat_from_table), counted by the `logic` bench (rows logic_failures, logic_tests) | built; passing (logic bench 0 failures in 43 tests) |
 | R6 binary code through a decoder glitches at carries | registered thermometer, one line a tick; glitch bench at 0↔1, 127↔128, 188↔189 | rtl/tests/cocotb_therm.py (a whole ramp 0 → 189 → 0 at the product's 1 MHz with at most one line a tick; the three step pairs both ways; no wrap; CODE_SAT) and a thermometer watch in every vcsel_ctrl test; signoff fault `therm_two_lines` (tests/faults/therm_two_lines.patch: two lines a tick, caught by the logic bench); bench `glitch` (row code_step_glitch, every corner) | built; met: largest overshoot 78.5 µA (ss) against 100 µA, the fault caught by the logic bench |
 | R7 bring-up controls reached no transistor | bias_en gates the bias block, drv_en holds every DAC unit off, bias_ok from a replica comparator, thermometer reset to 0 with no clock | tests/test_bias.py (bias_en low: every output off), tests/test_ostage.py (drv_en low: tail current < 1 µA at code 189); rtl/tests/cocotb_bringup.py reset_without_clock; bench `powerup` (rows powerup_laser_before_ramp, powerup_mod_before_ramp, powerup_ramp_step_min and _max, powerup_bias_ok_rise_margin; every corner) | built; met at every corner |
-| R8 simulation budget did not close | lane deck ≤ 1,800 MOSFETs; the whole `signoff run` ≤ 12,000 CPU-s before faults (the plan, section Benches and CI budget) | tests/test_netlists.py (MOSFET count of the lane); CPU-s of each bench in the README | count met (1,542 MOSFETs); the lane run takes about 230 to 280 CPU-s (over the 200 first planned; within the plan's 250 only at some corners), agreement 265 to 325 (plan 300; the lane deck is most of it); the whole run's CPU-s in the README |
+| R8 simulation budget did not close | lane deck ≤ 1,800 MOSFETs; the whole `signoff run` ≤ 12,000 CPU-s before faults (the plan, section Benches and CI budget) | tests/test_netlists.py (MOSFET count of the lane); CPU-s of each bench in the README | count met (1,755 MOSFETs in the schematic with the layout's 106 dummy units; the extracted ostage_pair the lane simulates merges the dummies into two lines: 1,545); the lane run takes about 230 to 280 CPU-s (over the 200 first planned; within the plan's 250 only at some corners), agreement 265 to 325 (plan 300; the lane deck is most of it); the whole run's CPU-s in the README |
 | R9 CML swings budgeted at the wrong corner | replica-biased tails: swing = I·R over resistor corners | tests/test_chain.py (chain swing at tt, ss, ss_rlow: m = 4 ≥ 0.6 V, predriver ≥ 0.5 V a side) | built, passing |
 | R10 the 50 Ω load could not be one resistor | ≥ 14 parallel res_high_po segments, heads counted | tests/test_ostage.py (one load at tt within 5 % of 50 Ω, by a DC run) | built, passing |
 | second review, case 1: no bench starts the bias block or checks bias_ok | a transistor start-up from bias_en low: every CML tail settled and bias_ok high within the bring-up time-out, bias_ok low with iref missing; the driver started by the sequencer | bench `bias_startup` (rows `bias_start`, `bias_settle`, `bias_ok_without_iref`, every corner); bench `powerup` (bias block, ostage_pair and the laser from bias_en low, timed by an Icarus run of the logic's sequencer); tests/test_bias.py | built; met at every corner. The CML chain, serializer and mux are not in the power-up deck (its predriver inputs are ideal); their tails settle within 293 ns (row bias_settle), long before drv_en rises 4 µs later |
@@ -24,5 +24,5 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R13 glitch levels against one end value measure ISI | each bit compared with the same bit of static runs at the old and the new code, with the same data and the same start (in place of the plan's "one PRBS7 period earlier": the data's start lifts vb by about 5 mV, which recovers over about 100 ns, so a bit one period earlier differs by up to 250 µA with no step at all; docs/failures.md) | tests/test_glitch.py (finds a planted 60 µA and 40 µA kick; counts no 0.8 mA ISI spread and no start drift; refuses bad input); bench `glitch` | built, passing |
 | R14 ramps drag the laser current through the coupling network | the passive network alone, driven by the per-code DC levels read from the glitch bench's operating points, stepped one code a µs for 16 ticks; its largest excursion added to each step's kick | bench `glitch` (bench/glitch_ramp.sp, run by its post script: ramp terms printed); cross-checked by the power-up deck's ramp (26 to 34 µA) | built: 24.8 to 33.8 µA, inside overshoot_ua |
 | R15 a lost bias ramped a DAC with no reference | BIAS_LOST takes drv_en (and bias_en) low and clears th in the same cycle; restart only through the whole sequence after the host clears the flag | rtl/tests/cocotb_bringup.py (bias_lost_in_drive, _in_ramp, _in_run, bias_timeout, disable_ramps_down); bench `powerup` case 2 (iref removed 5 µs in RUN: rows powerup_mod_after_loss, powerup_restart_after_loss, powerup_bias_ok_fall_margin) | built; met at every corner (modulation after the loss 2.8 to 3.8 µA against 20 µA) |
-| R16 capacitance-only extraction cannot see the DAC's IR drop | trunk resistances stated by the layout script; a deck with them in series | — | pending: the layout is a later issue (signoff/pending: output-stages-extracted) |
+| R16 capacitance-only extraction cannot see the DAC's IR drop | the layout script states each trunk's width, resistance (sheet resistance x squares, the worst unit's path) and drop at full code; bench/r16.sp puts those resistances in series on tailA/B, vss, avdd and the outputs at ss with data running; only the wire loads inside the drawn cell go (ostage_pair had none; the predriver-to-cell routes' Cwp* stay in spice/lane.sp); the dummy units are in the schematic and the fingers merge at extraction | `make layout` (prints the trunk table, build/layout/trunks.json); tests/test_layout.py (the table, and bench/r16.py on it: headroom > 0; the deck's own case of 3 ohm on both tails fails) | built; run of 2026-12-20 on the drawn cell: tails 0.37 ohm (6.9 mV at 18.9 mA), vss 0.016 ohm (0.6 mV), avdd 0.059 ohm (2.2 mV), outputs 0.22-0.23 ohm; at ss every unit stays above its 0.44 V knee by 33.5 mV at code 189 (39.3 mV with no trunk resistance) and 59.8 mV at code 160; tail currents within 0.05 % of the zero-resistance run (bench/r16.py, bias diode on the arrays' vss return, as drawn) |
 | R17 the DAC's shared gate line ripples with the data | the pattern-dependent amplitude it causes, measured and bounded | bench/pair_r17.py at ss, code 160 (63 PRBS7 bits, vb as designed against vb held by 1 µF, bit by bit); the budget and agreement benches print the tail current at the operating point and under data | measured: 13.6 mV pp pattern-dependent amplitude (1.7 % of the swing), 0.6 % of the eye height; bounded in docs/failures.md. Related: after the lane's balanced start the tails run 6 to 10 % above their operating point through the counted bits (vb lifted by the data's common-mode step), see docs/failures.md |
