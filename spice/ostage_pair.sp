@@ -10,8 +10,8 @@
 * The vb line carries 378 source gates (~95 pF) on one diode: a code step moves it by the
 * switching units' channel charge, ~100 uA per path at full code, restored within ~100 ns
 * (see tail_dac).
-* MOSFETs: 2 x 2 (pairs) + 2 x 189 x 2 (units) + 5 (bias) = 765, and 212 in the 106 dummy units
-* (all on vss), 977 in all.
+* MOSFETs: 2 x 2 (pairs) + 2 x 189 x 2 (units) + 5 (bias) = 765, and the 106 dummy units (all on
+* vss) as one instance of two with m = 106: 767 (limit 790).
 * Supply port avdd, not vdd: ngspice 45 rewrites a node named like a .param (the corner's vdd)
 * when it is the 100th or later node of an X line, and the instance lines of this file's
 * blocks are about 200 nodes long (docs/failures.md).
@@ -75,111 +75,7 @@ XDB
 + th168 th169 th170 th171 th172 th173 th174 th175 th176 th177 th178 th179
 + th180 th181 th182 th183 th184 th185 th186 th187 th188
 + tailB vb avdd vss dac_array
-* the layout's ring of dummy units (tail_dac: dac_dummy), every terminal on vss
-XDUM0 vss dac_dummy
-XDUM1 vss dac_dummy
-XDUM2 vss dac_dummy
-XDUM3 vss dac_dummy
-XDUM4 vss dac_dummy
-XDUM5 vss dac_dummy
-XDUM6 vss dac_dummy
-XDUM7 vss dac_dummy
-XDUM8 vss dac_dummy
-XDUM9 vss dac_dummy
-XDUM10 vss dac_dummy
-XDUM11 vss dac_dummy
-XDUM12 vss dac_dummy
-XDUM13 vss dac_dummy
-XDUM14 vss dac_dummy
-XDUM15 vss dac_dummy
-XDUM16 vss dac_dummy
-XDUM17 vss dac_dummy
-XDUM18 vss dac_dummy
-XDUM19 vss dac_dummy
-XDUM20 vss dac_dummy
-XDUM21 vss dac_dummy
-XDUM22 vss dac_dummy
-XDUM23 vss dac_dummy
-XDUM24 vss dac_dummy
-XDUM25 vss dac_dummy
-XDUM26 vss dac_dummy
-XDUM27 vss dac_dummy
-XDUM28 vss dac_dummy
-XDUM29 vss dac_dummy
-XDUM30 vss dac_dummy
-XDUM31 vss dac_dummy
-XDUM32 vss dac_dummy
-XDUM33 vss dac_dummy
-XDUM34 vss dac_dummy
-XDUM35 vss dac_dummy
-XDUM36 vss dac_dummy
-XDUM37 vss dac_dummy
-XDUM38 vss dac_dummy
-XDUM39 vss dac_dummy
-XDUM40 vss dac_dummy
-XDUM41 vss dac_dummy
-XDUM42 vss dac_dummy
-XDUM43 vss dac_dummy
-XDUM44 vss dac_dummy
-XDUM45 vss dac_dummy
-XDUM46 vss dac_dummy
-XDUM47 vss dac_dummy
-XDUM48 vss dac_dummy
-XDUM49 vss dac_dummy
-XDUM50 vss dac_dummy
-XDUM51 vss dac_dummy
-XDUM52 vss dac_dummy
-XDUM53 vss dac_dummy
-XDUM54 vss dac_dummy
-XDUM55 vss dac_dummy
-XDUM56 vss dac_dummy
-XDUM57 vss dac_dummy
-XDUM58 vss dac_dummy
-XDUM59 vss dac_dummy
-XDUM60 vss dac_dummy
-XDUM61 vss dac_dummy
-XDUM62 vss dac_dummy
-XDUM63 vss dac_dummy
-XDUM64 vss dac_dummy
-XDUM65 vss dac_dummy
-XDUM66 vss dac_dummy
-XDUM67 vss dac_dummy
-XDUM68 vss dac_dummy
-XDUM69 vss dac_dummy
-XDUM70 vss dac_dummy
-XDUM71 vss dac_dummy
-XDUM72 vss dac_dummy
-XDUM73 vss dac_dummy
-XDUM74 vss dac_dummy
-XDUM75 vss dac_dummy
-XDUM76 vss dac_dummy
-XDUM77 vss dac_dummy
-XDUM78 vss dac_dummy
-XDUM79 vss dac_dummy
-XDUM80 vss dac_dummy
-XDUM81 vss dac_dummy
-XDUM82 vss dac_dummy
-XDUM83 vss dac_dummy
-XDUM84 vss dac_dummy
-XDUM85 vss dac_dummy
-XDUM86 vss dac_dummy
-XDUM87 vss dac_dummy
-XDUM88 vss dac_dummy
-XDUM89 vss dac_dummy
-XDUM90 vss dac_dummy
-XDUM91 vss dac_dummy
-XDUM92 vss dac_dummy
-XDUM93 vss dac_dummy
-XDUM94 vss dac_dummy
-XDUM95 vss dac_dummy
-XDUM96 vss dac_dummy
-XDUM97 vss dac_dummy
-XDUM98 vss dac_dummy
-XDUM99 vss dac_dummy
-XDUM100 vss dac_dummy
-XDUM101 vss dac_dummy
-XDUM102 vss dac_dummy
-XDUM103 vss dac_dummy
-XDUM104 vss dac_dummy
-XDUM105 vss dac_dummy
+* the layout's ring of 106 dummy units (tail_dac: dac_dummy), every terminal on vss: all in
+* parallel, so one instance with m = 106 (LVS multiplies it out; the simulation holds two MOSFETs)
+XDUM vss dac_dummy m=106
 .ends ostage_pair

@@ -387,7 +387,7 @@
 - Fix: layout/check.py merges the fingers of each MOSFET into the schematic's form (w their total,
   nf their count, the areas summed on each net); the configuration's `extracted` key points
   signoff at that netlist (it must still match the schematic). The 106 dummy units merge into two
-  lines (all on vss): the lane deck keeps 1,544 MOSFETs.
+  lines (all on vss): the lane deck keeps 1,545 MOSFETs.
 
 ### ostage_pair: A/B skew from the gate and output lines (ab_skew)
 

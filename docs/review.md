@@ -14,7 +14,7 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R5 temperature table ended at 84 °C | 33 entries to 88 °C; flag only outside −40.0…85.0 °C; tests at −40.0, 84.875, 85.0, 85.125 °C | rtl/tests/cocotb_modloop.py (r5_edges: −40.0, 84.875, 85.0, 85.125 °C and −40.125 and the extremes; table_and_model: 182 readings against the model's code(T); code_sat_from_table), counted by the `logic` bench (rows logic_failures, logic_tests) | built; passing (logic bench 0 failures in 43 tests) |
 | R6 binary code through a decoder glitches at carries | registered thermometer, one line a tick; glitch bench at 0↔1, 127↔128, 188↔189 | rtl/tests/cocotb_therm.py (a whole ramp 0 → 189 → 0 at the product's 1 MHz with at most one line a tick; the three step pairs both ways; no wrap; CODE_SAT) and a thermometer watch in every vcsel_ctrl test; signoff fault `therm_two_lines` (tests/faults/therm_two_lines.patch: two lines a tick, caught by the logic bench); bench `glitch` (row code_step_glitch, every corner) | built; met: largest overshoot 78.5 µA (ss) against 100 µA, the fault caught by the logic bench |
 | R7 bring-up controls reached no transistor | bias_en gates the bias block, drv_en holds every DAC unit off, bias_ok from a replica comparator, thermometer reset to 0 with no clock | tests/test_bias.py (bias_en low: every output off), tests/test_ostage.py (drv_en low: tail current < 1 µA at code 189); rtl/tests/cocotb_bringup.py reset_without_clock; bench `powerup` (rows powerup_laser_before_ramp, powerup_mod_before_ramp, powerup_ramp_step_min and _max, powerup_bias_ok_rise_margin; every corner) | built; met at every corner |
-| R8 simulation budget did not close | lane deck ≤ 1,800 MOSFETs; the whole `signoff run` ≤ 12,000 CPU-s before faults (the plan, section Benches and CI budget) | tests/test_netlists.py (MOSFET count of the lane); CPU-s of each bench in the README | count met (1,755 MOSFETs in the schematic with the layout's 106 dummy units; the extracted ostage_pair the lane simulates merges the dummies into two lines: 1,545); the lane run takes about 230 to 280 CPU-s (over the 200 first planned; within the plan's 250 only at some corners), agreement 265 to 325 (plan 300; the lane deck is most of it); the whole run's CPU-s in the README |
+| R8 simulation budget did not close | lane deck ≤ 1,800 MOSFETs; the whole `signoff run` ≤ 12,000 CPU-s before faults (the plan, section Benches and CI budget) | tests/test_netlists.py (MOSFET count of the lane); CPU-s of each bench in the README | count met (1,545 MOSFETs: the layout's 106 dummy units stand in the schematic as one instance with m = 106, and the extracted ostage_pair that the lane simulates merges them into two lines as well); the lane run takes about 230 to 280 CPU-s (over the 200 first planned; within the plan's 250 only at some corners), agreement 265 to 325 (plan 300; the lane deck is most of it); the whole run's CPU-s in the README |
 | R9 CML swings budgeted at the wrong corner | replica-biased tails: swing = I·R over resistor corners | tests/test_chain.py (chain swing at tt, ss, ss_rlow: m = 4 ≥ 0.6 V, predriver ≥ 0.5 V a side) | built, passing |
 | R10 the 50 Ω load could not be one resistor | ≥ 14 parallel res_high_po segments, heads counted | tests/test_ostage.py (one load at tt within 5 % of 50 Ω, by a DC run) | built, passing |
 | second review, case 1: no bench starts the bias block or checks bias_ok | a transistor start-up from bias_en low: every CML tail settled and bias_ok high within the bring-up time-out, bias_ok low with iref missing; the driver started by the sequencer | bench `bias_startup` (rows `bias_start`, `bias_settle`, `bias_ok_without_iref`, every corner); bench `powerup` (bias block, ostage_pair and the laser from bias_en low, timed by an Icarus run of the logic's sequencer); tests/test_bias.py | built; met at every corner. The CML chain, serializer and mux are not in the power-up deck (its predriver inputs are ideal); their tails settle within 293 ns (row bias_settle), long before drv_en rises 4 µs later |
