@@ -511,6 +511,16 @@ def step_ext(a, k, work, ports):
     if not devs:
         raise StepError("the extracted netlist holds no device")
     merged = merge_fingers(devs)
+    # Magic writes the capacitors in an order that changes from run to run: sorted here (by their
+    # two nets, then value) and numbered afresh, so that one layout gives one netlist and the
+    # simulations that read it repeat value for value
+    keyed = []
+    for ln in caps:
+        t = ln.split()
+        a_, b_ = sorted((t[1], t[2]))
+        keyed.append((a_, b_, spice_value(t[3]), t[3]))
+    keyed.sort()
+    caps = [f"C{i} {a_} {b_} {v}" for i, (a_, b_, _, v) in enumerate(keyed)]
     with open(net, "w") as fh:
         fh.write(f"* {a.cell}: extracted from {rel(a.gds)} by Magic (layout/check.py), "
                  "capacitance only (no resistance),\n"

@@ -23,6 +23,7 @@ tailB, vss); met4 vertical trunks (tailA, vss, tailB in every slot, vb in the ce
 vss plane over the DAC array. One gdstk script; units are cells placed many times.
 """
 import argparse
+import datetime
 import json
 import math
 import os
@@ -768,7 +769,8 @@ def main(argv=None):
     lib = gdstk.Library("botvcsel", unit=1e-6, precision=5e-9)
     top, order = build(lib)
     gds = os.path.join(a.out, "ostage_pair.gds")
-    lib.write_gds(gds)
+    # a fixed timestamp: one script gives one GDS, byte for byte
+    lib.write_gds(gds, timestamp=datetime.datetime(2026, 1, 1))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: {gds}: ostage_pair {x1 - x0:.1f} x {y1 - y0:.1f} um = "
           f"{(x1 - x0) * (y1 - y0):.0f} um^2")

@@ -404,3 +404,15 @@
   ff. With the whole-height stubs on the first stack the output lines carried 410 fF a pin and the
   laser current's 20-80 % rise grew from 85 to 120 ps at ss; the new stack and 2.2 µm output lines
   (from 3 µm) brought them to about 320 fF.
+
+### ostage_pair extraction: the same layout gave slightly different figures
+
+- What: a fresh clone's signoff run gave the extracted lane's figures close to, but not equal to,
+  the run on the same commit here (eye at ss 774.5 against 774.9 mV; one pair sample's skew 1.04
+  against 0.72 ps).
+- Cause: Magic writes the extracted capacitors in an order that changes from run to run (the set is
+  the same), and ngspice's numbers move with the order of the elements; gdstk also stamped the GDS
+  with the time of writing.
+- Fix: layout/check.py sorts the capacitors (by their nets, then value) and numbers them afresh; the
+  layout script writes the GDS with a fixed timestamp. Two `make layout` runs now give the same GDS
+  and the same netlist, byte for byte.

@@ -19,7 +19,7 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R10 the 50 Ω load could not be one resistor | ≥ 14 parallel res_high_po segments, heads counted | tests/test_ostage.py (one load at tt within 5 % of 50 Ω, by a DC run) | built, passing |
 | second review, case 1: no bench starts the bias block or checks bias_ok | a transistor start-up from bias_en low: every CML tail settled and bias_ok high within the bring-up time-out, bias_ok low with iref missing; the driver started by the sequencer | bench `bias_startup` (rows `bias_start`, `bias_settle`, `bias_ok_without_iref`, every corner); bench `powerup` (bias block, ostage_pair and the laser from bias_en low, timed by an Icarus run of the logic's sequencer); tests/test_bias.py | built; met at every corner. The CML chain, serializer and mux are not in the power-up deck (its predriver inputs are ideal); their tails settle within 293 ns (row bias_settle), long before drv_en rises 4 µs later |
 | second review, case 2: ck200's phase to the 800 MHz clocks undefined | ck200's rising edge specified within ±150 ps of a ck0 rising edge; ck200 sampled on ck180, 2 UI clear of its edges; every frame-marker path ≥ 2 UI | tests/test_serializer.py walking-one at ck200 skew −150, 0 and +150 ps | built |
-| R11 the specification's own command failed (`make lane CORNER=ss TEMP=85`) | Make no longer exports TEMP or TMP to its recipes; Icarus and ngspice run with their own run folder as their temporary folder (rtl/simrun.py, rtl/bench.py, bench/spicerun.py) | tests/test_commands.py: `make lane CORNER=ss TEMP=85` to the end, `make budget`, and `make tracking TSTART=-40 TEND=85`, `make layout`, `make datasheet` (not built yet: each says so and exits 2), each run as written | built, passing |
+| R11 the specification's own command failed (`make lane CORNER=ss TEMP=85`) | Make no longer exports TEMP or TMP to its recipes; Icarus and ngspice run with their own run folder as their temporary folder (rtl/simrun.py, rtl/bench.py, bench/spicerun.py) | tests/test_commands.py: `make lane CORNER=ss TEMP=85` to the end (ostage_pair extracted), `make budget`, `make layout` (DRC 0, LVS match, extraction written, the trunk table), and `make tracking TSTART=-40 TEND=85`, `make datasheet` (not built yet: each says so and exits 2), each run as written | built, passing |
 | R12 a transient dac bench reads held levels through the AC coupling | operating points a code and polarity (one DC sweep of the code a polarity), coupling capacitors as DC sources at their balanced voltages, the tee's inductors open | bench `dac` (rows mod_max, mod_step_min, mod_step_max at ss and ss_rlow); tests/test_dac.py | built; met: 9.68 / 8.40 mA at code 189, steps 50.1 to 52.1 / 43.7 to 45.1 µA over codes 40 to 160 at ss / ss_rlow, monotonic |
 | R13 glitch levels against one end value measure ISI | each bit compared with the same bit of static runs at the old and the new code, with the same data and the same start (in place of the plan's "one PRBS7 period earlier": the data's start lifts vb by about 5 mV, which recovers over about 100 ns, so a bit one period earlier differs by up to 250 µA with no step at all; docs/failures.md) | tests/test_glitch.py (finds a planted 60 µA and 40 µA kick; counts no 0.8 mA ISI spread and no start drift; refuses bad input); bench `glitch` | built, passing |
 | R14 ramps drag the laser current through the coupling network | the passive network alone, driven by the per-code DC levels read from the glitch bench's operating points, stepped one code a µs for 16 ticks; its largest excursion added to each step's kick | bench `glitch` (bench/glitch_ramp.sp, run by its post script: ramp terms printed); cross-checked by the power-up deck's ramp (26 to 34 µA) | built: 24.8 to 33.8 µA, inside overshoot_ua |
