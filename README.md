@@ -38,7 +38,7 @@ responses into the eye, the noise and jitter budget and the bathtub.
 ## Results
 
 Two runs of `signoff run signoff/botvcsel.toml` stand behind this section, both of 2026-12-20:
-**extracted**, on commit 91f30eb (05:26 to 05:44 UTC; run folders
+**extracted**, on commit 57abb9e (06:49 to 07:09 UTC; run folders
 `build/signoff/botvcsel/spec/<bench>/<corner>_.../`), with ostage_pair simulated from its
 capacitance-extracted layout (written by `make layout`) and the other blocks from their schematics;
 and **schematic**, on commit d22facb (00:54 to 01:19 UTC), before the layout, every block from its
@@ -51,8 +51,8 @@ with its reason, in `signoff/pending`. The drawn cell's own configuration is in 
 |---|---|---|---|---|
 | prbs7_errors, prbs7_errors_typical | 0 | 0 errors | 0 errors | tt, ss, ss_rlow, ff; codes 40 and 160 (lane bench) |
 | prbs7_bits | ≥ 127 | 128 bits checked by the RTL checker | 128 | every corner and code |
-| eye_height | ≥ 450 mV | 697 mV (ss_rlow), 775 mV (ss) | 696 mV (ss_rlow), 809 mV (ss) | code 160 |
-| eye_width | ≥ 0.65 UI | 0.948 UI (ss), 0.956 UI (ss_rlow) | 0.964 UI (ss_rlow), 0.972 UI (ss) | code 160 |
+| eye_height | ≥ 450 mV | 696 mV (ss_rlow), 774 mV (ss) | 696 mV (ss_rlow), 809 mV (ss) | code 160 |
+| eye_width | ≥ 0.65 UI | 0.949 UI (ss), 0.955 UI (ss_rlow) | 0.964 UI (ss_rlow), 0.972 UI (ss) | code 160 |
 | laser_above_threshold | ≥ 1.0 mA | 4.90 mA (ss, code 160) | 5.47 mA | every corner and code |
 | coupling_settled | ≤ 2 % | 1.07 % (ff, code 160) | 1.27 % (tt) | every corner and code |
 | lane_power | ≤ 300 mW | 118.7 mW | 118.2 mW | tt, code 189 |
@@ -61,11 +61,11 @@ with its reason, in `signoff/pending`. The drawn cell's own configuration is in 
 | mod_step_max | ≤ 75 µA | 52.1 µA (ss), 45.1 µA (ss_rlow) | the same | dac bench |
 | code_step_glitch | ≤ 100 µA | 79.3 µA (ff); 76.6 tt, 74.1 ss, 66.7 ss_rlow | 78.5 µA (ss); 75.7 tt, 66.9 ss_rlow, 76.0 ff | glitch bench, steps 0↔1, 127↔128, 188↔189 |
 | path_amplitude_mismatch | ≤ 4 % | 0.36 % | 0.20 % | pair bench, tt, 20 mismatch samples |
-| path_skew | ≤ 8 ps | 1.35 ps | 1.22 ps | pair bench, tt, 20 mismatch samples |
-| path_skew_stretch (stretch) | ≤ 4 ps | 1.35 ps | 1.22 ps | the same runs |
+| path_skew | ≤ 8 ps | 1.39 ps | 1.22 ps | pair bench, tt, 20 mismatch samples |
+| path_skew_stretch (stretch) | ≤ 4 ps | 1.39 ps | 1.22 ps | the same runs |
 | channel_loss | 2.0 to 2.2 dB | 2.099 dB at 1.6 GHz | the same | channel bench |
 | channel_pulse_fit | ≤ 3 % | 1.14 % | the same | channel bench |
-| model_agreement | ≤ 20 % | 2.57 % (ff); 1.65 tt, 0.55 ss, 1.15 ss_rlow | 1.77 % (ff) | agreement bench, code 160 |
+| model_agreement | ≤ 20 % | 2.76 % (ff); 1.85 tt, 0.50 ss, 1.31 ss_rlow | 1.77 % (ff) | agreement bench, code 160 |
 | skew_tolerance_stretch (stretch) | ≤ 5 % | 0.44 % (ss) | 0.15 % (ff) | budget bench, 1,000 draws of 8 ps rms |
 | logic_failures, logic_tests | 0, ≥ 1 | 0 failures in 43 tests | the same | logic bench (cocotb on Icarus) |
 | tracking, tracking_span | ≤ 1 code, ≥ 125 °C | not built yet | | later issue (signoff/pending) |
@@ -81,13 +81,13 @@ Project rows (signoff/botvcsel.toml; the specification's rows are never restated
 | powerup_laser_before_ramp (R7) | ≤ 20 µA | 2.5 µA (ss) | 0.06 µA (ff) | powerup, every corner |
 | powerup_mod_before_ramp (R7) | ≤ 20 µA | 3.7 µA (ff) | 1.1 µA (ff) | powerup |
 | powerup_ramp_step_min / _max (one code a tick) | 25 to 75 µA | 42.4 (ss_rlow) to 56.5 µA (ss) | 43.3 to 50.7 µA | powerup |
-| powerup_mod_after_loss (R15) | ≤ 20 µA | 15.5 µA (ss) | 3.7 µA (ss) | powerup, iref removed 5 µs in RUN |
+| powerup_mod_after_loss (R15) | ≤ 20 µA | 15.4 µA (ss) | 3.7 µA (ss) | powerup, iref removed 5 µs in RUN |
 | powerup_restart_after_loss (R15) | 0 | 0 | 0 | powerup |
 | powerup_bias_ok_rise_margin, _fall_margin | ≥ 0 ns | 97.6 ns, 89.4 ns (ss) | 96.6 ns, 89.4 ns | powerup |
 | prbs7_errors_ss_cold (crossed corners) | 0 | 0 errors, 769 mV | 0 errors, 789 mV | lane at ss, −40 °C, code 160 |
 
 On the extracted cell the power-up rows that read small currents rose (before the ramp 0.06 → 2.5 µA,
-after a bias loss 3.7 → 15.5 µA, still under 20): the drawn cell's capacitances (vb 3.5 pF of wiring,
+after a bias loss 3.7 → 15.4 µA, still under 20): the drawn cell's capacitances (vb 3.5 pF of wiring,
 each tail 6 pF, every th line 6 to 32 fF) were not in the schematic.
 
 The lane at every corner (extracted run; eye of the differential laser voltage over 128 bits after
@@ -97,16 +97,16 @@ the schematic run's eye height and rise time beside them):
 
 | corner | code | errors | eye height | eye width | least laser current | rise / fall | jitter pp | lane power | energy a bit | schematic: eye, rise |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 0 | 190 mV | 0.941 UI | 11.49 mA | 119 / 119 ps | 18.5 ps | 61.7 mW | 19.3 pJ | 183 mV, 69 ps |
-| tt | 160 | 0 | 757 mV | 0.947 UI | 5.19 mA | 104 / 103 ps | 16.5 ps | 107.6 mW | 33.6 pJ | 755 mV, 75 ps |
-| tt | 189 | 0 | 864 mV | 0.953 UI | 3.98 mA | 101 / 100 ps | 14.6 ps | 118.7 mW | 37.1 pJ | 868 mV, 74 ps |
-| ss | 40 | 0 | 205 mV | 0.929 UI | 11.29 mA | 133 / 133 ps | 22.1 ps | 50.0 mW | 15.6 pJ | 198 mV, 83 ps |
-| ss | 160 | 0 | 775 mV | 0.948 UI | 4.90 mA | 112 / 111 ps | 16.2 ps | 92.7 mW | 29.0 pJ | 809 mV, 85 ps |
-| ss, −40 °C | 160 | 0 | 769 mV | 0.945 UI | 4.65 mA | 111 / 110 ps | 17.3 ps | 94.3 mW | 29.5 pJ | 789 mV, 82 ps |
-| ss_rlow | 40 | 0 | 175 mV | 0.951 UI | 11.82 mA | 107 / 107 ps | 15.4 ps | 60.8 mW | 19.0 pJ | 168 mV, 67 ps |
-| ss_rlow | 160 | 0 | 697 mV | 0.956 UI | 6.24 mA | 97 / 96 ps | 13.7 ps | 103.6 mW | 32.4 pJ | 696 mV, 71 ps |
-| ff | 40 | 0 | 173 mV | 0.950 UI | 11.71 mA | 101 / 101 ps | 15.8 ps | 77.8 mW | 24.3 pJ | 162 mV, 54 ps |
-| ff | 160 | 0 | 700 mV | 0.944 UI | 5.81 mA | 89 / 88 ps | 17.6 ps | 127.5 mW | 39.8 pJ | 659 mV, 61 ps |
+| tt | 40 | 0 | 190 mV | 0.941 UI | 11.49 mA | 119 / 119 ps | 18.4 ps | 61.7 mW | 19.3 pJ | 183 mV, 69 ps |
+| tt | 160 | 0 | 755 mV | 0.948 UI | 5.19 mA | 104 / 102 ps | 16.3 ps | 107.6 mW | 33.6 pJ | 755 mV, 75 ps |
+| tt | 189 | 0 | 865 mV | 0.954 UI | 3.97 mA | 101 / 100 ps | 14.4 ps | 118.7 mW | 37.1 pJ | 868 mV, 74 ps |
+| ss | 40 | 0 | 205 mV | 0.929 UI | 11.28 mA | 133 / 133 ps | 22.1 ps | 50.0 mW | 15.6 pJ | 198 mV, 83 ps |
+| ss | 160 | 0 | 774 mV | 0.949 UI | 4.90 mA | 112 / 111 ps | 16.1 ps | 92.7 mW | 29.0 pJ | 809 mV, 85 ps |
+| ss, −40 °C | 160 | 0 | 769 mV | 0.945 UI | 4.66 mA | 111 / 110 ps | 17.2 ps | 94.3 mW | 29.5 pJ | 789 mV, 82 ps |
+| ss_rlow | 40 | 0 | 175 mV | 0.951 UI | 11.82 mA | 107 / 107 ps | 15.5 ps | 60.8 mW | 19.0 pJ | 168 mV, 67 ps |
+| ss_rlow | 160 | 0 | 696 mV | 0.955 UI | 6.25 mA | 97 / 96 ps | 14.0 ps | 103.6 mW | 32.4 pJ | 696 mV, 71 ps |
+| ff | 40 | 0 | 172 mV | 0.950 UI | 11.71 mA | 101 / 101 ps | 15.7 ps | 77.7 mW | 24.3 pJ | 162 mV, 54 ps |
+| ff | 160 | 0 | 699 mV | 0.945 UI | 5.82 mA | 89 / 88 ps | 17.1 ps | 127.5 mW | 39.8 pJ | 659 mV, 61 ps |
 
 The extracted cell's edges are about 30 ps slower at the laser (20–80 %): its wiring adds about 95 fF
 to each input pin (the four gate lines and the segments' stubs) and about 320 fF to each output pin
@@ -122,7 +122,7 @@ the schematic). The modulation rows are read from operating points and do not ca
 ![eye at ss_rlow, code 160](docs/eye_ss_rlow.png)
 
 The eye at ss_rlow, code 160 (extracted run, folder
-`build/signoff/botvcsel/spec/lane/ss_rlow_mod_code_160`: 697 mV, 0.956 UI, 0 errors in 128 bits);
+`build/signoff/botvcsel/spec/lane/ss_rlow_mod_code_160`: 696 mV, 0.955 UI, 0 errors in 128 bits);
 `docs/eye_tt.png` and `docs/eye_ss.png` are the same at tt and ss; all three drawn by
 `bench/plot_eye.py RUN_DIR PNG` from that run.
 
@@ -133,24 +133,24 @@ From the budget bench of the extracted run (`build/signoff/botvcsel/spec/budget/
 
 | | ss | ss_rlow |
 |---|---|---|
-| ideal swing (I_A + I_B)/4 · 2R/(R + 50) into Rs + rd (tails under data) | 916.0 | 800.4 |
-| settled swing at the laser (long runs) | 946.4 | 799.3 |
-| ISI of the paths (chains, output nodes, pads, 50 Ω lines) | −157.0 | −111.1 |
-| ISI of the 25 Ω line and the laser | −13.9 | −10.6 |
-| peak-distortion eye | 775.5 | 677.6 |
+| ideal swing (I_A + I_B)/4 · 2R/(R + 50) into Rs + rd (tails under data) | 916.0 | 800.6 |
+| settled swing at the laser (long runs) | 946.3 | 799.6 |
+| ISI of the paths (chains, output nodes, pads, 50 Ω lines) | −156.9 | −111.1 |
+| ISI of the 25 Ω line and the laser | −14.0 | −10.7 |
+| peak-distortion eye | 775.5 | 677.8 |
 | noise, 2Qσ (σ 0.15 mV, Q 7.03) | −2.1 | −2.1 |
-| eye height at 1e-12 | 773.4 | 675.5 |
-| 8 ps rms skew between the paths, 99th percentile | −3.4 | −2.5 |
-| eye height at 1e-12 with that skew (limit 450) | 770.0 | 673.1 |
+| eye height at 1e-12 | 773.4 | 675.7 |
+| 8 ps rms skew between the paths, 99th percentile | −3.4 | −2.4 |
+| eye height at 1e-12 with that skew (limit 450) | 770.0 | 673.4 |
 
 Timing, ps (UI 312.5):
 
 | | ss | ss_rlow |
 |---|---|---|
-| ISI jitter of the PRBS7 crossings, pp | −10.3 | −6.7 |
+| ISI jitter of the PRBS7 crossings, pp | −10.2 | −6.7 |
 | random jitter 2Qσ (clock 1 ps rms stated; noise 1.05 / 0.52 ps) | −20.3 | −15.8 |
-| eye width at 1e-12 (bathtub of DJ and RJ) | 283.8 (0.908 UI) | 290.8 (0.931 UI) |
-| peak-distortion eye width (worst pattern), with 8 ps skew | 294.8 | 298.8 |
+| eye width at 1e-12 (bathtub of DJ and RJ) | 283.8 (0.908 UI) | 291.1 (0.932 UI) |
+| peak-distortion eye width (worst pattern), with 8 ps skew | 294.9 | 298.7 |
 
 The schematic run gave 787.1 and 664.8 mV at 1e-12 and 0.932 and 0.938 UI. The plan's eye budget
 booked −40 mV for the odd mode and the laser's Cj: in the model, with equal back-terminations the odd
@@ -169,8 +169,9 @@ CPU-s a run, one thread, measured while building the benches with other runs sha
 is 230 to 283 of it; the plan gives 300), budget 43 to 54, powerup 102 to 133, dac 92 to 112, pair 19 a
 sample, logic 32, walking-one 51 to 78, channel 3 to 4, bias 3 to 5, chain swing 8 to 9. The schematic
 run took 7,745 CPU-s (plan: ≤ 12,000) and 24.5 minutes of wall time on 8 cores, faults included (147 s);
-the extracted run's spec took 10.3 minutes of wall time on 8 cores (its faults 38 s), the lane deck
-with the extracted cell holding 1,545 MOSFETs (R8: ≤ 1,800). `make layout` takes about 2.5 minutes
+the extracted run took 7,700 CPU-s (127.0 min user, 1.3 min system) and 20.0 minutes of wall time on
+8 cores, faults included (48 s), the lane deck with the extracted cell holding 1,545 MOSFETs (R8:
+≤ 1,800). `make layout` takes about 2.5 minutes
 (DRC 30 s, extraction and LVS 80 s, on one core).
 
 ## Layout (ostage_pair, the drawn cell)
@@ -183,8 +184,8 @@ checked by `make layout`: **416.0 × 396.7 µm (0.165 mm²)**; **Magic DRC (full
 **netgen LVS: match** against `spice/ostage_pair.sp` with its sub-blocks (parallel fingers merged);
 capacitance-only extraction: 1,315 device lines from 3,701 drawn devices (each MOSFET's fingers merged
 into the schematic's form, w their total and nf their count; the 106 dummy units fall into two lines)
-and 20.1 pF in 9,997 capacitors (`make layout` of 2026-12-20 on commit 91f30eb; reports in
-`build/layout/`). The DAC array is 9 rows × 21 slots: a slot holds unit i of path A and unit i of
+and 20.1 pF in 9,997 capacitors (`make layout` of 2026-12-20 on commit 57abb9e, which repeats byte
+for byte; reports in `build/layout/`). The DAC array is 9 rows × 21 slots: a slot holds unit i of path A and unit i of
 path B side by side, th<i> on one strap to both, A|B left of the centre and B|A right of it, codes
 filled from the centre out, and a ring of 106 dummy units (all on vss, in the schematic too). The
 two switch pairs are 120 segments of two fingers in the order A1 B1 A2 B2 B2 A2 B1 A1; the 64 load
@@ -193,7 +194,7 @@ Ap Bp An Bn, with every stub crossing the whole stack, so that both paths see th
 
 | cell's row (signoff/ostage_pair.toml) | limit | result | run |
 |---|---|---|---|
-| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.16 ps (tt), 0.20 ps (ss), 0.13 ps (ff) | skew bench (bench/skew.sp), `signoff sim signoff/ostage_pair.toml skew` on the layout of 91f30eb; the schematic gives 0.001 ps |
+| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.20 ps (tt), 0.20 ps (ss), 0.17 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of 2026-12-20 on commit 57abb9e (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
 
 The trunks (design review R16: a capacitance-only extraction cannot see IR drop), as the layout
 script states them from their own geometry, for the worst unit at full code (18.9 mA a path):

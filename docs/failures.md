@@ -403,7 +403,10 @@
   each path) is of opposite polarity, set 1.0 µm apart instead of 0.5: 0.13 to 0.16 ps at tt, ss,
   ff. With the whole-height stubs on the first stack the output lines carried 410 fF a pin and the
   laser current's 20-80 % rise grew from 85 to 120 ps at ss; the new stack and 2.2 µm output lines
-  (from 3 µm) brought them to about 320 fF.
+  (from 3 µm) brought them to about 320 fF. Then the segments and the loads went from A1 A2 B1 B2 ...
+  to A1 B1 A2 B2 B2 A2 B1 A1 (neighbours of the same polarity in six pairs of eight): the switch
+  row's delay at ss fell from 73.4 to 71.3 ps (53.5 on the schematic) and ab_skew reads 0.20 ps at
+  tt and ss, 0.17 ps at ff (signoff run of the cell on commit 57abb9e).
 
 ### ostage_pair extraction: the same layout gave slightly different figures
 
