@@ -76,16 +76,6 @@ def run(deck, x, out, params=None, blocks=None):
     return spicerun.run(deck, w["base"], out, params=params, blocks=blocks, **w["ov"])
 
 
-def results(log):
-    res = {}
-    for m in re.finditer(r"^result (\S+) (\S+)\s*$", open(log).read(), re.M):
-        try:
-            res[m.group(1)] = float(m.group(2))
-        except ValueError:
-            pass
-    return res
-
-
 class RunFailed(Exception):
     pass
 
@@ -267,7 +257,7 @@ def bench_odc(x, out):
         rc, log = run(deck, x, o, params={"mod_code": code, "en": en})
         if rc != 0:
             raise RunFailed(f"ostage_dc run failed (rc {rc}), {log}")
-        r = results(log)
+        r = spicerun.results(log)
         if en == 0:
             for p in ("a", "b"):
                 rows.append(check("tail_dac", f"path {p.upper()} tail, drv_en low, code 189",
@@ -292,7 +282,7 @@ def bench_dacdc(x, out):
     rc, log = run(os.path.join(HERE, "tail_dac_dc.sp"), x, out, params={"mod_code": 189})
     if rc != 0:
         raise RunFailed(f"tail_dac_dc run failed (rc {rc}), {log}")
-    r = results(log)
+    r = spicerun.results(log)
     return [check("tail_dac", "compliance (knee), code 189", need(r, "compliance_v", log),
                   hi=0.45, unit="V", src=PLAN),
             check("tail_dac", "tail at 0.6 V, code 189", need(r, "itail_at_0v6_ma", log),
@@ -306,7 +296,7 @@ def bench_dacstep(x, out):
     rc, log = run(os.path.join(HERE, "tail_dac_step.sp"), x, out, params={"code": 188})
     if rc != 0:
         raise RunFailed(f"tail_dac_step run failed (rc {rc}), {log}")
-    r = results(log)
+    r = spicerun.results(log)
     return [check("tail_dac", "unit gate edge, 10-90 % rising", need(r, "gate_rise_10_90_ns", log),
                   lo=1.0, unit="ns", src=PLAN),
             check("tail_dac", "unit gate edge, 90-10 % falling",
@@ -321,7 +311,7 @@ def bench_load(x, out):
     rc, log = run(os.path.join(HERE, "ostage_load.sp"), x, out)
     if rc != 0:
         raise RunFailed(f"ostage_load run failed (rc {rc}), {log}")
-    r = results(log)
+    r = spicerun.results(log)
     rows = [check("ostage", "one 50 ohm load", need(r, "rload_p", log), unit="ohm")]
     for vb in ("0.9", "1.2", "1.6"):
         rows.append(check("pad_esd", f"ESD diodes' capacitance, core at {vb} V",
@@ -333,7 +323,7 @@ def bench_otran(x, out):
     rc, log = run(os.path.join(HERE, "ostage_tran.sp"), x, out, params={"mod_code": 160})
     if rc != 0:
         raise RunFailed(f"ostage_tran run failed (rc {rc}), {log}")
-    r = results(log)
+    r = spicerun.results(log)
     return [check("ostage_pair", "A/B amplitude, code 160", abs(need(r, "ab_amp_pct", log)),
                   hi=1.0, unit="%", src=PLAN),
             check("ostage_pair", "A/B skew, code 160", abs(need(r, "ab_skew_ps", log)), hi=1.0,

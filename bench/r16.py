@@ -29,7 +29,6 @@ import concurrent.futures
 import json
 import math
 import os
-import re
 import resource
 import sys
 
@@ -88,25 +87,11 @@ def deck_params(code, trunks, bias_pin):
     return p
 
 
-def results(log):
-    """{name: value} of the 'result NAME VALUE' lines of a run's log."""
-    out = {}
-    with open(log) as fh:
-        for ln in fh:
-            m = re.match(r"^result\s+(\S+)\s+(\S+)\s*$", ln)
-            if m:
-                try:
-                    out[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    pass
-    return out
-
-
 def simulate(job):
     """One run: (name, {figure: value}). Raises R16Error when it fails or lacks a figure."""
     name, deck, corner, out, params, blocks, need = job
     rc, log = spicerun.run(deck, corner, out, params, blocks=blocks)
-    got = results(log)
+    got = spicerun.results(log)
     missing = [k for k in need if k not in got or not math.isfinite(got[k])]
     if rc != 0 or missing:
         raise R16Error(f"run {name}: ngspice exit {rc}, "

@@ -52,6 +52,21 @@ def sources(extracted=False):
             for b in BLOCKS if os.path.exists(os.path.join(ROOT, "spice", b + ".sp"))}
 
 
+def results(log):
+    """{name: value} of the 'result NAME VALUE' lines that a deck echoes into its log (a value
+    that is not a number is left out, so a figure the run could not make is missing)."""
+    out = {}
+    with open(log, errors="replace") as fh:
+        for ln in fh:
+            m = re.match(r"^result\s+(\S+)\s+(\S+)\s*$", ln)
+            if m:
+                try:
+                    out[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    pass
+    return out
+
+
 def inline(deck_path, expand_under=None, _seen=()):
     """The deck's lines with its .include files made absolute.
 

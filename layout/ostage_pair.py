@@ -57,10 +57,15 @@ def rect(c, lay, x0, y0, x1, y1):
                           layer=lay[0], datatype=lay[1]))
 
 
+def fit(size, space, span):
+    """how many cuts of `size` at `space` fit in `span` (at least one)"""
+    return max(1, int((span + space + 1e-9) // (size + space)))
+
+
 def cuts(c, lay, size, space, x0, y0, x1, y1):
     """as many square cuts as fit in the box (already shrunk by the enclosure), centred"""
-    nx = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
-    ny = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
+    nx = fit(size, space, x1 - x0)
+    ny = fit(size, space, y1 - y0)
     wx = nx * size + (nx - 1) * space
     wy = ny * size + (ny - 1) * space
     ox = g((x0 + x1 - wx) / 2)
@@ -141,7 +146,7 @@ def polycon(c, xc, yc, m1=True):
         rect(c, M1, xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
 
 
-def hpres(c, xc, y0, w, l, heads=("a", "b")):
+def hpres(c, xc, y0, w, l):
     """res_high_po of width w (0.35 or 5.73), body length l, vertical, from y0 (poly's lower end);
     returns the poly's top. Heads: licon slots 0.19 x 2.0 every 0.71 um, li, mcons and met1."""
     head = 2.08
@@ -449,7 +454,6 @@ def build_switches(top, seg, cols, pins):
     for name, yg in Y_GATE.items():
         rect(top, M3, xa, yg - GATE_HW, xb, yg + GATE_HW)
         pins.append((name, M3, xb - 0.8, yg - GATE_HW, xb, yg + GATE_HW))
-    return x_start, xs_list[-1] + 1.17
 
 
 Y_AVDD = (YB + 56.2, YB + 61.2)         # met3 and met4 avdd lines over the loads' upper heads
@@ -651,11 +655,10 @@ I_UNIT = 100e-6
 
 
 def n_cuts(n, x0, y0, x1, y1):
+    """the cuts that via(n, box) draws"""
     cut, size, space, elo, ehi, lo, hi = VIAS[n]
     e = max(elo, ehi)
-    nx = max(1, int((x1 - x0 - 2 * e + space + 1e-9) // (size + space)))
-    ny = max(1, int((y1 - y0 - 2 * e + space + 1e-9) // (size + space)))
-    return nx * ny
+    return fit(size, space, x1 - x0 - 2 * e) * fit(size, space, y1 - y0 - 2 * e)
 
 
 def sq(layer, length, width):

@@ -27,12 +27,8 @@ CODES = (40, 160, 189)
 def _run(deck, corner, name, params=None):
     out = os.path.join(OUT, name)
     rc, log = spicerun.run(os.path.join(ROOT, "bench", deck), corner, out, params=params)
-    text = open(log).read()
     assert rc == 0, f"{deck} at {corner} {params}: ngspice exit {rc}, see {log}"
-    res = {}
-    for m in re.finditer(r"^result (\S+) (\S+)\s*$", text, re.M):
-        res[m.group(1)] = float(m.group(2))
-    return res, log
+    return spicerun.results(log), log
 
 
 def _get(res, key, log):
