@@ -419,3 +419,30 @@
 - Fix: layout/check.py sorts the capacitors (by their nets, then value) and numbers them afresh; the
   layout script writes the GDS with a fixed timestamp. Two `make layout` runs now give the same GDS
   and the same netlist, byte for byte.
+
+### ostage_pair layout: rpm and psdm gaps that Magic passed and the kit's KLayout deck did not
+
+- What: the cell's first signoff run (drc: Magic clean) failed the KLayout deck: 231 of rpm.2 (rpm
+  spacing 0.84 µm) at every slot's centre and 473 of psdm.1 (psdm spacing 0.38 µm) between units.
+- Cause: each unit's gate resistor carried its own rpm, 0.23 µm from the mirrored unit's; each unit's
+  tap strip carried its own psdm, 0.35 µm from its neighbour's. Magic's rules check neither gap.
+- Fix: the unit's rpm runs on to the unit's edge, where the mirrored unit's meets it, and the tap
+  strip's psdm runs to both edges: one implant along the row. Magic and the KLayout deck both clean.
+
+### ostage_pair extracted: the glitch and power-up decks lost v(xop.vb)
+
+- What: the first signoff run on the extracted cell gave no value for code_step_glitch and the eight
+  power-up rows: "no such vector xop.vb".
+- Cause: the decks probe the DACs' gate line by its schematic name; in the layout that net had no
+  label, so Magic named it by its position (m2_1600_6390#).
+- Fix: the layout script labels vb, tailA and tailB in the top cell (text only, not ports), so the
+  extraction keeps the schematic's names; every bench then ran on the extracted cell.
+
+### ostage_pair schematic: the dummy ring put the cell over its 790-MOSFET share
+
+- What: tests/test_ostage.py's count of ostage_pair failed at 977 MOSFETs (share 790) once the 106
+  dummy units stood in the schematic one instance each.
+- Cause: 106 dummies of two MOSFETs each; the extraction merges them into two lines (all on vss), but
+  the schematic held 212 simulated MOSFETs that carry nothing.
+- Fix: the ring is one instance of dac_dummy with m = 106 (netgen flattens it to 106 for LVS): 767
+  MOSFETs, as the extraction has; the share is unchanged.
