@@ -3,7 +3,10 @@
 #   make test                                              the project's tests and signoff
 #   make budget [CORNER=tt] [MOD_CODE=160]                  the model's peak-distortion eye and budget tables
 #   make layout                                            ostage_pair drawn, DRC, LVS, extraction
-# Other targets: inputs tables table channel logic lane-ideal; not built yet: tracking datasheet.
+#   make tracking [TSTART=-40] [TEND=85]                    the modulation loop (RTL) with the model in the loop
+#   make datasheet                                         docs/datasheet.md from the signoff run
+#   make flow                                              the logic through OpenROAD on sky130hd
+# Other targets: inputs tables table channel logic lane-ideal.
 
 PYTHON ?= python3
 CORNER ?= tt
@@ -14,7 +17,7 @@ MOD_CODE ?= 160
 # run with their own run folder as the temporary folder (rtl/simrun.py, bench/spicerun.py).
 unexport TEMP TMP
 
-.PHONY: lane lane-ideal budget inputs tables table channel logic test pytest signoff tracking layout datasheet
+.PHONY: lane lane-ideal budget inputs tables table channel logic test pytest signoff tracking layout datasheet flow
 
 # The drawn cell's extracted netlist, which make lane and make budget simulate (make layout writes it)
 EXTRACTED = build/layout/ostage_pair.ext.spice
@@ -58,16 +61,17 @@ layout:
 $(EXTRACTED): layout/ostage_pair.py layout/check.py spice/ostage_pair.sp spice/ostage.sp spice/tail_dac.sp
 	$(MAKE) --no-print-directory layout
 
-# The project's own tests, the layout if it is not up to date (its netlist is what signoff
-# simulates), then signoff on the lane and on the drawn cell; signoff/pending is printed, and
-# SIGNOFF FAIL in either fails.
-test: pytest $(EXTRACTED) signoff
+# The layout if it is not up to date (its netlist is what signoff simulates), signoff on the lane and
+# on the drawn cell (signoff/pending is printed, and SIGNOFF FAIL in either fails), then the project's
+# own tests, among them `make datasheet` as written, which builds the datasheet from that run.
+test: $(EXTRACTED) signoff pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@mkdir -p build
+	$(PYTHON) datasheet/make_datasheet.py --record-tree
 	signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log
 	signoff run signoff/ostage_pair.toml 2>&1 | tee build/signoff_ostage_pair.log
 	@echo "--- signoff/pending (open items, each with its reason) ---"
@@ -76,5 +80,26 @@ signoff:
 	  tail -n 1 $$f | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make test: signoff did not end in PASS or OPEN ($$f)" >&2; exit 1; }; done
 
-tracking datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
+# The tracking run (the plan, section "Flow, tracking and datasheet"): vcsel_ctrl in Icarus with the
+# model in the loop, the laser's temperature ramped from TSTART to TEND (C) at 125 C/ms
+# (model/tracking.py). TSTART and TEND reach the script as arguments only; outside -40 to 85 C, not a
+# number, or TEND not above TSTART: a one-line error and exit status 2, before any simulation.
+TSTART ?= -40
+TEND ?= 85
+unexport TSTART TEND
+
+tracking:
+	$(PYTHON) model/tracking.py --tstart="$(TSTART)" --tend="$(TEND)"
+
+# docs/datasheet.md from the signoff run in build/signoff/botvcsel (datasheet/make_datasheet.py):
+# every row with its limit, figure, corner and margin, the open items, power, the model's budget,
+# the plots and every change from the original design. With no run of this tree there, it runs
+# `signoff run signoff/botvcsel.toml` first (about 35 minutes on 8 cores) and says so.
+datasheet:
+	$(PYTHON) datasheet/make_datasheet.py
+
+# The logic's flow: vcsel_ctrl through ORFS on sky130hd from the RTL to the final GDS, then KLayout
+# DRC (the platform's and the kit's decks), timing at four Liberty corners and the antenna check
+# (flow/run.py; the figures on stdout, the rest in build/flow/).
+flow:
+	$(PYTHON) flow/run.py

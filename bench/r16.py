@@ -4,7 +4,7 @@ Runs bench/r16.sp (ostage_pair rebuilt from its sub-blocks with the trunks' resi
 at one corner (ss by default: 1.71 V, 85 C, resistors and capacitors high), at each code (189, the
 largest drop, and 160), twice: with the resistances read from a JSON file, and with all of them zero.
 The unit's knee is measured at the same corner and code by bench/tail_dac_dc.sp (the tail voltage
-under which one unit's current falls 1 % under its saturated line; 0.44 V at ss in spice/tail_dac.sp),
+under which one unit's current falls 1 % under its saturated line; 0.39 V at ss in spice/tail_dac.sp),
 unless --knee gives it.
 
 The JSON file (written by the layout script as build/layout/trunks.json) holds ohms by trunk:

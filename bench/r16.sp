@@ -26,10 +26,13 @@ botvcsel r16: ostage_pair rebuilt with its trunks' resistances, every DAC unit a
 * itail_b_ma (tail currents, mean over the data), and the mean drops (mV) across r_tailA, r_tailB,
 * r_vss and r_avdd. The supply node is vpwr (ngspice 45 renames a node named like a .param when it is
 * the 100th or later node of an X line).
-* At ss, code 189, against the unit's 0.44 V knee (bench/tail_dac_dc.sp), the least compliance
-* (at the data crossings): 39 mV over it with no resistance, 18 mV with 0.5 ohm in every trunk,
-* 18 mV under it with 3 ohm tails (R16's failure); code 160: 64, 47 and 18 mV over. With the
-* diode on the cell's vss instead, 0.5 ohm of vss trunk takes 17 % off both tails at code 189.
+* At ss, code 189, against the unit's 0.44 V knee with the standard-Vt switch
+* (bench/tail_dac_dc.sp), the least compliance (at the data crossings): 39 mV over it with no
+* resistance, 18 mV with 0.5 ohm in every trunk, 18 mV under it with 3 ohm tails (R16's failure);
+* code 160: 64, 47 and 18 mV over.
+* With the low-Vt switch (knee 0.39 V at ss): 84 mV over it with no resistance, 79 mV with the
+* drawn cell's trunks, 28 mV with 3 ohm tails; code 160: 108 and 103 mV. With the diode on the
+* cell's vss instead, 0.5 ohm of vss trunk took 17 % off both tails at code 189.
 .include ../spice/ostage.sp
 .include ../spice/tail_dac.sp
 .include th_sources.inc

@@ -37,7 +37,7 @@ POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
 LI, MCON = (67, 20), (67, 44)
 M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), \
     (70, 44), (71, 20), (71, 44), (72, 20)
-NSDM, PSDM, NPC, RPM = (93, 44), (94, 20), (95, 20), (86, 20)
+NSDM, PSDM, NPC, RPM, LVTN = (93, 44), (94, 20), (95, 20), (86, 20), (125, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
 
@@ -220,8 +220,13 @@ def unit_devices(c, dummy=False):
     for k in (1, 3):
         rect(c, M1, cols[k] - 0.115, Y_CS[1] - 0.2, cols[k] + 0.115, Y_XBAR[1])
     rect(c, M1, cols[1] - 0.115, Y_XBAR[0], cols[3] + 0.115, Y_XBAR[1])
-    # cascode switch: w=16 l=0.5 nf=2, sources (x) at both ends, drain (tail) in the middle
+    # cascode switch: nfet_01v8_lvt w=16 l=0.5 nf=2, sources (x) at both ends, drain (tail) in the
+    # middle
     scols, sgates = nfet(c, 1.89, Y_SW[0], 8.0, 0.5, 2, ext_lo=0.13, ext_hi=Y_SWG[1] - Y_SW[1])
+    # its low-Vt implant: the diffusion and 0.18 um about it (lvtn.4b, gate enclosure 0.18), 2.2 um
+    # wide (lvtn.1a: 0.38); 1.2 um from the source's gates (lvtn.3a: 0.18) and 3.4 um from the next
+    # unit's implant across the slot border (lvtn.2: 0.38), so each unit has its own
+    rect(c, LVTN, 1.89 - 0.18, Y_SW[0] - 0.18, scols[-1] + 0.145 + 0.18, Y_SW[1] + 0.18)
     for k in (0, 2):
         rect(c, M1, scols[k] - 0.115, Y_XBAR[0], scols[k] + 0.115, Y_SW[0] + 0.2)
     rect(c, M1, scols[1] - 0.115, Y_SW[1] - 0.2, scols[1] + 0.115, Y_TA[0] + 0.2)

@@ -2,7 +2,7 @@
 *
 * 189 unary units of 100 uA (code 189 = 18.9 mA). The logic's thermometer (one line a
 * 1 MHz tick, design review R6) drives each unit's cascode switch through a res_high_po
-* into the switch's gate: the gate edge is 1.35 to 2.0 ns (10-90 %) over tt, ss and ff, so
+* into the switch's gate: the gate edge is 1.47 to 2.34 ns (10-90 %) over tt, ss and ff, so
 * a code step ramps; the unit's current turns on over the part of that edge where the
 * switch crosses threshold, a few hundred ps (bench/tail_dac_step.sp).
 * A unit is a long-L current source under an nfet switch; all sources share one gate
@@ -17,10 +17,12 @@
 * at 100 uA is 2.5 uA/um, gm/ID ~ 11.5 at ss (nfet_ss sizing table, L = 1, between the
 * 2.2 and 3.7 uA/um rows); with A_VT = 5 mV um: 11.5 x 5 / sqrt(40) = 0.91 % (limit 2 %).
 * The kit's own mismatch term (3.36 mV um a device) gives 0.61 %.
-* The kit's mismatch models (100 units, fixed seed, bench/tail_dac_mc.sp): 0.69 % at tt,
-* 0.62 % at ss.
-* Compliance: source vdsat ~0.15 V at ss plus ~30 mV across the switch; the current is
-* within 1 % of its saturated line down to 0.44 V at ss, 0.40 V at tt (bench/tail_dac_dc.sp).
+* The kit's mismatch models (100 units, fixed seed, bench/tail_dac_mc.sp): 0.61 % at tt,
+* 0.55 % at ss (0.69 and 0.62 % with the standard-Vt switch).
+* Compliance: source vdsat ~0.15 V at ss plus the drop across the switch; the current is
+* within 1 % of its saturated line down to 0.39 V at ss and at ss, 1.71 V, -40 C, 0.36 V at
+* tt, 0.33 V at ff (bench/tail_dac_dc.sp, code 189; 0.44, 0.49, 0.40 and 0.36 V with the
+* standard-Vt switch).
 *
 * Code-step kick: a unit switching on takes its source from triode (drain at vss) into
 * saturation, and the channel charge it gives up lands on vb, raising every on unit's
@@ -35,24 +37,30 @@
 * when it is the 100th or later node of an X line, and the instance lines of this file's
 * blocks are about 200 nodes long (docs/failures.md).
 .subckt dac_unit th tail vb avdd vss
-* gate resistor: 24.8 kohm at tt (0p35: 963 ohm + 995 ohm/um) into the switch gate's
-* ~55 fF: gate edge 10-90 % 1.9 ns rise / 1.6 ns fall at tt, 1.8 / 1.35 at ff, 2.0 / 1.8 at ss
+* gate resistor: 24.8 kohm at tt (0p35: 963 ohm + 995 ohm/um) into the switch's gate (~55 fF
+* for the standard-Vt switch): gate edge 10-90 % 2.2 ns rise / 1.7 ns fall at tt, 2.0 / 1.5 at
+* ff, 2.3 / 1.9 at ss with the low-Vt switch (1.9 / 1.6, 1.8 / 1.35, 2.0 / 1.8 standard-Vt)
 XRG th g vss sky130_fd_pr__res_high_po_0p35 l=24
 * cascode switch: W/L = 32 drops ~30 mV at 100 uA with its gate at vdd (W = 8 dropped
-* 56 mV); L = 0.5 gives the gate the capacitance the slow edge needs with a short resistor
-XSW tail g x vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
+* 56 mV); L = 0.5 gives the gate the capacitance the slow edge needs with a short resistor.
+* Low-Vt: with nfet_01v8 the switch stayed in triode up to a 0.75 V tail at ss, 1.71 V, -40 C
+* (threshold high in the cold) and the knee at code 189 was 0.49 V there (plan: 0.45 V); a wider
+* switch moved it little (w=32 nf=4: 0.47 V, w=64 nf=8: 0.45 V); nfet_01v8_lvt at this size
+* gives 0.39 V
+XSW tail g x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2
 * current source: 2.5 uA/um at L = 1 um (gm/ID ~ 11.5, vdsat ~ 0.15 V at ss, nfet_ss
 * sizing table); W L = 40 um^2 for 0.9 % sigma; same size as the bias diode (1:1).
-* W = 20 put the knee at 0.47 V at ss (over the 0.45 V limit), W = 40 puts it at 0.44 V
+* W = 20 put the knee at 0.47 V at ss (over the 0.45 V limit), W = 40 put it at 0.44 V (both
+* with the standard-Vt switch)
 XCS x vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 .ends dac_unit
 
-* dummy unit: the unit's three devices with every terminal on vss. The layout rings the two
-* arrays with 106 of them (two rows of 44, two columns of 9) so that every unit sees the same
-* neighbours; ostage_pair holds them too, so that LVS compares like with like.
+* dummy unit: the unit's three devices (the switch low-Vt too) with every terminal on vss. The
+* layout rings the two arrays with 106 of them (two rows of 44, two columns of 9) so that every
+* unit sees the same neighbours; ostage_pair holds them too, so that LVS compares like with like.
 .subckt dac_dummy vss
 XRG vss vss vss sky130_fd_pr__res_high_po_0p35 l=24
-XSW vss vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
+XSW vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2
 XCS vss vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 .ends dac_dummy
 

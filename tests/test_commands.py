@@ -11,8 +11,13 @@ work is run from the project root as a user types it:
   responses it simulates at the corner (tt by default: about 40 CPU-s);
 - `make layout` draws ostage_pair, states its trunks (design review R16) and prints DRC 0, LVS match
   and the extraction, each with its report (about 2.5 minutes);
-- `make tracking TSTART=-40 TEND=85` and `make datasheet` are not built yet (they stand in
-  signoff/pending): each says so and exits 2, which these tests hold until they are built.
+- `make tracking TSTART=-40 TEND=85` runs vcsel_ctrl in Icarus with the model in the loop (about 30
+  CPU-s): it prints the convergence at -40 C, the code history over the ramp, the largest |code - table
+  code| (at most 1 code) and the span ramped, and writes the training trace docs/training_trace.png;
+- `make datasheet` builds docs/datasheet.md from the signoff run in build/signoff/botvcsel (`make test`
+  runs signoff before these tests, so the run is there and of this tree; with none, the command would
+  start one first, about 35 minutes): every row of the locked limits file appears in it, with the
+  run's date and verdict.
 """
 import os
 import re
@@ -52,10 +57,27 @@ def test_make_budget_as_written():
     assert re.search(r"^\s+eye width at 1e-12 \(bathtub", out, re.M), out
 
 
-def test_make_tracking_as_written_not_built_yet():
+def test_make_tracking_as_written():
+    png = os.path.join(ROOT, "docs", "training_trace.png")
+    before = os.path.getmtime(png) if os.path.exists(png) else 0
     p = sh("make tracking TSTART=-40 TEND=85")
-    assert p.returncode == 2, p.stdout + p.stderr
-    assert "not built yet" in p.stderr
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    out = p.stdout
+    assert re.search(r"^converged at -40 C: RUN with code (\d+) = goal \1 read at", out, re.M), out
+    assert re.search(r"^ramp: -40 -> 85 C at 125 C/ms", out, re.M), out
+    i = out.index("code history over the ramp")
+    rows = re.findall(r"^\s+[\d.]+\s+-?[\d.]+\s+-?[\d.]+\s+\d+\s+\d+\s+[\d.]+\s+[-+][\d.]+$",
+                      out[i:], re.M)
+    assert len(rows) >= 60, out           # about 97 -> 160, one row a code change
+    m = re.search(r"^largest \|code - table code at the laser's true temperature\|: ([\d.]+) code "
+                  r"\(limit 1\)", out, re.M)
+    assert m and float(m.group(1)) <= 1.0, out
+    m = re.search(r"^span ramped: ([\d.]+) C", out, re.M)
+    assert m and float(m.group(1)) >= 125.0, out
+    assert "wrote build/tracking/trace.csv and docs/training_trace.png" in out, out
+    with open(png, "rb") as fh:
+        assert fh.read(8) == b"\x89PNG\r\n\x1a\n"
+    assert os.path.getmtime(png) >= before
 
 
 def test_make_layout_as_written():
@@ -74,7 +96,15 @@ def test_make_layout_as_written():
         assert re.search(rf"^\s+{trunk}\s.* um\s+[\d.]+ ohm\s+[\d.]+ mV$", out, re.M), out
 
 
-def test_make_datasheet_as_written_not_built_yet():
+def test_make_datasheet_as_written():
+    import tomllib
     p = sh("make datasheet")
-    assert p.returncode == 2, p.stdout + p.stderr
-    assert "not built yet" in p.stderr
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert "make datasheet: wrote docs/datasheet.md" in p.stdout, p.stdout
+    text = open(os.path.join(ROOT, "docs", "datasheet.md")).read()
+    assert re.search(r"^\*\*Signoff run of \d{4}-\d\d-\d\d \(\d\d:\d\d UTC\): SIGNOFF "
+                     r"(PASS|OPEN|FAIL)\.\*\*", text, re.M), text[:2000]
+    lim = tomllib.load(open(os.path.join(ROOT, "signoff", "botvcsel.limits.toml"), "rb"))
+    missing = [s["name"] for s in lim["spec"]
+               if not re.search(rf"^\| {re.escape(s['name'])}( \(stretch\))? \|", text, re.M)]
+    assert not missing, f"rows of the locked limits file missing from the datasheet: {missing}"

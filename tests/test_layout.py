@@ -83,8 +83,12 @@ def test_trunk_table(tmp_path):
 
 
 def test_r16_deck_on_the_layouts_trunks(tmp_path):
-    """R16: the trunks' resistances in series at ss with data: every unit above its knee; the
-    deck's own failing case (3 ohm on both tails, R16's example) is tests/cases/trunks_r16_3ohm.json"""
+    """R16: the trunks' resistances in series at ss with data: every unit above its knee.
+
+    R16's example, 3 ohm on both tails (57 mV at 18.9 mA; tests/cases/trunks_r16_3ohm.json), failed
+    with the standard-Vt switch (-17.6 mV) and leaves +28 mV with the low-Vt switch (knee 0.39 V):
+    the deck must now pass it with its headroom cut by the trunks' drop. The deck's own failing case
+    is 6 ohm on both tails (tests/cases/trunks_r16_6ohm.json, about 113 mV)."""
     subprocess.run([sys.executable, os.path.join(ROOT, "layout", "ostage_pair.py"), "--out",
                     str(tmp_path), "--png", ""], check=True, capture_output=True, cwd=ROOT)
     p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "r16.py"),
@@ -93,8 +97,15 @@ def test_r16_deck_on_the_layouts_trunks(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     m = re.search(r"^headroom_mv = ([-\d.e+]+)$", p.stdout, re.M)
     assert m and float(m.group(1)) > 0, p.stdout
+    three = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "r16.py"),
+                            os.path.join(ROOT, "tests", "cases", "trunks_r16_3ohm.json"), "--codes",
+                            "189", "--out", str(tmp_path / "r16_3ohm")],
+                           capture_output=True, text=True, cwd=ROOT)
+    assert three.returncode == 0, three.stdout + three.stderr
+    m3 = re.search(r"^headroom_mv = ([-\d.e+]+)$", three.stdout, re.M)
+    assert m3 and 0 < float(m3.group(1)) < float(m.group(1)) - 40, three.stdout
     bad = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "r16.py"),
-                          os.path.join(ROOT, "tests", "cases", "trunks_r16_3ohm.json"), "--codes",
-                          "189", "--out", str(tmp_path / "r16_3ohm")],
+                          os.path.join(ROOT, "tests", "cases", "trunks_r16_6ohm.json"), "--codes",
+                          "189", "--out", str(tmp_path / "r16_6ohm")],
                          capture_output=True, text=True, cwd=ROOT)
     assert bad.returncode == 1, bad.stdout + bad.stderr

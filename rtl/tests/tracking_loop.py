@@ -1,0 +1,74 @@
+"""The tracking run's cocotb side: the model in the loop with vcsel_ctrl (tb/tb_vcsel_ctrl.sv, CHK = 0).
+model/tracking.py builds and runs it (it is not a suite of the logic bench) and reads its record.
+
+Every tick: the module monitor's TEMP write (model/tracking.py: Monitor) lands 5 clk100 edges before
+the edge on which the tick strobe lets the thermometer step; the goal it gives is ready one edge too
+late for that step, so the loop moves on it a tick later (105 cycles: the worst phase of the monitor's
+microsecond against the tick's). Just after the step the host reads CODE (code and goal) and STATE.
+The laser's temperature is held at TSTART until the first tick after which STATE reads RUN and the code
+equals its goal, and ramps from that tick's edge (model/tracking.py: Laser). Nothing is random.
+
+Inputs from the environment: TRACKING_TSTART, TRACKING_TEND (C), TRACKING_RECORD (the record's path,
+whose lines model/tracking.py parses). The test fails only if the harness can't run; the figures are
+the parser's.
+"""
+import os
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+import tracking
+from vctl import (CODE, CTRL, FLAGS, STATE, TABLE0, TEMP, ctrl, now, read, start, watch,  # noqa: F401
+                  write)
+
+
+@cocotb.test()
+async def tracking_run(dut):
+    """Bring-up at TSTART, convergence, the ramp to TEND at 125 C/ms and the hold; one record line
+    a tick."""
+    assert tracking.MONITOR_US == tracking.TICK_US, "the monitor writes once a tick"
+    tstart = float(os.environ["TRACKING_TSTART"])
+    tend = float(os.environ["TRACKING_TEND"])
+    laser = tracking.Laser(tstart, tend)
+    monitor = tracking.Monitor(laser)
+    lines = []
+    await start(dut)
+    table = [(await read(dut, TABLE0 + k)) & 0xFFF for k in range(tracking.N_ENTRIES)]
+    lines.append("table " + " ".join(str(q) for q in table))
+    temp8 = monitor.reading(now())
+    await write(dut, TEMP, temp8 & 0xFFF)
+    await write(dut, CTRL, ctrl(enable=1, loop=1))
+    stb = dut.u_dut.stb
+    ticks = 0
+    t_stop = None
+    while True:
+        await RisingEdge(stb)                  # the edge before the tick edge
+        t_tick = now() + tracking.CLK_NS       # the edge on which therm steps
+        await FallingEdge(dut.clk100)
+        rd = await read(dut, CODE)             # lands on the edge after the step
+        st = (await read(dut, STATE)) & 0xF
+        code, goal = rd & 0xFF, rd >> 8
+        ticks += 1
+        lines.append(f"tick {t_tick:.1f} {laser.temp(t_tick)!r} {temp8} {goal} {code} {st}")
+        if t_stop is None:
+            if st == tracking.STATE_RUN and code == goal:
+                laser.start_ramp(t_tick)
+                lines.append(f"converged {t_tick:.1f} {ticks}")
+                t_stop = laser.ramp_end_ns() + tracking.HOLD_END_US * 1e3
+            elif ticks >= tracking.CONVERGE_TICKS:
+                lines.append(f"noconverge {ticks}")
+                break
+        elif t_tick >= t_stop - 1e-6:
+            break
+        # the next reading lands WRITE_BEFORE edges before the next tick edge (write() starts on
+        # the falling edge after this wait and lands on the rising edge after that)
+        t_land = t_tick + (tracking.TICK_CYCLES - tracking.WRITE_BEFORE) * tracking.CLK_NS
+        await Timer(t_land - tracking.CLK_NS * 0.8 - now(), unit="ns")
+        temp8 = monitor.reading(t_land)
+        await write(dut, TEMP, temp8 & 0xFFF)
+        assert now() == t_land + tracking.CLK_NS / 2, f"TEMP landed off its edge ({now()} ns)"
+    flags = await read(dut, FLAGS)
+    w = watch(dut)
+    lines.append(f"end {flags} {w['th_multi']} {w['th_offtick']} {w['th_notherm']} {w['th_steps']}")
+    with open(os.environ["TRACKING_RECORD"], "w") as fh:
+        fh.write("\n".join(lines) + "\n")

@@ -45,14 +45,18 @@ Commands (from the project's root):
     python3 bench/crossed.py lane --crossing X2 X3 --out build/crossed/final   # 00:05-00:11, after the mends
     python3 bench/crossed.py walk1 --skew -150 --crossing X1 X3 --jobs 1 --out build/crossed/final   # 00:12
     python3 bench/crossed.py walk1 --skew 150 --crossing X1 X3 --jobs 1 --out build/crossed/final    # 00:17
+    python3 bench/crossed.py dacdc odc dacstep --crossing X1 X2 X3 tt ss ss_rlow ff --jobs 2 --out build/crossed/lvt   # 2026-12-20 13:12-13:23, the low-Vt switch
 
-The table is the state after the mends (the last five commands; the X1 lane is the third command's
-run). The blocks were those of the work tree at that time: the mends of spice/bias.sp and
-spice/ser16to4.sp below in place, spice/tail_dac.sp as committed. The limits are the plan's block
-budgets (the plan, section Blocks and ports), the signoff rows of the specification and of the
-project, and the project's tests, each named in its line; "the plan … its corner is ss" marks a budget
-that the plan sets at ss and that is held here at the crossing too. The eye rows of the specification
-hold at ss and ss_rlow only; at the crossings their figures are compared with the same limits.
+The table is the state after the mends (the five commands before the last; the X1 lane is the third
+command's run). The blocks were those of the work tree at that time: the mends of spice/bias.sp and
+spice/ser16to4.sp below in place, spice/tail_dac.sp as committed then. The rows of the dacdc, dacstep
+and odc benches (tail_dac, and ostage's off side) are from the last command, with the unit's switch
+low-Vt (the tail_dac mend below); the lane and the other rows ran with the standard-Vt switch. The
+limits are the plan's block budgets (the plan, section Blocks and ports), the signoff rows of the
+specification and of the project, and the project's tests, each named in its line; "the plan … its
+corner is ss" marks a budget that the plan sets at ss and that is held here at the crossing too. The
+eye rows of the specification hold at ss and ss_rlow only; at the crossings their figures are compared
+with the same limits.
 
 ## Results
 
@@ -119,42 +123,42 @@ hold at ss and ss_rlow only; at the crossings their figures are compared with th
 | predrv_deg | X3 | settled swing per side | 0.709 V | ≥ 0.5 V (the plan, Blocks and ports) | pass | chain |
 | predrv_deg | X3 | 1010 swing per side | 0.731 V | ≥ 0.5 V (the plan, Blocks and ports) | pass | chain |
 | predrv_deg | X3 | tail VDS - VDSAT | 0.484 V | ≥ 0.1 V (tests/test_chain.py) | pass | chain |
-| tail_dac | X1 | compliance (knee), code 189 | 0.49 V | ≤ 0.45 V (the plan, Blocks and ports) | FAIL | dacdc |
+| tail_dac | X1 | compliance (knee), code 189 | 0.39 V | ≤ 0.45 V (the plan, Blocks and ports) | pass | dacdc |
 | tail_dac | X1 | tail with drv_en low, code 189 | 0.00035 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | dacdc |
-| tail_dac | X2 | compliance (knee), code 189 | 0.42 V | ≤ 0.45 V (the plan, Blocks and ports) | pass | dacdc |
+| tail_dac | X2 | compliance (knee), code 189 | 0.38 V | ≤ 0.45 V (the plan, Blocks and ports) | pass | dacdc |
 | tail_dac | X2 | tail with drv_en low, code 189 | 0.021 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | dacdc |
-| tail_dac | X3 | compliance (knee), code 189 | 0.36 V | ≤ 0.45 V (the plan, Blocks and ports) | pass | dacdc |
+| tail_dac | X3 | compliance (knee), code 189 | 0.33 V | ≤ 0.45 V (the plan, Blocks and ports) | pass | dacdc |
 | tail_dac | X3 | tail with drv_en low, code 189 | 0.00035 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | dacdc |
-| tail_dac | X1 | unit gate edge, 10-90 % rising | 1.68 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
-| tail_dac | X1 | unit gate edge, 90-10 % falling | 1.55 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
-| tail_dac | X2 | unit gate edge, 10-90 % rising | 1.68 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
-| tail_dac | X2 | unit gate edge, 90-10 % falling | 1.49 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
-| tail_dac | X3 | unit gate edge, 10-90 % rising | 2.42 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
-| tail_dac | X3 | unit gate edge, 90-10 % falling | 1.82 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
+| tail_dac | X1 | unit gate edge, 10-90 % rising | 2.05 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
+| tail_dac | X1 | unit gate edge, 90-10 % falling | 1.66 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
+| tail_dac | X2 | unit gate edge, 10-90 % rising | 1.98 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
+| tail_dac | X2 | unit gate edge, 90-10 % falling | 1.59 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
+| tail_dac | X3 | unit gate edge, 10-90 % rising | 2.74 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
+| tail_dac | X3 | unit gate edge, 90-10 % falling | 1.98 ns | ≥ 1 ns (the plan, Blocks and ports) | pass | dacstep |
 | tail_dac | X1 | path A tail, code 160 | 15.8 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
 | tail_dac | X1 | path B tail, code 160 | 15.8 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
 | tail_dac | X1 | path A tail, code 189 | 18.6 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
 | tail_dac | X1 | path B tail, code 189 | 18.6 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
-| tail_dac | X1 | path A tail, drv_en low, code 189 | 0.0007 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
-| tail_dac | X1 | path B tail, drv_en low, code 189 | 0.0007 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
+| tail_dac | X1 | path A tail, drv_en low, code 189 | 0.00072 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
+| tail_dac | X1 | path B tail, drv_en low, code 189 | 0.00072 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
 | tail_dac | X2 | path A tail, code 160 | 16.0 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
 | tail_dac | X2 | path B tail, code 160 | 16.0 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
-| tail_dac | X2 | path A tail, code 189 | 18.8 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
-| tail_dac | X2 | path B tail, code 189 | 18.8 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
-| tail_dac | X2 | path A tail, drv_en low, code 189 | 0.023 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
-| tail_dac | X2 | path B tail, drv_en low, code 189 | 0.023 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
-| tail_dac | X3 | path A tail, code 160 | 16.1 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
-| tail_dac | X3 | path B tail, code 160 | 16.1 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
+| tail_dac | X2 | path A tail, code 189 | 18.9 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
+| tail_dac | X2 | path B tail, code 189 | 18.9 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
+| tail_dac | X2 | path A tail, drv_en low, code 189 | 0.024 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
+| tail_dac | X2 | path B tail, drv_en low, code 189 | 0.024 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
+| tail_dac | X3 | path A tail, code 160 | 16.2 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
+| tail_dac | X3 | path B tail, code 160 | 16.2 mA | 15.52 to 16.48 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
 | tail_dac | X3 | path A tail, code 189 | 19.0 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
 | tail_dac | X3 | path B tail, code 189 | 19.0 mA | 18.333 to 19.467 mA (tests/test_ostage.py, 3 % (judged there at tt)) | pass | odc |
-| tail_dac | X3 | path A tail, drv_en low, code 189 | 0.00083 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
-| tail_dac | X3 | path B tail, drv_en low, code 189 | 0.00083 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
+| tail_dac | X3 | path A tail, drv_en low, code 189 | 0.00085 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
+| tail_dac | X3 | path B tail, drv_en low, code 189 | 0.00085 uA | ≤ 1 uA (tests/test_ostage.py (R7)) | pass | odc |
 | ostage | X1 | off side's share of the tail, 0.5 V in, code 160 | 0.0022 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
-| ostage | X1 | off side's share of the tail, 0.5 V in, code 189 | 0.0056 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
-| ostage | X2 | off side's share of the tail, 0.5 V in, code 160 | 0.147 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
-| ostage | X2 | off side's share of the tail, 0.5 V in, code 189 | 0.307 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
+| ostage | X1 | off side's share of the tail, 0.5 V in, code 189 | 0.0057 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
+| ostage | X2 | off side's share of the tail, 0.5 V in, code 160 | 0.148 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
+| ostage | X2 | off side's share of the tail, 0.5 V in, code 189 | 0.308 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
 | ostage | X3 | off side's share of the tail, 0.5 V in, code 160 | 0.0027 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
-| ostage | X3 | off side's share of the tail, 0.5 V in, code 189 | 0.0095 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
+| ostage | X3 | off side's share of the tail, 0.5 V in, code 189 | 0.0096 % | ≤ 2 % (the plan, Blocks and ports (steers fully)) | pass | odc |
 | ostage_pair | X1 | A/B amplitude, code 160 | 0 % | ≤ 1 % (the plan, Blocks and ports) | pass | otran |
 | ostage_pair | X1 | A/B skew, code 160 | 0 ps | ≤ 1 ps (the plan, Blocks and ports) | pass | otran |
 | ostage_pair | X2 | A/B amplitude, code 160 | 0 % | ≤ 1 % (the plan, Blocks and ports) | pass | otran |
@@ -224,8 +228,8 @@ Figures that no budget bounds, from the same runs:
 | cml_buf m=1 | settled swing per side | 0.625 V | 0.581 V | 0.715 V | chain |
 | cml_buf m=2 | settled swing per side | 0.633 V | 0.632 V | 0.723 V | chain |
 | chain A + bias | supply current | 10.2 mA | 12.8 mA | 11.6 mA | chain |
-| tail_dac | tail at 0.6 V, code 189 | 18.6 mA | 18.7 mA | 18.7 mA | dacdc |
-| tail_dac | overshoot after the step up | 140 uA | 145 uA | 150 uA | dacstep |
+| tail_dac | tail at 0.6 V, code 189 | 18.6 mA | 18.8 mA | 18.7 mA | dacdc |
+| tail_dac | overshoot after the step up | 150 uA | 153 uA | 159 uA | dacstep |
 | tail_dac | step 188->189 after 149 ns | 104 uA | 103 uA | 100 uA | dacstep |
 | ostage | one 50 ohm load | 55.3 ohm | 44.1 ohm | 55.5 ohm | load |
 | ostage | low output at the pad, code 160 | 1.07 V | 1.17 V | 1.23 V | odc |
@@ -238,9 +242,10 @@ Figures that no budget bounds, from the same runs:
 | bias | ib_a1 (replica-biased) | 43.5 uA | 54.5 uA | 48.2 uA | bias |
 | lane | lane power, code 160 | 93.9 mW | 104 mW | 112 mW | lane |
 
-At X1 the output stage's tail node at code 189 sits at 0.594 V (operating point) and falls to 0.547 V
-at its lowest while switching (bench/ostage_tran.sp at code 189, one extra run), 0.06 V above the
-knee of 0.49 V below.
+At X1 the output stage's tail node at code 189 sits at 0.594 V (operating point) and fell to 0.547 V
+at its lowest while switching (bench/ostage_tran.sp at code 189, one extra run with the standard-Vt
+switch), 0.06 V above that switch's knee of 0.49 V; the knee there is now 0.39 V (the low-Vt switch),
+0.16 V under it (that transient was not re-run).
 
 ## What failed, and what was done
 
@@ -253,7 +258,7 @@ before the serializer's): every line passed at X2 and X3. At X1 five did not:
 | lane | X1 | mean laser current off bias | 4.09 % | ≤ 2 % (row coupling_settled) | FAIL | 0.49 %: same mend |
 | bias | X1 | bias_ok highest level, iref missing | 1.8 V (high for 400 ns after bias_en) | < 0.1 vdd (row bias_ok_without_iref) | FAIL | 0.05 mV: mended in bias |
 | bias | X1 | iref_dac | 97.84 µA | 98 to 102 µA (tests/test_bias.py) | FAIL | 98.76 µA: mended in bias |
-| tail_dac | X1 | compliance (knee), code 189 | 0.49 V | ≤ 0.45 V (the plan, Blocks and ports) | FAIL | 0.49 V: not mended |
+| tail_dac | X1 | compliance (knee), code 189 | 0.49 V | ≤ 0.45 V (the plan, Blocks and ports) | FAIL | 0.39 V: mended in tail_dac |
 
 - ser16to4: the load enable of stream d2 missed its 2 UI path at X1. ld180 = nor(fab, fb) rose through
   two series 1.3 µm pfets to 75 % of vdd only 587–636 ps after the ck180 edge, and flop E samples it
@@ -267,13 +272,16 @@ before the serializer's): every line passed at X2 and X3. At X1 five did not:
 - bias, iref_dac: the PMOS diode's VSG is 1.08 V at X1, so the nfet copy works 0.22 V of VDS below
   its diode and the PMOS copy 0.18 V below its own; at L = 2 µm that cost −2.2 %. The iref mirrors are
   now at L = 4 µm (same current densities): −1.2 % at X1, +0.8 % at ff.
-- tail_dac, compliance: not mended; no small mend was found. At X1 the unit's switch, its gate at vdd and its threshold high in the cold,
-  stays in triode up to a tail of 0.75 V, so the source sees the tail less about 20 mV and its current
-  rises about 1 % for each 0.1 V up to there (97.0 µA at 0.45 V, 99.96 µA at 0.9 V, one unit), while
-  the bench's reference line over 0.7–0.9 V is flatter. Longer sources do not move it: W/L = 60/1.5 and
-  80/2 µm (same W/L) give 0.49 and 0.48 V at X1. The tails at X1 are 15.77 mA at code 160 and 18.59 mA
-  at code 189 (3 % band: pass), and the tail node stays ≥ 0.55 V. It stands open, with its reason,
-  in signoff/pending.
+- tail_dac, compliance: at X1 the unit's switch, its gate at vdd and its threshold high in the cold,
+  stayed in triode up to a tail of 0.75 V, so the source saw the tail less about 20 mV and its current
+  rose about 1 % for each 0.1 V up to there (97.0 µA at 0.45 V, 99.96 µA at 0.9 V, one unit), while
+  the bench's reference line over 0.7–0.9 V is flatter. Longer sources did not move it: W/L = 60/1.5
+  and 80/2 µm (same W/L) gave 0.49 and 0.48 V at X1; a wider switch, w=32 nf=4 and w=64 nf=8, 0.47
+  and 0.45 V. The switch is now nfet_01v8_lvt at the same size (w=16 l=0.5 nf=2; the dummy units'
+  too, and the layout's low-Vt implant over each): knee 0.39 V at X1, 0.38 V at X2, 0.33 V at X3
+  (the last command). The tails at X1 are 15.79 mA at code 160 and 18.60 mA at code 189 (3 % band:
+  pass), with drv_en low 0.00072 µA; the unit's gate edge is longer (X1: 2.05 ns rising, 1.66 ns
+  falling, was 1.68 and 1.55 ns; limit ≥ 1 ns).
 
 Each is a note in docs/failures.md.
 
@@ -290,6 +298,14 @@ Each is a note in docs/failures.md.
   160: 0 errors in 128 bits, 809 mV, 0.972 UI, least laser current 5.47 mA, 0.73 % off bias.
 - `signoff sim signoff/botvcsel.toml bias --corner ss --at iref_ua=0 --at temp=-40`: row
   bias_ok_without_iref met, 0 (signoff's own header at ss with the die at −40 °C).
+- The low-Vt switch of tail_dac, the last command at tt, ss, ss_rlow and ff: knee at code 189 0.36,
+  0.39, 0.39 and 0.33 V (0.40, 0.44, 0.44 and 0.36 V with the standard-Vt switch, the same command on a
+  copy of the tree before the mend); tails at codes 160 / 189 within 0.02 mA of the standard-Vt
+  switch's; with drv_en low at most 0.012 µA (ss, ss_rlow). `python3 -m pytest -q tests/test_ostage.py
+  tests/test_dac.py`: 15 passed. On the extracted cell (`signoff sim signoff/botvcsel.toml dac`,
+  `powerup`, `glitch`): rows mod_max, mod_step_min, mod_step_max 9.69 mA, 50.1 and 52.2 µA at ss,
+  8.41 mA, 43.7 and 45.1 µA at ss_rlow; powerup_laser_before_ramp 2.47 µA (ss) and 2.32 µA (ff),
+  powerup_mod_before_ramp 2.26 and 3.69 µA; code_step_glitch 80.3 µA at ss (limit 100 µA).
 
 ## Not run
 
@@ -297,4 +313,5 @@ Each is a note in docs/failures.md.
   budget benches: not the blocks' shortest benches, not run at the crossings.
 - The walking-one at ck200 skew ±150 ps ran at X1 and X3 only (skew 0 at all three).
 - Only mod_code 160 in the lane; codes 40 and 189 were not run at the crossings.
-- No layout exists; every figure is from the schematics.
+- Every figure of the tables is from the schematics (no layout existed at the first runs; the re-run
+  of the low-Vt switch reads the schematics too, as crossed.py does).

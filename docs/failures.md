@@ -270,7 +270,7 @@
 - Fix: the iref mirrors at L = 4 µm, same densities (nfet unit w = 10, PMOS w = 16): 98.76 µA at the
   crossing; 99.58 / 100.16 / 99.58 / 100.79 µA at ss / tt / ss_rlow / ff.
 
-### tail_dac: compliance 0.49 V at ss, 1.71 V, −40 °C (crossed corners, open)
+### tail_dac: compliance 0.49 V at ss, 1.71 V, −40 °C (crossed corners)
 
 - What: bench/tail_dac_dc.sp at code 189 gives a knee of 0.49 V at that crossing against the plan's
   0.45 V (0.44 V at ss, 0.42 and 0.36 V at the other crossings).
@@ -278,8 +278,25 @@
   tail of 0.75 V, so the source sees the tail less about 20 mV and its current rises about 1 % for each
   0.1 V up to there (97.0 µA at 0.45 V, 99.96 µA at 0.9 V), while the bench's line over 0.7–0.9 V is
   flatter. Longer sources (W/L 60/1.5 and 80/2 µm, same W/L) give 0.49 and 0.48 V: not a length effect.
-- Fix: none yet. The tails there are 15.77 mA at code 160 and 18.59 mA at code 189, and the tail node
-  stays at 0.55 V or more while switching; the case stands in signoff/pending with its reason.
+  A wider switch helps little: w=32 nf=4 gives 0.47 V, w=64 nf=8 0.45 V (at the limit).
+- Fix: the unit's switch is sky130_fd_pr__nfet_01v8_lvt at the same size (w=16 l=0.5 nf=2), and the
+  dummy unit's too, so that the ring still matches the units and LVS compares like with like; the
+  layout draws the low-Vt implant (lvtn) over each unit's switch, 0.18 µm about its diffusion (the
+  gate enclosure), 1.2 µm from the source's gates and 3.4 µm from the next unit's implant. Knee at
+  code 189 (`python3 bench/crossed.py dacdc odc dacstep --crossing X1 X2 X3 tt ss ss_rlow ff`, before
+  and after): X1 0.49 → 0.39 V, X2 0.42 → 0.38 V, X3 0.36 → 0.33 V, tt 0.40 → 0.36 V, ss and ss_rlow
+  0.44 → 0.39 V, ff 0.36 → 0.33 V. The tails at codes 160 / 189 moved by 0.02 mA at most (X1 15.79 /
+  18.60 mA, ss 15.88 / 18.71 mA, ff 16.19 / 19.08 mA); with drv_en low the tail is 0.0007 µA at X1,
+  0.024 µA at X2, 0.012 µA at ss (limit 1 µA), as before. The gate edge is longer (10–90 % rising
+  2.34 ns at ss, was 2.01; the shortest, falling at ss_rlow, 1.43 ns, was 1.35; limit ≥ 1 ns) and
+  the step's overshoot larger (188→189, ss: 144 µA, was 136 µA). On the extracted cell: rows mod_max,
+  mod_step_min and mod_step_max 9.69 mA, 50.1 and 52.2 µA at ss, 8.41 mA, 43.7 and 45.1 µA at
+  ss_rlow; power-up before the ramp 2.47 µA at the laser and 2.26 µA of modulation at ss, 2.32 and
+  3.69 µA at ff (limit 20 µA); code_step_glitch 80.3 µA at ss (limit 100 µA; 74.1 µA in the earlier
+  extracted run). Unit σ with the kit's mismatch models (bench/tail_dac_mc.sp): 0.61 % at tt, 0.55 %
+  at ss. The layout: Magic DRC 0 errors, LVS match with every switch extracted as nfet_01v8_lvt;
+  signoff's drc (Magic and the kit's KLayout deck) finds nothing, and row ab_skew holds (0.20 ps at
+  ss, 0.20 at tt, 0.18 at ff; the planted A B B A fault still caught at 1.40 ps).
 
 ### model: the path deck took 297 CPU-s (budget 60)
 

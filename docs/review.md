@@ -11,7 +11,7 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R2 coupling capacitors started at a static-data point | coupling capacitors start at the balanced-data point of the corner and code (bench/clocks.inc: every clock low at the operating point, so both paths sit balanced) | row `coupling_settled` (mean laser current within 2 % of the bias); tests/test_lane_ideal.py | built; met at every corner and both codes in the signoff run of 2026-12-19 (largest 1.27 %, tt, code 160; README) |
 | R3 sampler sliced v(laser) at 0 V | slice the laser current less the bias at the eye centre found from the run's crossings | tests/test_sampler.py (a waveform made with known offsets in time and current, and a laser voltage near 2.6 V) | built, passing |
 | R4 serializer retiming scrambled the bit order | each shift register on the phase 2 UI before its window; framing from ck200 with every path ≥ 2 UI | tests/test_serializer.py walking-one through ser16to4 and cml_mux4 at tt; signoff fault `swapped_streams` (tests/faults/swap_streams.patch: streams d1 and d2 swapped) | built: walking-one passes at tt (and, run once each, at ss, ss_rlow and ff); the fault is caught in the signoff run |
-| R5 temperature table ended at 84 °C | 33 entries to 88 °C; flag only outside −40.0…85.0 °C; tests at −40.0, 84.875, 85.0, 85.125 °C | rtl/tests/cocotb_modloop.py (r5_edges: −40.0, 84.875, 85.0, 85.125 °C and −40.125 and the extremes; table_and_model: 182 readings against the model's code(T); code_sat_from_table), counted by the `logic` bench (rows logic_failures, logic_tests) | built; passing (logic bench 0 failures in 43 tests) |
+| R5 temperature table ended at 84 °C | 33 entries to 88 °C; flag only outside −40.0…85.0 °C; tests at −40.0, 84.875, 85.0, 85.125 °C | rtl/tests/cocotb_modloop.py (r5_edges: −40.0, 84.875, 85.0, 85.125 °C and −40.125 and the extremes; table_and_model: 182 readings against the model's code(T); code_sat_from_table), counted by the `logic` bench (rows logic_failures, logic_tests); bench `tracking` (vcsel_ctrl with the model in the loop, −40 → 85 °C at 125 °C/ms: rows tracking, tracking_span) and its signoff fault `modloop_no_interp` (tests/faults/modloop_no_interp.patch: the interpolation dropped, 3.40 codes) | built; passing (logic bench 0 failures in 43 tests); tracking 0.807 code over 125 °C (signoff sim of the bench, 2026-12-20) |
 | R6 binary code through a decoder glitches at carries | registered thermometer, one line a tick; glitch bench at 0↔1, 127↔128, 188↔189 | rtl/tests/cocotb_therm.py (a whole ramp 0 → 189 → 0 at the product's 1 MHz with at most one line a tick; the three step pairs both ways; no wrap; CODE_SAT) and a thermometer watch in every vcsel_ctrl test; signoff fault `therm_two_lines` (tests/faults/therm_two_lines.patch: two lines a tick, caught by the logic bench); bench `glitch` (row code_step_glitch, every corner) | built; met: largest overshoot 78.5 µA (ss) against 100 µA, the fault caught by the logic bench |
 | R7 bring-up controls reached no transistor | bias_en gates the bias block, drv_en holds every DAC unit off, bias_ok from a replica comparator, thermometer reset to 0 with no clock | tests/test_bias.py (bias_en low: every output off), tests/test_ostage.py (drv_en low: tail current < 1 µA at code 189); rtl/tests/cocotb_bringup.py reset_without_clock; bench `powerup` (rows powerup_laser_before_ramp, powerup_mod_before_ramp, powerup_ramp_step_min and _max, powerup_bias_ok_rise_margin; every corner) | built; met at every corner |
 | R8 simulation budget did not close | lane deck ≤ 1,800 MOSFETs; the whole `signoff run` ≤ 12,000 CPU-s before faults (the plan, section Benches and CI budget) | tests/test_netlists.py (MOSFET count of the lane); CPU-s of each bench in the README | count met (1,545 MOSFETs: the layout's 106 dummy units stand in the schematic as one instance with m = 106, and the extracted ostage_pair that the lane simulates merges them into two lines as well); the lane run takes about 230 to 280 CPU-s (over the 200 first planned; within the plan's 250 only at some corners), agreement 265 to 325 (plan 300; the lane deck is most of it); the whole run's CPU-s in the README |
@@ -19,10 +19,10 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R10 the 50 Ω load could not be one resistor | ≥ 14 parallel res_high_po segments, heads counted | tests/test_ostage.py (one load at tt within 5 % of 50 Ω, by a DC run) | built, passing |
 | second review, case 1: no bench starts the bias block or checks bias_ok | a transistor start-up from bias_en low: every CML tail settled and bias_ok high within the bring-up time-out, bias_ok low with iref missing; the driver started by the sequencer | bench `bias_startup` (rows `bias_start`, `bias_settle`, `bias_ok_without_iref`, every corner); bench `powerup` (bias block, ostage_pair and the laser from bias_en low, timed by an Icarus run of the logic's sequencer); tests/test_bias.py | built; met at every corner. The CML chain, serializer and mux are not in the power-up deck (its predriver inputs are ideal); their tails settle within 293 ns (row bias_settle), long before drv_en rises 4 µs later |
 | second review, case 2: ck200's phase to the 800 MHz clocks undefined | ck200's rising edge specified within ±150 ps of a ck0 rising edge; ck200 sampled on ck180, 2 UI clear of its edges; every frame-marker path ≥ 2 UI | tests/test_serializer.py walking-one at ck200 skew −150, 0 and +150 ps | built |
-| R11 the specification's own command failed (`make lane CORNER=ss TEMP=85`) | Make no longer exports TEMP or TMP to its recipes; Icarus and ngspice run with their own run folder as their temporary folder (rtl/simrun.py, rtl/bench.py, bench/spicerun.py) | tests/test_commands.py: `make lane CORNER=ss TEMP=85` to the end (ostage_pair extracted), `make budget`, `make layout` (DRC 0, LVS match, extraction written, the trunk table), and `make tracking TSTART=-40 TEND=85`, `make datasheet` (not built yet: each says so and exits 2), each run as written | built, passing |
+| R11 the specification's own command failed (`make lane CORNER=ss TEMP=85`) | Make no longer exports TEMP or TMP to its recipes; Icarus and ngspice run with their own run folder as their temporary folder (rtl/simrun.py, rtl/bench.py, bench/spicerun.py) | tests/test_commands.py: `make lane CORNER=ss TEMP=85` to the end (ostage_pair extracted), `make budget`, `make layout` (DRC 0, LVS match, extraction written, the trunk table), `make tracking TSTART=-40 TEND=85` (vcsel_ctrl in Icarus with the model in the loop; TSTART and TEND are unexported and reach the script as arguments only) and `make datasheet` (from the signoff run that `make test` makes first), each run as written; tests/test_tracking.py: out-of-range, reversed, equal and non-numeric TSTART/TEND exit 2 with one line and no simulation | built, passing |
 | R12 a transient dac bench reads held levels through the AC coupling | operating points a code and polarity (one DC sweep of the code a polarity), coupling capacitors as DC sources at their balanced voltages, the tee's inductors open | bench `dac` (rows mod_max, mod_step_min, mod_step_max at ss and ss_rlow); tests/test_dac.py | built; met: 9.68 / 8.40 mA at code 189, steps 50.1 to 52.1 / 43.7 to 45.1 µA over codes 40 to 160 at ss / ss_rlow, monotonic |
 | R13 glitch levels against one end value measure ISI | each bit compared with the same bit of static runs at the old and the new code, with the same data and the same start (in place of the plan's "one PRBS7 period earlier": the data's start lifts vb by about 5 mV, which recovers over about 100 ns, so a bit one period earlier differs by up to 250 µA with no step at all; docs/failures.md) | tests/test_glitch.py (finds a planted 60 µA and 40 µA kick; counts no 0.8 mA ISI spread and no start drift; refuses bad input); bench `glitch` | built, passing |
 | R14 ramps drag the laser current through the coupling network | the passive network alone, driven by the per-code DC levels read from the glitch bench's operating points, stepped one code a µs for 16 ticks; its largest excursion added to each step's kick | bench `glitch` (bench/glitch_ramp.sp, run by its post script: ramp terms printed); cross-checked by the power-up deck's ramp (26 to 34 µA) | built: 24.8 to 33.8 µA, inside overshoot_ua |
 | R15 a lost bias ramped a DAC with no reference | BIAS_LOST takes drv_en (and bias_en) low and clears th in the same cycle; restart only through the whole sequence after the host clears the flag | rtl/tests/cocotb_bringup.py (bias_lost_in_drive, _in_ramp, _in_run, bias_timeout, disable_ramps_down); bench `powerup` case 2 (iref removed 5 µs in RUN: rows powerup_mod_after_loss, powerup_restart_after_loss, powerup_bias_ok_fall_margin) | built; met at every corner (modulation after the loss 2.8 to 3.8 µA against 20 µA) |
-| R16 capacitance-only extraction cannot see the DAC's IR drop | the layout script states each trunk's width, resistance (sheet resistance x squares, the worst unit's path) and drop at full code; bench/r16.sp puts those resistances in series on tailA/B, vss, avdd and the outputs at ss with data running; only the wire loads inside the drawn cell go (ostage_pair had none; the predriver-to-cell routes' Cwp* stay in spice/lane.sp); the dummy units are in the schematic and the fingers merge at extraction | `make layout` (prints the trunk table, build/layout/trunks.json); tests/test_layout.py (the table, and bench/r16.py on it: headroom > 0; the deck's own case of 3 ohm on both tails fails) | built; run of 2026-12-20 on the drawn cell: tails 0.37 ohm (6.9 mV at 18.9 mA), vss 0.016 ohm (0.6 mV), avdd 0.059 ohm (2.2 mV), outputs 0.22-0.23 ohm; at ss every unit stays above its 0.44 V knee by 33.5 mV at code 189 (39.3 mV with no trunk resistance) and 59.8 mV at code 160; tail currents within 0.05 % of the zero-resistance run (bench/r16.py, bias diode on the arrays' vss return, as drawn) |
+| R16 capacitance-only extraction cannot see the DAC's IR drop | the layout script states each trunk's width, resistance (sheet resistance x squares, the worst unit's path) and drop at full code; bench/r16.sp puts those resistances in series on tailA/B, vss, avdd and the outputs at ss with data running; only the wire loads inside the drawn cell go (ostage_pair had none; the predriver-to-cell routes' Cwp* stay in spice/lane.sp); the dummy units are in the schematic and the fingers merge at extraction | `make layout` (prints the trunk table, build/layout/trunks.json); tests/test_layout.py (the table, and bench/r16.py on it: headroom > 0; R16's example of 3 ohm on both tails leaves +28 mV with the low-Vt switch (it failed, −17.6 mV, with the standard-Vt one); the deck's own failing case is 6 ohm on both tails) | built; run of 2026-12-20 on the drawn cell: tails 0.37 ohm (6.9 mV at 18.9 mA), vss 0.016 ohm (0.6 mV), avdd 0.059 ohm (2.2 mV), outputs 0.22-0.23 ohm; at ss every unit stays above its knee (0.39 V since the DAC switch is low-Vt; 0.44 V before) by 78.5 mV at code 189 (83.7 mV with no trunk resistance) and 103.4 mV at code 160 (33.5 and 59.8 mV with the standard-Vt switch); tail currents within 0.05 % of the zero-resistance run (bench/r16.py, bias diode on the arrays' vss return, as drawn) |
 | R17 the DAC's shared gate line ripples with the data | the pattern-dependent amplitude it causes, measured and bounded | bench/pair_r17.py at ss, code 160 (63 PRBS7 bits, vb as designed against vb held by 1 µF, bit by bit); the budget and agreement benches print the tail current at the operating point and under data | measured: 13.6 mV pp pattern-dependent amplitude (1.7 % of the swing), 0.6 % of the eye height; bounded in docs/failures.md. Related: after the lane's balanced start the tails run 6 to 10 % above their operating point through the counted bits (vb lifted by the data's common-mode step), see docs/failures.md |

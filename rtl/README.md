@@ -95,5 +95,9 @@ $SIGNOFF_DIR, and raises / exits non-zero if Icarus fails or its output is not p
 - `tests/test_logic_lint.py` (pytest): Verilator `--lint-only -Wall` (CHK = 1 and 0) with no
   warning (each waiver is a lint_off comment with its reason), Yosys (read_slang, synth,
   check -assert) with no warning and no latch, and the table's generator check.
+- `rtl/tests/tracking_loop.py`: the tracking run's cocotb side (vcsel_ctrl in `tb/tb_vcsel_ctrl.sv`,
+  CHK = 0, with the model's laser temperature and module monitor driving TEMP every tick);
+  `model/tracking.py` runs it for `make tracking` and the `tracking` bench. It is not a suite of
+  the logic bench.
 - `prbs_ref.py`: the PRBS recurrences alone, the tests' reference.
 - `tests/test_rtl_tools.py` (pytest) checks words.py and chk.py against it.
