@@ -145,8 +145,8 @@ def pending():
 # --- numbers -------------------------------------------------------------------------------------
 
 def fmt(x):
-    if x == 0:
-        return "0"
+    if float(x).is_integer() and abs(x) < 1e6:
+        return str(int(x))
     a = abs(x)
     if a >= 100:
         return f"{x:.1f}"
@@ -187,10 +187,31 @@ def corner_of(where):
 # --- sections ------------------------------------------------------------------------------------
 
 def status_of(rep, name):
+    """The run's status of a row: its item, or for a stretch row (which gates nothing) its note."""
     for it in rep["checks"]["spec"]["items"]:
         if it["name"] == name:
             return it["status"], it["text"]
+    for note in rep["checks"]["spec"].get("notes", []):
+        m = re.match(rf"stretch row {re.escape(name)}, (met|missed|not measured)\b", note)
+        if m:
+            return {"met": "pass", "missed": "fail"}.get(m.group(1), "error"), note
     return None, ""
+
+
+def every_run(v):
+    """Each run's figure; mismatch samples at a corner as their count and range."""
+    groups = {}
+    for w, x, _, _ in v:
+        m = re.fullmatch(r"(.*?) ?sample \d+", w)
+        key = (m.group(1), True) if m else (w, False)
+        groups.setdefault(key, []).append(x)
+    parts = []
+    for (w, sampled), xs in groups.items():
+        if sampled:
+            parts.append(f"{corner_of(w)}: {len(xs)} samples, {fmt(min(xs))} to {fmt(max(xs))}")
+        else:
+            parts.append(f"{corner_of(w)}: {fmt(xs[0])}")
+    return "; ".join(parts)
 
 
 def row_table(rep, vals, rs, pend):
@@ -206,19 +227,20 @@ def row_table(rep, vals, rs, pend):
         name = s["name"] + (" (stretch)" if s.get("stretch") else "")
         if not v:
             status = "not measured" + (": pending" if f"botvcsel:spec:{s['name']}" in keys else "")
-            lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)} {unit} | — | — | — | — | "
+            lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)}{' ' + unit if unit else ''} | — | — | — | — | "
                          f"{status} ({text}) |")
             continue
         worst = min(v, key=lambda w: margin(s, w[1]))
-        every = "; ".join(f"{corner_of(w)}: {fmt(x)}" for w, x, _, _ in v)
+        every = every_run(v)
         status = {"pass": "met", "fail": "missed", "error": "not measured"}.get(st, st)
         if s.get("stretch"):
             status += " (stretch: gates nothing)"
         if st != "pass" and f"botvcsel:spec:{s['name']}" in keys:
             status += ", pending"
         net = sorted({n for _, _, _, n in v})
-        lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)} {unit} | {fmt(worst[1])} {unit} | "
-                     f"{corner_of(worst[0])} ({', '.join(net)}) | {margin_text(s, margin(s, worst[1]))} {unit} | "
+        u = f" {unit}" if unit else ""
+        lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)}{u} | {fmt(worst[1])}{u} | "
+                     f"{corner_of(worst[0])} ({', '.join(net)}) | {margin_text(s, margin(s, worst[1]))}{u} | "
                      f"{every} | {status} |")
     return "\n".join(lines)
 
@@ -231,9 +253,9 @@ def run_dirs(run, bench, pattern):
 
 
 def printed(folder):
-    """'name = number' lines that a run printed (its run.log or command.log)."""
+    """'name = number' lines that a run printed (its run.log, post.log or command.log)."""
     out = {}
-    for log in ("run.log", "command.log"):
+    for log in ("run.log", "post.log", "command.log"):
         p = os.path.join(folder, log)
         if os.path.exists(p):
             for line in open(p, errors="replace"):
@@ -288,9 +310,10 @@ def budget_section(run):
             continue
         la, va = a.strip().rsplit(None, 1)
         lb, vb = b.strip().rsplit(None, 1)
-        if la != lb:
+        if re.sub(r"[\d.]+", "#", la) != re.sub(r"[\d.]+", "#", lb):
             raise DatasheetError(f"budget tables disagree in their lines: {la!r} / {lb!r}")
-        out.append(f"| {la} | {va} | {vb} |")
+        label = la if la == lb else f"{la} at ss; at ss_rlow: {lb}"
+        out.append(f"| {label} | {va} | {vb} |")
     folders = ", ".join(f"`{os.path.relpath(d, ROOT)}`" for _, d in cols.values())
     return "\n".join(out), folders, cols
 
@@ -425,8 +448,6 @@ def build(run, out):
     if not lane_power:
         raise DatasheetError("the run has no lane_power figure")
     p_full = lane_power[0][1]
-    flow = printed(run_dirs(run, "flow", r".*")[0])
-    trk = printed(tr[0])
 
     L = []
     L.append("# botvcsel datasheet")
@@ -459,7 +480,8 @@ def build(run, out):
         if not v:
             return "not measured"
         w = min(v, key=lambda t: margin(s, t[1]))
-        return f"{fmt(w[1])} {s.get('unit', '')} ({corner_of(w[0])})"
+        u = f" {s['unit']}" if s.get("unit") else ""
+        return f"{fmt(w[1])}{u} ({corner_of(w[0])})"
     L.append("| | |")
     L.append("|---|---|")
     L.append("| data rate | 3.2 Gb/s NRZ, PRBS7/15/31 from the logic |")
@@ -474,13 +496,11 @@ def build(run, out):
     L.append(f"| path mismatch (20 samples) | {worst('path_amplitude_mismatch')}; skew "
              f"{worst('path_skew')} |")
     L.append(f"| code-step glitch at the laser | {worst('code_step_glitch')} |")
-    if trk:
-        L.append(f"| temperature tracking ({fmt(trk.get('span_c', float('nan')))} °C at 125 °C/ms) | "
-                 f"largest distance from the table {fmt(trk.get('code_error_max', float('nan')))} code |")
-    if flow:
-        L.append(f"| logic on sky130hd (100 / 200 MHz) | setup slack {fmt(flow.get('setup_slack_ns'))} ns, "
-                 f"hold slack {fmt(flow.get('hold_slack_ns'))} ns; {int(flow.get('drc_violations', -1))} "
-                 f"DRC, {int(flow.get('antenna_violations', -1))} antenna violations |")
+    L.append(f"| temperature tracking at 125 °C/ms | largest distance from the table {worst('tracking')} "
+             f"over {worst('tracking_span')} |")
+    L.append(f"| logic on sky130hd (100 / 200 MHz), routed | setup slack {worst('logic_setup_slack')}, hold "
+             f"slack {worst('logic_hold_slack')}; DRC {worst('logic_drc')}, antenna "
+             f"{worst('logic_antenna')} |")
     L.append("")
     L.append("## Rows of the specification")
     L.append("")
@@ -488,8 +508,10 @@ def build(run, out):
              "the margin to the limit (in the row's unit and as a share of the limit), every run's "
              "figure, and the run's status. Corners: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, resistors "
              "and capacitors high), ss_rlow (1.71 V, 85 °C, low), ff (1.89 V, −40 °C, low). In "
-             "brackets: the netlist signoff simulated (extracted: ostage_pair from its layout, the rest "
-             "schematic; configured: a command bench that takes no netlist).")
+             "brackets, signoff's netlist tag: schematic where a bench holds a block simulated from "
+             "its SPICE netlist (every block but ostage_pair; ostage_pair, in every bench that holds "
+             "it, is simulated from its capacitance-extracted layout), configured for a command bench "
+             "that simulates no corner (channel, logic, tracking, flow).")
     L.append("")
     L.append(row_table(rep, vals, spec_rows, pend))
     L.append("")
