@@ -1,0 +1,164 @@
+# POST_CTS_TCL of vcsel_ctrl's flow (flow/config.mk).
+#
+# 1. One tree for clk100 and clk200 (the plan: clk200 = 2 x clk100, rising edges aligned). The tree
+#    builder makes one tree a clock port: clk100's reaches about 830 registers through three levels
+#    of clkbuf_16, clk200's the gearbox's 34 through two, and arrived about 1.1 ns earlier at the
+#    slow corner (1.74 against 0.67 ns in the first runs), which the crossing clk100 -> clk200 and
+#    rst_n's recovery at the clk200 registers paid for (-0.35 ns). Clock buffers (clkbuf_4) go in
+#    front of clk200's root until the two mean arrivals agree at the flow's slow corner within half
+#    a buffer (about 0.1 ns); both corners are logged. Item 3 covers how they drift elsewhere.
+# 2. The port budgets follow the built tree ('signoff help closing'): the SDC is read again with
+#    ::clock_tree_built set, so that every port delay counts from the mean clock arrival at the
+#    registers (-reference_pin), and the timing is repaired then (the flow's own repair at CTS is off:
+#    SKIP_CTS_REPAIR_TIMING = 1). SDC_FILE is unset by this stage: the path comes as VCSEL_SDC.
+if {![info exists ::env(VCSEL_SDC)] || ![file readable $::env(VCSEL_SDC)]} {
+    error "post_cts.tcl: VCSEL_SDC names no readable SDC"
+}
+source /opt/signoff/sdc.tcl
+
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+proc vcsel_latencies {} {
+    set out {}
+    foreach corner {slow fast} {
+        dict set out $corner [list [mean_clock_arrival clk100 $corner] [mean_clock_arrival clk200 $corner]]
+    }
+    return $out
+}
+proc vcsel_log_latencies {when lat} {
+    dict for {corner pair} $lat {
+        lassign $pair l100 l200
+        puts [format "vcsel_clock_balance %s %s: clk100 %.3f ns, clk200 %.3f ns, difference %+.3f ns" \
+            $when $corner $l100 $l200 [expr {$l100 - $l200}]]
+    }
+}
+
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set bterm [$block findBTerm clk200]
+if {$bterm eq "NULL" || [$bterm getNet] eq "NULL"} { error "post_cts.tcl: no net on port clk200" }
+set root_net [$bterm getNet]
+set roots [$root_net getITerms]
+if {[llength $roots] != 1} {
+    error "post_cts.tcl: clk200's port net drives [llength $roots] pins, not the tree's one root"
+}
+lassign [[[lindex $roots 0] getInst] getLocation] root_x root_y
+set at [list [expr {double($root_x) / $dbu}] [expr {double($root_y) / $dbu}]]
+
+proc vcsel_insert_clk200_buffer {i at} {
+    set block [ord::get_db_block]
+    set net [[$block findBTerm clk200] getNet]
+    set inst [insert_buffer -net [$net getName] -buffer_cell sky130_fd_sc_hd__clkbuf_4 \
+        -buffer_name vcsel_clk200_bal$i -net_name vcsel_clk200_bal_net$i -location $at]
+    set db_inst [$block findInst [get_full_name $inst]]
+    if {$db_inst eq "NULL"} { error "post_cts.tcl: the buffer in front of clk200's root is not in the database" }
+    foreach iterm [$db_inst getITerms] {
+        if {[$iterm isOutputSignal]} { [$iterm getNet] setSigType CLOCK }
+    }
+    estimate_parasitics -placement
+}
+
+set lat0 [vcsel_latencies]
+vcsel_log_latencies before $lat0
+lassign [dict get $lat0 slow] l100 l200
+set diff0 [expr {$l100 - $l200}]
+set added 0
+if {$diff0 > 0.1} {
+    # One buffer measures the step, then as many more as the difference holds, rounded.
+    vcsel_insert_clk200_buffer 0 $at
+    incr added
+    set step [expr {[lindex [dict get [vcsel_latencies] slow] 1] - $l200}]
+    if {$step <= 0.0} { error "post_cts.tcl: a buffer in front of clk200's root added no delay" }
+    set n [expr {max(1, round($diff0 / $step))}]
+    while {$added < $n} {
+        vcsel_insert_clk200_buffer $added $at
+        incr added
+    }
+    # The first buffer drives more wire than the rest: one more while half a step is still left.
+    while {$added < 20} {
+        lassign [dict get [vcsel_latencies] slow] l100 l200
+        if {$l100 - $l200 <= $step / 2} break
+        vcsel_insert_clk200_buffer $added $at
+        incr added
+    }
+}
+puts "vcsel_clock_balance buffers $added"
+vcsel_log_latencies after [vcsel_latencies]
+
+set ::clock_tree_built 1
+source $::env(VCSEL_SDC)
+# 3. Flow only (the sign-off timing reads the SDC as committed): 0.2 ns more hold uncertainty on
+#    the crossing. The flow balances and repairs at two corners with estimated parasitics;
+#    extracted, at the four sign-off corners, clk200 came later against clk100 than the flow saw:
+#    by 0.08 (ff_n40C_1v95) to 0.20 ns (ff_100C_1v95) at the fast libraries and by 0.21 (ss_n40C_1v60)
+#    to 0.50 ns (ss_100C_1v60) at the slow ones (the heavily loaded clkbuf_16 stages of clk100's tree
+#    are 18 % faster hot, clk200's lightly loaded ones are not). At the slow libraries the crossing's
+#    data start 0.77 ns after the clock and need no more; its reset pins do (item 4). Written into
+#    the flow's later SDCs, so the routing stages keep it.
+set_clock_uncertainty -from [get_clocks clk100] -to [get_clocks clk200] -hold 0.35
+estimate_parasitics -placement
+
+# 4. rst_n's release at the clk200 registers (the gearbox): their removal check wants the release
+#    0.84 ns (ss_n40C_1v60) after the clk200 edge that the launching clk100 edge may come before,
+#    and the flow's hold repair put no buffer on these reset pins (it left them 0.54 ns short in a
+#    run) while their recovery had over 1 ns to spare. Buffers go in front of those pins, a level
+#    at a time (clkbuf_8: a buf_1 on 16 of them took 1.7 ns at ss and shut the window), until their
+#    removal slack reaches the hold margin at the fast corner, and the hold margin plus the slow
+#    libraries' further 0.3 ns of drift (item 3) at the slow one, while recovery keeps 0.3 ns.
+proc vcsel_clk200_async_pins {} {
+    set pins {}
+    foreach reg [all_registers -clock clk200 -cells] {
+        foreach pin [get_pins -of_objects $reg] {
+            if {[get_property $pin lib_pin_name] in {RESET_B SET_B}} { lappend pins $pin }
+        }
+    }
+    return $pins
+}
+proc vcsel_slack {pins corner kind} {
+    sta::redirect_string_begin
+    report_checks -to $pins -path_delay $kind -corner $corner -format end -group_path_count 1 -digits 4
+    set text [sta::redirect_string_end]
+    if {![regexp {(-?[0-9.]+) \((MET|VIOLATED)\)} $text -> slack]} {
+        error "post_cts.tcl: no $kind slack at the clk200 reset pins ($corner):\n$text"
+    }
+    return $slack
+}
+set rst_pins [vcsel_clk200_async_pins]
+if {[llength $rst_pins] == 0} { error "post_cts.tcl: no asynchronous pin on a clk200 register" }
+set margin [expr {[info exists ::env(HOLD_SLACK_MARGIN)] ? $::env(HOLD_SLACK_MARGIN) : 0.0}]
+set gates 0
+while {[vcsel_slack $rst_pins fast min] < $margin || [vcsel_slack $rst_pins slow min] < $margin + 0.3} {
+    if {[vcsel_slack $rst_pins slow max] < 0.3 || $gates >= 12} {
+        # the window is shut: leave it to the sign-off timing, which reports the shortfall
+        puts "vcsel_rst200 stopped: recovery would fall under 0.3 ns at the slow corner"
+        break
+    }
+    set by_net [dict create]
+    foreach pin $rst_pins { dict lappend by_net [get_full_name [get_nets -of_objects $pin]] $pin }
+    set k 0
+    dict for {net pins} $by_net {
+        # at the centre of the pins it drives (the detailed placement after the repair legalises it)
+        set xs 0.0
+        set ys 0.0
+        foreach pin $pins {
+            lassign [[sta::sta_to_db_inst [get_cells -of_objects $pin]] getLocation] x y
+            set xs [expr {$xs + $x}]
+            set ys [expr {$ys + $y}]
+        }
+        set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+        set at [list [expr {$xs / [llength $pins] / $dbu}] [expr {$ys / [llength $pins] / $dbu}]]
+        # (not dont_touch: the hold repair then crashed on the trunk, RSZ-3009 with no loads left)
+        insert_buffer -net $net -load_pins $pins -buffer_cell sky130_fd_sc_hd__clkbuf_8 \
+            -buffer_name vcsel_rst200_dly${gates}_$k -net_name vcsel_rst200_net${gates}_$k -location $at
+        incr k
+    }
+    estimate_parasitics -placement
+    incr gates
+}
+puts [format "vcsel_rst200 delay gates %d deep: removal %.3f / %.3f ns (slow / fast), recovery %.3f ns" \
+    $gates [vcsel_slack $rst_pins slow min] [vcsel_slack $rst_pins fast min] [vcsel_slack $rst_pins slow max]]
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,80 @@
+# vcsel_ctrl's sign-off timing on the final layout, one Liberty corner in one openroad session.
+# flow/run.py runs it once for each corner. Inputs (environment): VCSEL_ODB the final database,
+# VCSEL_LIB the corner's Liberty (alone), VCSEL_RCX the kit's RC rules for the corner (maximum at
+# the slow libraries, minimum at the fast), VCSEL_SDC, VCSEL_SPEF (written), VCSEL_REPORT (written),
+# VCSEL_CORNER (the corner's name). The report holds one section that run.py reads:
+#   == vcsel_sta CORNER
+#   setup_slack_ns X / hold_slack_ns X / setup_tns_ns X / hold_tns_ns X / check_setup_lines N
+#   max_slew_violations N / max_cap_violations N / max_fanout_violations N
+#   == end
+# then check_setup's words and the worst paths. Any error stops openroad with a non-zero exit.
+foreach var {VCSEL_ODB VCSEL_LIB VCSEL_RCX VCSEL_SDC VCSEL_SPEF VCSEL_REPORT VCSEL_CORNER} {
+    if {![info exists ::env($var)] || $::env($var) eq ""} { error "sta.tcl: $var is not set" }
+}
+foreach var {VCSEL_ODB VCSEL_LIB VCSEL_RCX VCSEL_SDC} {
+    if {![file readable $::env($var)]} { error "sta.tcl: $var = $::env($var) can't be read" }
+}
+set corner $::env(VCSEL_CORNER)
+
+read_liberty $::env(VCSEL_LIB)
+read_db $::env(VCSEL_ODB)
+
+# Parasitics extracted afresh from the routed database with the corner's RC rules.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(VCSEL_RCX)
+write_spef $::env(VCSEL_SPEF)
+read_spef $::env(VCSEL_SPEF)
+
+# The SDC with the tree built (port budgets from the mean clock arrival); the SPEF is read again
+# after it, since a load set after the parasitics is timed wrongly until they are read again.
+set ::clock_tree_built 1
+source $::env(VCSEL_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(VCSEL_SPEF)
+
+# Recovery and removal (rst_n's release) are part of the setup and hold figures.
+set ::sta_recovery_removal_checks_enabled 1
+set ::sta_crpr_enabled 1
+
+sta::redirect_string_begin
+check_setup -verbose
+set setup_words [string trim [sta::redirect_string_end]]
+set setup_lines [expr {$setup_words eq "" ? 0 : [llength [split $setup_words "\n"]]}]
+
+set wns_max [sta::worst_slack -max]
+set wns_min [sta::worst_slack -min]
+set tns_max [sta::total_negative_slack -max]
+set tns_min [sta::total_negative_slack -min]
+
+proc violators {kind} {
+    sta::redirect_string_begin
+    report_check_types $kind -violators
+    set text [sta::redirect_string_end]
+    return [regexp -all -line {\((VIOLATED)\)\s*$} $text]
+}
+set n_slew [violators -max_slew]
+set n_cap [violators -max_capacitance]
+set n_fanout [violators -max_fanout]
+
+set out [open $::env(VCSEL_REPORT) w]
+puts $out "== vcsel_sta $corner"
+puts $out [format "setup_slack_ns %.4f" $wns_max]
+puts $out [format "hold_slack_ns %.4f" $wns_min]
+puts $out [format "setup_tns_ns %.4f" $tns_max]
+puts $out [format "hold_tns_ns %.4f" $tns_min]
+puts $out "check_setup_lines $setup_lines"
+puts $out "max_slew_violations $n_slew"
+puts $out "max_cap_violations $n_cap"
+puts $out "max_fanout_violations $n_fanout"
+puts $out "== end"
+puts $out "\n-- check_setup -verbose\n$setup_words"
+close $out
+
+# The worst paths, for the log (appended after the section).
+sta::redirect_file_append_begin $::env(VCSEL_REPORT)
+puts "\n-- worst setup paths"
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
+puts "\n-- worst hold paths"
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+sta::redirect_file_end
