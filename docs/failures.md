@@ -296,7 +296,11 @@
   extracted run). Unit σ with the kit's mismatch models (bench/tail_dac_mc.sp): 0.61 % at tt, 0.55 %
   at ss. The layout: Magic DRC 0 errors, LVS match with every switch extracted as nfet_01v8_lvt;
   signoff's drc (Magic and the kit's KLayout deck) finds nothing, and row ab_skew holds (0.20 ps at
-  ss, 0.20 at tt, 0.18 at ff; the planted A B B A fault still caught at 1.40 ps).
+  ss, 0.20 at tt, 0.18 at ff; the planted A B B A fault still caught at 1.40 ps). R16 on the
+  layout's trunks at ss: 78.5 mV above the knee at code 189 (was 33.5). Design review R16's example,
+  3 Ω on both tails, was the R16 test's failing case and now leaves +28.1 mV (−17.6 mV with the
+  standard-Vt switch): tests/test_layout.py keeps it as a passing case whose headroom the trunks
+  cut, and its failing case is now 6 Ω on both tails.
 
 ### model: the path deck took 297 CPU-s (budget 60)
 
@@ -463,3 +467,28 @@
   the schematic held 212 simulated MOSFETs that carry nothing.
 - Fix: the ring is one instance of dac_dummy with m = 106 (netgen flattens it to 106 for LVS): 767
   MOSFETs, as the extraction has; the share is unchanged.
+
+### flow: the first routed vcsel_ctrl missed setup at ss and hold at the hot corners
+
+- What: the first complete run of the logic's flow (sky130hd, repaired at ss_n40C_1v60 and
+  ff_n40C_1v95, 6,327 cells) gave, from flow/sta.tcl on the routed database one Liberty corner at a
+  time: setup −0.023 ns at ss_n40C_1v60 (the modulation loop's interpolation, modloop stage S3: two
+  12 × 6-bit products and their sum in one clk100 cycle), and hold −0.278 ns at ss_100C_1v60,
+  −0.136 ns at ff_100C_1v95 and −0.086 ns at ff_n40C_1v95 (corners and RC extremes that the flow's
+  own repair did not see); one gate 0.04 ns over its slew limit at ss_n40C_1v60 with the kit's
+  maximum RC. It took 1,797 s of wall time and 4,734 CPU-s on 4 cores, most of it in detailed routing.
+- Cause, as read from the timing reports: the two products in one cycle at 1.60 V and −40 °C; the
+  hold misses lay at corners and RC extremes outside the flow's two repair corners and its own
+  parasitic estimate. Which of the changes below mended which hold path was not isolated.
+- Fix (the committed flow): modloop takes the entries' difference in S2 and one 13 × 6-bit product in
+  S3 (registered), the sum and rounding in S4 (rtl/modloop.sv; the logic bench, its lint and the
+  tracking run unchanged: 43 tests, 0 failures, 0.807 code); synthesis maps with the slow library;
+  hold repaired with 0.1 ns of margin, slew and load with 20 %; antenna diodes put in after global
+  routing wherever a net comes within 20 % of the rule. The run of the committed flow: setup
+  +0.253 ns (ss_n40C_1v60), hold +0.040 ns (ss_100C_1v60), DRC 0 with both KLayout decks and the
+  router, antenna 0; 5,516 cells. Runs in between that failed (a clock-tree step stopped by a hold
+  repair, and runs with other floorplans) are not listed one by one here.
+- Open: the run takes 2,683 s of wall time and 7,308 CPU-s on 4 cores against the plan's 900 CPU-s
+  for the flow bench (section Benches and CI budget); with 20 % antenna margin two nets still broke
+  the rule after the first detailed route and the flow routed a second time; a 30 % margin was being
+  tried when the session's time ran out, and is not in the committed flow.
