@@ -477,17 +477,20 @@
   −0.136 ns at ff_100C_1v95 and −0.086 ns at ff_n40C_1v95 (corners and RC extremes that the flow's
   own repair did not see); one gate 0.04 ns over its slew limit at ss_n40C_1v60 with the kit's
   maximum RC. It took 1,797 s of wall time and 4,734 CPU-s on 4 cores, most of it in detailed routing.
-- Cause, as read from the timing reports: the two products in one cycle at 1.60 V and −40 °C; the
-  hold misses lay at corners and RC extremes outside the flow's two repair corners and its own
-  parasitic estimate. Which of the changes below mended which hold path was not isolated.
-- Fix (the committed flow): modloop takes the entries' difference in S2 and one 13 × 6-bit product in
-  S3 (registered), the sum and rounding in S4 (rtl/modloop.sv; the logic bench, its lint and the
-  tracking run unchanged: 43 tests, 0 failures, 0.807 code); synthesis maps with the slow library;
-  hold repaired with 0.1 ns of margin, slew and load with 20 %; antenna diodes put in after global
-  routing wherever a net comes within 20 % of the rule. The run of the committed flow: setup
-  +0.253 ns (ss_n40C_1v60), hold +0.040 ns (ss_100C_1v60), DRC 0 with both KLayout decks and the
-  router, antenna 0; 5,516 cells. Runs in between that failed (a clock-tree step stopped by a hold
-  repair, and runs with other floorplans) are not listed one by one here.
+- Causes and fixes, one by one (every run on the same floorplan): (1) the adder map's fa_1 takes
+  1.3 ns at ss_n40C_1v60 (S3 13.4 ns): ADDER_MAP_FILE empty; (2) two products in one cycle, −2.2 ns
+  after repair: modloop takes the entries' difference in S2 and one 13 × 6-bit product in S3, the sum
+  and rounding in S4 (logic bench 43 tests, 0 failures; 2 million random cycles against the old module
+  with no difference; tracking unchanged, 0.807 code); (3) mux2/mux4 cells of 0.7 to 1.4 ns on the table
+  reads: set don't-use, synthesis maps with the slow library; (4) 394 multicycle exceptions slowed every
+  timing update 3.6 times: 4 exceptions that hold; (5) clk200's tree arrived 1.1 to 1.2 ns before
+  clk100's: buffers before clk200's root in flow/post_cts.tcl; (6) once extracted, clk200 drifts 0.08 to
+  0.50 ns later (worst at ss_100C_1v60) and reset removal at the gearbox failed by up to 0.28 ns: a
+  flow-only hold uncertainty on the crossing and buffer levels before clk200's reset pins; (7) one gate
+  0.04 ns over its slew limit at ss with the maximum RC: SLEW_MARGIN and CAP_MARGIN 20 %; (8) antenna:
+  diodes after global routing with a 20 % ratio margin. The run of the committed flow: setup +0.253 ns
+  (ss_n40C_1v60), hold +0.040 ns (ss_100C_1v60; thin), DRC 0 with both KLayout decks and the router,
+  antenna 0; 5,516 cells.
 - Open: the run takes 2,683 s of wall time and 7,308 CPU-s on 4 cores against the plan's 900 CPU-s
   for the flow bench (section Benches and CI budget); with 20 % antenna margin two nets still broke
   the rule after the first detailed route and the flow routed a second time; a 30 % margin was being

@@ -13,7 +13,7 @@ inversion); sel 0/1/2 = 7/15/31, sel 3 = PRBS31.
 | prbs_chk | clk rst_n sel[1:0] word[31:0] valid count_en errors[31:0] checked[31:0] locked | locked on the word's edge; errors/checked from the 4th edge (3 pipeline stages); counters saturate at 2^32-1 |
 | tick | clk rst_n stb | stb one clk100 cycle in 100 (1 MHz), a flop; first 100 cycles after reset |
 | therm | clk rst_n stb up dn clr th[188:0] code[7:0] | on an edge with stb: up shifts a one in ({th[187:0], 1}: sets th[code]), dn a zero ({0, th[188:1]}: clears th[code-1]); refused at 189 / 0 (no wrap); clr clears all on the next edge; rst_n clears all with no clock |
-| modloop | clk rst_n run to_zero loop_en man_code[7:0] temp[11:0] table_q[395:0] code[7:0] up dn goal[7:0] at_goal temp_range code_sat | goal 5 edges after TEMP or a table entry changes (clamp, entries, products, rounding, select); up/dn decoded from the goal and code flops |
+| modloop | clk rst_n run to_zero loop_en man_code[7:0] temp[11:0] table_q[395:0] code[7:0] up dn goal[7:0] at_goal temp_range code_sat | goal 5 edges after TEMP or a table entry changes (clamp, entries and their difference, one product, sum and rounding, select); up/dn decoded from the goal and code flops |
 | bringup | clk rst_n stb enable fault_hold bias_ok code[7:0] at_goal bias_en drv_en data_en run to_zero clr set_timeout set_lost bias_ok_s state[3:0] | bias_en, drv_en, data_en registered from the next state; bias_ok through two flops; the sequence below |
 | regs | clk rst_n reg_addr[7:0] reg_wdata[15:0] reg_we reg_re reg_rdata[15:0], fields, status, flag sets, bias_fault irq | write on the edge with reg_we; reg_rdata loaded on the edge with reg_re (1 cycle) and held |
 | vcsel_ctrl | clk100 clk200 rst_n reg_addr[7:0] reg_wdata[15:0] reg_we reg_re reg_rdata[15:0] word16[15:0] th[188:0] bias_en drv_en bias_ok chk_word[31:0] chk_valid irq; parameter CHK (1) | the top: every module above; word16 on clk200, the rest on clk100. CHK = 0 leaves prbs_chk out (the product alone, for the flow): CHK_ERR and CHK_BITS read 0 |
