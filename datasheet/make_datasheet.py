@@ -198,6 +198,11 @@ def status_of(rep, name):
     return None, ""
 
 
+def worst_of(s, v):
+    """The (where, value, unit, netlist) of `v` with the least margin to row `s`'s limit."""
+    return min(v, key=lambda w: margin(s, w[1]))
+
+
 def every_run(v):
     """Each run's figure; mismatch samples at a corner as their count and range."""
     groups = {}
@@ -230,7 +235,7 @@ def row_table(rep, vals, rs, pend):
             lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)}{' ' + unit if unit else ''} | — | — | — | — | "
                          f"{status} ({text}) |")
             continue
-        worst = min(v, key=lambda w: margin(s, w[1]))
+        worst = worst_of(s, v)
         every = every_run(v)
         status = {"pass": "met", "fail": "missed", "error": "not measured"}.get(st, st)
         if s.get("stretch"):
@@ -250,6 +255,14 @@ def run_dirs(run, bench, pattern):
     if not os.path.isdir(base):
         raise DatasheetError(f"the run has no folder {os.path.relpath(base, ROOT)}")
     return sorted(os.path.join(base, d) for d in os.listdir(base) if re.fullmatch(pattern, d))
+
+
+def one_dir(run, bench, pattern, what):
+    """The one run folder of `bench` whose name matches `pattern`; DatasheetError otherwise."""
+    ds = run_dirs(run, bench, pattern)
+    if len(ds) != 1:
+        raise DatasheetError(f"the run has {len(ds)} {bench} folders {what}")
+    return ds[0]
 
 
 def printed(folder):
@@ -292,13 +305,11 @@ def budget_section(run):
     out = []
     cols = {}
     for corner in ("ss", "ss_rlow"):
-        ds = run_dirs(run, "budget", rf"{corner}_mod_code_160(\.0)?")
-        if len(ds) != 1:
-            raise DatasheetError(f"the run has {len(ds)} budget folders at {corner}, code 160")
-        p = os.path.join(ds[0], "budget.json")
+        d = one_dir(run, "budget", rf"{corner}_mod_code_160(\.0)?", f"at {corner}, code 160")
+        p = os.path.join(d, "budget.json")
         if not os.path.exists(p):
             raise DatasheetError(f"no {os.path.relpath(p, ROOT)}")
-        cols[corner] = (json.load(open(p))["figures"], ds[0])
+        cols[corner] = (json.load(open(p))["figures"], d)
     txt = {c: budget.tables(m, c, 160).splitlines() for c, (m, _) in cols.items()}
     # tables() gives 'label value' lines under two headers: set them side by side
     out.append("| | ss | ss_rlow |")
@@ -425,18 +436,14 @@ def build(run, out):
     # plots from the same run
     docs = os.path.join(ROOT, "docs")
     for corner in ("ss", "ss_rlow"):
-        ds = run_dirs(run, "lane", rf"{corner}_mod_code_160(\.0)?")
-        if len(ds) != 1:
-            raise DatasheetError(f"the run has {len(ds)} lane folders at {corner}, code 160")
-        draw([sys.executable, "bench/plot_eye.py", ds[0], os.path.join(docs, f"eye_{corner}.png"),
+        d = one_dir(run, "lane", rf"{corner}_mod_code_160(\.0)?", f"at {corner}, code 160")
+        draw([sys.executable, "bench/plot_eye.py", d, os.path.join(docs, f"eye_{corner}.png"),
               "--title", f"eye at the laser, {corner}, code 160 (signoff run of {date})"], "eye")
     btable, bfolders, bcols = budget_section(run)
     draw([sys.executable, "model/plot_bathtub.py", bcols["ss"][1], os.path.join(docs, "bathtub.png")],
          "bathtub")
-    tr = run_dirs(run, "tracking", r".*")
-    if len(tr) != 1:
-        raise DatasheetError(f"the run has {len(tr)} tracking folders")
-    trace = os.path.join(tr[0], "training_trace.png")
+    tr = one_dir(run, "tracking", r".*", "")
+    trace = os.path.join(tr, "training_trace.png")
     if not os.path.exists(trace):
         raise DatasheetError(f"the tracking run wrote no {os.path.relpath(trace, ROOT)}")
     shutil.copyfile(trace, os.path.join(docs, "training_trace.png"))
@@ -479,7 +486,7 @@ def build(run, out):
         v = vals.get(name, [])
         if not v:
             return "not measured"
-        w = min(v, key=lambda t: margin(s, t[1]))
+        w = worst_of(s, v)
         u = f" {s['unit']}" if s.get("unit") else ""
         return f"{fmt(w[1])}{u} ({corner_of(w[0])})"
     L.append("| | |")
@@ -568,7 +575,7 @@ def build(run, out):
     L.append("")
     L.append(f"Training trace: the modulation loop's code against the table code at the laser's "
              f"temperature, ramped at 125 °C/ms, drawn by model/tracking.py in this run's tracking folder "
-             f"(`{os.path.relpath(tr[0], ROOT)}`) and copied here.")
+             f"(`{os.path.relpath(tr, ROOT)}`) and copied here.")
     L.append("")
     L.append("![layout](layout.png)")
     L.append("")

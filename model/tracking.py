@@ -55,7 +55,6 @@ import os
 import shutil
 import sys
 import time
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -172,45 +171,34 @@ def parse_range(tstart, tend):
 
 # ---------------------------------------------------------------- the simulation
 def simulate(work, tstart, tend):
-    """Runs the cocotb test in `work`; returns the record's lines."""
+    """Runs the cocotb test (rtl/tests/tracking_loop.py) in work/cocotb/tracking through the logic
+    bench's runner (rtl/bench.py); returns the record's lines."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RunError(f"{tool} not found")
     try:
         from cocotb_tools.runner import get_runner
+        import bench as logic_bench
     except Exception as ex:   # noqa: BLE001
         raise RunError(f"cocotb runner unavailable: {ex!r}")
     work = Path(work)
-    shutil.rmtree(work / "sim", ignore_errors=True)
-    (work / "sim").mkdir(parents=True)
+    shutil.rmtree(work / "cocotb" / "tracking", ignore_errors=True)
     record = work / "record.txt"
-    results = work / "sim" / "results.xml"
-    for f in (record, results):
-        if f.exists():
-            f.unlink()
+    if record.exists():
+        record.unlink()
     # Icarus takes TMPDIR, TMP or TEMP as its temporary folder and Make exports command-line
     # variables (design review R11): the run folder stands in for all three
-    os.environ.update(tool_env(work / "sim"))
+    os.environ.update(tool_env(work))
     env = {"TRACKING_TSTART": repr(tstart), "TRACKING_TEND": repr(tend),
            "TRACKING_RECORD": str(record)}
     try:
-        runner = get_runner("icarus")
-        runner.build(sources=[RTL / s for s in SIM_SOURCES], hdl_toplevel="tb_vcsel_ctrl",
-                     includes=[RTL], build_dir=work / "sim", timescale=("1ns", "1ps"), always=True,
-                     parameters={"CHK": 0}, build_args=["-Wall"], log_file=work / "sim" / "build.log")
-        runner.test(test_module="tracking_loop", hdl_toplevel="tb_vcsel_ctrl", build_dir=work / "sim",
-                    test_dir=work / "sim", results_xml=str(results), seed=1, extra_env=env,
-                    log_file=work / "sim" / "sim.log")
-    except (Exception, SystemExit) as ex:   # noqa: BLE001 - any failure to run is fatal
-        raise RunError(f"the simulation failed ({ex!r}); see {work}/sim/build.log, sim.log")
-    if not results.is_file():
-        raise RunError(f"no cocotb results file {results}")
-    try:
-        cases = list(ET.parse(results).getroot().iter("testcase"))
-    except ET.ParseError as ex:
-        raise RunError(f"unreadable cocotb results {results}: {ex}")
-    if len(cases) != 1 or any(c.find(x) is not None for c in cases for x in ("failure", "error")):
-        raise RunError(f"the cocotb test did not pass ({len(cases)} results); see {work}/sim/sim.log")
+        n, failed = logic_bench.run_suite(lambda: get_runner("icarus"), work, "tracking", SIM_SOURCES,
+                                          "tb_vcsel_ctrl", "tracking_loop", {"CHK": 0}, env)
+    except logic_bench.CannotRun as ex:
+        raise RunError(f"the simulation failed: {ex}")
+    if n != 1 or failed:
+        raise RunError(f"the cocotb test did not pass ({n} results, {failed} failed); see "
+                       f"{work}/cocotb/tracking/sim.log")
     if not record.is_file():
         raise RunError(f"the simulation wrote no record ({record})")
     return record.read_text().splitlines()

@@ -60,7 +60,10 @@ def parse_results(path):
     return len(cases), len(failed)
 
 
-def run_suite(runner_cls, base, name, sources, top, module, params=None):
+def run_suite(runner_cls, base, name, sources, top, module, params=None, extra_env=None):
+    """Build and run one cocotb module on Icarus in base/cocotb/NAME; (results, failed).
+    CannotRun if the simulator fails, the results file is missing or unreadable, or fewer results
+    than the module defines came back (also used by model/tracking.py)."""
     work = base / "cocotb" / name
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results.xml"
@@ -72,7 +75,8 @@ def run_suite(runner_cls, base, name, sources, top, module, params=None):
                      build_dir=work, timescale=("1ns", "1ps"), always=True, parameters=params or {},
                      build_args=["-Wall"], log_file=work / "build.log")
         runner.test(test_module=module, hdl_toplevel=top, build_dir=work, test_dir=work,
-                    results_xml=str(results), seed=SEED, log_file=work / "sim.log")
+                    results_xml=str(results), seed=SEED, extra_env=extra_env or {},
+                    log_file=work / "sim.log")
     except (Exception, SystemExit) as e:   # noqa: BLE001 - any failure to run is fatal
         raise CannotRun(f"{name}: simulator failed ({e!r}); see {work}/build.log, sim.log")
     n, failed = parse_results(results)

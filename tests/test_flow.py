@@ -55,28 +55,9 @@ def test_lyrdb_counts():
     assert flow.lyrdb_rules(text("drc_two.lyrdb")) == {"npc.2": 1, "m1.1": 1}
 
 
-@pytest.mark.parametrize("case, words", [
-    ("drc_truncated.lyrdb", "not a KLayout report database"),
-    ("drc_no_items.lyrdb", "no <items>"),
-    ("drc_no_rules.lyrdb", "no deck ran"),
-])
-def test_lyrdb_refused(case, words):
-    with pytest.raises(flow.FlowError, match=words):
-        flow.parse_lyrdb(text(case))
-
-
 def test_router_count_is_the_last():
     assert flow.parse_router_drc(text("route_ok.log")) == 0
     assert flow.parse_router_drc(text("route_left.log")) == 2
-
-
-@pytest.mark.parametrize("case, words", [
-    ("route_missing.log", "no 'Number of violations' line"),
-    ("route_unparsed.log", "unparsed router violation count"),
-])
-def test_router_count_refused(case, words):
-    with pytest.raises(flow.FlowError, match=words):
-        flow.parse_router_drc(text(case))
 
 
 # --- antennas and size (flow/antennas.tcl's log) -----------------------------------------------
@@ -86,28 +67,28 @@ def test_antennas_read():
     assert flow.parse_antennas(text("ant_three.log")) == (3, 2)
 
 
-@pytest.mark.parametrize("case, words", [
-    ("ant_no_pins.log", "0 'Found N pin violations' lines"),
-    ("ant_unparsed.log", "0 'Found N pin violations' lines|unparsed antenna count"),
-])
-def test_antennas_refused(case, words):
-    with pytest.raises(flow.FlowError, match=words):
-        flow.parse_antennas(text(case))
-
-
 def test_size_read():
     s = flow.parse_size(text("ant_ok.log"))
     assert s["cells"] == 4268 and s["instances"] == 15966
     assert s["utilisation_pct"] == pytest.approx(100 * 55456.9 / 118238.4)
 
 
-@pytest.mark.parametrize("case, words", [
-    ("size_unparsed.log", "unparsed size line"),
-    ("size_missing.log", "0 'vcsel_size' lines"),
+# --- each parser refuses a report whose section is missing or can't be parsed ---------------------
+
+@pytest.mark.parametrize("parser, case, words", [
+    ("parse_lyrdb", "drc_truncated.lyrdb", "not a KLayout report database"),
+    ("parse_lyrdb", "drc_no_items.lyrdb", "no <items>"),
+    ("parse_lyrdb", "drc_no_rules.lyrdb", "no deck ran"),
+    ("parse_router_drc", "route_missing.log", "no 'Number of violations' line"),
+    ("parse_router_drc", "route_unparsed.log", "unparsed router violation count"),
+    ("parse_antennas", "ant_no_pins.log", "0 'Found N pin violations' lines"),
+    ("parse_antennas", "ant_unparsed.log", "0 'Found N pin violations' lines|unparsed antenna count"),
+    ("parse_size", "size_unparsed.log", "unparsed size line"),
+    ("parse_size", "size_missing.log", "0 'vcsel_size' lines"),
 ])
-def test_size_refused(case, words):
+def test_report_refused(parser, case, words):
     with pytest.raises(flow.FlowError, match=words):
-        flow.parse_size(text(case))
+        getattr(flow, parser)(text(case))
 
 
 # --- refusals of the runner ----------------------------------------------------------------------
