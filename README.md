@@ -221,7 +221,7 @@ Ap Bp An Bn, with every stub crossing the whole stack, so that both paths see th
 
 | cell's row (signoff/ostage_pair.toml) | limit | result | run |
 |---|---|---|---|
-| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.20 ps (tt), 0.20 ps (ss), 0.17 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of 2026-12-20 on commit 57abb9e (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
+| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.195 ps (tt), 0.200 ps (ss), 0.180 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of `.ci/run` on a fresh clone of 611b268, 2026-12-20 (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
 
 The trunks (design review R16: a capacitance-only extraction cannot see IR drop), as the layout
 script states them from their own geometry, for the worst unit at full code (18.9 mA a path):
@@ -233,9 +233,10 @@ script states them from their own geometry, for the worst unit at full code (18.
 | avdd | met3, met4 and met5 lines over the loads | 0.059 Ω | 2.2 mV |
 | outA_p, outA_n, outB_p, outB_n | met3 lines of 2.2 µm | 0.22 to 0.23 Ω | 4.2 to 4.4 mV |
 
-With those in series (bench/r16.py on build/layout/trunks.json, ss, data running) every unit stays
-above its 0.44 V knee by 33.5 mV at code 189 (39.3 mV with no trunk resistance) and 59.8 mV at
-code 160; the tail currents move by under 0.05 %.
+With those in series (bench/r16.py on build/layout/trunks.json, ss, data running; run of 2026-12-20
+with the low-Vt unit switch) every unit stays above its 0.39 V knee by 78.5 mV at code 189 (83.7 mV
+with no trunk resistance) and 103.4 mV at code 160 (33.5 and 59.8 mV above a 0.44 V knee with the
+earlier standard-Vt switch); the tail currents move by under 0.05 %.
 
 ## Set-up and use
 
