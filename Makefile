@@ -1,5 +1,6 @@
 # botvcsel: a 3.2 Gb/s NRZ VCSEL driver lane on SKY130.
 #   make lane [CORNER=tt] [TEMP=<corner's>] [MOD_CODE=160]   the transistor lane at one corner
+#   make lane-loop [CORNER=tt]                             the lane at the logic's code for the corner
 #   make test                                              the project's tests and signoff
 #   make budget [CORNER=tt] [MOD_CODE=160]                  the model's peak-distortion eye and budget tables
 #   make layout                                            ostage_pair drawn, DRC, LVS, extraction
@@ -17,13 +18,17 @@ MOD_CODE ?= 160
 # run with their own run folder as the temporary folder (rtl/simrun.py, bench/spicerun.py).
 unexport TEMP TMP
 
-.PHONY: lane lane-ideal budget inputs tables table channel logic test pytest signoff tracking layout datasheet flow
+.PHONY: lane lane-loop lane-ideal budget inputs tables table channel logic test pytest signoff tracking layout datasheet flow
 
 # The drawn cell's extracted netlist, which make lane and make budget simulate (make layout writes it)
 EXTRACTED = build/layout/ostage_pair.ext.spice
 
 lane: inputs $(EXTRACTED)
 	$(PYTHON) bench/lane.py --corner $(CORNER) --temp "$(TEMP)" --mod-code $(MOD_CODE)
+
+# The lane at the code that the logic's loop settled on at the corner's temperature
+lane-loop: inputs $(EXTRACTED)
+	$(PYTHON) bench/lane_loop.py --corner $(CORNER)
 
 lane-ideal: inputs
 	$(PYTHON) bench/lane.py --ideal --corner $(CORNER) --temp "$(TEMP)" --mod-code $(MOD_CODE)

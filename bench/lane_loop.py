@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# lane_loop.py    The lane at the code the logic's loop settled on
+# ----------------------------------------------------------------------------------------------
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path[:0] = [HERE, os.path.join(ROOT, "model"), os.path.join(ROOT, "rtl")]
+import budget  # noqa: E402
+import corner as _corner  # noqa: E402
+import loop_code  # noqa: E402
+import spicerun  # noqa: E402
+
+LANE_DECK = os.path.join(HERE, "lane.sp")
+LANE_POST = os.path.join(HERE, "lane_post.py")
+CODES = 189
+NEEDED = ("errors", "bits_checked")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+
+
+class InputError(ValueError):
+    pass
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+def signoff_inputs(env):
+    """(corner, temperature, run folder, model and block lines) from signoff's environment."""
+    if "SIGNOFF_MOD_CODE" in env:
+        raise InputError(f"mod_code={env['SIGNOFF_MOD_CODE']} was given: this bench takes its code "
+                         f"from the logic's loop, and no row may set one")
+    try:
+        out = env["SIGNOFF_DIR"]
+        prefix = (f".include {env['SIGNOFF_HEADER']}\n"
+                  f".include {env['SIGNOFF_NETLIST']}\n")
+        name = env["SIGNOFF_CORNER"]
+        temp_text = env["SIGNOFF_TEMP"]
+    except KeyError as ex:
+        raise InputError(f"the signoff environment lacks {ex}")
+    try:
+        temp = loop_code.parse_temp(temp_text)
+    except loop_code.InputError as ex:
+        raise InputError(f"SIGNOFF_TEMP: {ex}")
+    return name, temp, out, prefix
+
+
+def plain_inputs(name):
+    """The same outside signoff: bench/corner.py's header and the blocks in spice/ (ostage_pair
+    from its extracted layout)."""
+    try:
+        temp = _corner.corner(name)[4]
+        prefix = _corner.header(name) + "".join(
+            f".include {f}\n" for f in spicerun.block_files(extracted=True))
+    except (_corner.CornerError, spicerun.NoExtraction) as ex:
+        raise InputError(str(ex))
+    return name, temp, os.path.join(ROOT, "build", "lane_loop", name), prefix
+
+
+# ---------------------------------------------------------------- the lane
+def lane_text(prefix, code):
+    """bench/lane.sp as the lane bench runs it, both DACs at `code`."""
+    if type(code) is not int or not 0 <= code <= CODES:
+        raise RunError(f"code {code!r} is not a DAC code (0 to {CODES})")
+    return budget.deck_text(LANE_DECK, prefix + f".param mod_code={code}\n")
+
+
+def relay(text):
+    """lane_post's output: its lines as printed, and {name: value} of its figures. RunError on a
+    figure that is not a number, a figure given twice, or a missing errors or bits_checked."""
+    figs = {}
+    for ln in text.splitlines():
+        m = FIGURE.match(ln)
+        if not m:
+            continue
+        name, value = m.groups()
+        try:
+            v = float(value)
+        except ValueError:
+            raise RunError(f"lane_post figure {name} is not a number: {ln!r}")
+        if not math.isfinite(v) or name in figs:
+            raise RunError(f"lane_post figure {name} is not finite or given twice: {ln!r}")
+        figs[name] = v
+    missing = [k for k in NEEDED if k not in figs]
+    if missing:
+        raise RunError(f"lane_post printed no {', '.join(missing)}")
+    for k in ("loop_code", "loop_temp_c"):
+        if k in figs:
+            raise RunError(f"lane_post prints {k}, which is this bench's own figure")
+    return text.splitlines(), figs
+
+
+def run_lane(prefix, code, out):
+    """The transistor lane at `code` in folder out, then lane_post; (lines, figures, CPU-s)."""
+    try:
+        cpu = budget.ngspice(lane_text(prefix, code), out, "lane")
+    except budget.RunError as ex:
+        raise RunError(str(ex))
+    p = subprocess.run([sys.executable, LANE_POST, out], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RunError(f"lane_post failed (exit {p.returncode}): {p.stderr.strip()}")
+    lines, figs = relay(p.stdout)
+    return lines, figs, cpu
+
+
+def cpu_s():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+# ---------------------------------------------------------------- command
+def main():
+    ap = argparse.ArgumentParser(description="the lane at the code the logic's loop settled on")
+    ap.add_argument("--signoff", action="store_true", help="the command bench ($SIGNOFF_*)")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--code-only", action="store_true",
+                    help="find the code and write the lane deck, without running it")
+    a = ap.parse_args()
+    name = "lane_loop" if a.signoff else "make lane-loop"
+    try:
+        corner, temp, out, prefix = (signoff_inputs(os.environ) if a.signoff
+                                     else plain_inputs(a.corner))
+    except InputError as ex:
+        print(f"{name}: {ex}", file=sys.stderr)
+        return 2
+
+    t_wall = time.time()
+    try:
+        # the logic's code
+        found = loop_code.find(temp, os.path.join(out, "loop"))
+        code = found["code"]
+        cpu_loop = cpu_s()
+        print(f"lane_loop at {corner} ({temp:g} C): {loop_code.describe(found, temp)}")
+
+        # the lane at that code
+        lane_dir = os.path.join(out, "lane")
+        if a.code_only:
+            os.makedirs(lane_dir, exist_ok=True)
+            with open(os.path.join(lane_dir, "lane.sp"), "w") as fh:
+                fh.write(lane_text(prefix, code))
+            print(f"lane deck written, not run: {os.path.join(lane_dir, 'lane.sp')}")
+            lines = []
+        else:
+            lines, _, _ = run_lane(prefix, code, lane_dir)
+    except (loop_code.RunError, RunError) as ex:
+        print(f"{name}: {ex}", file=sys.stderr)
+        return 1
+
+    print(f"loop_code = {code}")
+    print(f"loop_temp_c = {temp:g}")
+    for ln in lines:
+        print(ln)
+    print(f"({cpu_s():.0f} CPU-s, the loop {cpu_loop:.0f}; {time.time() - t_wall:.0f} s; "
+          f"run folder {out})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------------------------
+# test_lane_loop.py    The lane_loop bench's inputs, code and hand-off
+# ----------------------------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.join(ROOT, d) for d in ("bench", "model", "rtl")]
+import gen_table  # noqa: E402
+import lane_loop  # noqa: E402
+import loop_code  # noqa: E402
+import tracking  # noqa: E402
+
+BENCH = os.path.join(ROOT, "bench", "lane_loop.py")
+FINDER = os.path.join(ROOT, "model", "loop_code.py")
+TABLE = [q for _, _, q in gen_table.entries()]
+POST = """eye centre 0.512 UI into each bit slot (slots counted from time 0); counted window 12.5 to 52.5 ns
+errors = 0
+bits_checked = 128
+eye_height_mv = 612.3
+eye_width_ui = 0.871
+"""
+
+
+def signoff_env(tmp_path, **over):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt",
+               SIGNOFF_TEMP="27", SIGNOFF_HEADER="/nowhere/header.spice",
+               SIGNOFF_NETLIST="/nowhere/netlist.spice")
+    env.pop("SIGNOFF_MOD_CODE", None)
+    env.update(over)
+    os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
+    return env
+
+
+def figure(stdout, name):
+    found = re.findall(rf"^{name} = (\S+)$", stdout, re.M)
+    assert len(found) == 1, stdout
+    return float(found[0])
+
+
+# ---------------------------------------------------------------- inputs
+def test_unknown_corner_exits_2_before_any_run():
+    t0 = time.time()
+    p = subprocess.run([sys.executable, BENCH, "--corner", "nocorner"], capture_output=True,
+                       text=True)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert "no corner named 'nocorner'" in p.stderr
+    for c in ("tt", "ss", "ss_rlow", "ff"):
+        assert c in p.stderr
+    assert "loop_code" not in p.stdout
+    assert time.time() - t0 < 20
+
+
+@pytest.mark.parametrize("temp, says", [
+    ("125", "outside the rated range, -40 to 85 C"),
+    ("-40.5", "outside the rated range"),
+    ("abc", "is not a number"),
+    ("nan", "is not a number"),
+    ("", "is not a number"),
+])
+def test_bad_temperature_exits_2(tmp_path, temp, says):
+    p = subprocess.run([sys.executable, FINDER, "--temp", temp, "--out", str(tmp_path)],
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and says in p.stderr, p.stdout + p.stderr
+    p = subprocess.run([sys.executable, BENCH, "--signoff"], env=signoff_env(tmp_path, SIGNOFF_TEMP=temp),
+                       capture_output=True, text=True)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert "SIGNOFF_TEMP" in p.stderr and says in p.stderr
+    assert not os.path.exists(tmp_path / "run" / "loop")
+
+
+def test_parse_temp_bounds():
+    assert loop_code.parse_temp("-40") == -40.0 and loop_code.parse_temp("85") == 85.0
+    assert loop_code.parse_temp(" 27 ") == 27.0
+    for bad in ("85.01", "-40.01", "inf", None):
+        with pytest.raises(loop_code.InputError):
+            loop_code.parse_temp(bad)
+
+
+def test_signoff_environment_lacking_or_setting_a_code_exits_2(tmp_path):
+    env = signoff_env(tmp_path)
+    del env["SIGNOFF_NETLIST"]
+    p = subprocess.run([sys.executable, BENCH, "--signoff"], env=env, capture_output=True, text=True)
+    assert p.returncode == 2 and "SIGNOFF_NETLIST" in p.stderr, p.stderr
+    env = signoff_env(tmp_path, SIGNOFF_MOD_CODE="160")
+    p = subprocess.run([sys.executable, BENCH, "--signoff"], env=env, capture_output=True, text=True)
+    assert p.returncode == 2 and "no row may set one" in p.stderr, p.stderr
+
+
+# ---------------------------------------------------------------- the record of a held laser
+def held_record(temp=27.0, code=123, conv=128, hold_us=tracking.HOLD_END_US, moved_at=None,
+                state_at=None, end="end 0 0 0 0 123"):
+    """A record as tracking_loop.py writes it with the laser held at temp: the bring-up ramp one
+    code a tick, then `code` held in RUN (5)."""
+    t8 = tracking.quantise(temp)
+    lines = ["table " + " ".join(map(str, TABLE))]
+    for i in range(1, conv):
+        lines.append(f"tick {i * 1e3:.1f} {temp!r} {t8} {code} {min(i, code - 1)} 4")
+    t_r = conv * 1e3
+    for n in range(int(hold_us) + 1):
+        t = t_r + n * 1e3
+        c = code + 1 if n == moved_at else code
+        st = 3 if n == state_at else 5
+        lines.append(f"tick {t:.1f} {temp!r} {t8} {code} {c} {st}")
+        if n == 0:
+            lines.append(f"converged {t_r:.1f} {conv}")
+    lines.append(end)
+    return lines
+
+
+@pytest.mark.parametrize("temp, code", [(27.0, 123), (85.0, 160), (-40.0, 97), (27.0, 131)])
+def test_settled_code_is_the_held_code(temp, code):
+    found = loop_code.settled(tracking.parse_record(held_record(temp, code)), temp)
+    assert found["code"] == code
+    assert found["conv_ticks"] == 128 and found["hold_us"] == pytest.approx(20)
+    assert found["table_code"] == pytest.approx(tracking.table_code(temp, TABLE))
+
+
+@pytest.mark.parametrize("kw, says", [
+    ({"moved_at": 7}, "did not stay at 123"),
+    ({"moved_at": 20}, "did not stay at 123"),
+    ({"state_at": 5}, "left RUN"),
+    ({"hold_us": 12}, "did not cover its span"),
+    ({"end": "end 2 0 0 0 123"}, "FLAGS reads 0x02"),
+    ({"end": "end 0 0 0 1 123"}, "not a clean thermometer"),
+    ({"end": "end 0 1 0 0 123"}, "not a clean thermometer"),
+    ({"conv": 251}, "over the bound"),
+])
+def test_unsettled_record_fails(kw, says):
+    with pytest.raises(loop_code.RunError, match=says):
+        loop_code.settled(tracking.parse_record(held_record(**kw)), 27.0)
+
+
+def test_record_at_another_temperature_fails():
+    with pytest.raises(loop_code.RunError, match="not the model's"):
+        loop_code.settled(tracking.parse_record(held_record(temp=85.0)), 27.0)
+
+
+@pytest.mark.parametrize("cut", ["no converged line", "garbled tick", "no end line"])
+def test_missing_or_garbled_record_fails(cut):
+    lines = held_record()
+    if cut == "no converged line":
+        lines = [x for x in lines if not x.startswith("converged")]
+        match = "did not converge"
+    elif cut == "garbled tick":
+        lines[140] = lines[140].replace(" 5", " x")
+        match = "not parsed"
+    else:
+        lines = lines[:-1]
+        match = "incomplete"
+    with pytest.raises(loop_code.RunError, match=match):
+        loop_code.settled(tracking.parse_record(lines), 27.0)
+
+
+# ---------------------------------------------------------------- the hand-off to the lane
+def test_lane_text_sets_the_code_once():
+    text = lane_loop.lane_text(".include /h.spice\n.include /n.spice\n", 143)
+    lines = text.splitlines()
+    assert lines[0].startswith("botvcsel lane")
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    assert [x for x in lines if "mod_code=" in x.replace(" ", "")] == [".param mod_code=143"]
+    assert not any(x.lower().startswith(".include") and "bench/" in x for x in lines)
+    for bad in (190, -1, 12.0, "160", True):
+        with pytest.raises(lane_loop.RunError):
+            lane_loop.lane_text("", bad)
+
+
+def test_relay_passes_lane_post_through():
+    lines, figs = lane_loop.relay(POST)
+    assert lines == POST.splitlines()
+    assert figs == {"errors": 0, "bits_checked": 128, "eye_height_mv": 612.3, "eye_width_ui": 0.871}
+
+
+@pytest.mark.parametrize("text, says", [
+    (POST.replace("errors = 0", "errors = x"), "not a number"),
+    (POST.replace("bits_checked = 128\n", ""), "no bits_checked"),
+    (POST.replace("errors = 0\n", ""), "no errors"),
+    (POST + "errors = 1\n", "given twice"),
+    (POST + "eye_width_ui2 = nan\n", "not finite"),
+    (POST + "loop_code = 123\n", "this bench's own figure"),
+    ("", "no errors, bits_checked"),
+])
+def test_relay_refuses_garbled_output(text, says):
+    with pytest.raises(lane_loop.RunError, match=says):
+        lane_loop.relay(text)
+
+
+@pytest.mark.parametrize("dat", [None, "time i(vlas)\n0 0.014\n", "garbage\n"])
+def test_missing_or_short_waveform_fails(tmp_path, monkeypatch, dat):
+    """With ngspice left out, lane_post on a missing or garbled lane.dat must fail the bench."""
+    monkeypatch.setattr(lane_loop.budget, "ngspice", lambda text, out, name: 0.0)
+    if dat is not None:
+        (tmp_path / "lane.dat").write_text(dat)
+    with pytest.raises(lane_loop.RunError, match="lane_post failed"):
+        lane_loop.run_lane("", 123, str(tmp_path))
+
+
+def test_bench_entry_holds_every_block():
+    with open(os.path.join(ROOT, "signoff", "botvcsel.toml"), "rb") as fh:
+        cfg = tomllib.load(fh)
+    bench = [b for b in cfg["bench"] if b["name"] == "lane_loop"]
+    assert len(bench) == 1
+    assert bench[0]["command"] == "python3 bench/lane_loop.py --signoff"
+    assert sorted(bench[0]["cell"]) == sorted(cfg["library"]["cells"])
+    assert "no_corners" not in bench[0]
+
+
+# ---------------------------------------------------------------- the logic's run (Icarus)
+def code_only(root, tmp_path, temp):
+    env = signoff_env(tmp_path / f"t{temp}", SIGNOFF_TEMP=str(temp))
+    p = subprocess.run([sys.executable, os.path.join(root, "bench", "lane_loop.py"), "--signoff",
+                        "--code-only"], cwd=root, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    deck = open(os.path.join(env["SIGNOFF_DIR"], "lane", "lane.sp")).read()
+    return int(figure(p.stdout, "loop_code")), deck
+
+
+@pytest.mark.parametrize("temp, code", [(27, 123), (85, 160), (-40, 97)])
+def test_logic_settles_on_the_table_code(tmp_path, temp, code):
+    """Known answers: the reset table interpolated at the temperature, rounded (122.58 at 27 C,
+    159.35 at 85 C, 96.50 at -40 C)."""
+    found, deck = code_only(ROOT, tmp_path, temp)
+    assert found == code
+    assert f"\n.param mod_code={code}\n" in deck
+
+
+def test_code_follows_a_changed_table(tmp_path):
+    """A copy whose reset table is 20 codes higher at 24 and 28 C and 10.5 codes lower at -40 C:
+    the code handed to the lane follows it at 27 C and -40 C, and stays at 85 C."""
+    copy = tmp_path / "copy"
+    for d in ("bench", "channel", "model", "rtl", "spice"):
+        shutil.copytree(os.path.join(ROOT, d), copy / d,
+                        ignore=shutil.ignore_patterns("__pycache__", "build"))
+    svh = copy / "rtl" / "table_init.svh"
+    text = svh.read_text()
+    moved = {16: TABLE[16] + 320, 17: TABLE[17] + 320, 0: TABLE[0] - 168}
+    for k, q in moved.items():
+        text, n = re.subn(rf"12'd{TABLE[k]}(,?\s+// k = {k:2d},)", rf"12'd{q}\1", text)
+        assert n == 1, k
+    svh.write_text(text)
+
+    found, deck = code_only(str(copy), tmp_path, 27)
+    assert found == 143                       # 142.58
+    assert "\n.param mod_code=143\n" in deck
+    found, _ = code_only(str(copy), tmp_path, -40)
+    assert found == 86                        # 86.00
+    p = subprocess.run([sys.executable, str(copy / "model" / "loop_code.py"), "--temp", "85",
+                        "--out", str(tmp_path / "f85")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert figure(p.stdout, "loop_code") == 160
