@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------------------------
 import argparse
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -13,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import tracking  # noqa: E402
-from tracking import InputError, RunError  # noqa: E402,F401
+from tracking import InputError, RunError  # noqa: E402
 
 # The laser is held at the temperature for the whole run, so the tracking run's ramp has zero
 # span and its hold (tracking.HOLD_END_US) is the time the settled code must stay put.
