@@ -10,6 +10,7 @@
 # Other targets: inputs tables table channel logic lane-ideal.
 
 PYTHON ?= python3
+SHELL := /bin/bash
 CORNER ?= tt
 TEMP ?=
 MOD_CODE ?= 160
@@ -18,7 +19,7 @@ MOD_CODE ?= 160
 # run with their own run folder as the temporary folder (rtl/simrun.py, bench/spicerun.py).
 unexport TEMP TMP
 
-.PHONY: lane lane-loop lane-ideal budget inputs tables table channel logic test pytest signoff tracking layout datasheet flow
+.PHONY: lane lane-loop lane-ideal budget inputs tables table channel logic test layout-log pytest signoff verdicts tracking layout datasheet flow
 
 # The drawn cell's extracted netlist, which make lane and make budget simulate (make layout writes it)
 EXTRACTED = build/layout/ostage_pair.ext.spice
@@ -66,19 +67,42 @@ layout:
 $(EXTRACTED): layout/ostage_pair.py layout/check.py spice/ostage_pair.sp spice/ostage.sp spice/tail_dac.sp
 	$(MAKE) --no-print-directory layout
 
-# The layout if it is not up to date (its netlist is what signoff simulates), signoff on the lane and
-# on the drawn cell (signoff/pending is printed, and SIGNOFF FAIL in either fails), then the project's
-# own tests, among them `make datasheet` as written, which builds the datasheet from that run.
-test: $(EXTRACTED) signoff pytest
+# make test: `make layout` as written (its output kept for the command's test), signoff on the lane,
+# then the drawn cell's signoff beside the project's tests (pytest, one worker a core, a file a
+# worker). signoff/pending is printed; SIGNOFF FAIL in either configuration, or a failing test, fails
+# the target. The tests read make layout's output and the lane's signoff run (make datasheet) rather
+# than repeat them.
+JOBS ?= $(shell nproc)
+# bash's time: a step's wall time and the CPU-s of every process it waited for, into build/cost.txt
+timed = TIMEFORMAT="cost: $(1) %0R s wall, %0U s user + %0S s system"; time
+
+test: layout-log
+	@mkdir -p build
+	$(PYTHON) datasheet/make_datasheet.py --record-tree
+	{ $(call timed,signoff botvcsel) signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log; } 2>> build/cost.txt
+	{ $(call timed,signoff ostage_pair) signoff run signoff/ostage_pair.toml > build/signoff_ostage_pair.log 2>&1; } 2>> build/cost.txt & cell=$$!; \
+	{ $(call timed,pytest) $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests > build/pytest.log 2>&1; } 2>> build/cost.txt; tests=$$?; \
+	wait $$cell; cat build/signoff_ostage_pair.log; \
+	$(MAKE) --no-print-directory verdicts; verdicts=$$?; \
+	cat build/cost.txt build/pytest.log; [ $$verdicts -eq 0 ] && [ $$tests -eq 0 ]
+
+layout-log:
+	@mkdir -p build
+	@rm -f build/cost.txt
+	{ set -o pipefail; $(call timed,make layout) $(MAKE) --no-print-directory layout 2>&1 | tee build/make_layout.log; } 2>> build/cost.txt
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 signoff:
 	@mkdir -p build
 	$(PYTHON) datasheet/make_datasheet.py --record-tree
 	signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log
 	signoff run signoff/ostage_pair.toml 2>&1 | tee build/signoff_ostage_pair.log
+	@$(MAKE) --no-print-directory verdicts
+
+# signoff/pending, and each configuration's last line: only PASS or OPEN passes
+verdicts:
 	@echo "--- signoff/pending (open items, each with its reason) ---"
 	@cat signoff/pending
 	@for f in build/signoff.log build/signoff_ostage_pair.log; do \

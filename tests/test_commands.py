@@ -10,7 +10,9 @@ work is run from the project root as a user types it:
 - `make budget` prints the peak-distortion eye and the voltage and timing budget from the pulse
   responses it simulates at the corner (tt by default: about 40 CPU-s);
 - `make layout` draws ostage_pair, states its trunks (design review R16) and prints DRC 0, LVS match
-  and the extraction, each with its report (about 2.5 minutes);
+  and the extraction, each with its report (about 2.5 minutes): the output of the run that `make test`
+  makes before signoff is read, and the command runs here only when there is no such run of the
+  current sources;
 - `make tracking TSTART=-40 TEND=85` runs vcsel_ctrl in Icarus with the model in the loop (about 30
   CPU-s): it prints the convergence at -40 C, the code history over the ramp, the largest |code - table
   code| (at most 1 code) and the span ramped, and writes the training trace docs/training_trace.png;
@@ -80,10 +82,26 @@ def test_make_tracking_as_written():
     assert os.path.getmtime(png) >= before
 
 
-def test_make_layout_as_written():
+# make test runs `make layout` as written before signoff and keeps its output here
+LAYOUT_LOG = os.path.join(ROOT, "build", "make_layout.log")
+LAYOUT_SOURCES = ["layout/ostage_pair.py", "layout/check.py", "spice/ostage_pair.sp",
+                  "spice/ostage.sp", "spice/tail_dac.sp"]
+
+
+def layout_output():
+    """make layout's output: make test's run if it is newer than every source, else a run now."""
+    if os.path.exists(LAYOUT_LOG):
+        made = os.path.getmtime(LAYOUT_LOG)
+        if all(os.path.getmtime(os.path.join(ROOT, s)) < made for s in LAYOUT_SOURCES):
+            with open(LAYOUT_LOG) as fh:
+                return fh.read()
     p = sh("make layout")
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
-    out = p.stdout
+    return p.stdout
+
+
+def test_make_layout_as_written():
+    out = layout_output()
     assert re.search(r"^layout: build/layout/ostage_pair.gds: ostage_pair [\d.]+ x [\d.]+ um", out,
                      re.M), out
     assert re.search(r"^DRC: 0 errors \(report: build/layout/drc.txt\)", out, re.M), out

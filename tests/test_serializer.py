@@ -2,18 +2,17 @@
 
     python3 -m pytest tests/test_serializer.py
 
-- walking-one through ser16to4 + cml_mux4 at tt with the ck200 edge at -150, 0, +150 ps from
-  a ck0 edge (bench/walk1.py; the specified tolerance is +-150 ps);
+- walking-one through ser16to4 + cml_mux4 at tt with the ck200 edge at -150 and +150 ps from
+  a ck0 edge (bench/walk1.py; the specified tolerance is +-150 ps; 0 ps is signoff's run);
 - dff_tg at ss (1.71 V, 85 C), 15 fF on q and on qb: clk->q <= 300 ps and setup <= 120 ps
   (architecture, Blocks and ports), both data edges;
 - MOSFET counts: dff_tg <= 18, ser16to4 <= 700, cml_mux4 <= 24 (serializer brief);
 - the bench's ib replica has the geometry of the cml_mux4 load;
-- tests/faults/swap_streams.patch, applied to a temporary copy, makes the walking-one fail.
+- tests/faults/swap_streams.patch is signoff's fault swapped_streams, not run here.
 A simulation that fails or can't be read fails its test.
 """
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -36,25 +35,13 @@ def run_walk1(root, skew, out):
     return p.returncode, p.stdout + p.stderr
 
 
-@pytest.mark.parametrize("skew", [-150, 0, 150])
+# Skew 0 is not run here: signoff's fault swapped_streams runs `bench/walk1.py --corner tt --skew 0`
+# on the clean tree as its control, and fails if that run reports the wrong order.
+@pytest.mark.parametrize("skew", [-150, 150])
 def test_walking_one_tt(skew):
     rc, text = run_walk1(ROOT, skew, os.path.join(OUT, f"walk1_tt_skew{skew}"))
     print(text)
     assert rc == 0 and "walking-one order: PASS" in text, text
-
-
-def test_swap_streams_fault_is_caught(tmp_path):
-    """The deliberate test bug, applied to a copy, must make the walking-one fail (rc 1)."""
-    copy = tmp_path / "copy"
-    for d in ("bench", "spice", "tests"):
-        shutil.copytree(os.path.join(ROOT, d), copy / d,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    patch = os.path.join(ROOT, "tests", "faults", "swap_streams.patch")
-    p = subprocess.run(["patch", "-p1", "-i", patch], cwd=copy, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    rc, text = run_walk1(str(copy), 0, str(tmp_path / "walk1"))
-    print(text)
-    assert rc == 1 and "walking-one order: FAIL" in text, text
 
 
 # ---------------------------------------------------------------- dff_tg timing

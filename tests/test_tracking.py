@@ -1,5 +1,5 @@
 """The tracking run (model/tracking.py, make tracking): its inputs, the model's pieces, its record
-parser and its fault.
+parser.
 
     python3 -m pytest tests/test_tracking.py
 
@@ -12,14 +12,10 @@ parser and its fault.
 - a record with an unparsed line, a loop that did not converge, a ramp short of its span, or a
   laser temperature or TEMP reading that is not the model's fails;
 - the training trace is the same bytes from the same run;
-- tests/faults/modloop_no_interp.patch, applied to a copy, makes code_error_max exceed 1 (one
-  tracking run in the copy, about 30 CPU-s), and the bench prints its two figures and nothing else.
+- tests/faults/modloop_no_interp.patch is signoff's fault modloop_no_interp, not run here.
 The whole run of the clean project is test_commands.py's (make tracking TSTART=-40 TEND=85).
 """
-import math
 import os
-import re
-import shutil
 import subprocess
 import sys
 import time
@@ -184,29 +180,3 @@ def test_training_trace_same_bytes(tmp_path):
     tracking.plot(b, fig, -40.0, -30.0)
     assert a.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert a.read_bytes() == b.read_bytes()
-
-
-# ---------------------------------------------------------------- the fault
-def test_no_interp_fault_fails_row_tracking(tmp_path):
-    """The deliberate test bug, applied to a copy, must take code_error_max above 1 (row tracking);
-    the bench prints exactly its two figures."""
-    copy = tmp_path / "copy"
-    for d in ("rtl", "model", "tests/faults"):
-        shutil.copytree(os.path.join(ROOT, d), copy / d, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = copy / "tests" / "faults" / "modloop_no_interp.patch"
-    assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    p = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
-    os.makedirs(env["SIGNOFF_DIR"])
-    p = subprocess.run([sys.executable, str(copy / "model" / "tracking.py"), "--signoff"], cwd=copy,
-                       env=env, capture_output=True, text=True)
-    print(p.stdout, p.stderr)
-    assert p.returncode == 0, p.stderr
-    lines = p.stdout.splitlines()
-    assert len(lines) == 2, p.stdout
-    m1 = re.fullmatch(r"code_error_max = ([\d.]+)", lines[0])
-    m2 = re.fullmatch(r"span_c = ([\d.]+)", lines[1])
-    assert m1 and m2, p.stdout
-    assert float(m1.group(1)) > 1.0                      # row tracking fails
-    assert math.isclose(float(m2.group(1)), 125.0)
