@@ -415,6 +415,7 @@ def main():
 
 
 def build(run, out):
+    import link
     rep, vals, table, when = read_run(run)
     rs = rows()
     pend = pending()
@@ -551,7 +552,11 @@ def build(run, out):
     L.append("## The model's budget at the slow corners (code 160)")
     L.append("")
     L.append(f"From the budget bench of the run ({bfolders}; model/budget.py): voltage at the laser "
-             "(differential, mV) and timing (ps).")
+             "(differential, mV) and timing (ps), from the pulses of both paths as the lane wires them. "
+             "The figures at BER 1e-12 are estimates of the model, not measured rates. They assume the "
+             "noise of the .noise run of both paths' even mode (σ_v in the table), the clocks' random "
+             f"jitter of {link.SIGMA_CLK * 1e12:.0f} ps rms, Gaussian tails at Q = {link.Q_1E12} for "
+             "1e-12, and the PRBS7 crossings as the deterministic jitter.")
     L.append("")
     L.append(btable)
     L.append("")

@@ -5,10 +5,11 @@
     python3 model/budget.py --signoff --agreement                        command bench `agreement`
     python3 model/budget.py --write-inputs [--check]                     bench/budget_bits.inc
 
-Simulates path A at the corner (bench/budget_pulse.sp: 60 bits of data, the pulse fitted to them;
-bench/budget_noise.sp: its output noise), runs the model (model/link.py) and prints the
-peak-distortion eye, the voltage and timing budgets, the skew tolerance and the figures as
-'name = number' lines. Under signoff ($SIGNOFF_DIR set) the decks include $SIGNOFF_HEADER and
+Simulates both paths at the corner as spice/lane.sp wires them (bench/budget_pulse.sp: 60 bits of
+data, each path's pulse fitted to them; bench/budget_noise.sp: the noise of their even mode), runs
+the model (model/link.py) and prints the peak-distortion eye, the eye at BER 1e-12 (an estimate,
+with the noise and jitter it assumes), the voltage and timing budgets, the skew tolerance and the
+figures as 'name = number' lines. Under signoff ($SIGNOFF_DIR set) the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and run in $SIGNOFF_DIR; outside it, bench/corner.py's header and the blocks in
 spice/ (ostage_pair from its extracted layout, which `make layout` writes), in
 build/model/<corner>_code<code>/. With --agreement the script goes on to the lane deck
@@ -77,16 +78,103 @@ def bits_inc():
     return "".join(lines)
 
 
+# --- the lane's paths (spice/lane.sp) ---
+LANE_SP = os.path.join(ROOT, "spice", "lane.sp")
+MUX_SOURCE = ("ser16to4", "cml_mux4")      # replaced by the ideal source on the mux output
+OUT_SUPPLY = ("ostage_pair", "pad_esd")    # on avdd_out, so that the op gives the tails' current
+DECK_NETS = {"mux_p": "in_p", "mux_n": "in_n", "avdd": "vpwr", "avdd_out": "vpo", "vss": "0"}
+NEEDED = (["mux_p", "mux_n", "ib_mux", "bias_en", "drv_en", "iref", "bias_ok", "padA_p", "padA_n",
+           "padB_p", "padB_n", "avdd", "vss"] + [f"th{i}" for i in range(189)])
+
+
+def _cards(text):
+    """SPICE cards with their + lines joined, comments and blank lines dropped."""
+    out = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise RunError("spice/lane.sp begins with a continuation line")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def _subckt_of(tokens):
+    names = [t for t in tokens[1:] if "=" not in t]
+    return names[-1].lower() if names else ""
+
+
+def lane_paths(text):
+    """Subcircuit lane_paths and its instance xpaths for the path deck: the lane of spice/lane.sp
+    less its serializer and mux, the mux's outputs and bias current as ports, the output stages and
+    pads on their own supply port avdd_out. Raises RunError where the lane is not as expected."""
+    cards = _cards(text)
+    heads = [k for k, c in enumerate(cards) if c.lower().startswith(".subckt lane ")]
+    if len(heads) != 1:
+        raise RunError(f"spice/lane.sp: {len(heads)} subcircuits named lane, expected one")
+    body = []
+    for c in cards[heads[0] + 1:]:
+        if c.lower().startswith(".ends"):
+            break
+        body.append(c.split())
+    else:
+        raise RunError("spice/lane.sp: the lane subcircuit has no .ends")
+    ports = cards[heads[0]].split()[2:]
+
+    dropped = [t for t in body if t[0][0] in "xX" and _subckt_of(t) in MUX_SOURCE]
+    if sorted(_subckt_of(t) for t in dropped) != sorted(MUX_SOURCE):
+        raise RunError(f"spice/lane.sp: the lane should hold one each of {', '.join(MUX_SOURCE)}")
+    kept = [t for t in body if t not in dropped]
+    if not any(t[0][0] in "xX" and _subckt_of(t) == "ostage_pair" for t in kept):
+        raise RunError("spice/lane.sp: the lane has no ostage_pair")
+
+    lines = []
+    for t in kept:
+        if t[0][0] in "xX" and _subckt_of(t) in OUT_SUPPLY:
+            if t.count("avdd") != 1:
+                raise RunError(f"spice/lane.sp: {t[0]} should take avdd once")
+            t = ["avdd_out" if x == "avdd" else x for x in t]
+        lines.append(t)
+    used = {x for t in lines for x in t[1:]}
+    inner = [x for t in dropped for x in t[1:] if x in used and x not in ports]
+    edge = list(dict.fromkeys(inner))
+    new_ports = edge + [p for p in ports if p in used] + ["avdd_out"]
+    missing = [n for n in NEEDED if n not in new_ports]
+    if missing:
+        raise RunError(f"spice/lane.sp: the lane's paths lack {', '.join(missing[:5])}")
+
+    def wrap(words, first):
+        out, ln = [], first
+        for w in words:
+            if len(ln) + len(w) + 1 > 100:
+                out.append(ln)
+                ln = "+"
+            ln += " " + w
+        return out + [ln]
+
+    head = ["* --- lane_paths: spice/lane.sp's lane less " + " and ".join(MUX_SOURCE)
+            + " (model/budget.py) ---"]
+    sub = wrap(new_ports, ".subckt lane_paths")
+    sub += [" ".join(t) if len(" ".join(t)) <= 100 else "\n".join(wrap(t[1:], t[0])) for t in lines]
+    sub += [".ends lane_paths"]
+    inst = wrap([DECK_NETS.get(p, p) for p in new_ports] + ["lane_paths"], "xpaths")
+    return "\n".join(head + sub + inst) + "\n"
+
+
 # --- running ngspice ---
 class RunError(RuntimeError):
     pass
 
 
-def deck_text(deck, prefix):
-    """Title line, the corner's models and the blocks (prefix), then the deck's own lines with the
-    project's include files inlined (bench/spicerun.py), so that it runs in any folder."""
+def deck_text(deck, prefix, extra=""):
+    """Title line, the corner's models and the blocks (prefix), any extra cards, then the deck's own
+    lines with the project's include files inlined (bench/spicerun.py), so that it runs in any folder."""
     lines = spicerun.inline(deck, expand_under=ROOT)
-    return lines[0] + "\n" + prefix + "\n".join(lines[1:]) + "\n"
+    return lines[0] + "\n" + prefix + extra + "\n".join(lines[1:]) + "\n"
 
 
 def ngspice(text, out, name):
@@ -112,10 +200,16 @@ def read_dat(path, need):
 
 # --- the path: run and read ---
 def run_path(out, prefix, noise=True):
-    """Simulate path A (under data, then its noise); return what the model reads."""
-    cpu = ngspice(deck_text(os.path.join(BENCH, "budget_pulse.sp"), prefix), out, "budget_pulse")
+    """Simulate both paths (under data, then their noise); return what the model reads."""
+    try:
+        paths = lane_paths(open(LANE_SP).read())
+    except OSError as ex:
+        raise RunError(f"the lane's netlist: {ex}")
+    cpu = ngspice(deck_text(os.path.join(BENCH, "budget_pulse.sp"), prefix, paths), out,
+                  "budget_pulse")
     if noise:
-        cpu += ngspice(deck_text(os.path.join(BENCH, "budget_noise.sp"), prefix), out, "budget_noise")
+        cpu += ngspice(deck_text(os.path.join(BENCH, "budget_noise.sp"), prefix, paths), out,
+                       "budget_noise")
     path = read_path(out, noise)
     path["cpu"] = cpu
     return path
@@ -124,16 +218,18 @@ def run_path(out, prefix, noise=True):
 def read_path(out, noise=True):
     """What the model reads from a path run's folder."""
     w = read_dat(os.path.join(out, "budget_pulse.dat"),
-                 ["time", "v(fara_p)", "v(fara_n)", "v(pada_p)", "v(pada_n)", "i(vsupo)", "v(vpo)"])
+                 ["time", "v(fara_p)", "v(fara_n)", "v(farb_p)", "v(farb_n)", "v(pada_p)", "v(pada_n)",
+                  "i(vsupo)", "v(vpo)"])
     t = w["time"]
     if t[-1] < N_BITS * UI - UI:
         raise RunError(f"the path run ended at {t[-1]*1e9:.2f} ns, before its last bit")
-    v = w["v(fara_p)"] - w["v(fara_n)"]
+    v_a = w["v(fara_p)"] - w["v(fara_n)"]
+    v_b = w["v(farb_p)"] - w["v(farb_n)"]
     i_tail = abs(float(w["i(vsupo)"][0])) / 2          # t = 0: the op, the input balanced
     v_drop = float(w["v(vpo)"][0] - 0.5 * (w["v(pada_p)"][0] + w["v(pada_n)"][0]))
     run = (t >= FIT[0] * UI) & (t <= N_BITS * UI)
     i_data = abs(float(np.trapezoid(w["i(vsupo)"][run], t[run]) / (t[run][-1] - t[run][0]))) / 2
-    path = {"t": t, "v": v, "i_tail": i_tail, "v_drop": v_drop, "i_tail_data": i_data}
+    path = {"t": t, "v_a": v_a, "v_b": v_b, "i_tail": i_tail, "v_drop": v_drop, "i_tail_data": i_data}
     if noise:
         n0 = read_dat(os.path.join(out, "budget_noise0.dat"), ["frequency", "onoise_spectrum"])
         n1 = read_dat(os.path.join(out, "budget_noise1.dat"), ["frequency", "onoise_spectrum"])
@@ -142,30 +238,41 @@ def read_path(out, noise=True):
     return path
 
 
-def model(path, temp_c, bits=None, skew=True):
-    """The model at one corner from the path run: returns every figure and table row."""
-    m = {}
-    t, v = path["t"], path["v"]
+def fit_path(t, v, name):
+    """One path's pulse from its run under data, and how well it predicts the bits left out."""
     b = stimulus()
-    q_a, sol = link.fit_pulse(t, v, b, fit=FIT)
+    q, sol = link.fit_pulse(t, v, b, fit=FIT)
     sw = 2 * float(np.abs(sol[:, :-1].sum(axis=1)).max())        # pp swing, long runs
     if not sw > 0.05:
-        raise RunError(f"path A does not switch (swing {sw*1e3:.1f} mV): no usable response")
-    m["swing_far_mv"] = sw * 1e3
-    # check: the bits left out of the fit, at every phase
+        raise RunError(f"path {name} does not switch (swing {sw*1e3:.1f} mV): no usable response")
     n = np.arange(*CHECK)
     pred = link.predict(sol, b, n)
     sim = np.array([np.interp(k * UI + np.arange(link.NS) * UI / link.NS, t, v) for k in n])
-    m["pulse_check_pct"] = float(np.max(np.abs(pred - sim)) / sw * 100)
-    # pulse, junction, line and laser
+    return q, sw, float(np.max(np.abs(pred - sim)) / sw * 100)
+
+
+def model(path, temp_c, bits=None, skew=True):
+    """The model at one corner from the path run: returns every figure and table row."""
+    m = {}
+    t = path["t"]
+    q_a, sw_a, chk_a = fit_path(t, path["v_a"], "A")
+    q_b, sw_b, chk_b = fit_path(t, path["v_b"], "B")
+    m["swing_far_a_mv"], m["swing_far_b_mv"] = sw_a * 1e3, sw_b * 1e3
+    m["pulse_check_pct"] = max(chk_a, chk_b)
+
+    # junction: even mode to the laser, odd mode back to the drivers
+    e, o = link.junction(q_a, q_b)
+    m["even_peak_mv"] = float(np.abs(e).max() * 1e3)
+    m["odd_mode_peak_mv"] = float(np.abs(o).max() * 1e3)
+    m["odd_4pct_8ps_mv"] = float(np.abs(link.junction(q_a, link.mismatched(q_a, 0.04, 8e-12))[1]).max() * 1e3)
+
+    # line and laser
     r = link.r_load(path["v_drop"], path["i_tail"])
     m["r_load_ohm"], m["tail_ma"] = r, path["i_tail"] * 1e3
     m["tail_data_ma"] = path.get("i_tail_data", path["i_tail"]) * 1e3
-    n = len(q_a)
-    f, h = link.transfer_grid(n, r, temp_c)
+    f, h = link.transfer_grid(len(e), r, temp_c)
     m["g_drv_pct"] = float(abs(link.gamma_drv(1e6, r)) * 100)
     m["g_drv_nyq_pct"] = float(abs(link.gamma_drv(1.6e9, r)) * 100)
-    e, o = link.junction(q_a)
     q_l = link.to_laser(e, h)
     pd_j = link.pd_eye(e)
     pd = link.pd_eye(q_l)
@@ -176,43 +283,58 @@ def model(path, temp_c, bits=None, skew=True):
     m["isi_laser_mv"] = m["settled_mv"] - m["isi_path_mv"] - pd["height"] * 1e3
     m["pd_height_mv"] = pd["height"] * 1e3
     m["pd_width_ui"] = pd["width_ui"]
+
     # optics (model/optics.py): the laser's modulation current (long runs) through eta(T) at the
     # corner's temperature, which the bench laser takes too
     m["i_mod_pp_ma"] = pd["settled"] / (link.RS + link.rd(temp_c)) * 1e3
     m["eta_w_a"] = optics.eta(temp_c)
     m["oma_mw"] = m["eta_w_a"] * m["i_mod_pp_ma"]
-    m["odd_mode_peak_mv"] = float(np.abs(link.junction(q_a, 0.04, 8e-12)[1]).max() * 1e3)
-    # the PRBS7 eye of the same pulse (the lane sampler's measure)
+
+    # the PRBS7 eye of the same pulse (the lane sampler's measure); a closed eye has no crossings
+    # to centre on, and reads as height 0 with every bit in error
     bits = link.prbs7(link.N_PRBS7) if bits is None else np.asarray(bits)
     h_ac = h.copy()
     h_ac[0] = 0.0                       # the coupling capacitors block DC: slice at the mean
     y = link.periodic_wave(link.to_laser(e, h_ac), bits)
-    pe = link.prbs_eye(y, bits)
-    m["prbs_height_mv"], m["prbs_width_ui"] = pe["height"] * 1e3, pe["width_ui"]
-    m["prbs_errors"] = pe["errors"]
-    m["dj_pp_ps"] = float((pe["dev_s"].max() - pe["dev_s"].min()) * 1e12)
-    m["slope_mv_ps"] = pe["slope"] * 1e3 * 1e-12
-    arrays = {"q_laser": q_l, "q_a": q_a, "y_prbs": y, "bits": bits, "dev_s": pe["dev_s"]}
-    # noise and jitter (budget only: agreement compares eyes, and leaves the .noise run out)
+    arrays = {"q_laser": q_l, "q_a": q_a, "q_b": q_b, "y_prbs": y, "bits": bits}
+    try:
+        pe = link.prbs_eye(y, bits)
+    except ValueError:
+        pe = None
+    m["eye_closed"] = int(pe is None or pd["height"] <= 0)
+    if pe is None:
+        m["prbs_height_mv"], m["prbs_width_ui"], m["prbs_errors"] = 0.0, 0.0, len(bits)
+    else:
+        m["prbs_height_mv"], m["prbs_width_ui"] = pe["height"] * 1e3, pe["width_ui"]
+        m["prbs_errors"] = pe["errors"]
+        m["dj_pp_ps"] = float((pe["dev_s"].max() - pe["dev_s"].min()) * 1e12)
+        m["slope_mv_ps"] = pe["slope"] * 1e3 * 1e-12
+        arrays["dev_s"] = pe["dev_s"]
+
+    # noise and jitter, and the eye at 1e-12 (budget only: agreement compares eyes, and leaves the
+    # .noise run out)
     if "f_noise" in path:
         sv0 = link.sigma_v(path["f_noise"], path["noise_zero"], r, temp_c)
         sv1 = link.sigma_v(path["f_noise"], path["noise_cross"], r, temp_c)
         m["sigma_v_mv"], m["sigma_v_cross_mv"] = sv0 * 1e3, sv1 * 1e3
-        sig_tv = sv1 / pe["slope"]
-        sig_t = float(np.hypot(link.SIGMA_CLK, sig_tv))
-        m["rj_noise_ps"], m["rj_ps"] = sig_tv * 1e12, sig_t * 1e12
         m["noise_mv"] = 2 * link.Q_1E12 * sv0 * 1e3
-        m["height_1e12_mv"] = m["pd_height_mv"] - m["noise_mv"]
-        x = np.linspace(0, UI, 1025)
-        ber = link.bathtub(pe["dev_s"], sig_t, x)
-        m["width_1e12_ui"] = link.width_at(ber, x)
-        m["rj_pp_ps"] = 2 * link.Q_1E12 * sig_t * 1e12
-        arrays.update(x_s=x, ber=ber)
+        if m["eye_closed"]:
+            m["height_1e12_mv"] = m["pd_height_mv"] - m["noise_mv"]
+            m["width_1e12_ui"] = 0.0
+        else:
+            sig_tv = sv1 / pe["slope"]
+            sig_t = float(np.hypot(link.SIGMA_CLK, sig_tv))
+            m["rj_noise_ps"], m["rj_ps"] = sig_tv * 1e12, sig_t * 1e12
+            height, width, x, ber = link.eye_at_ber(pd["height"], sv0, pe["dev_s"], sig_t)
+            m["height_1e12_mv"], m["width_1e12_ui"] = height * 1e3, width
+            m["rj_pp_ps"] = 2 * link.Q_1E12 * sig_t * 1e12
+            arrays.update(x_s=x, ber=ber)
+
     # skew tolerance (budget only)
-    if skew:
-        mean, p99, _ = link.skew_tolerance(e, h)
+    if skew and not m["eye_closed"]:
+        mean, p99, _ = link.skew_tolerance(q_a, q_b, h)
         m["skew_loss_mean_pct"], m["skew_eye_loss_pct"] = mean, p99
-        q8 = link.to_laser(link.junction(q_a, 0.0, 8e-12)[0], h)
+        q8 = link.to_laser(link.junction(q_a, link.shift(q_b, 8e-12))[0], h)
         m["pd_width_skew8_ui"] = link.pd_eye(q8)["width_ui"]
     return m, arrays
 
@@ -224,14 +346,14 @@ def tables(m, corner, code):
          ("ISI of the 25 ohm line and the laser (Cj, pads, reflections)", -m["isi_laser_mv"]),
          ("peak-distortion eye", m["pd_height_mv"]),
          (f"noise, 2 Q sigma_v (sigma_v {m['sigma_v_mv']:.2f} mV, Q {link.Q_1E12})", -m["noise_mv"]),
-         ("eye height at 1e-12", m["height_1e12_mv"]),
-         ("skew 8 ps rms between the paths, 99th percentile", -m["skew_eye_loss_pct"] / 100 * m["pd_height_mv"]),
-         ("eye height at 1e-12 with that skew", m["height_1e12_mv"] - m["skew_eye_loss_pct"] / 100 * m["pd_height_mv"]),
+         ("eye height at BER 1e-12, estimate", m["height_1e12_mv"]),
+         ("skew 8 ps rms added between the paths, 99th percentile", -m["skew_eye_loss_pct"] / 100 * m["pd_height_mv"]),
+         ("eye height at BER 1e-12 with that skew, estimate", m["height_1e12_mv"] - m["skew_eye_loss_pct"] / 100 * m["pd_height_mv"]),
          ("limit (specification, slow corner)", 450.0)]
     tt = [("unit interval", UI * 1e12),
           ("ISI jitter of the PRBS7 crossings at the laser, pp", -m["dj_pp_ps"]),
           (f"random jitter 2 Q sigma_t (clock {link.SIGMA_CLK*1e12:.1f} ps, noise {m['rj_noise_ps']:.2f} ps rms)", -m["rj_pp_ps"]),
-          ("eye width at 1e-12 (bathtub of DJ and RJ)", m["width_1e12_ui"] * UI * 1e12),
+          ("eye width at BER 1e-12, estimate (bathtub of DJ and RJ)", m["width_1e12_ui"] * UI * 1e12),
           ("peak-distortion eye width (worst pattern)", m["pd_width_ui"] * UI * 1e12),
           ("peak-distortion eye width with 8 ps skew", m["pd_width_skew8_ui"] * UI * 1e12),
           ("limit 0.65 UI (specification, slow corner)", 0.65 * UI * 1e12)]
@@ -242,9 +364,19 @@ def tables(m, corner, code):
     return "\n".join(out)
 
 
+def assumptions(m):
+    """What the eye at 1e-12 assumes, in one sentence for the bench's output."""
+    return (f"estimate, not a measured rate: noise from the .noise of both paths' even mode "
+            f"(sigma_v {m['sigma_v_mv']:.2f} mV at the eye centre, {m['sigma_v_cross_mv']:.2f} mV at a "
+            f"crossing, at the laser), clock jitter {link.SIGMA_CLK*1e12:.1f} ps rms, Gaussian tails at "
+            f"Q = {link.Q_1E12} for 1e-12, and the PRBS7 crossings as the deterministic jitter")
+
+
 FIGS = ["pd_height_mv", "pd_width_ui", "prbs_height_mv", "prbs_width_ui", "height_1e12_mv",
         "width_1e12_ui", "settled_mv", "ideal_mv", "sigma_v_mv", "sigma_v_cross_mv", "rj_ps",
-        "dj_pp_ps", "oma_mw", "skew_loss_mean_pct", "skew_eye_loss_pct", "pulse_check_pct", "r_load_ohm", "tail_ma", "tail_data_ma", "g_drv_pct", "odd_mode_peak_mv"]
+        "dj_pp_ps", "oma_mw", "skew_loss_mean_pct", "skew_eye_loss_pct", "pulse_check_pct",
+        "r_load_ohm", "tail_ma", "tail_data_ma", "g_drv_pct", "swing_far_a_mv", "swing_far_b_mv",
+        "even_peak_mv", "odd_mode_peak_mv", "eye_closed"]
 
 
 def lane_eye(out, prefix):
@@ -337,16 +469,19 @@ def main():
         json.dump({"corner": corner, "temp_c": temp, "mod_code": code, "figures": m,
                    "lane": lane}, fh, indent=1)
     print(f"{name} at {corner} ({temp:g} C), mod_code {code}; run folder {os.path.relpath(out, ROOT)}")
-    print(f"path A: tail {m['tail_ma']:.2f} mA at the op (input balanced), {m['tail_data_ma']:.2f} mA under "
-          f"data; load R {m['r_load_ohm']:.1f} ohm; swing at the "
-          f"far end {m['swing_far_mv']:.0f} mV pp (long runs, under data); the fitted pulse predicts "
-          f"the {CHECK[1] - CHECK[0]} bits left out of its fit within {m['pulse_check_pct']:.2f} % of "
+    print(f"paths as spice/lane.sp wires them: tails {m['tail_ma']:.2f} mA at the op (input balanced), "
+          f"{m['tail_data_ma']:.2f} mA under data; load R {m['r_load_ohm']:.1f} ohm")
+    print(f"swing at the far ends (long runs, under data): path A {m['swing_far_a_mv']:.0f} mV pp, "
+          f"path B {m['swing_far_b_mv']:.0f} mV pp; the fitted pulses predict the "
+          f"{CHECK[1] - CHECK[0]} bits left out of their fit within {m['pulse_check_pct']:.2f} % of "
           f"that swing")
-    print(f"drivers' back-termination reflects {m['g_drv_pct']:.1f} % at low frequency, "
-          f"{m['g_drv_nyq_pct']:.1f} % at 1.6 GHz (C_OUT); odd mode at 4 %, 8 ps: "
-          f"{m['odd_mode_peak_mv']:.1f} mV peak, returned to the drivers, none at the laser")
+    print(f"junction: even mode (p_A + p_B)/2 {m['even_peak_mv']:.1f} mV peak, to the laser; odd mode "
+          f"(p_A - p_B)/2 {m['odd_mode_peak_mv']:.1f} mV peak, returned to the drivers (a 4 %, 8 ps "
+          f"mismatch would give {m['odd_4pct_8ps_mv']:.1f} mV); the drivers' back-termination "
+          f"reflects {m['g_drv_pct']:.1f} % at low frequency, {m['g_drv_nyq_pct']:.1f} % at 1.6 GHz")
     print(f"peak-distortion eye at the laser: {m['pd_height_mv']:.0f} mV, {m['pd_width_ui']:.3f} UI; "
-          f"PRBS7 eye {m['prbs_height_mv']:.0f} mV, {m['prbs_width_ui']:.3f} UI")
+          f"PRBS7 eye {m['prbs_height_mv']:.0f} mV, {m['prbs_width_ui']:.3f} UI"
+          + (" (closed: the paths cancel at the junction)" if m["eye_closed"] else ""))
     print(f"laser: {m['i_mod_pp_ma']:.2f} mA pp (long runs); slope efficiency {m['eta_w_a']:.4f} W/A at "
           f"{temp:g} C (model/optics.py): optical modulation {m['oma_mw']:.2f} mW pp")
     if a.agreement:
@@ -355,10 +490,13 @@ def main():
               f"the same PRBS7 bits {lane['model_eye_height_mv']:.1f} mV, "
               f"{lane['eye_error_pct']:.2f} % apart")
     else:
-        print(tables(m, corner, code))
-        print(f"skew tolerance: {link.SKEW_DRAWS} draws of {link.SKEW_RMS*1e12:.0f} ps rms (seed "
-              f"{link.SKEW_SEED}): eye height loss mean {m['skew_loss_mean_pct']:.2f} %, 99th "
-              f"percentile {m['skew_eye_loss_pct']:.2f} %")
+        print(f"eye at BER 1e-12: height {m['height_1e12_mv']:.1f} mV, width {m['width_1e12_ui']:.3f} UI; "
+              + assumptions(m))
+        if not m["eye_closed"]:
+            print(tables(m, corner, code))
+            print(f"skew tolerance: {link.SKEW_DRAWS} draws of {link.SKEW_RMS*1e12:.0f} ps rms (seed "
+                  f"{link.SKEW_SEED}): eye height loss mean {m['skew_loss_mean_pct']:.2f} %, 99th "
+                  f"percentile {m['skew_eye_loss_pct']:.2f} %")
     print(f"({cpu:.0f} CPU-s, {time.time() - t_wall:.0f} s)")
     for k in FIGS:
         if k in m:

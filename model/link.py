@@ -1,18 +1,18 @@
 """The lane's link model: two paths, the junction, the 25 ohm line and the laser (the plan, section Model).
 
-Paths. p_A(t) is path A's response at the far end of its 50 ohm line, the line matched there
-(bench/budget_pulse.sp, transistors at the corner), with chain B on the same input and path B into
-its own 50 ohm, as both hang on the mux in the lane. The chain limits, so a single bit is no
-small-signal pulse; the path is run under data (4 bits balanced, as the lane's op holds the mux,
-then 56 bits of PRBS7) and its +-1 pulse is the least-squares solution of
+Paths. p_A(t) and p_B(t) are the two paths' responses at the far ends of their 50 ohm lines, each
+line matched there (bench/budget_pulse.sp, transistors at the corner). The bench takes both chains,
+ostage_pair, the pads and the bias as spice/lane.sp wires them, from an ideal source on the mux
+output, so a slip in the lane's wiring of one path reaches the model. The chain limits, so a single
+bit is no small-signal pulse; each path is run under data (4 bits balanced, as the lane's op holds
+the mux, then 56 bits of PRBS7) and its +-1 pulse is the least-squares solution of
 
-    p_A(t) = c + sum_k s_k q(t - k UI),   s_k = +-1 (0 while balanced),
+    p(t) = c + sum_k s_k q(t - k UI),   s_k = +-1 (0 while balanced),
 
 for 23 cursors at each of NS phases over the bits 6..47 (fit_pulse()); the bits 48..59, left out
 of the fit, check it (predict()). A limiting stage superposes its edges, which this form holds.
 The start matters: the tail DACs give about 6 % more current with the pairs balanced at the op than
 with them steered (a static-data op), and keep that state through the run; the lane starts balanced.
-Path B is not simulated apart: p_B(t) = (1 + a) p_A(t - tau), amplitude mismatch a, delay tau.
 
 Junction. Per side, two 50 ohm lines meet one 25 ohm line. The even mode e = (p_A + p_B)/2 sees
 50 ohm beyond each line and enters the 25 ohm line whole; the odd mode o = (p_A - p_B)/2 sees the
@@ -36,8 +36,8 @@ width where that inner contour stays above the slicing level. The PRBS7 eye of t
 the periodic sum over the pattern, sampled at the centre of its own crossings as the lane's
 sampler does (bench/sampler.py).
 
-Budget. Noise: .noise of path A at the far end (S_A, V^2/Hz); the two paths are uncorrelated, so
-S_e = S_A / 2 and sigma_v^2 = int S_e |H_even|^2 df. Random jitter: sigma_t^2 = SIGMA_CLK^2 +
+Budget. Noise: .noise of the even mode (v_A + v_B)/2 at the far ends (S_e, V^2/Hz, both paths with
+what they share), and sigma_v^2 = int S_e |H_even|^2 df. Random jitter: sigma_t^2 = SIGMA_CLK^2 +
 (sigma_v(crossing) / slope)^2. Deterministic jitter: the crossings of the PRBS7 waveform. At
 BER 1e-12 the tails take Q = 7.03 sigma a side; the bathtub is DJ (the crossings, each equally
 likely) convolved with the Gaussian RJ, at transition density 1/2.
@@ -135,10 +135,17 @@ def shift(q, tau):
     return np.fft.irfft(np.fft.rfft(q) * np.exp(-2j * np.pi * f * tau), n)
 
 
-def junction(q_a, a=0.0, tau=0.0):
-    """Even and odd modes of the two paths, p_B(t) = (1 + a) p_A(t - tau)."""
-    q_b = (1 + a) * shift(q_a, tau) if (a or tau) else q_a.copy()
+def junction(q_a, q_b):
+    """Even and odd modes of the two paths' pulses at the junction."""
+    q_a, q_b = np.asarray(q_a, dtype=float), np.asarray(q_b, dtype=float)
+    if q_a.shape != q_b.shape:
+        raise ValueError(f"the paths' pulses differ in length ({q_a.shape} and {q_b.shape})")
     return 0.5 * (q_a + q_b), 0.5 * (q_a - q_b)
+
+
+def mismatched(q, a=0.0, tau=0.0):
+    """(1 + a) q(t - tau): a path with amplitude mismatch a and delay tau."""
+    return (1 + a) * shift(q, tau) if (a or tau) else np.array(q, dtype=float)
 
 
 # --- line and laser ---
@@ -307,11 +314,10 @@ def prbs_eye(y, bits):
 
 
 # --- noise, jitter, bathtub ---
-def sigma_v(f_noise, s_out, r, temp_c):
-    """rms noise at the laser from path A's output noise density s_out (V/sqrt(Hz)) at f_noise."""
+def sigma_v(f_noise, s_even, r, temp_c):
+    """rms noise at the laser from the even mode's noise density s_even (V/sqrt(Hz)) at f_noise."""
     h = h_even(f_noise, r, temp_c)
-    s_e = 0.5 * np.asarray(s_out) ** 2
-    return float(np.sqrt(np.trapezoid(s_e * np.abs(h) ** 2, f_noise)))
+    return float(np.sqrt(np.trapezoid(np.asarray(s_even) ** 2 * np.abs(h) ** 2, f_noise)))
 
 
 def q_tail(x):
@@ -333,16 +339,32 @@ def width_at(ber, x, level=1e-12):
     return float(ok.max() - ok.min()) / UI if len(ok) else 0.0
 
 
-def skew_tolerance(q_a, h, seed=SKEW_SEED, draws=SKEW_DRAWS, rms=SKEW_RMS):
+def eye_at_ber(pd_height, sigma_v_centre, dev_s, sigma_t, q=Q_1E12):
+    """The eye at BER 1e-12, an estimate: height = peak-distortion height - 2 Q sigma_v (both rails),
+    width from the bathtub of the crossings dev_s and Gaussian RJ sigma_t. An eye that noise closes
+    has no phase below 1e-12, so its width is 0. Returns (height, width_ui, x_s, ber)."""
+    if not (np.isfinite(pd_height) and sigma_v_centre >= 0 and sigma_t > 0):
+        raise ValueError(f"no eye at 1e-12 from height {pd_height}, sigma_v {sigma_v_centre}, "
+                         f"sigma_t {sigma_t}")
+    height = pd_height - 2 * q * sigma_v_centre
+    x = np.linspace(0, UI, 1025)
+    if height <= 0:
+        return height, 0.0, x, np.full(len(x), 0.5)
+    ber = bathtub(dev_s, sigma_t, x)
+    return height, width_at(ber, x), x, ber
+
+
+def skew_tolerance(q_a, q_b, h, seed=SKEW_SEED, draws=SKEW_DRAWS, rms=SKEW_RMS):
     """Eye-height loss (%) of the peak-distortion eye at the laser for `draws` fixed-seed Gaussian
-    skews of `rms` between the paths: (mean, 99th percentile, the draws' losses)."""
-    h0 = pd_eye(to_laser(q_a, h))["height"]
+    skews of `rms` added between the paths: (mean, 99th percentile, the draws' losses)."""
+    h0 = pd_eye(to_laser(junction(q_a, q_b)[0], h))["height"]
     taus = np.random.default_rng(seed).normal(0.0, rms, draws)
     n = len(q_a)
     f = np.fft.rfftfreq(n, UI / NS)
     qa_f = np.fft.rfft(q_a) * h
+    qb_f = np.fft.rfft(q_b) * h
     loss = np.empty(draws)
     for i, tau in enumerate(taus):
-        q = np.fft.irfft(0.5 * qa_f * (1 + np.exp(-2j * np.pi * f * tau)), n)
+        q = np.fft.irfft(0.5 * (qa_f + qb_f * np.exp(-2j * np.pi * f * tau)), n)
         loss[i] = (1 - pd_eye(q)["height"] / h0) * 100
     return float(loss.mean()), float(np.percentile(loss, 99)), loss

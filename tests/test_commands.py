@@ -8,7 +8,7 @@ work is run from the project root as a user types it:
   extracted layout, which it makes first if it is not up to date) and prints the bit errors over the
   checked bits, the eye, and where each figure comes from;
 - `make budget` prints the peak-distortion eye and the voltage and timing budget from the pulse
-  responses it simulates at the corner (tt by default: about 40 CPU-s);
+  responses of both paths it simulates at the corner (tt by default: about 60 CPU-s);
 - `make layout` draws ostage_pair, states its trunks (design review R16) and prints DRC 0, LVS match
   and the extraction, each with its report (about 2.5 minutes);
 - `make tracking TSTART=-40 TEND=85` runs vcsel_ctrl in Icarus with the model in the loop (about 30
@@ -53,8 +53,10 @@ def test_make_budget_as_written():
     assert "budget at tt" in out, out
     assert re.search(r"^peak-distortion eye at the laser: \d+ mV, [\d.]+ UI", out, re.M), out
     assert "voltage budget at the laser" in out and "timing budget" in out, out
-    assert re.search(r"^\s+eye height at 1e-12\s+\d", out, re.M), out
-    assert re.search(r"^\s+eye width at 1e-12 \(bathtub", out, re.M), out
+    assert re.search(r"^\s+eye height at BER 1e-12, estimate\s+\d", out, re.M), out
+    assert re.search(r"^\s+eye width at BER 1e-12, estimate \(bathtub", out, re.M), out
+    assert re.search(r"^eye at BER 1e-12: height [\d.]+ mV, width [\d.]+ UI; estimate, not a "
+                     r"measured rate: .*clock jitter 1\.0 ps rms, Gaussian tails at Q = 7\.03", out, re.M), out
 
 
 def test_make_tracking_as_written():

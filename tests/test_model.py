@@ -22,21 +22,41 @@ def triangle(half_width_ui, n_ui=32, at_ui=4):
 
 def test_matched_junction_has_no_odd_mode():
     q = triangle(1.3)
-    e, o = link.junction(q, a=0.0, tau=0.0)
+    e, o = link.junction(q, q)
     assert np.array_equal(e, q)
     assert np.max(np.abs(o)) == 0.0
-    e2, o2 = link.junction(q, a=0.04, tau=8e-12)
+    e2, o2 = link.junction(q, link.mismatched(q, 0.04, 8e-12))
     assert np.max(np.abs(o2)) > 0.02            # mismatch makes an odd mode
     assert np.allclose(e2 + o2, q)              # p_A = e + o
 
 
+def test_junction_modes_of_two_unequal_pulses():
+    # p_A = 1.0 q, p_B = 0.6 q: even 0.8 q, odd 0.2 q; swapped, the odd mode changes sign
+    q = triangle(1.3)
+    e, o = link.junction(q, 0.6 * q)
+    assert np.allclose(e, 0.8 * q) and np.allclose(o, 0.2 * q)
+    e2, o2 = link.junction(0.6 * q, q)
+    assert np.allclose(e2, 0.8 * q) and np.allclose(o2, -0.2 * q)
+
+
+def test_crossed_path_cancels_the_even_mode():
+    q = triangle(1.3)
+    e, o = link.junction(q, -q)
+    assert np.max(np.abs(e)) == 0.0
+    assert np.allclose(o, q)
+
+
+def test_junction_refuses_pulses_of_unequal_length():
+    q = triangle(1.3)
+    with pytest.raises(ValueError):
+        link.junction(q, q[:-NS])
+
+
 def test_mismatch_enters_as_scaled_delayed_copy():
     q = triangle(1.3)
-    e, o = link.junction(q, a=0.1, tau=0.0)
-    assert np.allclose(e - o, 1.1 * q)          # p_B = (1 + a) p_A
+    assert np.allclose(link.mismatched(q, a=0.1), 1.1 * q)
     d = UI / NS * 3
-    e, o = link.junction(q, a=0.0, tau=d)
-    assert np.allclose(e - o, np.roll(q, 3), atol=2e-3)
+    assert np.allclose(link.mismatched(q, tau=d), np.roll(q, 3), atol=2e-3)
 
 
 def test_peak_distortion_eye_of_known_cursors():
@@ -87,11 +107,38 @@ def test_bathtub_is_monotonic_and_closes_with_jitter():
 def test_skew_tolerance_is_zero_without_skew_and_seeded():
     q = triangle(1.2, n_ui=link.N_PRBS7)
     h = np.ones(len(q) // 2 + 1)
-    m0, p0, _ = link.skew_tolerance(q, h, rms=0.0, draws=10)
+    m0, p0, _ = link.skew_tolerance(q, q, h, rms=0.0, draws=10)
     assert p0 == pytest.approx(0.0, abs=1e-9)
-    a = link.skew_tolerance(q, h, draws=50)
-    b = link.skew_tolerance(q, h, draws=50)
+    a = link.skew_tolerance(q, q, h, draws=50)
+    b = link.skew_tolerance(q, q, h, draws=50)
     assert a[1] == b[1] and a[1] > 0
+
+
+def test_eye_at_ber_of_known_noise_and_jitter():
+    # 800 mV peak distortion, sigma_v 1 mV: 800 - 2 x 7.03 x 1 = 785.94 mV; one crossing and
+    # sigma_t 1 ps: width UI - 2 x 7.03 ps within a grid step
+    h, w, x, ber = link.eye_at_ber(0.8, 1e-3, np.array([0.0]), 1e-12)
+    assert h == pytest.approx(0.78594, abs=1e-9)
+    assert w * UI == pytest.approx(UI - 2 * 7.03e-12, abs=UI / 512)
+    assert np.min(ber) < 1e-12
+    # twice the noise takes twice as much
+    h2, _, _, _ = link.eye_at_ber(0.8, 2e-3, np.array([0.0]), 1e-12)
+    assert 0.8 - h2 == pytest.approx(2 * (0.8 - h), rel=1e-9)
+
+
+def test_eye_at_ber_closed_by_noise_has_no_width():
+    h, w, _, _ = link.eye_at_ber(0.01, 1e-3, np.array([0.0]), 1e-12)
+    assert h == pytest.approx(0.01 - 0.01406, abs=1e-9) and h < 0
+    assert w == 0.0
+    h, w, _, _ = link.eye_at_ber(-0.002, 0.0, np.array([0.0]), 1e-12)
+    assert h < 0 and w == 0.0
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 1e-3, 1e-12), (0.8, -1e-3, 1e-12),
+                                  (0.8, 1e-3, 0.0)])
+def test_eye_at_ber_refuses_garbled_input(args):
+    with pytest.raises(ValueError):
+        link.eye_at_ber(args[0], args[1], np.array([0.0]), args[2])
 
 
 def test_laser_transfer_at_low_frequency_is_the_divider():
@@ -167,8 +214,7 @@ def test_model_predicts_the_behavioural_lane(tmp_path):
     budget.ngspice(budget.deck_text(str(case / "ideal_path.sp"),
                                     corner.header("tt", params={"mod_code": 160})), out, "p")
     path = budget.read_path(out, noise=False)
-    assert path["i_tail"] == pytest.approx(8e-3, rel=1e-3)      # one path's supply: half its tail
-    path["i_tail"] = 16e-3
+    assert path["i_tail"] == pytest.approx(16e-3, rel=1e-3)     # both paths' supply: two tails, halved
     rc, log = spicerun.run(os.path.join(ROOT, "bench", "lane_ideal.sp"), "tt", str(tmp_path / "lane"),
                            params={"mod_code": 160})
     assert rc == 0, open(log).read()[-2000:]
@@ -176,3 +222,106 @@ def test_model_predicts_the_behavioural_lane(tmp_path):
     m, _ = budget.model(path, 27.0, bits=budget.same_bits(e["bits"]), skew=False)
     assert m["r_load_ohm"] == pytest.approx(50.0, rel=1e-3)
     assert m["prbs_height_mv"] == pytest.approx(f["eye_height_mv"], rel=0.01)
+
+
+# the paths as spice/lane.sp wires them
+def budget_module():
+    sys.path.insert(0, os.path.join(ROOT, "bench"))
+    import budget
+    return budget
+
+
+def lane_text():
+    return open(os.path.join(ROOT, "spice", "lane.sp")).read()
+
+
+def test_lane_paths_keep_the_lanes_wiring():
+    budget = budget_module()
+    text = budget.lane_paths(lane_text())
+    lines = text.splitlines()
+    assert not any(ln.split()[-1] in ("ser16to4", "cml_mux4") for ln in lines if ln[:1] in "xX")
+    assert "xa1 mux_p mux_n a1_p a1_n ib_a1 avdd vss cml_buf m=1" in lines
+    assert "xb1 mux_p mux_n b1_p b1_n ib_b1 avdd vss cml_buf m=1" in lines
+    assert "xpadBn padB_n oB_n avdd_out vss pad_esd" in lines
+    inst = " ".join(ln.lstrip("+") for ln in lines[lines.index(".ends lane_paths") + 1:]).split()
+    assert inst[:4] == ["xpaths", "in_p", "in_n", "ib_mux"]
+    assert inst[-4:] == ["vpwr", "0", "vpo", "lane_paths"]
+
+
+def test_crossed_fault_reaches_the_path_deck(tmp_path):
+    budget = budget_module()
+    patch = os.path.join(ROOT, "tests", "faults", "chain_b_crossed.patch")
+    assert open(patch).readline().startswith("DELIBERATE TEST BUG")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "lane.sp").write_text(lane_text())
+    p = subprocess.run(["patch", "-p1", "-i", patch], cwd=tmp_path, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    lines = budget.lane_paths((tmp_path / "spice" / "lane.sp").read_text()).splitlines()
+    assert "xb1 mux_n mux_p b1_p b1_n ib_b1 avdd vss cml_buf m=1" in lines
+    assert "xa1 mux_p mux_n a1_p a1_n ib_a1 avdd vss cml_buf m=1" in lines
+
+
+@pytest.mark.parametrize("edit", [
+    ("xmux ", "* xmux "),                     # the mux gone
+    (".ends lane", "* .ends lane"),            # no end
+    ("padB_p", "padC_p"),                      # a path's pad renamed
+    ("avdd vss ostage_pair", "vss vss ostage_pair"),
+])
+def test_lane_paths_refuse_a_garbled_lane(edit):
+    budget = budget_module()
+    text = lane_text()
+    assert edit[0] in text
+    with pytest.raises(budget.RunError):
+        budget.lane_paths(text.replace(edit[0], edit[1]))
+
+
+def test_read_path_refuses_a_run_without_path_b(tmp_path):
+    budget = budget_module()
+    t = np.arange(0, 19e-9, 20e-12)
+    cols = ["time", "v(farA_p)", "v(farA_n)", "v(padA_p)", "v(padA_n)", "i(vsupo)", "v(vpo)"]
+    rows = np.column_stack([t] + [np.zeros(len(t))] * (len(cols) - 1))
+    with open(tmp_path / "budget_pulse.dat", "w") as fh:
+        fh.write(" ".join(cols) + "\n")
+        np.savetxt(fh, rows)
+    with pytest.raises(budget.RunError):
+        budget.read_path(str(tmp_path), noise=False)
+
+
+def synthetic_path(gain_b):
+    """A linear path run with a known pulse for path A, path B scaled by gain_b, flat noise."""
+    budget = budget_module()
+    sym = budget.stimulus()
+    t = np.arange((len(sym) + 4) * NS) * UI / NS
+    q = 0.4 * triangle(0.8, n_ui=link.N_PRBS7, at_ui=2)
+    v = np.zeros(len(t))
+    for k, sk in enumerate(sym):
+        v += sk * np.interp(t - k * UI, np.arange(len(q)) * UI / NS, q, left=0, right=0)
+    f = np.logspace(6, 10, 41)
+    return {"t": t, "v_a": v, "v_b": gain_b * v, "i_tail": 16e-3, "v_drop": 0.4,
+            "i_tail_data": 16e-3, "f_noise": f, "noise_zero": np.full(len(f), 2e-9),
+            "noise_cross": np.full(len(f), 4e-9)}
+
+
+def test_model_takes_path_b_own_pulse():
+    budget = budget_module()
+    m1, _ = budget.model(synthetic_path(1.0), 27.0, skew=False)
+    m6, _ = budget.model(synthetic_path(0.6), 27.0, skew=False)
+    assert m1["eye_closed"] == 0 and m1["odd_mode_peak_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert m6["pd_height_mv"] == pytest.approx(0.8 * m1["pd_height_mv"], rel=1e-6)
+    assert m6["odd_mode_peak_mv"] == pytest.approx(0.2 * m1["even_peak_mv"], rel=1e-6)
+    swapped = synthetic_path(1.0)
+    swapped["v_a"], swapped["v_b"] = 0.6 * swapped["v_a"], swapped["v_a"]
+    m6s, _ = budget.model(swapped, 27.0, skew=False)
+    assert m6s["pd_height_mv"] == pytest.approx(m6["pd_height_mv"], rel=1e-9)
+    assert m6s["odd_mode_peak_mv"] == pytest.approx(m6["odd_mode_peak_mv"], rel=1e-9)
+    assert m1["height_1e12_mv"] == pytest.approx(m1["pd_height_mv"] - 2 * 7.03 * m1["sigma_v_mv"])
+    assert 0.65 < m1["width_1e12_ui"] < 1.0
+
+
+def test_model_of_crossed_paths_reports_a_closed_eye():
+    budget = budget_module()
+    m, _ = budget.model(synthetic_path(-1.0), 27.0, skew=True)
+    assert m["eye_closed"] == 1
+    assert m["swing_far_b_mv"] == pytest.approx(m["swing_far_a_mv"])
+    assert m["height_1e12_mv"] < 0 and m["width_1e12_ui"] == 0.0
+    assert "skew_eye_loss_pct" not in m

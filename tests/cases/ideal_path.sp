@@ -1,9 +1,9 @@
-ideal path for the model's test: the behavioural driver of bench/lane_ideal.sp into one matched line
-* tests/test_model.py: the model fits its pulse here and predicts the behavioural lane's eye.
-* One path of bench/lane_ideal.sp (50 ohm loads, 0.55 pF a side, ideal current steering of
-* mod_code x 100 uA, 30 ps RC on the bit line) into its 50 ohm line, matched at the far end as
-* bench/budget_path.inc does; the bit line v(bit) (+-1, 0 balanced) comes from ideal_bits.inc, which
-* the test writes from the budget deck's symbols.
+ideal paths for the model's test: the behavioural driver of bench/lane_ideal.sp into two matched lines
+* tests/test_model.py: the model fits both pulses here and predicts the behavioural lane's eye.
+* Both paths of bench/lane_ideal.sp (50 ohm loads, 0.55 pF a side, ideal current steering of
+* mod_code x 100 uA, 30 ps RC on the bit line), each into its own 50 ohm line matched at the far end
+* as bench/budget_path.inc does; the bit line v(bit) (+-1, 0 balanced) comes from ideal_bits.inc,
+* which the test writes from the budget deck's symbols.
 .include ../../channel/channel.sp
 .include ideal_bits.inc
 .param itail={mod_code*100u}
@@ -21,10 +21,22 @@ xchAn padA_n farA_n 0 line50
 RfarAp farA_p cmA 50
 RfarAn farA_n cmA 50
 CcmA cmA 0 20p
+
+RBp vpo padB_p 50
+RBn vpo padB_n 50
+CBp padB_p 0 0.55p
+CBn padB_n 0 0.55p
+BBp padB_p 0 I = {itail}*(1 - v(bitf))/2
+BBn padB_n 0 I = {itail}*(1 + v(bitf))/2
+xchBp padB_p farB_p 0 line50
+xchBn padB_n farB_n 0 line50
+RfarBp farB_p cmB 50
+RfarBn farB_n cmB 50
+CcmB cmB 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5p 18.75n
-wrdata budget_pulse.dat v(farA_p) v(farA_n) v(padA_p) v(padA_n) i(vsupo) v(vpo)
+wrdata budget_pulse.dat v(farA_p) v(farA_n) v(farB_p) v(farB_n) v(padA_p) v(padA_n) i(vsupo) v(vpo)
 .endc
 .end
