@@ -264,7 +264,8 @@ def model(path, temp_c, bits=None, skew=True):
     e, o = link.junction(q_a, q_b)
     m["even_peak_mv"] = float(np.abs(e).max() * 1e3)
     m["odd_mode_peak_mv"] = float(np.abs(o).max() * 1e3)
-    m["odd_4pct_8ps_mv"] = float(np.abs(link.junction(q_a, link.mismatched(q_a, 0.04, 8e-12))[1]).max() * 1e3)
+    o_ref = link.junction(q_a, link.mismatched(q_a, 0.04, 8e-12))[1]
+    m["odd_4pct_8ps_mv"] = float(np.abs(o_ref).max() * 1e3)
 
     # line and laser
     r = link.r_load(path["v_drop"], path["i_tail"])
