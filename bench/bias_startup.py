@@ -15,8 +15,10 @@ Every figure comes from the run this call makes; a failed run exits 1.
     python3 bench/bias_startup.py --post [DIR]
 
 is the post step of signoff's bench `bias` (the deck run by signoff in DIR, default
-$SIGNOFF_DIR): it prints t_ok_ns, t_settle_ns, off_max_ua and ok_without_iref (1 if bias_ok
-ever rose above vdd/2 in a run with iref missing, else 0) as 'name = number' lines.
+$SIGNOFF_DIR): with iref it prints t_ok_ns, t_settle_ns, off_max_ua, ib_min_ua and ib_max_ua
+(over the nine ib_* outputs), iref_dac_ua and own_ua; with iref missing, ok_without_iref (1 if
+bias_ok ever rose above vdd/2, else 0), ok_level_without_iref (bias_ok's highest level over vdd)
+and off_max_ua; each as a 'name = number' line.
 """
 import argparse
 import os
@@ -72,13 +74,17 @@ def post(run_dir):
     iref = float(os.environ["SIGNOFF_IREF_UA"])
     f = figures(wave, vdd)
     if iref > 0:
-        for k in ("t_ok_ns", "t_settle_ns", "off_max_ua"):
+        ib = [f[p + "_ua"] for p in PINS if p != "iref_dac"]
+        f["ib_min_ua"], f["ib_max_ua"] = min(ib), max(ib)
+        for k in ("t_ok_ns", "t_settle_ns", "off_max_ua", "ib_min_ua", "ib_max_ua", "iref_dac_ua",
+                  "own_ua"):
             if not np.isfinite(f[k]):
                 print(f"error: {k} could not be measured (bias_ok never rose)", file=sys.stderr)
                 sys.exit(1)
             print(f"{k} = {f[k]:.4g}")
     else:
         print(f"ok_without_iref = {int(f['ok_low_max_v'] > vdd / 2)}")
+        print(f"ok_level_without_iref = {f['ok_low_max_v'] / vdd:.4g}")
         print(f"off_max_ua = {f['off_max_ua']:.4g}")
 
 

@@ -1,17 +1,18 @@
-"""Bias block: enable, currents, start-up and bias_ok (pytest, about 40 s on two cores).
+"""Bias block: iref below the window, and the bias bench's post step on known waveforms.
 
-Runs bench/bias_startup.py at tt, ss, ss_rlow and ff with iref = 100 uA, with iref missing (0 A)
-and with iref = 40 uA, two runs at once. Checks: while bias_en is low every output is below 1 uA;
-ib_* at tt within 10 % of 50 uA; iref_dac within 2 % of 100 uA at every corner; bias_ok high
-within 1 us of bias_en at every corner; bias_ok low throughout with iref missing, and with
-iref = 40 uA (below the window: the replica's ~50 uA is above it), though the replica current
-passes through the window while it ramps up; own consumption <= 1 mA. A run that fails or prints
-no figure fails the test.
+The bias bench of signoff (bench/bias_startup.sp at every corner with iref = 100 uA and with iref
+missing) holds the start-up, the currents and bias_ok through its rows; those runs are not repeated
+here. This file runs the case that signoff does not: iref = 40 uA at tt, ss, ss_rlow and ff (below
+the window: the replica's ~50 uA is above it), where every output stays off while bias_en is low and
+bias_ok stays low throughout. The post step's figures are checked on made waveforms with known
+answers, in both orders, and a missing or garbled waveform fails.
 """
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -22,62 +23,93 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench", "bias_startup.py")
 CORNERS = ["tt", "ss", "ss_rlow", "ff"]
 VDD = {"tt": 1.80, "ss": 1.71, "ss_rlow": 1.71, "ff": 1.89}
-IB = ["ib_mux", "ib_a1", "ib_a2", "ib_a3", "ib_a4", "ib_b1", "ib_b2", "ib_b3", "ib_b4"]
-CASES = [(c, i) for c in CORNERS for i in (100, 0, 40)]
 
 
-def _run(case):
-    corner, iref = case
-    out = os.path.join(ROOT, "build", "chain", f"test_startup_{corner}_{iref}")
-    return benchfigs.run(BENCH, "--corner", corner, "--out", out, "--iref-ua", str(iref))
+# ---------------------------------------------------------------- iref below the window
+def _run(corner):
+    out = os.path.join(ROOT, "build", "chain", f"test_startup_{corner}_40")
+    return benchfigs.run(BENCH, "--corner", corner, "--out", out, "--iref-ua", "40")
 
 
 @pytest.fixture(scope="module")
 def runs():
     with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(CASES, ex.map(_run, CASES)))
+        return dict(zip(CORNERS, ex.map(_run, CORNERS)))
 
 
-def _ok(runs, case):
-    rc, f, err = runs[case]
-    assert rc == 0, f"bias_startup failed at {case}: {err[-2000:]}"
+def _ok(runs, corner):
+    rc, f, err = runs[corner]
+    assert rc == 0, f"bias_startup failed at {corner}, iref 40 uA: {err[-2000:]}"
     return f
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_disabled_outputs_zero(runs, case):
-    f = _ok(runs, case)
-    assert f["off_max_ua"] < 1.0
-
-
-@pytest.mark.parametrize("pin", IB)
-def test_ib_at_tt(runs, pin):
-    f = _ok(runs, ("tt", 100))
-    assert abs(f[pin + "_ua"] - 50.0) <= 5.0, (pin, f[pin + "_ua"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_disabled_outputs_zero(runs, corner):
+    assert _ok(runs, corner)["off_max_ua"] < 1.0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_iref_dac(runs, corner):
-    f = _ok(runs, (corner, 100))
-    assert abs(f["iref_dac_ua"] - 100.0) <= 2.0, (corner, f["iref_dac_ua"])
+def test_bias_ok_low_below_window(runs, corner):
+    f = _ok(runs, corner)
+    assert f["ok_low_max_v"] < 0.1 * VDD[corner], (corner, f["ok_low_max_v"])
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_bias_ok_rises(runs, corner):
-    f = _ok(runs, (corner, 100))
-    assert f["t_ok_ns"] == f["t_ok_ns"], f"{corner}: bias_ok never rose"
-    assert f["t_ok_ns"] <= 1000.0, (corner, f["t_ok_ns"])
-    assert f["t_settle_ns"] <= 1000.0, (corner, f["t_settle_ns"])
+# ---------------------------------------------------------------- post step, known waveforms
+IB_FINAL = [48.0, 49.0, 50.0, 51.0, 52.0, 47.0, 53.0, 50.5, 49.5]   # uA, ib_mux .. ib_b4
+OWN_UA = 500.0
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("iref", [0, 40])
-def test_bias_ok_low_out_of_window(runs, corner, iref):
-    f = _ok(runs, (corner, iref))
-    assert f["ok_low_max_v"] < 0.1 * VDD[corner], (corner, iref, f["ok_low_max_v"])
+def _waves(path, ib_final, ok_rises=True, vdd=1.8):
+    """wrdata columns as the deck writes them: bias_en, bias_ok, ten output currents, i(vdd)."""
+    t = np.linspace(0, 1.4e-6, 1401)
+    on = t > 200.5e-9
+    ramp = np.clip((t - 200.5e-9) / 100e-9, 0, 1)
+    en = np.where(on, vdd, 0.0)
+    ok = np.where(t > 300.5e-9, vdd, 0.0) if ok_rises else np.full_like(t, 0.02)
+    finals = np.array(ib_final + [100.0]) * 1e-6
+    cur = ramp[:, None] * finals[None, :]
+    ivdd = -(cur.sum(axis=1) + OWN_UA * 1e-6 * ramp)
+    cols = [en, ok, *cur.T, ivdd, *(np.zeros_like(t) for _ in range(4))]
+    data = np.column_stack([c for v in cols for c in (t, v)])
+    np.savetxt(path, data)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_own_consumption(runs, corner):
-    f = _ok(runs, (corner, 100))
-    assert f["own_ua"] <= 1000.0, (corner, f["own_ua"])
+def _post(folder, iref, vdd=1.8):
+    env = dict(os.environ, SIGNOFF_VDD=str(vdd), SIGNOFF_IREF_UA=str(iref))
+    p = subprocess.run([sys.executable, BENCH, "--post", str(folder)], env=env,
+                       capture_output=True, text=True)
+    figs = {}
+    for line in p.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figs[name] = float(value)
+    return p.returncode, figs, p.stderr
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_post_currents_known(tmp_path, order):
+    ib = IB_FINAL[::order]
+    _waves(tmp_path / "startup.txt", ib)
+    rc, f, err = _post(tmp_path, 100)
+    assert rc == 0, err
+    assert f["ib_min_ua"] == pytest.approx(47.0, abs=0.01)
+    assert f["ib_max_ua"] == pytest.approx(53.0, abs=0.01)
+    assert f["iref_dac_ua"] == pytest.approx(100.0, abs=0.01)
+    assert f["own_ua"] == pytest.approx(OWN_UA, abs=0.5)
+    assert f["t_ok_ns"] == pytest.approx(100.0, abs=1.5)
+    assert f["off_max_ua"] < 1e-9
+
+
+def test_post_without_iref_level(tmp_path):
+    _waves(tmp_path / "startup.txt", IB_FINAL, ok_rises=False)
+    rc, f, err = _post(tmp_path, 0)
+    assert rc == 0, err
+    assert f["ok_without_iref"] == 0
+    assert f["ok_level_without_iref"] == pytest.approx(0.02 / 1.8, rel=1e-3)
+
+
+def test_post_missing_or_garbled_fails(tmp_path):
+    rc, _, err = _post(tmp_path, 100)
+    assert rc != 0 and "did not finish" in err
+    (tmp_path / "startup.txt").write_text("time value\nnot numbers\n")
+    rc, _, _ = _post(tmp_path, 100)
+    assert rc != 0
