@@ -11,7 +11,10 @@
    OUT/CELL.schematic.spice; netgen compares the two under the kit's setup, which merges the
    drawn fingers of a device as parallel devices (w added) and ignores nf. netgen's report is
    OUT/lvs.txt. Prints "LVS: match" only for "Circuits match uniquely" with no property errors
-   and matched pins.
+   and matched pins. Each of Magic's extraction warnings is placed on its device (cell, model,
+   corner in the cell) and must be one of ACCOUNTED, with every node on the one the warning
+   names; any other warning, or a warning file or log that cannot be read, fails the step.
+   OUT/extract_warnings.txt lists the accounted ones with their reasons.
 3. Extraction. From the same extraction (area, fringe and coupling capacitance, no resistance),
    ext2spice writes the netlist for ngspice, every capacitor kept (cthresh 0), one line a finger;
    this script merges the fingers of a MOSFET (same model, w, l and nets) into one line in the
@@ -314,8 +317,9 @@ def step_lvs(a, k, work):
     report = os.path.join(a.out, "lvs.txt")
     layout = os.path.join(a.out, f"{a.cell}.lvs.spice")
     feedback = os.path.join(work, "extract_warnings.txt")
+    warn_report = os.path.join(a.out, "extract_warnings.txt")
     schem, ports = join_schematic(a)
-    for f in (report, layout):
+    for f in (report, layout, warn_report):
         if os.path.exists(f):
             os.remove(f)
     # one extraction serves LVS and the C netlist: capacitance and coupling, no resistance
@@ -327,6 +331,7 @@ def step_lvs(a, k, work):
     extract no length
     extract do unique
     extract all
+    puts "CHECK_SCALE [cif scale out]"
     puts "CHECK_FEEDBACK [feedback count]"
     if {{[feedback count] > 0}} {{ feedback save {tcl_str(feedback)} }}
     ext2spice lvs
@@ -336,18 +341,22 @@ def step_lvs(a, k, work):
     """
     out = magic(script, work, os.path.join(work, "extract.log"), k["magicrc"], a.timeout)
     m_fb = re.search(r"^CHECK_FEEDBACK (\d+)$", out, re.M)
-    if not m_fb:
+    m_scale = re.search(r"^CHECK_SCALE (\S+)$", out, re.M)
+    if not (m_fb and m_scale):
         raise StepError("could not read Magic's extraction warnings "
                         f"(log: {rel(work)}/extract.log)")
-    warnings = []
-    if int(m_fb.group(1)):
-        if not os.path.isfile(feedback):
-            raise StepError(f"Magic wrote no file of its {m_fb.group(1)} extraction warnings")
-        text = open(feedback, errors="replace").read()
-        for m in re.finditer(r'^feedback add "((?:[^"\\]|\\.)*)"', text, re.M):
-            warnings.append(" ".join(m.group(1).replace('\\"', '"').split()))
-        if len(warnings) != int(m_fb.group(1)):
-            raise StepError(f"could not read Magic's extraction warnings ({rel(feedback)})")
+    exts = {}
+    for f in sorted(os.listdir(work)):
+        if f.endswith(".ext"):
+            exts[f[:-4]] = open(os.path.join(work, f), errors="replace").read()
+    rows = account_warnings(out, open(feedback, errors="replace").read()
+                            if os.path.isfile(feedback) else None, exts, a.cell,
+                            float(m_scale.group(1)), int(m_fb.group(1)))
+    with open(warn_report, "w") as fh:
+        fh.write(f"# extraction warnings of {a.cell}, each placed on its device: cell, model, "
+                 "lower-left corner in the cell (um), reason\n")
+        for cell, model, x, y, reason, msg in sorted(rows):
+            fh.write(f"{cell}\t{model}\t{x:.3f} {y:.3f}\t{reason}\t{msg}\n")
     if not os.path.isfile(layout) or os.path.getsize(layout) == 0:
         raise StepError(f"Magic wrote no LVS netlist {rel(layout)}")
     lay_ports = subckts(logical_lines(open(layout).read())).get(a.cell.lower())
@@ -367,9 +376,8 @@ def step_lvs(a, k, work):
     ok = (final.startswith("Circuits match uniquely")
           and "Property errors were found" not in text
           and "failed pin matching" not in text)
-    kinds = sorted({re.sub(r"\s*[:;].*", "", w) for w in warnings})
-    note = (f"; {len(warnings)} extraction warnings: {'; '.join(kinds[:3])} ({rel(feedback)})"
-            if warnings else "")
+    note = (f"; {len(rows)} extraction warnings, each a device accounted for ({rel(warn_report)})"
+            if rows else "")
     if ok and extra:
         # a pin drawn on unconnected pieces: Magic names the second piece <pin>_uq<n>, a port
         # that netgen passes when nothing but the pin is on it
@@ -391,6 +399,169 @@ def step_lvs(a, k, work):
                      "or text over a 68/16 shape)")
         line += note
     return ok, line, report
+
+
+# ---------------------------------------------------------------- extraction warnings
+
+# Magic warns "device missing 1 terminal" when a device's two terminals are one node. The warnings
+# understood are listed by cell, model and the lower-left corner of the device's gate (or resistor
+# body) in the cell's own coordinates, in um. Any other warning fails the LVS step.
+DUMMY = ("a dummy unit of the DAC ring (dac_dummy_l), every terminal on vss; LVS compares the 106 "
+         "placed with the schematic's dac_dummy (m = 106)")
+ACCOUNTED = [
+    ("dac_dummy_l", "sky130_fd_pr__nfet_01v8", 0.89, 2.50, "current source finger 1: " + DUMMY),
+    ("dac_dummy_l", "sky130_fd_pr__nfet_01v8", 2.18, 2.50, "current source finger 2: " + DUMMY),
+    ("dac_dummy_l", "sky130_fd_pr__nfet_01v8", 3.47, 2.50, "current source finger 3: " + DUMMY),
+    ("dac_dummy_l", "sky130_fd_pr__nfet_01v8", 4.76, 2.50, "current source finger 4: " + DUMMY),
+    ("dac_dummy_l", "sky130_fd_pr__nfet_01v8_lvt", 2.18, 13.90, "switch finger 1: " + DUMMY),
+    ("dac_dummy_l", "sky130_fd_pr__nfet_01v8_lvt", 2.97, 13.90, "switch finger 2: " + DUMMY),
+    ("dac_dummy_l", "sky130_fd_pr__res_high_po_0p35", 7.075, 3.56, "gate resistor: " + DUMMY),
+]
+MISSING = re.compile(r"device missing (\d+) terminals?; connecting remainder to node (\S+)$")
+RESISTORS = ("rsubckt", "resistor")
+
+
+def read_feedback(text):
+    """Magic's `feedback save` file: [((x0, y0, x1, y1) internal units, message)]."""
+    entry = re.compile(r'box (-?\d+) (-?\d+) (-?\d+) (-?\d+)[ \t]*\n'
+                       r'feedback add "((?:[^"\\]|\\.)*)"[^\n]*(?:\n|$)')
+    found, pos = [], 0
+    for m in entry.finditer(text):
+        if text[pos:m.start()].strip():
+            break
+        box = tuple(int(v) for v in m.group(1, 2, 3, 4))
+        found.append((box, " ".join(m.group(5).replace('\\"', '"').split())))
+        pos = m.end()
+    if text[pos:].strip():
+        line = text[pos:].strip().splitlines()[0]
+        raise StepError(f"unread line in Magic's extraction warnings: {line!r}")
+    return found
+
+
+def read_extract_log(text):
+    """Warnings a cell from Magic's extraction output; the cells extracted; the total."""
+    cells = re.findall(r"^Extracting (\S+) into \S+\.ext:$", text, re.M)
+    if not cells:
+        raise StepError("Magic's output holds no extraction")
+    errors = re.findall(r"^Total of (\d+) errors?", text, re.M)
+    if errors:
+        raise StepError(f"Magic's extraction reports {errors[-1]} errors")
+    per_cell = {}
+    for cell, n in re.findall(r"^(\S+): (\d+) warnings?$", text, re.M):
+        if cell not in cells:
+            raise StepError(f"warnings for {cell}, a cell that was not extracted")
+        per_cell[cell] = per_cell.get(cell, 0) + int(n)
+    totals = re.findall(r"^Total of (\d+) warnings?\.$", text, re.M)
+    total = int(totals[-1]) if totals else 0
+    if len(totals) > 1 or total != sum(per_cell.values()):
+        raise StepError(f"Magic's warning counts disagree: {per_cell} a cell, total "
+                        f"{totals or 'none'}")
+    return per_cell, cells, total
+
+
+def read_ext(text, name):
+    """A cell's .ext file: its uses [(cell, (a, b, c, d, e, f))] and devices
+    [(class, model, x, y, nodes)]."""
+    uses, devices = [], []
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0] == "array":
+            raise StepError(f"{name}.ext places an array, which this check cannot locate in")
+        if t[0] == "use":
+            if len(t) != 9:
+                raise StepError(f"unread use line in {name}.ext: {ln!r}")
+            uses.append((t[1], tuple(int(v) for v in t[3:9])))
+        elif t[0] == "device":
+            if len(t) < 7:
+                raise StepError(f"unread device line in {name}.ext: {ln!r}")
+            devices.append((t[1], t[2], int(t[3]), int(t[4]), re.findall(r'"([^"]*)"', ln)))
+    return uses, devices
+
+
+def placements(top, exts):
+    """(cell, transform to the top) for the top and every placed cell, at any depth."""
+    out, stack = [], [(top, (1, 0, 0, 0, 1, 0))]
+    while stack:
+        cell, (a, b, c, d, e, f) = stack.pop()
+        out.append((cell, (a, b, c, d, e, f)))
+        if cell not in exts:
+            raise StepError(f"no {cell}.ext from the extraction")
+        for child, (a2, b2, c2, d2, e2, f2) in exts[cell][0]:
+            stack.append((child, (a * a2 + b * d2, a * b2 + b * e2, a * c2 + b * f2 + c,
+                                  d * a2 + e * d2, d * b2 + e * e2, d * c2 + e * f2 + f)))
+    return out
+
+
+def locate(box, cells, places, exts):
+    """The one device that a warning's box (top coordinates) covers, in a cell of `cells`:
+    (cell, device), or None when no device or more than one is found."""
+    hits = set()
+    for cell, (a, b, c, d, e, f) in places:
+        if cell not in cells:
+            continue
+        # Magic's transforms are rotations and mirrors: the inverse is the transpose
+        corners = [(a * (x - c) + d * (y - f), b * (x - c) + e * (y - f))
+                   for x, y in ((box[0], box[1]), (box[2], box[3]))]
+        x0, x1 = sorted(p[0] for p in corners)
+        y0, y1 = sorted(p[1] for p in corners)
+        for k, (_, _, x, y, _) in enumerate(exts[cell][1]):
+            if x0 <= x < x1 and y0 <= y < y1:
+                hits.add((cell, k))
+    if len(hits) != 1:
+        return None
+    cell, k = hits.pop()
+    return cell, exts[cell][1][k]
+
+
+def account_warnings(log, feedback, exts, top, scale, count, accounted=ACCOUNTED):
+    """Every extraction warning placed on its device and found in `accounted`; returns one row
+    (cell, model, x, y, reason, message) a warning. Raises StepError for a warning that is not
+    accounted for, or for an output, a warning file or an .ext file that cannot be read."""
+    per_cell, _, total = read_extract_log(log)
+    if total != count:
+        raise StepError(f"Magic counted {count} feedback entries and its output {total} warnings")
+    if not count:
+        return []
+    if feedback is None:
+        raise StepError(f"Magic wrote no file of its {count} extraction warnings")
+    entries = read_feedback(feedback)
+    if len(entries) != count:
+        raise StepError(f"{len(entries)} extraction warnings read of Magic's {count}")
+    parsed = {c: read_ext(t, c) for c, t in exts.items()}
+    places = placements(top, parsed)
+    rows, bad, seen = [], [], {}
+    for box, msg in entries:
+        where = f"({box[0] * scale:.3f}, {box[1] * scale:.3f}) um in {top}"
+        hit = locate(box, set(per_cell), places, parsed)
+        if hit is None:
+            bad.append(f"'{msg}' at {where}: no single device there")
+            continue
+        cell, (kind, model, x, y, nodes) = hit
+        seen[cell] = seen.get(cell, 0) + 1
+        xu, yu = x * scale, y * scale
+        what = f"{model} of {cell} at ({xu:.3f}, {yu:.3f}) um in the cell"
+        m = MISSING.fullmatch(msg)
+        entry = next((r for r in accounted if r[0] == cell and r[1] == model
+                      and abs(r[2] - xu) < 0.003 and abs(r[3] - yu) < 0.003), None)
+        if m is None or entry is None:
+            bad.append(f"'{msg}' at {where}: {what}")
+            continue
+        # its every node (but a resistor's body) must be the one the warning names
+        terms = nodes[:1] + nodes[2:] if kind in RESISTORS else nodes
+        if any(n != m.group(2) for n in terms):
+            bad.append(f"'{msg}' at {where}: {what}, whose nodes are {' '.join(nodes)}")
+            continue
+        rows.append((cell, model, xu, yu, entry[4], msg))
+    for cell, n in per_cell.items():
+        if seen.get(cell, 0) != n and not bad:
+            bad.append(f"Magic reported {n} warnings in {cell} and {seen.get(cell, 0)} were placed "
+                       "there")
+    if bad:
+        raise StepError(f"{len(bad)} of {count} extraction warnings not accounted for: "
+                        + "; ".join(bad[:4]) + (" ..." if len(bad) > 4 else ""))
+    return rows
 
 
 AREAS = ("ad", "as", "pd", "ps")

@@ -10,11 +10,13 @@ The two fingers share the drain between them; both sources go to `s` on one met1
 below the nfet holds the substrate (vss). Pins are met1 shapes with their text on met1 pin (68/16)
 and met1 label (68/5).
 
-    python3 tests/cases/layout_toy.py OUT.gds [--variant clean|drc|hier]
+    python3 tests/cases/layout_toy.py OUT.gds [--variant clean|drc|hier|shorted]
 
 `drc` adds one met1 sliver 0.10 um wide (m1.1: width 0.14) for the checker's failing path;
 `hier` puts the nfet in a subcell and the same sliver in another, placed at x = 2, to check that
-errors and devices in subcells are seen, in the top cell's coordinates.
+errors and devices in subcells are seen, in the top cell's coordinates. `shorted` drops an mcon
+from the drain onto the sources' met1 strap, so both fingers have one node on either side and
+Magic warns "device missing 1 terminal" for each.
 """
 import argparse
 
@@ -124,6 +126,8 @@ def build(variant="clean"):
     res0p35(top, 4.0, 2.0)
     pin(top, "a", 3.875, 3.0, 4.125, 3.6)
     pin(top, "b", 3.875, -3.6, 4.125, -3.0)
+    if variant == "shorted":
+        rect(top, MCON, -0.085, -0.085, 0.085, 0.085)
     if variant == "drc":
         rect(top, MET1, 2.0, -1.0, 2.10, 1.0)      # m1.1: a met1 sliver 0.10 wide
     elif variant == "hier":
@@ -137,7 +141,7 @@ def build(variant="clean"):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out")
-    ap.add_argument("--variant", choices=["clean", "drc", "hier"], default="clean")
+    ap.add_argument("--variant", choices=["clean", "drc", "hier", "shorted"], default="clean")
     a = ap.parse_args()
     build(a.variant).write_gds(a.out)
 
