@@ -88,6 +88,11 @@ def test_make_layout_as_written():
                      re.M), out
     assert re.search(r"^DRC: 0 errors \(report: build/layout/drc.txt\)", out, re.M), out
     assert re.search(r"^LVS: match.*\(report: build/layout/lvs.txt\)", out, re.M), out
+    # design review R23: the dummy unit's seven warnings, each on its device
+    assert re.search(r"^LVS: match; 7 extraction warnings, each a device accounted for", out,
+                     re.M), out
+    rows = open(os.path.join(ROOT, "build", "layout", "extract_warnings.txt")).read().splitlines()
+    assert len(rows) == 8 and all(r.startswith("dac_dummy_l\t") for r in rows[1:]), rows
     m = re.search(r"^Extraction: (\d+) devices .* ([\d.]+) fF in \d+ capacitors", out, re.M)
     assert m and int(m.group(1)) > 0 and float(m.group(2)) > 0, out
     assert os.path.getsize(os.path.join(ROOT, "build", "layout", "ostage_pair.ext.spice")) > 0
