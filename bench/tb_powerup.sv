@@ -101,9 +101,10 @@ module tb_powerup;
 
     logic [15:0] r;
     realtime t_off;
+    // the ramp takes a tick a code
     initial begin
-        #(40000.0);
-        $display("FAIL: time-out at 40 us");
+        #(40000.0 + 1000.0 * CODE);
+        $display("FAIL: time-out at %0d us", 40 + CODE);
         $finish;
     end
     initial begin

@@ -1,5 +1,10 @@
 """Power-up bench: its generator and its post script (pytest, a few seconds; no ngspice run).
 
+- the bias-loss case at code 160 (bench/powerup_loss_pwl.inc, --loss): the committed file equals a
+  new Icarus run, the logic's clearing edge is taken as it comes, a clearing apart from drv_en
+  or a RUN at another code is refused; bench/powerup_loss_post.py on tests/cases/powerup_loss/
+  (known answers, a dip deeper than the run's least current in both orders, modulation that
+  outlasts the data, bad input).
 - bench/make_powerup.py --check: the committed bench/powerup_pwl.inc equals a new Icarus run of
   the RTL (vcsel_ctrl driven by bench/tb_powerup.sv), and a copy with one changed line is refused.
 - the generator refuses a ramp that is not one code a tick.
@@ -8,6 +13,7 @@
   line, a waveform that ends before the last window; each exits 1 with no figure.
 The transistor run itself is the signoff bench `powerup` (every corner).
 """
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -104,3 +110,95 @@ def test_post_short_waveform(tmp_path):
     (d / "powerup.dat").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     rc, f, err = run(POST, str(d), "--pwl", str(d / "pwl_head.inc"), "--vdd", "1.8")
     assert rc == 1 and not f
+
+
+# ---------------------------------------------------------------- bias lost at code 160
+
+LOSS_POST = os.path.join(ROOT, "bench", "powerup_loss_post.py")
+LOSS_CASE = os.path.join(ROOT, "tests", "cases", "powerup_loss")
+_spec = importlib.util.spec_from_file_location("powerup_loss_case",
+                                               os.path.join(LOSS_CASE, "make_case.py"))
+loss_case = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loss_case)
+
+
+def loss_events(clear_at=730.0):
+    ev = [(0.0, "state", 5), (0.0, "bias_en", 1), (0.0, "drv_en", 1), (0.0, "iref", 1),
+          (0.0, "th", (1 << 160) - 1), (1000.0, "iref", 0), (1430.0, "drv_en", 0),
+          (clear_at, "th", 0), (1430.0, "bias_en", 0), (6000.0, "iref", 1)]
+    return sorted(ev, key=lambda e: e[0])
+
+
+def test_loss_generator_check():
+    rc, _, err = run(GEN, "--loss", "--check")
+    assert rc == 0, err
+
+
+def test_loss_generator_takes_the_logics_edge():
+    text = make_powerup.render_loss(loss_events(1430.0))
+    assert "* @event 300.000 iref 0" in text and "* @event 730.000 th 0" in text
+    assert "vth159 th159 0 pwl(0.0000n {vdd} 730.0000n {vdd} 730.1000n 0)" in text
+    assert "vth160 th160 0 0\n" in text
+
+
+def test_loss_generator_refuses_th_cleared_apart_from_drv_en():
+    with pytest.raises(make_powerup.GenError, match="not one edge"):
+        make_powerup.render_loss(loss_events(1440.0))
+
+
+def test_loss_generator_refuses_another_code():
+    ev = [(t, n, (1 << 159) - 1 if n == "th" and v else v) for t, n, v in loss_events(1430.0)]
+    with pytest.raises(make_powerup.GenError, match="not at code 160"):
+        make_powerup.render_loss(ev)
+
+
+def loss_run(folder):
+    return run(LOSS_POST, str(folder), "--pwl", os.path.join(str(folder), "pwl_head.inc"),
+               "--vdd", "1.8")
+
+
+def test_loss_post_small_case():
+    rc, f, err = loss_run(LOSS_CASE)
+    assert rc == 0, err
+    assert f["laser_min_run_ma"] == pytest.approx(6.0, abs=1e-6)
+    assert f["mod_run_ua"] == pytest.approx(8000, abs=0.01)
+    assert f["laser_min_loss_ma"] == pytest.approx(10.5, abs=1e-6)
+    assert f["laser_min_loss_at_us"] == pytest.approx(0.348, abs=1e-3)
+    assert f["loss_pull_ma"] == pytest.approx(3.5, abs=1e-6)
+    assert f["loss_push_ma"] == pytest.approx(0, abs=1e-6)
+    assert f["mod_end_ua"] == pytest.approx(0, abs=0.01)
+    assert f["bias_ok_fall_margin_ns"] == pytest.approx(10, abs=0.01)
+
+
+def test_loss_post_deeper_dip_after_the_loss(tmp_path):
+    loss_case.write(str(tmp_path), depth=9e-3)
+    rc, f, err = loss_run(tmp_path)
+    assert rc == 0, err
+    assert f["laser_min_run_ma"] == pytest.approx(6.0, abs=1e-6)
+    assert f["laser_min_loss_ma"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_loss_post_modulation_past_the_data_fails(tmp_path):
+    loss_case.write(str(tmp_path), mod_to_end=True)
+    rc, f, err = loss_run(tmp_path)
+    assert rc == 1 and not f and "modulation" in err
+
+
+@pytest.mark.parametrize("case", ["no waveform", "missing column", "unparsed header", "short"])
+def test_loss_post_bad_input(tmp_path, case):
+    d = tmp_path / "run"
+    shutil.copytree(LOSS_CASE, d)
+    dat = d / "powerup_loss.dat"
+    lines = dat.read_text().splitlines()
+    if case == "no waveform":
+        os.remove(dat)
+    elif case == "missing column":
+        lines[0] = lines[0].replace("i(vlas)", "i(other)")
+        dat.write_text("\n".join(lines) + "\n")
+    elif case == "unparsed header":
+        with open(d / "pwl_head.inc", "a") as fh:
+            fh.write("* @event broken\n")
+    else:
+        dat.write_text("\n".join(lines[:len(lines) // 3]) + "\n")
+    rc, f, err = loss_run(d)
+    assert rc == 1 and not f, err
