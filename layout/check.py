@@ -403,9 +403,10 @@ def step_lvs(a, k, work):
 
 # ---------------------------------------------------------------- extraction warnings
 
-# Magic warns "device missing 1 terminal" when a device's two terminals are one node. The warnings
-# understood are listed by cell, model and the lower-left corner of the device's gate (or resistor
-# body) in the cell's own coordinates, in um. Any other warning fails the LVS step.
+# Magic warns "device missing 1 terminal" when a device's two terminals are one node, and ties the
+# second to that node, so the netlist still holds what is drawn. The warnings understood are listed
+# by cell, model and the lower-left corner of the device's gate (or resistor body) in the cell's
+# own coordinates, in um. Any other warning fails the LVS step.
 DUMMY = ("a dummy unit of the DAC ring (dac_dummy_l), every terminal on vss; LVS compares the 106 "
          "placed with the schematic's dac_dummy (m = 106)")
 ACCOUNTED = [
