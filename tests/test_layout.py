@@ -6,7 +6,7 @@ tests/cases/layout_toy.sp) and the trunks that layout/ostage_pair.py states (des
 - a met1 sliver (variant drc) fails DRC, in a subcell too (variant hier), with the place reported;
 - a schematic that differs from the drawing (w=3) fails LVS;
 - a missing GDS fails the command (a check that can't run is never a pass);
-- extraction warnings: the cell's seven (tests/cases/extract_warnings/, the dummy unit's devices)
+- extraction warnings: the cell's seven (tests/cases/extract_warnings/make_case.py, the dummy unit's devices)
   are each placed on an accounted device, from either instance that Magic may report them on; a
   warning on a real unit's switch fails, as do a missing or garbled log or warning file; the toy
   with its drain shorted to its sources (variant shorted) fails the command;
@@ -14,6 +14,7 @@ tests/cases/layout_toy.sp) and the trunks that layout/ostage_pair.py states (des
   has above the DAC's knee at ss.
 `make layout` itself (the whole cell, about 2.5 minutes) runs in tests/test_commands.py.
 """
+import importlib.util
 import json
 import os
 import re
@@ -121,31 +122,36 @@ def test_r16_deck_on_the_layouts_trunks(tmp_path):
 
 # ---------------------------------------------------------------- extraction warnings
 
-WARN = os.path.join(ROOT, "tests", "cases", "extract_warnings")
 SCALE = 0.005                    # um a Magic unit in the cell's extraction
+_spec = importlib.util.spec_from_file_location(
+    "extract_warnings_case", os.path.join(ROOT, "tests", "cases", "extract_warnings", "make_case.py"))
+warnings_case = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(warnings_case)
 
 
-def warn_case(log="dummy.log", feedback="dummy.fb"):
-    exts = {f[:-4]: open(os.path.join(WARN, f)).read() for f in os.listdir(WARN)
+@pytest.fixture
+def warn_dir(tmp_path):
+    warnings_case.write(str(tmp_path))
+    return tmp_path
+
+
+def read_case(folder, log="dummy.log", feedback="dummy.fb"):
+    exts = {f[:-4]: open(os.path.join(folder, f)).read() for f in os.listdir(folder)
             if f.endswith(".ext")}
-    text = lambda f: open(os.path.join(WARN, f)).read() if f else None  # noqa: E731
+    text = lambda f: open(os.path.join(folder, f)).read() if f else None  # noqa: E731
     return text(log), text(feedback), exts
 
 
-def count(feedback):
-    return len(check.read_feedback(feedback)) if feedback else 0
-
-
-def test_dummy_warnings_accounted():
-    log, fb, exts = warn_case()
+def test_dummy_warnings_accounted(warn_dir):
+    log, fb, exts = read_case(warn_dir)
     rows = check.account_warnings(log, fb, exts, "ostage_pair", SCALE, 7)
     got = sorted((r[0], r[1], round(r[2], 3), round(r[3], 3)) for r in rows)
     assert got == sorted((c, m, x, y) for c, m, x, y, _ in check.ACCOUNTED)
 
 
-def test_dummy_warnings_on_the_mirrored_instance():
+def test_dummy_warnings_on_the_mirrored_instance(warn_dir):
     # dac_dummy_l_1 is dac_dummy_l_0 mirrored about x = 68800
-    log, fb, exts = warn_case()
+    log, fb, exts = read_case(warn_dir)
     boxes = [(tuple(int(v) for v in m.group(1, 2, 3, 4)), m.group(0))
              for m in re.finditer(r"box (-?\d+) (-?\d+) (-?\d+) (-?\d+)", fb)]
     for (x0, y0, x1, y1), line in boxes:
@@ -154,25 +160,25 @@ def test_dummy_warnings_on_the_mirrored_instance():
     assert len(rows) == 7
 
 
-def test_unit_switch_warning_fails():
-    log, fb, exts = warn_case("unit.log", "unit.fb")
+def test_unit_switch_warning_fails(warn_dir):
+    log, fb, exts = read_case(warn_dir, "unit.log", "unit.fb")
     with pytest.raises(check.StepError, match="not accounted for.*nfet_01v8_lvt of dac_unit_l "
                                               r"at \(2.180, 13.900\)"):
         check.account_warnings(log, fb, exts, "ostage_pair", SCALE, 1)
 
 
-def test_unit_warning_beside_the_dummies_fails():
-    log, fb, exts = warn_case()
-    fb += open(os.path.join(WARN, "unit.fb")).read()
+def test_unit_warning_beside_the_dummies_fails(warn_dir):
+    log, fb, exts = read_case(warn_dir)
+    fb += open(warn_dir / "unit.fb").read()
     log = log.replace("Processing dac_unit_l\n", "Processing dac_unit_l\ndac_unit_l: 1 warning\n")
     log = log.replace("Total of 7 warnings.", "Total of 8 warnings.")
     with pytest.raises(check.StepError, match="1 of 8 extraction warnings not accounted for"):
         check.account_warnings(log, fb, exts, "ostage_pair", SCALE, 8)
 
 
-def test_dummy_warning_on_another_node_fails():
+def test_dummy_warning_on_another_node_fails(warn_dir):
     # the dummy's gate resistor with one head off the node that the warning names
-    log, fb, exts = warn_case()
+    log, fb, exts = read_case(warn_dir)
     exts["dac_dummy_l"] = exts["dac_dummy_l"].replace('0 0 "a_60_50#" 140', '0 0 "a_99_99#" 140')
     with pytest.raises(check.StepError, match="res_high_po_0p35 of dac_dummy_l.*whose nodes"):
         check.account_warnings(log, fb, exts, "ostage_pair", SCALE, 7)
@@ -180,8 +186,8 @@ def test_dummy_warning_on_another_node_fails():
 
 @pytest.mark.parametrize("case", ["no log", "no total", "total differs", "no file", "garbled file",
                                   "count differs", "no ext"])
-def test_unreadable_warnings_fail(case):
-    log, fb, exts = warn_case()
+def test_unreadable_warnings_fail(warn_dir, case):
+    log, fb, exts = read_case(warn_dir)
     n = 7
     if case == "no log":
         log = ""
