@@ -67,28 +67,38 @@ layout:
 $(EXTRACTED): layout/ostage_pair.py layout/check.py spice/ostage_pair.sp spice/ostage.sp spice/tail_dac.sp
 	$(MAKE) --no-print-directory layout
 
-# make test: `make layout` as written (its output kept for the command's test), signoff on the lane,
-# then the drawn cell's signoff beside the project's tests (pytest, one worker a core, a file a
-# worker). signoff/pending is printed; SIGNOFF FAIL in either configuration, or a failing test, fails
-# the target. The tests read make layout's output and the lane's signoff run (make datasheet) rather
-# than repeat them.
+# make test, in three steps, each pair side by side:
+#   1. `make layout` as written (its output kept for the command's test) and the tests that need
+#      neither the layout nor a signoff run;
+#   2. signoff on the lane and the tests that need the layout (the commands, the model, lane_loop);
+#   3. signoff on the drawn cell and the tests that read the lane's signoff run (make datasheet).
+# signoff/pending is printed; SIGNOFF FAIL in either configuration, or a failing test, fails the
+# target. No test repeats make layout or a signoff run. Each step's wall time and CPU-s (bash's
+# time: every process it waited for) go to build/cost.txt.
 JOBS ?= $(shell nproc)
-# bash's time: a step's wall time and the CPU-s of every process it waited for, into build/cost.txt
+AFTER_LAYOUT  = tests/test_commands.py tests/test_lane_loop.py tests/test_model.py
+AFTER_SIGNOFF = tests/test_datasheet.py
 timed = TIMEFORMAT="cost: $(1) %0R s wall, %0U s user + %0S s system"; time
+pytest_in = $(PYTHON) -m pytest -q -n $(1) --dist loadfile
 
-test: layout-log
-	@mkdir -p build
+test:
+	@mkdir -p build; rm -f build/cost.txt build/pytest*.log
 	$(PYTHON) datasheet/make_datasheet.py --record-tree
-	{ $(call timed,signoff botvcsel) signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log; } 2>> build/cost.txt
+	{ $(call timed,pytest alone) $(call pytest_in,$(JOBS)) tests $(addprefix --ignore=,$(AFTER_LAYOUT) $(AFTER_SIGNOFF)) > build/pytest1.log 2>&1; } 2>> build/cost.txt & early=$$!; \
+	$(MAKE) --no-print-directory layout-log; layout=$$?; wait $$early; early=$$?; \
+	[ $$layout -eq 0 ] || { cat build/pytest1.log; exit 1; }; \
+	{ $(call timed,pytest after layout) $(call pytest_in,3) $(AFTER_LAYOUT) > build/pytest2.log 2>&1; } 2>> build/cost.txt & late=$$!; \
+	{ $(call timed,signoff botvcsel) signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log; } 2>> build/cost.txt; \
+	wait $$late; late=$$?; \
 	{ $(call timed,signoff ostage_pair) signoff run signoff/ostage_pair.toml > build/signoff_ostage_pair.log 2>&1; } 2>> build/cost.txt & cell=$$!; \
-	{ $(call timed,pytest) $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests > build/pytest.log 2>&1; } 2>> build/cost.txt; tests=$$?; \
+	{ $(call timed,pytest after signoff) $(call pytest_in,1) $(AFTER_SIGNOFF) > build/pytest3.log 2>&1; } 2>> build/cost.txt; last=$$?; \
 	wait $$cell; cat build/signoff_ostage_pair.log; \
 	$(MAKE) --no-print-directory verdicts; verdicts=$$?; \
-	cat build/cost.txt build/pytest.log; [ $$verdicts -eq 0 ] && [ $$tests -eq 0 ]
+	cat build/cost.txt build/pytest1.log build/pytest2.log build/pytest3.log; \
+	[ $$verdicts -eq 0 ] && [ $$early -eq 0 ] && [ $$late -eq 0 ] && [ $$last -eq 0 ]
 
 layout-log:
 	@mkdir -p build
-	@rm -f build/cost.txt
 	{ set -o pipefail; $(call timed,make layout) $(MAKE) --no-print-directory layout 2>&1 | tee build/make_layout.log; } 2>> build/cost.txt
 
 pytest:

@@ -16,10 +16,8 @@ work is run from the project root as a user types it:
 - `make tracking TSTART=-40 TEND=85` runs vcsel_ctrl in Icarus with the model in the loop (about 30
   CPU-s): it prints the convergence at -40 C, the code history over the ramp, the largest |code - table
   code| (at most 1 code) and the span ramped, and writes the training trace docs/training_trace.png;
-- `make datasheet` builds docs/datasheet.md from the signoff run in build/signoff/botvcsel (`make test`
-  runs signoff before these tests, so the run is there and of this tree; with none, the command would
-  start one first, about 35 minutes): every row of the locked limits file appears in it, with the
-  run's date and verdict.
+- `make datasheet` is run as written in tests/test_datasheet.py, first, before the tests that read
+  the file it writes.
 """
 import os
 import re
@@ -119,17 +117,3 @@ def test_make_layout_as_written():
     # R16: each trunk's width, resistance and drop
     for trunk in ("tailA", "tailB", "vss", "avdd"):
         assert re.search(rf"^\s+{trunk}\s.* um\s+[\d.]+ ohm\s+[\d.]+ mV$", out, re.M), out
-
-
-def test_make_datasheet_as_written():
-    import tomllib
-    p = sh("make datasheet")
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
-    assert "make datasheet: wrote docs/datasheet.md" in p.stdout, p.stdout
-    text = open(os.path.join(ROOT, "docs", "datasheet.md")).read()
-    assert re.search(r"^\*\*Signoff run of \d{4}-\d\d-\d\d \(\d\d:\d\d UTC\): SIGNOFF "
-                     r"(PASS|OPEN|FAIL)\.\*\*", text, re.M), text[:2000]
-    lim = tomllib.load(open(os.path.join(ROOT, "signoff", "botvcsel.limits.toml"), "rb"))
-    missing = [s["name"] for s in lim["spec"]
-               if not re.search(rf"^\| {re.escape(s['name'])}( \(stretch\))? \|", text, re.M)]
-    assert not missing, f"rows of the locked limits file missing from the datasheet: {missing}"

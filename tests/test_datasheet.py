@@ -7,7 +7,10 @@
   process, the data rate, the bench's laser and coupling);
 - the generator refuses a run folder that holds no run (exit 1, a clear message, nothing written),
   and a tree changed since the run counts as no run of this tree.
-`make datasheet` itself is run as written in tests/test_commands.py.
+`make datasheet` itself is run first, as written (design review R11), from the signoff run in
+build/signoff/botvcsel that `make test` makes before these tests (with none of this tree, the command
+would start one first); every row of the locked limits file appears in it, with the run's date and
+verdict. The tests after it read the file it wrote.
 """
 import json
 import os
@@ -20,6 +23,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DS = os.path.join(ROOT, "docs", "datasheet.md")
 sys.path.insert(0, os.path.join(ROOT, "datasheet"))
 import make_datasheet  # noqa: E402
+
+
+def test_make_datasheet_as_written():
+    p = subprocess.run("make datasheet", shell=True, cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert "make datasheet: wrote docs/datasheet.md" in p.stdout, p.stdout
+    text = open(os.path.join(ROOT, "docs", "datasheet.md")).read()
+    assert re.search(r"^\*\*Signoff run of \d{4}-\d\d-\d\d \(\d\d:\d\d UTC\): SIGNOFF "
+                     r"(PASS|OPEN|FAIL)\.\*\*", text, re.M), text[:2000]
+    lim = tomllib.load(open(os.path.join(ROOT, "signoff", "botvcsel.limits.toml"), "rb"))
+    missing = [s["name"] for s in lim["spec"]
+               if not re.search(rf"^\| {re.escape(s['name'])}( \(stretch\))? \|", text, re.M)]
+    assert not missing, f"rows of the locked limits file missing from the datasheet: {missing}"
 
 
 def text():
