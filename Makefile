@@ -79,7 +79,7 @@ JOBS ?= $(shell nproc)
 AFTER_LAYOUT  = tests/test_commands.py tests/test_lane_loop.py tests/test_model.py
 AFTER_SIGNOFF = tests/test_datasheet.py
 timed = TIMEFORMAT="cost: $(1) %0R s wall, %0U s user + %0S s system"; time
-pytest_in = $(PYTHON) -m pytest -q -n $(1) --dist loadfile
+pytest_in = $(PYTHON) -m pytest -q --durations=10 -n $(1) --dist loadfile
 
 test:
 	@mkdir -p build; rm -f build/cost.txt build/pytest*.log
