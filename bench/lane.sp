@@ -5,6 +5,8 @@ botvcsel lane: PRBS7 words from the logic through the transistor lane, both chan
 * channel (two 50 ohm package-and-trace lines a path, joined, then one 25 ohm line a side) and the
 * laser with its coupling capacitors and bias tee (laser.inc). bench/lane_post.py samples the laser
 * current and runs the RTL checker.
+* The DACs' gate line vb is held at its operating point through the first bits (design review R19)
+* and read through a replica of one DAC unit; both sit below the channel.
 .include ../spice/lane.sp
 .include ../channel/channel.sp
 .include laser.inc
@@ -37,14 +39,37 @@ xchBp padB_p jp 0 line50
 xchBn padB_n jn 0 line50
 xl25p jp lp 0 line25
 xl25n jn ln 0 line25
+
+* vb start
+* The data lift the output pairs' common source, and through the 378 units' capacitance that kick
+* lifts vb by about 5 mV, which the one diode restores in about 90 ns, longer than the run. Under
+* data the diode's pass switch carries no mean current, so vb settles at its operating-point value,
+* which vbop keeps (1 F behind 1 Gohm). Bvbhold ties vb to it: 1 S until the data have reached the
+* output pairs (tstiff), then 40 mS (about 3 ns against vb's ~120 pF) until trelease, let go
+* linearly over 0.5 ns, 0.5 ns before the counted bits; the units then run on the diode alone.
+* Hold gently before the release: vb follows the tail level, which moves by tens of mV with the
+* pattern, so a stiff hold let go fixes vb's charge against the last bit or two and left vb 1 mV off
+* (tails 1.3 % high at tt, code 160); the 3 ns hold averages the tail level over about ten bits.
+.param tstiff=5n trelease=11.5n ghold=40m
+Rvbop xlane.xop.vb vbop 1g
+Cvbop vbop 0 1
+Bvbhold xlane.xop.vb 0 I = v(xlane.xop.vb, vbop) * (time < {tstiff} ? 1 : {ghold} * min(1, max(0,
++ ({trelease} + 0.5n - time)/0.5n)))
+
+* DAC replica
+* One unit's current source (tail_dac: dac_unit XCS) on vb at a fixed 0.6 V drain, about a unit's
+* under data: i(vsense) follows the tails' settling alone (bench/lane_post.py tail_settle_pct).
+Vsense sense 0 0.6
+Xsense sense xlane.xop.vb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
 * KLU and device bypass: about half the CPU time of the default solver on this deck, mostly
 * in the operating point; the transient's time step stays under the truncation-error control.
 .option klu bypass=1
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply)
+save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n)
 tran 20p 53.5n
-wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply)
+wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n)
 .endc
 .end

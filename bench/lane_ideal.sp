@@ -29,11 +29,14 @@ xchBp padB_p jp 0 line50
 xchBn padB_n jn 0 line50
 xl25p jp lp 0 line25
 xl25n jn ln 0 line25
+* the DAC replica of bench/lane.sp: ideal here, as the tails are, so tail_settle_pct reads 0
+Isense sense 0 100u
+Vsense sense 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply)
+save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n)
 tran 5p 53.5n
-wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply)
+wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n)
 .endc
 .end

@@ -2,11 +2,12 @@
 
 Reads lane.dat (written by the deck's wrdata) in the run folder ($SIGNOFF_DIR under signoff, or the
 folder given as the first argument). Prints errors, bits_checked, eye_height_mv, eye_width_ui,
-power_mw, bias_error_pct and laser_min_ma as 'name = number' lines, and figures that no row judges:
-rise_ps and fall_ps (the laser current's 20-80 % transition times), dj_pp_ps (the spread of its
-crossings: deterministic jitter, peak to peak) and energy_pj_per_bit (lane power over 3.2 Gb/s).
+power_mw, bias_error_pct, laser_min_ma and tail_settle_pct as 'name = number' lines, and figures that
+no row judges: rise_ps and fall_ps (the laser current's 20-80 % transition times), dj_pp_ps (the
+spread of its crossings: deterministic jitter, peak to peak), energy_pj_per_bit (lane power over
+3.2 Gb/s) and tail_lift_pct (the tails under data against their operating point, worse path).
 Exits 1 when any of them can't be made (a missing or short waveform, a shut eye, a checker that did
-not run).
+not run, a missing or unusable DAC replica).
 """
 import os
 import sys
@@ -31,7 +32,8 @@ def figures(run_dir):
         names = fh.readline().split()
     data = np.loadtxt(path, skiprows=1)
     col = {n.lower(): k for k, n in enumerate(names)}
-    need = ["time", "i(vlas)", "v(lasa)", "v(lask)", "v(vpwr)", "i(vsupply)"]
+    need = ["time", "i(vlas)", "v(lasa)", "v(lask)", "v(vpwr)", "i(vsupply)", "i(vsense)",
+            "v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)"]
     missing = [n for n in need if n not in col]
     if missing:
         raise sampler.SamplerError(f"lane.dat lacks {missing} (has {names})")
@@ -42,6 +44,7 @@ def figures(run_dir):
     import chk
     ws = sampler.words(e["bits"])
     errors, checked = chk.check([w for w, _ in ws], [c for _, c in ws], sel=0)
+    settle, lift = tails(t, {n: data[:, col[n]] for n in need}, e["window"])
     return e, {
         "errors": errors,
         "bits_checked": checked,
@@ -50,12 +53,44 @@ def figures(run_dir):
         "power_mw": p * 1e3,
         "bias_error_pct": abs(e["laser_mean_a"] - I_BIAS) / I_BIAS * 100,
         "laser_min_ma": e["laser_min_a"] * 1e3,
+        "tail_settle_pct": settle,
         # figures that no row judges (README's lane table)
         "rise_ps": e["rise_s"] * 1e12,
         "fall_ps": e["fall_s"] * 1e12,
         "dj_pp_ps": e["dj_pp_s"] * 1e12,
         "energy_pj_per_bit": p / BIT_RATE * 1e12,
+        "tail_lift_pct": lift,
     }
+
+
+def tails(t, v, window):
+    """(tail_settle_pct, tail_lift_pct) over the counted window; v maps the lane.dat names to columns.
+
+    The tails' one slow node is the DACs' gate line vb, which settles where the diode's pass switch
+    carries no mean current, at its operating-point value (design review R19). The deck reads vb
+    through a replica of one DAC unit's source at a fixed drain voltage (i(vsense)): tail_settle_pct
+    is that current's mean over the counted bits against its first point (the operating point).
+    tail_lift_pct is the tails under data against the operating point, read from each path's two
+    loads (their resistance cancels); it also holds what the data do to the tails themselves.
+    """
+    t = np.asarray(t, float)
+    if t[0] != 0.0:
+        raise sampler.SamplerError(f"lane.dat starts at {t[0]:g} s, not at the operating point")
+    for name, y in v.items():
+        if not np.all(np.isfinite(y)):
+            raise sampler.SamplerError(f"lane.dat: {name} is not a number throughout")
+    unit = np.asarray(v["i(vsense)"], float)
+    if abs(unit[0]) < 1e-6:
+        raise sampler.SamplerError(f"the DAC replica carries {unit[0]:.3g} A at the operating point: "
+                                   "vb is not biased or the replica is not on it")
+    settle = abs(sampler.window_mean(t, unit, window) / unit[0] - 1) * 100
+    lift = []
+    for path in ("a", "b"):
+        drop = 2 * v["v(vpwr)"] - v[f"v(pad{path}_p)"] - v[f"v(pad{path}_n)"]
+        if drop[0] <= 0:
+            raise sampler.SamplerError(f"path {path.upper()}'s loads carry no current at the operating point")
+        lift.append((sampler.window_mean(t, drop, window) / drop[0] - 1) * 100)
+    return settle, max(lift, key=abs)
 
 
 def main():
@@ -70,7 +105,8 @@ def main():
     for k in ("errors", "bits_checked"):
         print(f"{k} = {int(f[k])}")
     for k in ("eye_height_mv", "eye_width_ui", "power_mw", "bias_error_pct", "laser_min_ma",
-              "rise_ps", "fall_ps", "dj_pp_ps", "energy_pj_per_bit"):
+              "tail_settle_pct", "rise_ps", "fall_ps", "dj_pp_ps", "energy_pj_per_bit",
+              "tail_lift_pct"):
         print(f"{k} = {f[k]:.4g}")
 
 

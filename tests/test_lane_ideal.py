@@ -45,3 +45,10 @@ def test_laser_above_threshold_r1(figures):
 def test_eye_open(figures):
     assert figures["eye_height_mv"] > 450
     assert figures["eye_width_ui"] > 0.65
+
+
+def test_ideal_tails_read_settled_r19(figures):
+    # ideal tails: the replica is a constant source, and the loads' drop moves only by the lines'
+    # common-mode current (0.16 % when written)
+    assert figures["tail_settle_pct"] == 0
+    assert abs(figures["tail_lift_pct"]) < 0.5
