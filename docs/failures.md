@@ -495,3 +495,24 @@
   for the flow bench (section Benches and CI budget); with 20 % antenna margin two nets still broke
   the rule after the first detailed route and the flow routed a second time; a 30 % margin was being
   tried when the session's time ran out, and is not in the committed flow.
+
+### lane and glitch benches: vb held at its operating point through the first bits (design review R19)
+
+- What: the open case above. With a replica of one DAC unit's source on vb (bench/lane.sp, read by
+  bench/lane_post.py as tail_settle_pct), the counted bits of the balanced start read the tails 5.88 %
+  (tt, code 160) and 2.12 % (tt, code 40) off their settled value.
+- Where vb settles: under data the diode's pass switch carries no mean current, so vb's mean returns
+  to its operating-point value. A 400 ns run of the glitch deck's back end at tt, code 160 (static,
+  vb free), averaged over each PRBS7 period: vb 4.91, 3.20, 2.07, 1.34, 0.87, 0.56, 0.36, 0.23, 0.15,
+  0.09 mV above the operating point (τ ≈ 92 ns), extrapolating to 0.002 mV. The tails themselves settle
+  0.78 % above their operating point there: the data lift the common source from 0.56 to 0.72 V and
+  the sources' output resistance passes that on. The operating point is the right reference for vb,
+  not for the tails' current.
+- Attempt 1 (bench): vb tied to its operating point by 1 S until 8 ns, let go linearly by 10 ns. The
+  counted bits read 1.27 % high (tt, 160). vb follows the tail level with a ratio of about 0.045, and
+  the tail level moves by tens of mV with the pattern (0.68 to 0.75 V over two bits): the stiff hold
+  let go fixed vb's charge against the last bit or two, whose tail level lay about 25 mV under its mean.
+- Fix: 1 S until the data reach the output pairs, then 40 mS (about 3 ns) to average the tail level
+  over about ten bits, let go over 0.5 ns before the counted bits (bench/lane.sp; bench/glitch.sp the
+  same, let go 1 ns before its step). tail_settle_pct 0.15 % at tt, code 160; row tail_settled
+  (≤ 1 %, codes 40 and 160, every corner).
