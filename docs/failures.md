@@ -516,3 +516,10 @@
   over about ten bits, let go over 0.5 ns before the counted bits (bench/lane.sp; bench/glitch.sp the
   same, let go 1 ns before its step). tail_settle_pct 0.15 % at tt, code 160; row tail_settled
   (≤ 1 %, codes 40 and 160, every corner).
+- With the start settled (extracted ostage_pair): eye height at tt, code 160 762 → 729 mV, at ss 782 →
+  754 mV, at ss_rlow 702 → 675 mV (limit 450); tail_settle_pct 5.88 → 0.15 % (tt, 160), 4.93 → 0.06 %
+  (ss, 160), 2.12 → 0.01 % (tt, 40), 1.78 → 0.02 % (ss, 40). Glitch row: tt 76.42 → 76.46 µA, ss
+  80.32 → 73.60 µA (the 127 → 128 kick 47.3 → 40.6 µA).
+- Open: the model's path deck (bench/budget_pulse.sp) still starts balanced and reads the tails under
+  data at 17.31 mA (tt, 160), so the model now reads above the settled lane: eye_error_pct at tt
+  1.71 → 6.26 % (limit 20).
