@@ -209,12 +209,14 @@ def test_model_predicts_the_behavioural_lane(tmp_path):
         "../../channel/channel.sp", os.path.join(ROOT, "channel", "channel.sp"))
     (case / "ideal_path.sp").write_text(deck)
     (case / "ideal_bits.inc").write_text(
-        "vbit bit 0 PWL(" + " ".join(f"{t*1e12:.2f}p {v}" for t, v in pts) + ")\n")
+        "vbit bit 0 PWL(" + " ".join(f"{t*1e12:.2f}p {v}" for t, v in pts) + ")\n"
+        + f".param tstop={len(sym) * UI * 1e12:.2f}p\n")
     out = str(tmp_path / "path")
     budget.ngspice(budget.deck_text(str(case / "ideal_path.sp"),
                                     corner.header("tt", params={"mod_code": 160})), out, "p")
     path = budget.read_path(out, noise=False)
     assert path["i_tail"] == pytest.approx(16e-3, rel=1e-3)     # both paths' supply: two tails, halved
+    assert path["tail_settle_pct"] == pytest.approx(0.0, abs=1e-6)
     rc, log = spicerun.run(os.path.join(ROOT, "bench", "lane_ideal.sp"), "tt", str(tmp_path / "lane"),
                            params={"mod_code": 160})
     assert rc == 0, open(log).read()[-2000:]
@@ -277,14 +279,56 @@ def test_lane_paths_refuse_a_garbled_lane(edit):
 
 def test_read_path_refuses_a_run_without_path_b(tmp_path):
     budget = budget_module()
-    t = np.arange(0, 19e-9, 20e-12)
-    cols = ["time", "v(farA_p)", "v(farA_n)", "v(padA_p)", "v(padA_n)", "i(vsupo)", "v(vpo)"]
+    t = np.arange(0, (budget.N_BITS + 1) * UI, 20e-12)
+    cols = ["time", "v(farA_p)", "v(farA_n)", "v(padA_p)", "v(padA_n)", "i(vsupo)", "v(vpo)", "i(vsense)"]
     rows = np.column_stack([t] + [np.zeros(len(t))] * (len(cols) - 1))
     with open(tmp_path / "budget_pulse.dat", "w") as fh:
         fh.write(" ".join(cols) + "\n")
         np.savetxt(fh, rows)
     with pytest.raises(budget.RunError):
         budget.read_path(str(tmp_path), noise=False)
+
+
+def replica_run(step_at, after, before=-100e-6):
+    """A DAC replica's current: before until bit step_at, then after; on 5 ps steps to the run's end."""
+    budget = budget_module()
+    t = np.arange(0, budget.N_BITS * UI + 1e-12, 5e-12)
+    return t, np.where(t < step_at * UI, before, after)
+
+
+def test_tail_settle_of_a_known_step():
+    # a quarter of the fitted bits at +4 %: 1 % however the current's sign runs; up or down alike
+    budget = budget_module()
+    f0, f1 = budget.FIT
+    at = f1 - (f1 - f0) / 4
+    t, unit = replica_run(at, -104e-6)
+    assert budget.tail_settle(t, unit, budget.FIT) == pytest.approx(1.0, abs=0.01)
+    t, unit = replica_run(at, 104e-6, before=100e-6)
+    assert budget.tail_settle(t, unit, budget.FIT) == pytest.approx(1.0, abs=0.01)
+    t, unit = replica_run(at, -96e-6)
+    assert budget.tail_settle(t, unit, budget.FIT) == pytest.approx(1.0, abs=0.01)
+    # a step before the fitted bits counts in full, one after them not at all
+    t, unit = replica_run(f0 - 1, -104e-6)
+    assert budget.tail_settle(t, unit, budget.FIT) == pytest.approx(4.0, abs=0.01)
+    t, unit = replica_run(f1 + 1, -104e-6)
+    assert budget.tail_settle(t, unit, budget.FIT) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["no bias", "nan", "late start", "short run"])
+def test_tail_settle_refuses_a_garbled_replica(garble):
+    budget = budget_module()
+    t, unit = replica_run(budget.FIT[0], -100e-6)
+    if garble == "no bias":
+        unit = np.zeros(len(t))
+    elif garble == "nan":
+        unit[len(unit) // 2] = np.nan
+    elif garble == "late start":
+        t = t + 1e-12
+    else:
+        keep = t < budget.FIT[1] * UI - UI
+        t, unit = t[keep], unit[keep]
+    with pytest.raises(budget.RunError):
+        budget.tail_settle(t, unit, budget.FIT)
 
 
 def synthetic_path(gain_b):

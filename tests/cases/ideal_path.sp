@@ -2,11 +2,13 @@ ideal paths for the model's test: the behavioural driver of bench/lane_ideal.sp 
 * tests/test_model.py: the model fits both pulses here and predicts the behavioural lane's eye.
 * Both paths of bench/lane_ideal.sp (50 ohm loads, 0.55 pF a side, ideal current steering of
 * mod_code x 100 uA, 30 ps RC on the bit line), each into its own 50 ohm line matched at the far end
-* as bench/budget_path.inc does; the bit line v(bit) (+-1, 0 balanced) comes from ideal_bits.inc,
-* which the test writes from the budget deck's symbols.
+* as bench/budget_path.inc does; the bit line v(bit) (+-1, 0 balanced) and the run's length tstop
+* come from ideal_bits.inc, which the test writes from the budget deck's symbols. The DAC replica is
+* a fixed current: these tails have no gate line to settle.
 .include ../../channel/channel.sp
 .include ideal_bits.inc
 .param itail={mod_code*100u}
+.csparam tstop={tstop}
 vsupo vpo 0 {vdd}
 Rbit bit bitf 1k
 Cbit bitf 0 30f
@@ -33,10 +35,13 @@ xchBn padB_n farB_n 0 line50
 RfarBp farB_p cmB 50
 RfarBn farB_n cmB 50
 CcmB cmB 0 20p
+
+Vsense sense 0 0.6
+Rsense sense 0 6k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 18.75n
-wrdata budget_pulse.dat v(farA_p) v(farA_n) v(farB_p) v(farB_n) v(padA_p) v(padA_n) i(vsupo) v(vpo)
+tran 5p $&tstop
+wrdata budget_pulse.dat v(farA_p) v(farA_n) v(farB_p) v(farB_n) v(padA_p) v(padA_n) i(vsupo) v(vpo) i(vsense)
 .endc
 .end
