@@ -4,15 +4,16 @@ Paths. p_A(t) and p_B(t) are the two paths' responses at the far ends of their 5
 line matched there (bench/budget_pulse.sp, transistors at the corner). The bench takes both chains,
 ostage_pair, the pads and the bias as spice/lane.sp wires them, from an ideal source on the mux
 output, so a slip in the lane's wiring of one path reaches the model. The chain limits, so a single
-bit is no small-signal pulse; each path is run under data (4 bits balanced, as the lane's op holds
-the mux, then 56 bits of PRBS7) and its +-1 pulse is the least-squares solution of
+bit is no small-signal pulse; each path is run under data (one bit balanced, as the lane's op holds
+the mux, then PRBS7) and its +-1 pulse is the least-squares solution of
 
     p(t) = c + sum_k s_k q(t - k UI),   s_k = +-1 (0 while balanced),
 
-for 23 cursors at each of NS phases over the bits 6..47 (fit_pulse()); the bits 48..59, left out
+for 23 cursors at each of NS phases over 42 bits (fit_pulse()); the 11 bits after them, left out
 of the fit, check it (predict()). A limiting stage superposes its edges, which this form holds.
-The start matters: the tail DACs give about 6 % more current with the pairs balanced at the op than
-with them steered (a static-data op), and keep that state through the run; the lane starts balanced.
+The start matters: the data start kicks the tail DACs' gate line vb, which the diode alone restores
+in about 90 ns, so the deck holds vb at its operating point until just before the fitted bits, as
+the lane deck does before its counted bits (design review R19).
 
 Junction. Per side, two 50 ohm lines meet one 25 ohm line. The even mode e = (p_A + p_B)/2 sees
 50 ohm beyond each line and enters the 25 ohm line whole; the odd mode o = (p_A - p_B)/2 sees the

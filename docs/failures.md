@@ -523,3 +523,21 @@
 - Open: the model's path deck (bench/budget_pulse.sp) still starts balanced and reads the tails under
   data at 17.31 mA (tt, 160), so the model now reads above the settled lane: eye_error_pct at tt
   1.71 → 6.26 % (limit 20).
+
+### model: the path deck fitted its pulses before the tails had settled (design review R19)
+
+- What: once the lane counted its bits with vb settled, model_agreement at tt, code 160 went from
+  1.71 to 6.26 % (model 775 mV, lane 729.4 mV). The path deck (bench/budget_pulse.sp) read the tails
+  at 17.31 mA under data against 15.81 mA at the operating point.
+- Cause: the path deck still started from the balanced operating point with 4 balanced bits and
+  fitted its pulses over bits 6 to 47, while the data start's kick on vb (about 5 mV, τ ≈ 92 ns)
+  was still in the tails.
+- Fix: the same hold as the lane deck on the paths' vb (xpaths.xop.vb): 1 S to bit 5, 40 mS to bit
+  24, let go over 0.5 ns, fit from bit 27 on the same PRBS7 bits as before (one balanced bit, 81 bits
+  in all, 25.3 ns). A replica DAC unit on vb gives tail_settle_pct over the fitted bits: 0.33 % at tt,
+  0.37 % at ss, 0.29 % at ss_rlow. A 12-bit gentle hold (fit from bit 20) read 0.77 % at tt, because
+  vb then keeps more of the tail level at the end of the stiff hold.
+- With the start settled (code 160): tails under data 17.31 → 16.07 mA at tt; eye at BER 1e-12 at ss
+  778.5 → 746.4 mV (0.909 → 0.907 UI), at ss_rlow 679.7 → 639.6 mV (0.931 → 0.930 UI), limit 450 mV
+  and 0.65 UI. The budget bench took 74 → 91 CPU-s at ss and 69 → 84 CPU-s at ss_rlow on a shared
+  machine, against 60 CPU-s planned.
