@@ -296,6 +296,16 @@ def replica_run(step_at, after, before=-100e-6):
     return t, np.where(t < step_at * UI, before, after)
 
 
+def test_fit_starts_after_vb_is_let_go():
+    # the hold's 0.5 ns release ends before the first fitted bit, and the data start under the stiff hold
+    budget = budget_module()
+    assert budget.N_LEAD < budget.HOLD_STIFF < budget.HOLD_RELEASE
+    assert budget.FIT[0] * UI > budget.HOLD_RELEASE * UI + 0.5e-9
+    inc = open(budget.BITS_INC).read()
+    assert f"trelease={budget.HOLD_RELEASE * UI * 1e12:.2f}p" in inc
+    assert f"tstop={budget.N_BITS * UI * 1e12:.2f}p" in inc
+
+
 def test_tail_settle_of_a_known_step():
     # a quarter of the fitted bits at +4 %: 1 % however the current's sign runs; up or down alike
     budget = budget_module()
