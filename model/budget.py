@@ -40,7 +40,7 @@ import wavefile  # noqa: E402
 UI = link.UI
 EDGE = 40e-12                       # s, 0-100 % edge of the ideal source (as bench/chain_swing.sp)
 SWING_MUX = 0.5                     # V a side: cml_mux4's level (485 to 507 mV measured)
-N_LEAD = 1                          # balanced bits from the op, where the lane holds the mux balanced
+N_LEAD = 1                          # balanced bits from the op (the lane holds the mux balanced)
 HOLD_STIFF = 5                      # vb held stiffly to this bit, through the data start's kick
 HOLD_RELEASE = 24                   # vb's 0.5 ns release starts here, after a 6 ns gentle hold
 FIT = (HOLD_RELEASE + 3, HOLD_RELEASE + 45)   # fitted bits, from 0.44 ns after the release
