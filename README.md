@@ -30,8 +30,9 @@ responses into the eye, the noise and jitter budget and the bathtub.
  bias: iref -> replica-biased CML tails,                 pad_esd x2                   pad_esd x2
  DAC reference; bias_en, bias_ok                           |                            |
  BENCH: 50 ohm line (2.1 dB at 1.6 GHz) x2 per side -> junction -> 25 ohm line -> 10 nF + bias tee -> laser
- MODEL (model/): path pulse p_A(t), even/odd modes at the junction, 25 ohm line and laser (scikit-rf),
-   eta(T), noise (.noise) and jitter -> peak-distortion eye, budget tables, bathtub, skew tolerance
+ MODEL (model/): both paths' pulses p_A(t), p_B(t), even/odd modes at the junction, 25 ohm line and
+   laser (scikit-rf), eta(T), noise (.noise) and jitter -> peak-distortion eye, eye at BER 1e-12
+   (an estimate), budget tables, bathtub, skew tolerance
  LAYOUT (layout/): ostage_pair drawn (gdstk) -> Magic DRC, netgen LVS, C-only extraction -> the lane
 ```
 
@@ -244,7 +245,7 @@ On a fresh machine of this project's kind (ngspice 45, Icarus, Verilator, Yosys,
 signoff and the sky130A kit under `$PDK_ROOT` are on it; `.ci/run` installs the Python packages):
 
     make lane        # the main job: PRBS7 from the logic through the transistor lane at tt, code 160
-    make test        # the project's tests, the layout, then signoff; prints signoff/pending
+    make test        # the layout, signoff and the project's tests; prints signoff/pending
 
 `make lane CORNER=ss TEMP=85 MOD_CODE=160` takes a corner (tt, ss, ss_rlow, ff), a temperature
 within −40 to 85 °C (default: the corner's) and a tail-DAC code 0 to 189 (default 160, ±8 mA at the
@@ -262,9 +263,13 @@ netgen's LVS and the capacitance-only extraction (`layout/check.py`), printing e
 report (`build/layout/drc.txt`, `lvs.txt`, `ostage_pair.ext.spice`); a step that fails, or whose
 report can't be read, fails the command.
 
-`make budget [CORNER=tt] [MOD_CODE=160]` simulates path A's pulse response and its noise at the corner
-(about 40 CPU-s, ostage_pair extracted) and prints the peak-distortion eye, the voltage and timing budget tables, the bathtub's
-width and the skew tolerance; a corner that doesn't exist exits 2. `make logic` runs the logic's
+`make budget [CORNER=tt] [MOD_CODE=160]` simulates both paths' pulse responses and the noise of
+their even mode at the corner (about 60 to 90 CPU-s, ostage_pair extracted) and prints the
+peak-distortion eye, the voltage and timing budget tables, the eye at BER 1e-12 (an estimate, with the
+noise and jitter it assumes), the bathtub's width and the skew tolerance; a corner that doesn't exist
+exits 2. `make lane-loop [CORNER=tt]` runs vcsel_ctrl with the model in the loop at the corner's
+temperature until the modulation code has settled, then the transistor lane at that code (the
+`lane_loop` bench outside signoff). `make logic` runs the logic's
 cocotb bench; `make table` regenerates the modulation loop's temperature table from the model's η(T).
 
 `make tracking TSTART=-40 TEND=85` (these are the defaults) runs vcsel_ctrl in Icarus with the model in
@@ -289,7 +294,12 @@ first (about 35 minutes on 8 cores) and says so.
 `make flow` takes the logic (vcsel_ctrl with CHK = 0, less the bench-side checker) through
 OpenROAD-flow-scripts on sky130hd (`flow/`; section Logic on sky130hd).
 
-`.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`.
+`.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`, which goes in three
+steps, each pair side by side: `make layout` with the tests that need nothing built; `signoff run
+signoff/botvcsel.toml` with the tests that need the layout (the commands, the model, lane_loop); the
+drawn cell's signoff with the datasheet's tests, which read the lane's run. No test repeats the
+layout, a signoff run or a signoff fault. Each step's wall time and CPU-s go to `build/cost.txt`
+(section Bench costs).
 
 ## Sign-off
 
@@ -302,18 +312,19 @@ LVS, extraction and its row ab_skew; `signoff/ostage_pair.limits.toml` is an unc
 specification's file for the cell). The last line of each is the verdict; only **SIGNOFF PASS** is
 signed off. On the run above botvcsel ends **SIGNOFF PASS** (`signoff/pending` holds no
 item; `make test` prints it) and ostage_pair **SIGNOFF PASS**. `make test` fails on
-SIGNOFF FAIL in either. Four planted faults (`tests/faults/`) must be caught: streams d1 and d2 swapped
-in the serializer (walking-one bench), a thermometer that moves two lines a tick (logic bench), a
-modulation loop that drops the table's interpolation (tracking bench), and ostage_pair's gate and
-output lines stacked A B B A (the layout remade; row ab_skew).
+SIGNOFF FAIL in either. Five planted faults (`tests/faults/`) must be caught: streams d1 and d2 swapped
+in the serializer (walking-one bench), chain B's input pair crossed in the lane (each path alone looks
+clean, the pair cancels at the junction; the model's row eye_height_ber), a thermometer that moves two
+lines a tick (logic bench), a modulation loop that drops the table's interpolation (tracking bench),
+and ostage_pair's gate and output lines stacked A B B A (the layout remade; row ab_skew).
 
 ## Interface notes for the SerDes designer
 
 - Clocks (from the user): ck0, ck90, ck180, ck270 at 800 MHz, rail to rail, 50 % duty, ck180 = ¬ck0,
   ck270 = ¬ck90; ck200 at 200 MHz whose rising edge lies within ±150 ps of a ck0 rising edge
   (the serializer samples ck200 on ck180, 2 UI clear of its edges, and passes the frame marker on
-  over paths of 2 UI or more; tests/test_serializer.py runs the walking-one word at −150, 0 and
-  +150 ps). word16 changes after the ck200 rising edge (bit 0 first on the line).
+  over paths of 2 UI or more; tests/test_serializer.py runs the walking-one word at −150 and +150 ps,
+  and signoff's fault swapped_streams runs it at 0 ps on the clean tree as its control). word16 changes after the ck200 rising edge (bit 0 first on the line).
 - Logic: `vcsel_ctrl` (rtl/) runs on clk100 and clk200 (aligned), rst_n asynchronous; the host bus and
   the register map are in `rtl/README.md`. Bring-up: set CTRL.enable; the sequencer raises bias_en,
   waits for bias_ok (time-out 4 µs: BIAS_TIMEOUT), runs the word path, raises drv_en, waits 4 µs, then
@@ -340,7 +351,7 @@ output lines stacked A B B A (the layout remade; row ab_skew).
 
 ## Design records
 
-`docs/review.md` is the review table (R1 to R17 and the second review's cases, each with its test or
+`docs/review.md` is the review table (R1 to R24 and the second review's cases, each with its test or
 run and status); `docs/failures.md` holds each design failure (what, cause, fix, the layout's too) and
 the open ones;
 `docs/crossed-corners.md` is the run of every block's shortest bench at the crossings of the corners
