@@ -91,4 +91,8 @@ export PLACE_DENSITY     = 0.60
 # The detailed router's one seed.
 export OR_SEED = 42
 
+# No IR-drop analysis in the final report: the bench reads none of it.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 export NUM_CORES ?= $(shell nproc)

@@ -8,8 +8,10 @@ In a fresh folder ($SIGNOFF_DIR when set, else build/flow/), with every output o
   3. KLayout's DRC of the same GDS with the kit's deck (sky130A_mr.drc: front end, back end, grid),
      on a run-time copy whose pin shapes (datatype 16) are copied to the drawing (datatype 20);
   4. flow/sta.tcl on 6_final.odb, one Liberty corner alone in each session, parasitics extracted
-     with the kit's RC rules (maximum at the ss libraries, minimum at the ff ones);
+     with the kit's RC rules (maximum at the ss libraries, minimum at the ff ones), once for each
+     rule set and read again by the other temperature's session;
   5. flow/antennas.tcl: check_antennas on 6_final.odb, and the cell count and area.
+Steps 2 to 5 run side by side, at most NUM_CORES at a time.
 stdout holds exactly these lines, each printed only when its reports were read:
   setup_slack_ns = X       worst setup (and recovery) slack over the four corners
   hold_slack_ns = X        worst hold (and removal) slack over the four corners
@@ -254,15 +256,18 @@ def main():
         shutil.rmtree(tmp, ignore_errors=True)
         return finish(out, t0, ru0, cores, figures, notes, [str(e)])
 
-    # 2, 3: DRC of the final GDS, two decks, and the router's own count.
-    def drc():
+    # 2: the platform's deck.
+    def drc_platform():
         log("KLayout DRC, the platform's deck (make drc)")
         run(make + ["drc"], out / "make_drc.log", env, out, "the platform's DRC (make drc)")
         rpt = reports / "6_drc.lyrdb"
         if not rpt.is_file():
             raise FlowError(f"make drc wrote no {rpt}")
         text = rpt.read_text()
-        n_platform = parse_lyrdb(text)
+        return parse_lyrdb(text), text
+
+    # 3: the kit's deck, on the copy with the pin shapes drawn.
+    def drc_kit():
         log("KLayout DRC, the kit's deck (sky130A_mr.drc: front end, back end, grid)")
         kit_gds = out / "drc_kit" / "6_final_pins.gds"
         shutil.rmtree(kit_gds.parent, ignore_errors=True)
@@ -280,29 +285,37 @@ def main():
         if not kit_rpt.is_file():
             raise FlowError(f"the kit's DRC wrote no {kit_rpt}")
         kit_text = kit_rpt.read_text()
-        n_kit = parse_lyrdb(kit_text)
-        route_log = logs / "5_2_route.log"
-        if not route_log.is_file():
-            raise FlowError(f"no detailed-route log {route_log}")
-        n_router = parse_router_drc(route_log.read_text(errors="replace"))
-        for name, t, n in (("platform deck", text, n_platform), ("kit deck", kit_text, n_kit)):
-            if n:
-                note(notes, f"DRC {name}: {n} markers {lyrdb_rules(t)}")
-        note(notes, f"DRC: platform deck {n_platform}, kit deck {n_kit}, router {n_router}")
-        return n_platform + n_kit + n_router
+        return parse_lyrdb(kit_text), kit_text
 
-    # 4: sign-off timing, each Liberty corner alone.
-    def sta(corner, rc):
+    # 4: sign-off timing, each Liberty corner alone. The corners of one RC rule set run one after
+    # the other, and the second reads the SPEF that the first extracted.
+    def sta(corner, rc, spef_in=None):
         rpt = out / f"sta_{corner}.rpt"
         e = dict(env, VCSEL_ODB=str(odb), VCSEL_LIB=str(pdk_root / LIBERTY.format(corner)),
-                 VCSEL_RCX=str(pdk_root / RC_RULES.format(rc)), VCSEL_SDC=str(FLOW / "vcsel_ctrl.sdc"),
-                 VCSEL_SPEF=str(out / f"sta_{corner}.spef"), VCSEL_REPORT=str(rpt),
-                 VCSEL_CORNER=corner)
+                 VCSEL_SDC=str(FLOW / "vcsel_ctrl.sdc"), VCSEL_REPORT=str(rpt), VCSEL_CORNER=corner)
+        if spef_in is None:
+            e.update(VCSEL_RCX=str(pdk_root / RC_RULES.format(rc)),
+                     VCSEL_SPEF=str(out / f"sta_{corner}.spef"))
+            e.pop("VCSEL_SPEF_IN", None)
+        else:
+            e["VCSEL_SPEF_IN"] = str(spef_in)
         run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")],
             out / f"sta_{corner}.log", e, out, f"the timing at {corner}")
         if not rpt.is_file():
             raise FlowError(f"flow/sta.tcl wrote no {rpt}")
         return parse_sta_report(rpt.read_text(), corner)
+
+    def sta_rc(rc):
+        found, spef = {}, None
+        for corner, rule in STA_CORNERS:
+            if rule != rc:
+                continue
+            found[corner] = sta(corner, rc, spef)
+            if spef is None:
+                spef = out / f"sta_{corner}.spef"
+                if not spef.is_file():
+                    raise FlowError(f"flow/sta.tcl wrote no {spef}")
+        return found
 
     # 5: antennas and size.
     def antennas():
@@ -312,15 +325,16 @@ def main():
         text = (out / "antennas.log").read_text(errors="replace")
         return parse_antennas(text), parse_size(text)
 
-    # The timing sessions and the antenna check side by side (one thread each, at most NUM_CORES),
-    # then the two DRC decks, each on NUM_CORES threads.
+    # Every check side by side, at most NUM_CORES at a time (the kit's deck the longest, first).
     with ThreadPoolExecutor(max_workers=max(1, cores)) as pool:
-        f_sta = {c: pool.submit(sta, c, rc) for c, rc in STA_CORNERS}
+        f_kit = pool.submit(drc_kit)
+        f_platform = pool.submit(drc_platform)
+        f_sta = {rc: pool.submit(sta_rc, rc) for rc in dict.fromkeys(rc for _, rc in STA_CORNERS)}
         f_ant = pool.submit(antennas)
         timing = {}
-        for corner, fut in f_sta.items():
+        for rc, fut in f_sta.items():
             try:
-                timing[corner] = fut.result()
+                timing.update(fut.result())
             except FlowError as e:
                 failures.append(str(e))
         try:
@@ -328,6 +342,12 @@ def main():
         except FlowError as e:
             failures.append(str(e))
             size = None
+        decks = {}
+        for name, fut in (("platform deck", f_platform), ("kit deck", f_kit)):
+            try:
+                decks[name] = fut.result()
+            except FlowError as e:
+                failures.append(str(e))
     if len(timing) == len(STA_CORNERS):
         figures["setup_slack_ns"] = min(t["setup_slack_ns"] for t in timing.values())
         figures["hold_slack_ns"] = min(t["hold_slack_ns"] for t in timing.values())
@@ -343,7 +363,17 @@ def main():
                     f"cell area {size['cell_area_um2']:.0f} um2, core {size['core_area_um2']:.0f} "
                     f"um2, utilisation {size['utilisation_pct']:.1f} %")
     try:
-        figures["drc_violations"] = drc()
+        route_log = logs / "5_2_route.log"
+        if not route_log.is_file():
+            raise FlowError(f"no detailed-route log {route_log}")
+        n_router = parse_router_drc(route_log.read_text(errors="replace"))
+        if len(decks) == 2:
+            for name, (n, text) in decks.items():
+                if n:
+                    note(notes, f"DRC {name}: {n} markers {lyrdb_rules(text)}")
+            n_platform, n_kit = decks["platform deck"][0], decks["kit deck"][0]
+            note(notes, f"DRC: platform deck {n_platform}, kit deck {n_kit}, router {n_router}")
+            figures["drc_violations"] = n_platform + n_kit + n_router
     except FlowError as e:
         failures.append(str(e))
     shutil.rmtree(tmp, ignore_errors=True)

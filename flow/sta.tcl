@@ -1,17 +1,29 @@
 # vcsel_ctrl's sign-off timing on the final layout, one Liberty corner in one openroad session.
 # flow/run.py runs it once for each corner. Inputs (environment): VCSEL_ODB the final database,
-# VCSEL_LIB the corner's Liberty (alone), VCSEL_RCX the kit's RC rules for the corner (maximum at
-# the slow libraries, minimum at the fast), VCSEL_SDC, VCSEL_SPEF (written), VCSEL_REPORT (written),
-# VCSEL_CORNER (the corner's name). The report holds one section that run.py reads:
+# VCSEL_LIB the corner's Liberty (alone), VCSEL_SDC, VCSEL_REPORT (written), VCSEL_CORNER (the
+# corner's name), and the parasitics: either VCSEL_RCX, the kit's RC rules for the corner (maximum
+# at the slow libraries, minimum at the fast), with VCSEL_SPEF (written), or VCSEL_SPEF_IN, a SPEF
+# that another corner's session extracted with the same rules. The report holds one section that
+# run.py reads:
 #   == vcsel_sta CORNER
 #   setup_slack_ns X / hold_slack_ns X / setup_tns_ns X / hold_tns_ns X / check_setup_lines N
 #   max_slew_violations N / max_cap_violations N / max_fanout_violations N
 #   == end
 # then check_setup's words and the worst paths. Any error stops openroad with a non-zero exit.
-foreach var {VCSEL_ODB VCSEL_LIB VCSEL_RCX VCSEL_SDC VCSEL_SPEF VCSEL_REPORT VCSEL_CORNER} {
+foreach var {VCSEL_ODB VCSEL_LIB VCSEL_SDC VCSEL_REPORT VCSEL_CORNER} {
     if {![info exists ::env($var)] || $::env($var) eq ""} { error "sta.tcl: $var is not set" }
 }
-foreach var {VCSEL_ODB VCSEL_LIB VCSEL_RCX VCSEL_SDC} {
+set spef_in [expr {[info exists ::env(VCSEL_SPEF_IN)] ? $::env(VCSEL_SPEF_IN) : ""}]
+set readable {VCSEL_ODB VCSEL_LIB VCSEL_SDC}
+if {$spef_in eq ""} {
+    foreach var {VCSEL_RCX VCSEL_SPEF} {
+        if {![info exists ::env($var)] || $::env($var) eq ""} { error "sta.tcl: $var is not set" }
+    }
+    lappend readable VCSEL_RCX
+} else {
+    lappend readable VCSEL_SPEF_IN
+}
+foreach var $readable {
     if {![file readable $::env($var)]} { error "sta.tcl: $var = $::env($var) can't be read" }
 }
 set corner $::env(VCSEL_CORNER)
@@ -19,18 +31,25 @@ set corner $::env(VCSEL_CORNER)
 read_liberty $::env(VCSEL_LIB)
 read_db $::env(VCSEL_ODB)
 
-# Parasitics extracted afresh from the routed database with the corner's RC rules.
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(VCSEL_RCX)
-write_spef $::env(VCSEL_SPEF)
-read_spef $::env(VCSEL_SPEF)
+# Parasitics extracted afresh from the routed database with the corner's RC rules, or read from
+# the other temperature's session: extraction takes no Liberty, so the SPEF of an RC corner is the
+# same at both ends of its library's temperature range.
+if {$spef_in eq ""} {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(VCSEL_RCX)
+    write_spef $::env(VCSEL_SPEF)
+    set spef $::env(VCSEL_SPEF)
+} else {
+    set spef $spef_in
+}
+read_spef $spef
 
 # The SDC with the tree built (port budgets from the mean clock arrival); the SPEF is read again
 # after it, since a load set after the parasitics is timed wrongly until they are read again.
 set ::clock_tree_built 1
 source $::env(VCSEL_SDC)
 set_propagated_clock [all_clocks]
-read_spef $::env(VCSEL_SPEF)
+read_spef $spef
 
 # Recovery and removal (rst_n's release) are part of the setup and hold figures.
 set ::sta_recovery_removal_checks_enabled 1

@@ -541,3 +541,38 @@
   778.5 → 746.4 mV (0.909 → 0.907 UI), at ss_rlow 679.7 → 639.6 mV (0.931 → 0.930 UI), limit 450 mV
   and 0.65 UI. The budget bench took 74 → 91 CPU-s at ss and 69 → 84 CPU-s at ss_rlow on a shared
   machine, against 60 CPU-s planned.
+
+### flow: detailed routing took most of the flow bench's 7,180 CPU-s (design review R20)
+
+- What: the flow bench took 1,557 to 1,931 s of wall time and 5,918 to 7,180 CPU-s in CI for 5,516
+  cells, against 900 CPU-s in the plan. Run here on 3 cores up to the first detailed-routing pass,
+  the flow spent 271 CPU-s from the RTL to the clock tree, 530 in the global-route stage (119 s of it
+  in pin access) and 1,002 in the detailed route's pin access and first pass alone. That pass ended
+  with 3,938 violations (2,061 met1 shorts, 620 met1 spacing), as in CI, and each later pass took a
+  few hundred away.
+- Cause: the global router takes met1 to have 80 % of its tracks free (the platform's 20 %
+  adjustment on every layer). On sky130hd every li1 pin is reached through a met1 landing and the
+  rails take the row edges, so met1 has far less room. The router put 42 % of its demand on met1 and
+  met2 and 11 % on met3 and met4, and the detailed router undid it a few hundred violations a pass.
+  The density was not the cause: PLACE_DENSITY 0.50 on the same floorplan gave 4,148 violations.
+- Tried, each run end to end on 4 cores (flow/run.py; the repair at ss_n40C_1v60 and ff_n40C_1v95,
+  then timing at all four Liberty corners with the kit's RC rules):
+  1. met1 and met2 kept at 30 and 60 % of their tracks for global routing (met3 to met5 at 80 %):
+     the first detailed pass fell to 1,924 violations and the next to 557; 4,201 CPU-s, 1,595 s; but
+     setup −0.088 ns at ss_n40C_1v60 (the table registers' write path).
+  2. met1 and met2 at 50 and 70 %: 4,006 CPU-s, 1,376 s; setup met (+0.124 ns), hold −0.557 ns at
+     ss_n40C_1v60 (a reset removal the flow could not repair at global routing).
+  3. As 1 with the flow's setup margin at 0.25 ns: 3,900 CPU-s, 1,406 s; setup −0.196 ns at
+     ss_n40C_1v60.
+  4. One free site beside every cell (PLACE_DENSITY 0.65) with 30 and 50 %: 3,437 CPU-s on 3 cores,
+     setup −0.002 ns (modloop S2) and hold −0.003 ns (ss_100C_1v60).
+  A wider antenna margin did not save the second detailed route (30 %: 7 nets broke the rule after
+  it, 50 %: 6), and skipping the detailed route's own pin access made that second route abort on the
+  new diodes, which have no access points.
+- Fix, for now: the routing stays as it was (every row met: setup +0.253 ns, hold +0.040 ns). The
+  final report no longer runs the IR-drop analysis, which the bench reads nothing of, and
+  flow/run.py runs the two DRC decks, the timing sessions and the antenna check side by side (at
+  most NUM_CORES at a time), extracting once per RC rule set rather than once per corner. The
+  plan's 900 CPU-s is not met (signoff/pending, flow-cpu); a layer setting that also holds timing
+  (a timing-driven global route, or the setup margin where the table registers' write path starts)
+  is the next thing to try.
