@@ -70,13 +70,14 @@ $(EXTRACTED): layout/ostage_pair.py layout/check.py spice/ostage_pair.sp spice/o
 # make test, in three steps, each pair side by side:
 #   1. `make layout` as written (its output kept for the command's test) and the tests that need
 #      neither the layout nor a signoff run;
-#   2. signoff on the lane and the tests that need the layout (the commands, the model, lane_loop);
+#   2. signoff on the lane and the tests that need the layout (the commands, make lane's refusals,
+#      the model, lane_loop);
 #   3. signoff on the drawn cell and the tests that read the lane's signoff run (make datasheet).
 # signoff/pending is printed; SIGNOFF FAIL in either configuration, or a failing test, fails the
 # target. No test repeats make layout or a signoff run. Each step's wall time and CPU-s (bash's
 # time: every process it waited for) go to build/cost.txt.
 JOBS ?= $(shell nproc)
-AFTER_LAYOUT  = tests/test_commands.py tests/test_lane_loop.py tests/test_model.py
+AFTER_LAYOUT  = tests/test_commands.py tests/test_make_lane.py tests/test_lane_loop.py tests/test_model.py
 AFTER_SIGNOFF = tests/test_datasheet.py
 timed = TIMEFORMAT="cost: $(1) %0R s wall, %0U s user + %0S s system"; time
 pytest_in = $(PYTHON) -m pytest -q --durations=10 -n $(1) --dist loadfile
