@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # powerup_loss_post.py: laser figures of the bias loss at code 160
 # ------------------------------------------------------------------------------------------------
-import argparse
 import os
 import sys
 
@@ -77,28 +76,7 @@ def figures(run_dir, pwl, vdd):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="laser figures of the bias loss at code 160")
-    ap.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--pwl", default=PWL)
-    ap.add_argument("--vdd", type=float, default=None)
-    a = ap.parse_args()
-    if not a.run_dir:
-        print("error: no run folder (argument or $SIGNOFF_DIR)", file=sys.stderr)
-        sys.exit(2)
-    vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        print("error: no supply (--vdd or $SIGNOFF_VDD)", file=sys.stderr)
-        sys.exit(2)
-    try:
-        f = figures(a.run_dir, a.pwl, float(vdd))
-    except (PostError, ValueError, OSError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        sys.exit(1)
-    for k, v in f.items():
-        if not np.isfinite(v):
-            print(f"error: {k} is not a number", file=sys.stderr)
-            sys.exit(1)
-        print(f"{k} = {v:.6g}")
+    powerup_post.run(figures, PWL, "laser figures of the bias loss at code 160")
 
 
 if __name__ == "__main__":

@@ -180,10 +180,11 @@ def figures(run_dir, pwl, vdd):
     return out
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def run(figures, pwl, description):
+    """Print a run's figures as 'name = number': exit 1 on a bad run, 2 on missing inputs."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--pwl", default=PWL)
+    ap.add_argument("--pwl", default=pwl)
     ap.add_argument("--vdd", type=float, default=None)
     a = ap.parse_args()
     if not a.run_dir:
@@ -203,6 +204,10 @@ def main():
             print(f"error: {k} is not a number", file=sys.stderr)
             sys.exit(1)
         print(f"{k} = {v:.6g}")
+
+
+def main():
+    run(figures, PWL, __doc__.splitlines()[0])
 
 
 if __name__ == "__main__":
