@@ -70,9 +70,11 @@ $(EXTRACTED): layout/ostage_pair.py layout/check.py spice/ostage_pair.sp spice/o
 # make test, in three steps, each pair side by side:
 #   1. `make layout` as written (its output kept for the command's test) and the tests that need
 #      neither the layout nor a signoff run;
-#   2. signoff on the lane and the tests that need the layout (the commands, make lane's refusals,
-#      the model, lane_loop);
-#   3. signoff on the drawn cell and the tests that read the lane's signoff run (make datasheet).
+#   2. signoff on the lane, signoff on the drawn cell and the tests that need the layout (the
+#      commands, make lane's refusals, the model, lane_loop);
+#   3. the tests that read both signoff runs (make datasheet).
+# The drawn cell's signoff runs beside the lane's because the lane's last half hour is the flow
+# alone, which leaves cores idle.
 # signoff/pending is printed; SIGNOFF FAIL in either configuration, or a failing test, fails the
 # target. No test repeats make layout or a signoff run. Each step's wall time and CPU-s (bash's
 # time: every process it waited for) go to build/cost.txt.
@@ -89,11 +91,10 @@ test:
 	$(MAKE) --no-print-directory layout-log; layout=$$?; wait $$early; early=$$?; \
 	[ $$layout -eq 0 ] || { cat build/pytest1.log; exit 1; }; \
 	{ $(call timed,pytest after layout) $(call pytest_in,3) $(AFTER_LAYOUT) > build/pytest2.log 2>&1; } 2>> build/cost.txt & late=$$!; \
-	{ $(call timed,signoff botvcsel) signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log; } 2>> build/cost.txt; \
-	wait $$late; late=$$?; \
 	{ $(call timed,signoff ostage_pair) signoff run signoff/ostage_pair.toml > build/signoff_ostage_pair.log 2>&1; } 2>> build/cost.txt & cell=$$!; \
+	{ $(call timed,signoff botvcsel) signoff run signoff/botvcsel.toml 2>&1 | tee build/signoff.log; } 2>> build/cost.txt; \
+	wait $$late; late=$$?; wait $$cell; cat build/signoff_ostage_pair.log; \
 	{ $(call timed,pytest after signoff) $(call pytest_in,1) $(AFTER_SIGNOFF) > build/pytest3.log 2>&1; } 2>> build/cost.txt; last=$$?; \
-	wait $$cell; cat build/signoff_ostage_pair.log; \
 	$(MAKE) --no-print-directory verdicts; verdicts=$$?; \
 	cat build/cost.txt build/pytest1.log build/pytest2.log build/pytest3.log; \
 	[ $$verdicts -eq 0 ] && [ $$early -eq 0 ] && [ $$late -eq 0 ] && [ $$last -eq 0 ]

@@ -62,9 +62,10 @@ Bvbhold xlane.xop.vb 0 I = v(xlane.xop.vb, vbop) * (time < {tstiff} ? 1 : {ghold
 Vsense sense 0 0.6
 Xsense sense xlane.xop.vb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* KLU and device bypass: about half the CPU time of the default solver on this deck, mostly
-* in the operating point; the transient's time step stays under the truncation-error control.
-.option klu bypass=1
+* KLU, device bypass off. With bypass on, true gmin stepping ended on a false operating point at
+* codes 97 and 123 (serializer latches at mid-rail, 435 mA from the supply, the DAC replica at
+* 650 uA), and vb's hold kept that start. Off costs about 13 % of a run, mostly in the operating point.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -542,6 +542,24 @@
   and 0.65 UI. The budget bench took 74 → 91 CPU-s at ss and 69 → 84 CPU-s at ss_rlow on a shared
   machine, against 60 CPU-s planned.
 
+### lane deck: a false operating point at codes 97 and 123 (lane_loop)
+
+- What: in the fresh-clone run of 5a8f42d, lane_loop at tt (code 123) and ff (code 97) read the DAC
+  replica at about 650 uA at t = 0 and about 62 uA after that, tail_settle_pct 90.89 % and an eye of
+  337 mV at tt where about 560 mV was expected. No row read lane_loop's tail_settle_pct.
+- Cause: device bypass (`.option bypass=1`) in bench/lane.sp. At these codes the direct Newton
+  solve of the operating point fails, and true gmin stepping with bypass on then ends on a point
+  that is not a solution: iref's node at 13 mV under its 100 uA source, the bias block, the mux
+  tails and the serializer's latches at mid-rail, 435 mA from the supply. vb's hold kept vb at
+  that point's 0.684 V. Nodesets on iref or bias_ok, 400 direct iterations and source stepping
+  (gminsteps = 0, which failed) did not help. With bypass off, the same gmin stepping ends on the
+  true point (48.5 mA, replica 99.4 uA).
+- Fix: bench/lane.sp runs with KLU and bypass off (the lane, lane_loop and agreement decks). A run
+  at code 160, tt costs about 13 % more (416 against 369 CPU-s alone on the machine: 2,583
+  operating-point iterations against 319). lane_loop at tt, code 123: eye 576 mV, tail_settle_pct
+  0.147 %. Row tail_settled_loop_code holds lane_loop's tail_settle_pct at most 1 %, as
+  tail_settled does in the lane bench.
+
 ### flow: detailed routing took most of the flow bench's 7,180 CPU-s (design review R20)
 
 - What: the flow bench took 1,557 to 1,931 s of wall time and 5,918 to 7,180 CPU-s in CI for 5,516
