@@ -557,7 +557,7 @@
 - Fix: bench/lane.sp runs with KLU and bypass off (the lane, lane_loop and agreement decks). A run
   at code 160, tt costs about 13 % more (416 against 369 CPU-s alone on the machine: 2,583
   operating-point iterations against 319). lane_loop at tt, code 123: eye 576 mV, tail_settle_pct
-  0.147 %. Row tail_settled_loop_code holds lane_loop's tail_settle_pct at most 1 %, as
+  0.147 %; at ff, code 97: eye 412 mV, 0.151 %. Row tail_settled_loop_code holds lane_loop's tail_settle_pct at most 1 %, as
   tail_settled does in the lane bench.
 
 ### flow: detailed routing took most of the flow bench's 7,180 CPU-s (design review R20)
