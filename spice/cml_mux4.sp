@@ -28,7 +28,9 @@
 * 1.96 mA ss, 2.51 mA ss_rlow, 2.74 mA ff.
 * Load per side (outside this block): two cml_buf m=1 inputs (about 15 fF) + 10 fF wire.
 * Stack devices are nfet_01v8_lvt: about 0.1 V more headroom each at ss than nfet_01v8.
-* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (single-finger drains).
+* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (single-finger drains). The
+* mirror's nf fingers of W/nf share diffusions, as the kit's symbols count them: int((nf+1)/2)
+* drains and int((nf+2)/2) sources, each 0.29 um x W/nf with 2 (W/nf + 0.29) um of perimeter.
 .subckt cml_mux4 d0 d1 d2 d3 d0b d1b d2b d3b c0_p c0_n c90_p c90_n c180_p c180_n c270_p c270_n
 + out_p out_n ib vdd vss
 *
@@ -71,6 +73,6 @@ XMl3 m3 c180_p tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 
 * L = 0.3: gm/ID about 10 at VGS 0.8 V (ss, 12 uA/um, VDSAT 0.16 V) and gm/gds about 60
 * (sizing tables, nfet_ss L=0.3), so the tail's 0.35-0.6 V VDS against the diode's 0.85 V
 * costs 4-8 % of the ratio (tail 2.29 of 2.40 mA at tt, 2.51 of 2.73 mA at ss_rlow)
-XMb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2
-XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.3 nf=96
+XMb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.3 nf=96 ad=27.84 as=28.42 pd=219.84 ps=224.42
 .ends cml_mux4

@@ -24,13 +24,15 @@
 * the source at 0.52 V, too near the knee at the crossings; W = 400 um bought nothing but
 * gate load. Vth with the source 0.6 V over the body is 0.78 V at ss: the 0.5 V input step
 * puts the off device 0.2 V under threshold.
+* Junction areas (kit symbol rule): 60 fingers of 5 um share 30 drains and 31 sources, each
+* 0.29 x 5 um; the drawn cell's extraction carries its own.
 * Input load on the predriver: 0.19 to 0.32 pF a pin over codes and corners (1 GHz, Miller
 * included, bench/ostage_dc.sp).
 .subckt ostage in_p in_n out_p out_n tail vdd vss
 * switch pair: 18.9 mA at 63 uA/um on the on side (vdsat ~0.2 V, fT ~ 45 GHz at L = 0.15,
 * nfet_ss sizing table); L minimum for speed, the tail DAC sets the current
-XM1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
+XM1 out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
 * out_p load: 16 segments in parallel, 800 ohm each at tt (heads counted) = 50.0 ohm
 XRP00 vdd out_p vss sky130_fd_pr__res_high_po_5p73 l=12.84
 XRP01 vdd out_p vss sky130_fd_pr__res_high_po_5p73 l=12.84

@@ -9,6 +9,9 @@
 * line vb, biased 1:1 from a diode that receives iref = 100 uA (from the bias block's
 * pmos mirror). drv_en low (R7) disconnects vb from the diode and pulls it to vss.
 *
+* Junction areas follow the kit's symbols: nf fingers of W/nf share int((nf+1)/2) drains and
+* int((nf+2)/2) sources, each 0.29 um x W/nf. The drawn cell's extraction carries its own.
+*
 * Sub-blocks: dac_unit (one unit), dac_array (189 units on one vb line), dac_bias (diode
 * and drv_en gate of vb). ostage_pair uses dac_bias once for both arrays so that one diode
 * biases both paths.
@@ -47,12 +50,12 @@ XRG th g vss sky130_fd_pr__res_high_po_0p35 l=24
 * (threshold high in the cold) and the knee at code 189 was 0.49 V there (plan: 0.45 V); a wider
 * switch moved it little (w=32 nf=4: 0.47 V, w=64 nf=8: 0.45 V); nfet_01v8_lvt at this size
 * gives 0.39 V
-XSW tail g x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2
+XSW tail g x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * current source: 2.5 uA/um at L = 1 um (gm/ID ~ 11.5, vdsat ~ 0.15 V at ss, nfet_ss
 * sizing table); W L = 40 um^2 for 0.9 % sigma; same size as the bias diode (1:1).
 * W = 20 put the knee at 0.47 V at ss (over the 0.45 V limit), W = 40 put it at 0.44 V (both
 * with the standard-Vt switch)
-XCS x vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
+XCS x vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 .ends dac_unit
 
 * dummy unit: the unit's three devices (the switch low-Vt too) with every terminal on vss. The
@@ -60,8 +63,8 @@ XCS x vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 * unit sees the same neighbours; ostage_pair holds them too, so that LVS compares like with like.
 .subckt dac_dummy vss
 XRG vss vss vss sky130_fd_pr__res_high_po_0p35 l=24
-XSW vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2
-XCS vss vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
+XSW vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XCS vss vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 .ends dac_dummy
 
 * 189 units on one source-bias line; unit i switched by th<i>
@@ -277,18 +280,18 @@ XU188 th188 tail vb avdd vss dac_unit
 * bias of vb: diode at iref, and the drv_en gate of the shared line (R7)
 .subckt dac_bias drv_en iref vb avdd vss
 * diode: the unit source's size (1:1): 100 uA in, 100 uA a unit out
-XD iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
+XD iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * pass switch: connects the diode's gate to vb while drv_en is high; carries no DC
 * current. W = 20 um (~50 ohm) keeps its resistance small against the diode's 1/gm
 * (~0.9 kohm): together they restore vb, whose ~50 pF (189 gates of 40 um^2) takes each
 * switching unit's channel charge (tail_dac_step: ~100 uA per path at code 188 -> 189, ss,
 * decaying over ~100 ns)
-XPASS iref drv_en vb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
+XPASS iref drv_en vb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * pull-down: holds vb at vss while drv_en is low, every unit off
-XPD vb drv_enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XPD vb drv_enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * inverter for drv_enb: minimum-size, drives one gate
-XINP drv_enb drv_en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XINN drv_enb drv_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XINP drv_enb drv_en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINN drv_enb drv_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends dac_bias
 
 * one path's DAC: bias and 189 units
