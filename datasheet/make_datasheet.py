@@ -345,7 +345,7 @@ CHANGES = [
      "the CML chain, serializer and mux are sized for 3.2 Gb/s at the slow corner"),
     ("Bandwidth extension", "inductive peaking in the final driver stage (section on the driver circuit)",
      "the last predriver RC-degenerated: its two sources joined by 60 Ω in parallel with a 2.6 pF "
-     "cap_mim_m3_1, a zero near 1 GHz (spice/predrv_deg.sp): 2.5 dB at DC, 5.0 dB at 2.5 GHz",
+     "cap_mim_m3_1, a zero near 1 GHz (spice/predrv_deg.sp): 2.5 dB at DC, 4.9 dB at 2.2 GHz",
      "the kit has no inductor; the degeneration's zero gives the peaking that the inductor gave"),
     ("Serializer", "the 10 Gb Ethernet transceiver's own serializer (reference [1] of the paper)",
      "32-bit words at 100 MHz, an RTL gearbox to 16 bits at 200 MHz, a CMOS 16:4 serializer of "
