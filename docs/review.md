@@ -33,7 +33,7 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R18 the review table's name and severity | the table moves to the statement's doc/design_review.rst with each finding's severity | none yet | not done: this table moves, with severities, when the documents are rewritten |
 | R19 the lane counted its bits before the DAC had settled | the lane, glitch and model path decks hold the DACs' gate line vb at its own operating-point value (where vb settles under data) through the uncounted bits and let go before the counted ones; a replica DAC unit reads the tails' settling | rows tail_settled (lane bench, every corner, codes 40 and 160, ≤ 1 %) and model_tail_settled (budget bench, every corner, code 160, ≤ 1 %); tests/test_lane_tails.py, tests/test_model.py; a 400 ns run of the glitch deck's back end at tt, code 160 (vb within 0.002 mV of its operating point by extrapolation, docs/failures.md) | built; met in the CI run of 5a8f42d: tails 0.013 to 0.154 % off their settled value in the lane, 0.29 to 0.43 % in the model's fitted bits; eyes 3 to 6 % lower than before (tt, code 160: 762 → 729 mV); model_agreement 0.20 to 0.99 %; code_step_glitch 65.8 to 77.3 µA |
 | R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the datasheet's tests; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of 5a8f42d took 4,545 s (75.8 minutes) and about 25,000 CPU-s (plan 30 minutes, 12,000 CPU-s); the flow's cause found (met1 over-counted by the global router), but each of four cheaper routing settings missed setup or hold, so the flow still takes 7,529 CPU-s (signoff/pending: flow-cpu, ci-budget, ci-longest-first) |
-| R21 five schematics have no junction areas | every MOSFET line with ad, as, pd, ps | none yet | pending (`junction-areas` in signoff/pending) |
+| R21 five schematics have no junction areas | every MOSFET line in spice/ with ad, as, pd, ps by the kit's symbol rule (0.29 µm of diffusion a side, shared diffusions of nf fingers counted, per device under m): cml_buf, predrv_deg, ostage, tail_dac, bias and cml_mux4's tail mirror; no block needed re-sizing | tests/test_junction_areas.py (every MOSFET line against the rule; six faulty cases refused); lane at ss, ss_rlow, tt, ff code 160 and ff code 40 one corner each (eyes moved −1.3 to +1.7 mV, 0 errors); chain stage delays up 1 to 3 ps (ss worst 29.3 ps, limit 45); `make layout` LVS match | closed; every row again in the CI run named in the README |
 | R22 the supplies are ideal | the package on avdd and vss and the decap block; row supply_ripple | none yet | pending (`package-and-decap`, `botvcsel:spec:supply_ripple` in signoff/pending) |
 | R23 seven unexplained extraction warnings | each of Magic's "device missing 1 terminal" warnings placed on its device: the dummy DAC unit's four current-source fingers, two switch fingers and gate resistor, every terminal on vss, matched by LVS against the schematic's dummy (m = 106); layout/check.py fails on any other warning, and on a log or warning file it can't read | `make layout` (LVS: match; 7 extraction warnings, each a device accounted for; build/layout/extract_warnings.txt); tests/test_layout.py (the seven accounted, on the mirrored placement too; a warning on a real unit's switch, a dummy with a resistor head off the node, seven unreadable cases and a shorted toy run in Magic each fail) | built; no fault found: the drawing is unchanged |
 | R24 the bias loss at code 160 was only estimated | bench `powerup_loss`: iref removed in RUN at code 160 with data on, BIAS_LOST clearing drv_en and th on the logic's edge (an Icarus run of the sequencer ramped to 160, bench/make_powerup.py --loss), iref restored after 5 µs | row laser_above_threshold_bias_loss (least laser current ≥ 1.0 mA, every corner); tests/test_powerup.py | built; met in the CI run of 5a8f42d: least laser current 5.78 (tt), 5.64 (ss), 6.55 (ss_rlow), 6.17 mA (ff) |
