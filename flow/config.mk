@@ -79,14 +79,26 @@ export CAP_MARGIN  = 20
 # itself; flow/post_cts.tcl reads the SDC again once the tree is built and repairs then.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
-# Antenna diodes with a 20 % margin on the global routes (flow/post_grt.tcl gives the reason).
+# Antenna diodes with a 30 % margin on the global routes (flow/post_grt.tcl gives the reason).
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 
 # Floorplan (the reasons in the project's failure notes and flow/run.py's summary).
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.60
+# One free site each side of every cell: abutting cells' li1 pins fought over the same met1
+# landings, and the detailed router's pin access took twice as long on rows of abutting cells.
+# The padded cells need a density of at least 0.60.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY     = 0.65
+
+# Less of met1 and met2 for global routing (flow/fastroute.tcl gives the reason). The worst fifth
+# of the nets by slack take precedence in the global router's rip-up, so that the narrower layers
+# send the other nets round, not those.
+export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 \
+  -critical_nets_percentage 20 -verbose
 
 # The detailed router's one seed.
 export OR_SEED = 42

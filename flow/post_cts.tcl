@@ -106,14 +106,37 @@ estimate_parasitics -placement
 #    at a time (clkbuf_8: a buf_1 on 16 of them took 1.7 ns at ss and shut the window), until their
 #    removal slack reaches the hold margin at the fast corner, and the hold margin plus the slow
 #    libraries' further 0.3 ns of drift (item 3) at the slow one, while recovery keeps 0.3 ns.
-proc vcsel_clk200_async_pins {} {
+proc vcsel_async_pins {clock} {
     set pins {}
-    foreach reg [all_registers -clock clk200 -cells] {
+    foreach reg [all_registers -clock $clock -cells] {
         foreach pin [get_pins -of_objects $reg] {
             if {[get_property $pin lib_pin_name] in {RESET_B SET_B}} { lappend pins $pin }
         }
     }
     return $pins
+}
+# One clkbuf_8 in front of the given pins of each net, at the centre of those pins (the detailed
+# placement after the repair legalises it).
+proc vcsel_delay_pins {pins buffer_prefix net_prefix} {
+    set by_net [dict create]
+    foreach pin $pins { dict lappend by_net [get_full_name [get_nets -of_objects $pin]] $pin }
+    set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+    set k 0
+    dict for {net loads} $by_net {
+        set xs 0.0
+        set ys 0.0
+        foreach pin $loads {
+            lassign [[sta::sta_to_db_inst [get_cells -of_objects $pin]] getLocation] x y
+            set xs [expr {$xs + $x}]
+            set ys [expr {$ys + $y}]
+        }
+        set at [list [expr {$xs / [llength $loads] / $dbu}] [expr {$ys / [llength $loads] / $dbu}]]
+        # (not dont_touch: the hold repair then crashed on the trunk, RSZ-3009 with no loads left)
+        insert_buffer -net $net -load_pins $loads -buffer_cell sky130_fd_sc_hd__clkbuf_8 \
+            -buffer_name ${buffer_prefix}_$k -net_name ${net_prefix}_$k -location $at
+        incr k
+    }
+    estimate_parasitics -placement
 }
 proc vcsel_slack {pins corner kind} {
     sta::redirect_string_begin
@@ -124,7 +147,7 @@ proc vcsel_slack {pins corner kind} {
     }
     return $slack
 }
-set rst_pins [vcsel_clk200_async_pins]
+set rst_pins [vcsel_async_pins clk200]
 if {[llength $rst_pins] == 0} { error "post_cts.tcl: no asynchronous pin on a clk200 register" }
 set margin [expr {[info exists ::env(HOLD_SLACK_MARGIN)] ? $::env(HOLD_SLACK_MARGIN) : 0.0}]
 set gates 0
@@ -134,31 +157,50 @@ while {[vcsel_slack $rst_pins fast min] < $margin || [vcsel_slack $rst_pins slow
         puts "vcsel_rst200 stopped: recovery would fall under 0.3 ns at the slow corner"
         break
     }
-    set by_net [dict create]
-    foreach pin $rst_pins { dict lappend by_net [get_full_name [get_nets -of_objects $pin]] $pin }
-    set k 0
-    dict for {net pins} $by_net {
-        # at the centre of the pins it drives (the detailed placement after the repair legalises it)
-        set xs 0.0
-        set ys 0.0
-        foreach pin $pins {
-            lassign [[sta::sta_to_db_inst [get_cells -of_objects $pin]] getLocation] x y
-            set xs [expr {$xs + $x}]
-            set ys [expr {$ys + $y}]
-        }
-        set dbu [[ord::get_db_block] getDbUnitsPerMicron]
-        set at [list [expr {$xs / [llength $pins] / $dbu}] [expr {$ys / [llength $pins] / $dbu}]]
-        # (not dont_touch: the hold repair then crashed on the trunk, RSZ-3009 with no loads left)
-        insert_buffer -net $net -load_pins $pins -buffer_cell sky130_fd_sc_hd__clkbuf_8 \
-            -buffer_name vcsel_rst200_dly${gates}_$k -net_name vcsel_rst200_net${gates}_$k -location $at
-        incr k
-    }
-    estimate_parasitics -placement
+    vcsel_delay_pins $rst_pins vcsel_rst200_dly$gates vcsel_rst200_net$gates
     incr gates
 }
 puts [format "vcsel_rst200 delay gates %d deep: removal %.3f / %.3f ns (slow / fast), recovery %.3f ns" \
     $gates [vcsel_slack $rst_pins slow min] [vcsel_slack $rst_pins fast min] [vcsel_slack $rst_pins slow max]]
 
-repair_timing_helper
+# 5. rst_n's release at the clk100 registers whose clock comes late in the tree (u_gen's history
+#    registers, 0.18 ns after the mean): their removal check wants the release after that edge.
+#    The flow's hold repair made no move on these pins, 0.03 ns short of its margin, and once
+#    routed they missed removal at ss_100C_1v60 by 3 ps. Every reset net that holds a pin under
+#    the hold margin plus 0.1 ns at either corner gets a clkbuf_8 in front of all its register
+#    pins, a level at a time, since their recovery has over 5 ns to spare. Buffering only the
+#    short pins unloaded the net's driver, so its other pins came out short on the next level.
+proc vcsel_short_removal {clock target} {
+    set by_net [dict create]
+    set short_nets [dict create]
+    foreach pin [vcsel_async_pins $clock] {
+        set net [get_full_name [get_nets -of_objects $pin]]
+        dict lappend by_net $net $pin
+        set slack [get_property $pin slack_min]
+        if {$slack eq ""} { error "post_cts.tcl: no removal slack at [get_full_name $pin]" }
+        if {$slack < $target} { dict set short_nets $net 1 }
+    }
+    set pins {}
+    foreach net [dict keys $short_nets] { lappend pins {*}[dict get $by_net $net] }
+    return $pins
+}
+set levels 0
+while {[llength [set short [vcsel_short_removal clk100 [expr {$margin + 0.1}]]]] > 0 && $levels < 4} {
+    foreach pin $short {
+        if {[get_property $pin slack_max] < 1.0} {
+            error "post_cts.tcl: [get_full_name $pin] has under 1 ns of recovery slack"
+        }
+    }
+    vcsel_delay_pins $short vcsel_rst100_dly$levels vcsel_rst100_net$levels
+    puts "vcsel_rst100 level $levels: [llength $short] pins"
+    incr levels
+}
+puts "vcsel_rst100 delay gates $levels deep, [llength $short] pins on nets still short"
+
+# 6. The repair here aims 0.5 ns above the flow's setup margin. With the padded cells and the
+#    narrowed met1 and met2, the global routes came out 0.6 to 0.8 ns slower at ss_n40C_1v60 than
+#    this stage's estimate, and the repair on them stalled near zero on modloop's S2.
+set setup_margin [expr {[info exists ::env(SETUP_SLACK_MARGIN)] ? $::env(SETUP_SLACK_MARGIN) : 0.0}]
+repair_timing_helper -setup_margin [expr {$setup_margin + 0.5}]
 detailed_placement
 check_placement -verbose
