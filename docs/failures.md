@@ -564,15 +564,49 @@
      ss_n40C_1v60 (a reset removal the flow could not repair at global routing).
   3. As 1 with the flow's setup margin at 0.25 ns: 3,900 CPU-s, 1,406 s; setup −0.196 ns at
      ss_n40C_1v60.
-  4. One free site beside every cell (PLACE_DENSITY 0.65) with 30 and 50 %: 3,437 CPU-s on 3 cores,
-     setup −0.002 ns (modloop S2) and hold −0.003 ns (ss_100C_1v60).
+  4. One free site beside every cell (PLACE_DENSITY 0.65) with met1 and met2 at 20 and 50 %:
+     3,437 CPU-s on 3 cores, setup −0.002 ns (modloop S2) and hold −0.003 ns (ss_100C_1v60).
   A wider antenna margin did not save the second detailed route (30 %: 7 nets broke the rule after
   it, 50 %: 6), and skipping the detailed route's own pin access made that second route abort on the
   new diodes, which have no access points.
-- Fix, for now: the routing stays as it was (every row met: setup +0.253 ns, hold +0.040 ns). The
-  final report no longer runs the IR-drop analysis, which the bench reads nothing of, and
-  flow/run.py runs the two DRC decks, the timing sessions and the antenna check side by side (at
-  most NUM_CORES at a time), extracting once per RC rule set rather than once per corner. The
-  plan's 900 CPU-s is not met (signoff/pending, flow-cpu); a layer setting that also holds timing
-  (a timing-driven global route, or the setup margin where the table registers' write path starts)
-  is the next thing to try.
+- The hold miss of run 4, like the committed flow's thin +0.040 ns, was rst_n's removal at clk100
+  registers whose clock comes late in the tree (u_gen's history registers, 0.18 ns after the mean
+  arrival that the port budgets count from). The flow's hold repair made no move on those pins at
+  either stage. flow/post_cts.tcl now puts a clkbuf_8 in front of every reset net that holds a pin
+  under the hold margin plus 0.1 ns, a level at a time (four levels and 236 pins in runs 9 and 11),
+  since their recovery has over 5 ns to spare. Both later runs that finished held +0.141 ns, at
+  ff_n40C_1v95.
+- Tried next, two runs at a time on 2 cores each, each with the reset delay above; a run was
+  stopped once the repair on the global routes had left setup short:
+  5. As 4 with both repair margins at 0.2 ns: global routing failed with one overflow on met5
+     (503 CPU-s).
+  6. met1 and met2 at 30 and 50 %, padded, routability-driven placement off, margins 0.2 ns: the
+     repair on the global routes ended at −0.236 ns (it started at −0.829 ns); stopped in the
+     detailed route.
+  7. The platform's layer capacities on the padded floorplan: 3,627 violations after the first
+     detailed pass (3,938 unpadded); stopped.
+  8. As 2 (50 and 70 %, unpadded): the detailed router's pin access took 405 CPU-s (177 padded),
+     the first pass left 2,696 violations and setup on the global routes −0.187 ns; stopped.
+  9. As 4 with the worst 20 % of nets first in global routing and diodes alone at a 30 % antenna
+     margin: 2,994 CPU-s, 1,740 s; hold +0.141 ns but setup −0.351 ns at ss_n40C_1v60 (the
+     gearbox's crossing into clk200 through a hold delay cell and a nand2_1 on 0.057 pF), although
+     the repair on the global routes had left −0.015 ns; DRC 0, antenna 0, five nets again broke
+     the antenna rule after the first detailed route.
+  10. As 9 with 30 % critical nets and a 0.2 ns setup margin: −0.021 ns on the global routes;
+      stopped.
+  11. As 9 with the repair after the clock tree aiming 0.5 ns above the setup margin (it reached
+      +0.328 ns there, against +0.120 ns in run 9): every row met, setup +0.141 ns (ss_n40C_1v60),
+      hold +0.141 ns (ff_n40C_1v95), DRC 0, antenna 0; 2,762 CPU-s, 1,613 s; place 94, clock
+      tree 158, global route 383, detailed route 1,557 (the first route 1,180 with its pin access,
+      the second 320), platform DRC 179.
+  12. As 11 with slew and load margins of 50 and 30 %: −0.025 ns on the global routes; stopped
+      to free the cores for run 13.
+  The repair on the global routes stalled between −0.025 and +0.011 ns in runs 4 and 9 to 12
+  (modloop S2 and the table registers) whatever the setup margin, so run 11 takes its margin from
+  the repair after the clock tree instead.
+- Fix: run 11's settings (flow/config.mk, flow/fastroute.tcl, flow/post_grt.tcl, items 5 and 6 of
+  flow/post_cts.tcl). Run 13, the committed files on 4 cores: the same
+  figures (setup +0.141 ns, hold +0.141 ns, DRC 0, antenna 0) in 2,720 CPU-s and 1,015 s, against
+  7,308 CPU-s and 2,683 s for the flow before on 4 cores. The plan's 900 CPU-s is still not met
+  (signoff/pending, flow-cpu); the second detailed route after the antenna diodes (about 320
+  CPU-s) and the detailed router's passes over the met1 violations are what is left to cut.
