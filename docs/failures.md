@@ -605,8 +605,8 @@
   (modloop S2 and the table registers) whatever the setup margin, so run 11 takes its margin from
   the repair after the clock tree instead.
 - Fix: run 11's settings (flow/config.mk, flow/fastroute.tcl, flow/post_grt.tcl, items 5 and 6 of
-  flow/post_cts.tcl). Run 13, the committed files on 4 cores: the same
-  figures (setup +0.141 ns, hold +0.141 ns, DRC 0, antenna 0) in 2,720 CPU-s and 1,015 s, against
-  7,308 CPU-s and 2,683 s for the flow before on 4 cores. The plan's 900 CPU-s is still not met
+  flow/post_cts.tcl). Run 13, the committed files on 4 cores: the same figures (setup +0.141 ns,
+  hold +0.141 ns, DRC 0, antenna 0) in 2,720 CPU-s and 1,015 s, against 7,308 CPU-s and 2,683 s
+  for the flow before on 4 cores. The plan's 900 CPU-s is still not met
   (signoff/pending, flow-cpu); the second detailed route after the antenna diodes (about 320
   CPU-s) and the detailed router's passes over the met1 violations are what is left to cut.
