@@ -38,9 +38,9 @@ responses into the eye, the noise and jitter budget and the bathtub.
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit 5a8f42d
+Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit cd0385e
 (empty HOME, `../shared` beside it), 2026-12-21. In it `signoff run signoff/botvcsel.toml` ended
-**SIGNOFF OPEN** (spec 52 of 53 items passed; the open one, supply_ripple, stands in signoff/pending until the package is in the lane, faults 4 of 4 caught: swapped_streams, chain_b_crossed, therm_two_lines, modloop_no_interp), with ostage_pair simulated from its
+**SIGNOFF OPEN** (spec 53 of 54 items passed; the open one, supply_ripple, stands in signoff/pending until the package is in the lane; faults 4 of 4 caught: swapped_streams, chain_b_crossed, therm_two_lines, modloop_no_interp), with ostage_pair simulated from its
 capacitance-extracted layout (written by `make layout`) and every other block from its schematic; run
 folders `build/signoff/botvcsel/spec/<bench>/<corner>_.../`. The drawn cell's own run is in section
 Layout. No schematic-only run was made of this tree: the earlier README's schematic column belonged
@@ -56,63 +56,64 @@ The specification's rows (the locked limits file):
 | prbs7_errors | ≤ 0 | tt, code 40: 0; tt, code 160: 0; ss, code 40: 0; ss, code 160: 0; ss_rlow, code 40: 0; ss_rlow, code 160: 0; ff, code 40: 0; ff, code 160: 0 |
 | prbs7_errors_typical | ≤ 0 | tt, code 160: 0 |
 | prbs7_bits | ≥ 127 | tt, code 40: 128; tt, code 160: 128; ss, code 40: 128; ss, code 160: 128; ss_rlow, code 40: 128; ss_rlow, code 160: 128; ff, code 40: 128; ff, code 160: 128 |
-| laser_above_threshold | ≥ 1.0 mA | tt, code 40: 11.51; tt, code 160: 5.605; ss, code 40: 11.32; ss, code 160: 5.206; ss_rlow, code 40: 11.84; ss_rlow, code 160: 6.543; ff, code 40: 11.74; ff, code 160: 6.282 |
-| coupling_settled | ≤ 2 % | tt, code 40: 0.02568; tt, code 160: 0.6134; ss, code 40: 0.03579; ss, code 160: 0.7599; ss_rlow, code 40: 0.03223; ss_rlow, code 160: 0.6136; ff, code 40: 0.1704; ff, code 160: 1.061 |
-| eye_height | ≥ 450 mV | ss, code 160: 753.9; ss_rlow, code 160: 675.1 |
-| eye_width | ≥ 0.65 UI | ss, code 160: 0.9466; ss_rlow, code 160: 0.9539 |
-| lane_power | ≤ 300 mW | tt, code 189: 114.8 |
+| laser_above_threshold | ≥ 1.0 mA | tt, code 40: 11.5; tt, code 160: 5.58; ss, code 40: 11.3; ss, code 160: 5.222; ss_rlow, code 40: 11.83; ss_rlow, code 160: 6.596; ff, code 40: 11.73; ff, code 160: 6.276 |
+| coupling_settled | ≤ 2 % | tt, code 40: 0.006392; tt, code 160: 0.5304; ss, code 40: 0.03742; ss, code 160: 0.7727; ss_rlow, code 40: 0.03648; ss_rlow, code 160: 1.058; ff, code 40: 0.1722; ff, code 160: 1.064 |
+| eye_height | ≥ 450 mV | ss, code 160: 749.7; ss_rlow, code 160: 673.5 |
+| eye_width | ≥ 0.65 UI | ss, code 160: 0.9459; ss_rlow, code 160: 0.9524 |
+| lane_power | ≤ 300 mW | tt, code 189: 114.6 |
 | mod_max | ≥ 8.0 mA | ss: 9.692; ss_rlow: 8.41 |
 | mod_step_min | ≥ 25 uA | ss: 50.12; ss_rlow: 43.67 |
 | mod_step_max | ≤ 75 uA | ss: 52.16; ss_rlow: 45.12 |
-| code_step_glitch | ≤ 100 uA | tt: 76.46; ss: 73.6; ss_rlow: 65.83; ff: 77.3 |
-| path_amplitude_mismatch | ≤ 4 % | tt: 20 samples, 0.00335 to 0.2675 |
-| path_skew | ≤ 8 ps | tt: 20 samples, 0.03178 to 1.597 |
-| path_skew_stretch (stretch) | ≤ 4 ps | tt: 20 samples, 0.03178 to 1.597 |
+| code_step_glitch | ≤ 100 uA | tt: 80.63; ss: 73.56; ss_rlow: 69.3; ff: 89.9 |
+| path_amplitude_mismatch | ≤ 4 % | tt: 20 samples, 0.01213 to 0.331 |
+| path_skew | ≤ 8 ps | tt: 20 samples, 0.09684 to 1.701 |
+| path_skew_stretch (stretch) | ≤ 4 ps | tt: 20 samples, 0.09684 to 1.701 |
 | channel_loss | 2.0 to 2.2 dB | tt: 2.099 |
 | channel_pulse_fit | ≤ 3 % | tt: 1.143 |
-| model_agreement | ≤ 20 % | tt, code 160: 0.2039; ss, code 160: 0.3666; ss_rlow, code 160: 0.7121; ff, code 160: 0.9943 |
-| skew_tolerance_stretch (stretch) | ≤ 5 % | tt, code 160: 0.2016; ss, code 160: 0.1422; ss_rlow, code 160: 0.08215; ff, code 160: 0.1167 |
+| model_agreement | ≤ 20 % | tt, code 160: 0.02564; ss, code 160: 0.7754; ss_rlow, code 160: 0.38; ff, code 160: 0.9159 |
+| skew_tolerance_stretch (stretch) | ≤ 5 % | tt, code 160: 0.2418; ss, code 160: 0.27; ss_rlow, code 160: 0.0925; ff, code 160: 0.09647 |
 | tracking | ≤ 1 codes | tt: 0.8066 |
 | tracking_span | ≥ 125 C | tt: 125 |
 | logic_failures | ≤ 0 | tt: 0 |
 | logic_tests | ≥ 1 | tt: 43 |
-| logic_setup_slack | ≥ 0 ns | 0.253 (ss_n40C_1v60, the worst of the four Liberty corners; ss_100C_1v60 0.537, ff_n40C_1v95 1.792, ff_100C_1v95 1.797) |
-| logic_hold_slack | ≥ 0 ns | 0.040 (ss_100C_1v60; ss_n40C_1v60 0.084, ff_n40C_1v95 0.121, ff_100C_1v95 0.114) |
+| logic_setup_slack | ≥ 0 ns | 0.141 (ss_n40C_1v60, the worst of the four Liberty corners; ss_100C_1v60 0.395, ff_n40C_1v95 1.784, ff_100C_1v95 1.788) |
+| logic_hold_slack | ≥ 0 ns | 0.141 (ff_n40C_1v95; ss_n40C_1v60 0.266, ss_100C_1v60 0.292, ff_100C_1v95 0.155) |
 | logic_drc | ≤ 0 | 0 (the platform's KLayout deck 0, the kit's deck 0, the detailed router 0) |
 | logic_antenna | ≤ 0 | 0 (check_antennas: 0 pins on 0 nets) |
 | prbs7_errors_loop_code | ≤ 0 | tt (code 123): 0; ss (160): 0; ss_rlow (160): 0; ff (97): 0 |
 | prbs7_bits_loop_code | ≥ 127 | tt: 128; ss: 128; ss_rlow: 128; ff: 128 |
-| eye_height_ber | ≥ 450 mV | ss, code 160: 746.4; ss_rlow, code 160: 639.6 |
-| eye_width_ber | ≥ 0.65 UI | ss, code 160: 0.9072; ss_rlow, code 160: 0.9297 |
+| eye_height_ber | ≥ 450 mV | ss, code 160: 745.3; ss_rlow, code 160: 639.8 |
+| eye_width_ber | ≥ 0.65 UI | ss, code 160: 0.9004; ss_rlow, code 160: 0.9297 |
 | supply_ripple | ≤ 50 mV | not measured: the package and the decap block are not in the lane yet (signoff/pending) |
 
 The project's own rows (signoff/botvcsel.toml; the specification's rows are never restated there):
 
 | row | limit | each corner (extracted ostage_pair) |
 |---|---|---|
-| tail_settled | ≤ 1 % | tt, code 40: 0.01346; tt, code 160: 0.1541; ss, code 40: 0.01567; ss, code 160: 0.06103; ss_rlow, code 40: 0.08862; ss_rlow, code 160: 0.03942; ff, code 40: 0.02147; ff, code 160: 0.013 |
-| bias_start | ≤ 1000 ns | tt, iref 100: 327.6; ss, iref 100: 454; ss_rlow, iref 100: 271; ff, iref 100: 230.8 |
-| bias_settle | ≤ 1000 ns | tt, iref 100: 211.8; ss, iref 100: 274; ss_rlow, iref 100: 162; ff, iref 100: 160 |
+| tail_settled | ≤ 1 % | tt, code 40: 0.04477; tt, code 160: 0.1899; ss, code 40: 0.04546; ss, code 160: 0.159; ss_rlow, code 40: 0.03853; ss_rlow, code 160: 0.2799; ff, code 40: 0.05205; ff, code 160: 0.2175 |
+| bias_start | ≤ 1000 ns | tt, iref 100: 329.4; ss, iref 100: 456.8; ss_rlow, iref 100: 273; ff, iref 100: 232 |
+| bias_settle | ≤ 1000 ns | tt, iref 100: 212; ss, iref 100: 274.4; ss_rlow, iref 100: 162.2; ff, iref 100: 160 |
 | bias_ok_without_iref | ≤ 0 | tt, iref 0: 0; ss, iref 0: 0; ss_rlow, iref 0: 0; ff, iref 0: 0 |
-| bias_off_current | ≤ 1.0 uA | tt, iref 0: 0.000256; tt, iref 100: 0.000256; ss, iref 0: 0.001131; ss, iref 100: 0.001131; ss_rlow, iref 0: 0.001529; ss_rlow, iref 100: 0.001529; ff, iref 0: 1.462e-05; ff, iref 100: 1.462e-05 |
+| bias_off_current | ≤ 1.0 uA | tt, iref 0: 0.000256; tt, iref 100: 0.000256; ss, iref 0: 0.001132; ss, iref 100: 0.001132; ss_rlow, iref 0: 0.00153; ss_rlow, iref 100: 0.00153; ff, iref 0: 1.46e-05; ff, iref 100: 1.46e-05 |
 | bias_ib_low | ≥ 45 uA | tt, iref 100: 50.66 |
 | bias_ib_high | ≤ 55 uA | tt, iref 100: 50.83 |
-| bias_iref_dac_low | ≥ 98 uA | tt, iref 100: 100.2; ss, iref 100: 99.58; ss_rlow, iref 100: 99.58; ff, iref 100: 100.8 |
-| bias_iref_dac_high | ≤ 102 uA | tt, iref 100: 100.2; ss, iref 100: 99.58; ss_rlow, iref 100: 99.58; ff, iref 100: 100.8 |
-| bias_own_current | ≤ 1000 uA | tt, iref 100: 240.9; ss, iref 100: 217.5; ss_rlow, iref 100: 250.3; ff, iref 100: 274.1 |
-| bias_ok_level_without_iref | ≤ 0.1 | tt, iref 0: 2.601e-05; ss, iref 0: 3.893e-05; ss_rlow, iref 0: 3.893e-05; ff, iref 0: 1.682e-05 |
-| powerup_laser_before_ramp | ≤ 20 uA | tt: 2.168; ss: 2.466; ss_rlow: 2.165; ff: 2.317 |
-| powerup_mod_before_ramp | ≤ 20 uA | tt: 0.7599; ss: 2.26; ss_rlow: 1.909; ff: 3.692 |
-| powerup_ramp_step_min | ≥ 25 uA | tt: 47.76; ss: 49.78; ss_rlow: 42.98; ff: 44.79 |
-| powerup_ramp_step_max | ≤ 75 uA | tt: 51.33; ss: 54.5; ss_rlow: 46.73; ff: 45.14 |
-| powerup_mod_after_loss | ≤ 20 uA | tt: 13.09; ss: 15.51; ss_rlow: 13.18; ff: 9.487 |
+| bias_iref_dac_low | ≥ 98 uA | tt, iref 100: 100.2; ss, iref 100: 99.57; ss_rlow, iref 100: 99.57; ff, iref 100: 100.8 |
+| bias_iref_dac_high | ≤ 102 uA | tt, iref 100: 100.2; ss, iref 100: 99.57; ss_rlow, iref 100: 99.57; ff, iref 100: 100.8 |
+| bias_own_current | ≤ 1000 uA | tt, iref 100: 241.1; ss, iref 100: 217.2; ss_rlow, iref 100: 250.2; ff, iref 100: 273.9 |
+| bias_ok_level_without_iref | ≤ 0.1 | tt, iref 0: 2.353e-05; ss, iref 0: 3.41e-05; ss_rlow, iref 0: 3.41e-05; ff, iref 0: 1.563e-05 |
+| powerup_laser_before_ramp | ≤ 20 uA | tt: 2.172; ss: 2.483; ss_rlow: 2.19; ff: 2.306 |
+| powerup_mod_before_ramp | ≤ 20 uA | tt: 0.7651; ss: 2.268; ss_rlow: 1.909; ff: 3.673 |
+| powerup_ramp_step_min | ≥ 25 uA | tt: 47.75; ss: 49.81; ss_rlow: 42.9; ff: 44.72 |
+| powerup_ramp_step_max | ≤ 75 uA | tt: 51.29; ss: 54.51; ss_rlow: 46.79; ff: 45.13 |
+| powerup_mod_after_loss | ≤ 20 uA | tt: 12.96; ss: 15.45; ss_rlow: 13.17; ff: 9.488 |
 | powerup_restart_after_loss | ≤ 0 | tt: 0; ss: 0; ss_rlow: 0; ff: 0 |
-| powerup_bias_ok_rise_margin | ≥ 0 ns | tt: 224.4; ss: 98.34; ss_rlow: 280.4; ff: 322.9 |
-| powerup_bias_ok_fall_margin | ≥ 0 ns | tt: 146.2; ss: 89.38; ss_rlow: 210.8; ff: 196.9 |
-| laser_above_threshold_bias_loss | ≥ 1.0 mA | tt: 5.783; ss: 5.638; ss_rlow: 6.551; ff: 6.17 |
+| powerup_bias_ok_rise_margin | ≥ 0 ns | tt: 220.4; ss: 95.91; ss_rlow: 285; ff: 315 |
+| powerup_bias_ok_fall_margin | ≥ 0 ns | tt: 144.9; ss: 86.81; ss_rlow: 208.5; ff: 197.2 |
+| laser_above_threshold_bias_loss | ≥ 1.0 mA | tt: 5.783; ss: 5.638; ss_rlow: 6.549; ff: 6.167 |
 | prbs7_errors_ss_cold | ≤ 0 | ss, code 160, -40 C: 0 |
 | bias_ok_without_iref_cold | ≤ 0 | ss, iref 0, -40 C: 0 |
-| model_tail_settled | ≤ 1 % | tt, code 160: 0.3267; ss, code 160: 0.3676; ss_rlow, code 160: 0.2888; ff, code 160: 0.4276 |
+| model_tail_settled | ≤ 1 % | tt, code 160: 0.3271; ss, code 160: 0.4195; ss_rlow, code 160: 0.3184; ff, code 160: 0.4396 |
+| tail_settled_loop_code | ≤ 1 % | tt: 0.1496; ss: 0.159; ss_rlow: 0.2799; ff: 0.1525 |
 
 The lane at every corner, and at the code that the logic's loop reached on the model at the corner's
 temperature (bench `lane_loop`). The eye is that of the differential laser voltage over 128 bits,
@@ -124,24 +125,27 @@ that settled value, read through a replica DAC unit (row tail_settled, ≤ 1 %).
 
 | corner | code | errors | eye height | eye width | least laser current | rise / fall | jitter pp | lane power | energy a bit | tails |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 0 | 187 mV | 0.940 UI | 11.51 mA | 119 / 119 ps | 18.7 ps | 61.4 mW | 19.2 pJ | 0.01 % |
-| tt | 160 | 0 | 729 mV | 0.946 UI | 5.61 mA | 104 / 103 ps | 16.8 ps | 104.5 mW | 32.6 pJ | 0.15 % |
-| tt | 189 | 0 | 832 mV | 0.950 UI | 4.43 mA | 102 / 101 ps | 15.5 ps | 114.8 mW | 35.9 pJ | 0.13 % |
-| ss | 40 | 0 | 202 mV | 0.929 UI | 11.32 mA | 133 / 133 ps | 22.2 ps | 49.9 mW | 15.6 pJ | 0.02 % |
-| ss | 160 | 0 | 754 mV | 0.947 UI | 5.21 mA | 113 / 112 ps | 16.7 ps | 90.3 mW | 28.2 pJ | 0.06 % |
-| ss, −40 °C | 160 | 0 | 738 mV | 0.943 UI | 5.14 mA | 112 / 111 ps | 17.8 ps | 91.0 mW | 28.4 pJ | 0.02 % |
-| ss_rlow | 40 | 0 | 173 mV | 0.950 UI | 11.84 mA | 106 / 106 ps | 15.6 ps | 60.6 mW | 18.9 pJ | 0.09 % |
-| ss_rlow | 160 | 0 | 675 mV | 0.954 UI | 6.54 mA | 98 / 97 ps | 14.4 ps | 101.0 mW | 31.6 pJ | 0.04 % |
-| ff | 40 | 0 | 171 mV | 0.950 UI | 11.74 mA | 102 / 102 ps | 15.7 ps | 77.5 mW | 24.2 pJ | 0.02 % |
-| ff | 160 | 0 | 668 mV | 0.945 UI | 6.28 mA | 90 / 89 ps | 17.3 ps | 123.4 mW | 38.6 pJ | 0.01 % |
-| tt, the loop's code | 123 | 0 | 337 mV | 0.845 UI | 8.78 mA | 118 / 116 ps | 48.6 ps | 74.4 mW | 23.2 pJ | 90.89 % |
-| ss, the loop's code | 160 | 0 | 754 mV | 0.947 UI | 5.21 mA | 113 / 112 ps | 16.7 ps | 90.3 mW | 28.2 pJ | 0.06 % |
-| ss_rlow, the loop's code | 160 | 0 | 675 mV | 0.954 UI | 6.54 mA | 98 / 97 ps | 14.4 ps | 101.0 mW | 31.6 pJ | 0.04 % |
-| ff, the loop's code | 97 | 0 | 531 mV | 0.880 UI | 4.45 mA | 91 / 86 ps | 37.4 ps | 119.5 mW | 37.3 pJ | 81.34 % |
+| tt | 40 | 0 | 187 mV | 0.939 UI | 11.50 mA | 122 / 121 ps | 19.0 ps | 61.4 mW | 19.2 pJ | 0.04 % |
+| tt | 160 | 0 | 729 mV | 0.949 UI | 5.58 mA | 106 / 105 ps | 16.0 ps | 104.4 mW | 32.6 pJ | 0.19 % |
+| tt | 189 | 0 | 831 mV | 0.952 UI | 4.40 mA | 103 / 102 ps | 15.1 ps | 114.6 mW | 35.8 pJ | 0.21 % |
+| ss | 40 | 0 | 202 mV | 0.928 UI | 11.30 mA | 136 / 136 ps | 22.6 ps | 49.8 mW | 15.6 pJ | 0.05 % |
+| ss | 160 | 0 | 750 mV | 0.946 UI | 5.22 mA | 114 / 113 ps | 16.9 ps | 90.0 mW | 28.1 pJ | 0.16 % |
+| ss, −40 °C | 160 | 0 | 735 mV | 0.941 UI | 5.14 mA | 114 / 113 ps | 18.5 ps | 90.9 mW | 28.4 pJ | 0.20 % |
+| ss_rlow | 40 | 0 | 173 mV | 0.949 UI | 11.83 mA | 110 / 110 ps | 15.9 ps | 60.5 mW | 18.9 pJ | 0.04 % |
+| ss_rlow | 160 | 0 | 674 mV | 0.952 UI | 6.60 mA | 99 / 99 ps | 14.9 ps | 100.9 mW | 31.5 pJ | 0.28 % |
+| ff | 40 | 0 | 170 mV | 0.950 UI | 11.73 mA | 104 / 103 ps | 15.7 ps | 77.5 mW | 24.2 pJ | 0.05 % |
+| ff | 160 | 0 | 668 mV | 0.943 UI | 6.28 mA | 91 / 90 ps | 17.8 ps | 123.3 mW | 38.5 pJ | 0.22 % |
+| tt, the loop's code | 123 | 0 | 576 mV | 0.949 UI | 7.24 mA | 109 / 109 ps | 16.0 ps | 91.2 mW | 28.5 pJ | 0.15 % |
+| ss, the loop's code | 160 | 0 | 750 mV | 0.946 UI | 5.22 mA | 114 / 113 ps | 16.9 ps | 90.0 mW | 28.1 pJ | 0.16 % |
+| ss_rlow, the loop's code | 160 | 0 | 674 mV | 0.952 UI | 6.60 mA | 99 / 99 ps | 14.9 ps | 100.9 mW | 31.5 pJ | 0.28 % |
+| ff, the loop's code | 97 | 0 | 413 mV | 0.951 UI | 8.99 mA | 98 / 97 ps | 15.3 ps | 99.4 mW | 31.1 pJ | 0.15 % |
 
-With the tails settled the eyes read 3 to 6 % lower than in the earlier runs, which counted their
-bits while vb was still lifted by the data's start (tt, code 160: 762 → 729 mV; ss_rlow: 702 → 675
-mV; docs/failures.md, R19). The extracted cell's edges are about 30 ps slower at the laser (20–80 %)
+With the tails settled the eyes read 3 to 6 % lower than in the runs before design review R19,
+which counted their bits while vb was still lifted by the data's start (tt, code 160: 762 → 729 mV;
+docs/failures.md). The lane deck now solves its operating point with device bypass off: with it on,
+the runs at codes 97 and 123 started from a false operating point (docs/failures.md). Every MOSFET
+of the schematic blocks now carries its junction areas (design review R21), which moved the eyes by
+less than 2 mV. The extracted cell's edges are about 30 ps slower at the laser (20–80 %)
 than the schematic's: its wiring adds about 95 fF to each input pin and about 320 fF to each output
 pin, and the common centroid asks for every stub to cross the whole stack (section Layout). The
 modulation rows are read from operating points and do not depend on the start.
@@ -157,18 +161,18 @@ at tt.
 
 From the budget bench of the same run (`build/signoff/botvcsel/spec/budget/{ss,ss_rlow}_mod_code_160`;
 `make budget CORNER=ss` prints the same tables; `docs/datasheet.md` has them line by line). The model
-takes both paths' pulses as spice/lane.sp wires them, fitted with the tails settled (0.37 % and 0.29 %
+takes both paths' pulses as spice/lane.sp wires them, fitted with the tails settled (0.42 % and 0.32 %
 off their settled value over the fitted bits, row model_tail_settled), and forms the junction's even
 and odd modes from the two. The eye at BER 1e-12 is an estimate, not a measured rate: it assumes the
-noise of a `.noise` run of the paths' even mode (σv 0.16 and 0.15 mV at the eye centre), the clocks'
+noise of a `.noise` run of the paths' even mode (σv 0.15 mV at the eye centre at both corners), the clocks'
 random jitter of 1 ps rms, Gaussian tails at Q = 7.03, and the PRBS7 crossings as the deterministic
-jitter. Eye height at 1e-12 746.4 mV at ss and 639.6 mV at ss_rlow (peak-distortion eye 749 and 642
-mV), eye width at 1e-12 0.907 UI and 0.930 UI (DJ 9.3 and 6.7 ps pp); 8 ps rms of skew between the
-paths costs 0.14 % and 0.08 % of the eye (99th percentile). The odd mode from the two simulated pulses
-is about 1 mV peak: path B swings about 1 % more than path A at the far end (946 against 937 mV pp at
+jitter. Eye height at 1e-12 745.3 mV at ss and 639.8 mV at ss_rlow (peak-distortion eye 748 and 642
+mV), eye width at 1e-12 0.900 UI and 0.930 UI (DJ 11.5 and 6.9 ps pp); 8 ps rms of skew between the
+paths costs 0.27 % and 0.09 % of the eye (99th percentile). The odd mode from the two simulated pulses
+is about 1 mV peak: path B swings about 0.7 % more than path A at the far end (888 against 882 mV at
 ss), the drawn pair's own asymmetry. With chain B's input pair crossed (the planted fault
 chain_b_crossed) each path alone still looks clean but the even mode vanishes and the estimate falls
-to about −3 mV, so row eye_height_ber fails.
+to about −2.5 mV, so row eye_height_ber fails.
 
 ![bathtub at ss, code 160](docs/bathtub.png)
 
@@ -192,27 +196,28 @@ CPU-s a run (plan ≤ 300).
 
 `make test` writes each step's wall time and CPU-s (bash's `time`: the step's processes and every
 process they waited for) to `build/cost.txt`. The run of this section, `.ci/run` on a fresh clone of
-5a8f42d on 8 cores:
+cd0385e on 8 cores:
 
 | step of `make test` | runs beside | wall | CPU-s |
 |---|---|---|---|
-| make layout | the tests that need nothing built (pytest) | 258 s / 274 s | 247 / 746 |
-| signoff botvcsel (spec check 3,409 s) | the tests that need the layout (pytest) | 3,633 s / 506 s | 22,378 / 531 |
-| signoff ostage_pair | the datasheet's tests (pytest) | 630 s / 13 s | 1,055 / 14 |
-| whole `.ci/run` (pip install included) | | 4,545 s (75.8 min) | about 25,000 |
+| make layout | the tests that need nothing built (pytest) | 303 s / 201 s | 285 / 594 |
+| signoff botvcsel (spec check 3,389 s) | signoff ostage_pair; the tests that need the layout (pytest) | 3,535 s / 1,011 s / 886 s | 22,031 / 1,151 / 718 |
+| the datasheet's tests (pytest) | | 8 s | 12 |
+| whole `.ci/run` (pip install included) | | 3,852 s (64.2 min) | about 24,800 |
 
-That is far over the plan's 12,000 CPU-s and 30 minutes (design review R20; `signoff/pending`,
-ci-budget). Of the lane's signoff, the flow bench took 7,529 CPU-s (section Logic on sky130hd;
-`signoff/pending`, flow-cpu) and the ngspice benches and commands the rest, about 14,850, of which
-the benches that this change added or lengthened (lane_loop's four lane runs, powerup_loss's four
-runs, the budget bench's second path and settled start) are about 2,700. CPU-s read on a loaded
-machine run high: a lane run that took 225 to 285 CPU-s alone takes 320 to 420 beside seven others. signoff starts a
-configuration's runs in the order of its rows, locked rows first, so the flow bench, whose rows stand
-near the end of the lock, started about 24 minutes into the spec check (`signoff/pending`,
-ci-longest-first). The commands print their own CPU-s: budget 103 to 111 CPU-s a corner (plan 60),
-agreement 413 to 466 (plan 300; the lane deck is most of it), lane_loop 323 to 408 CPU-s (plan 260), each in
-a run sharing the machine with seven others. The lane deck holds 1,545 MOSFETs with the extracted
-cell (R8: ≤ 1,800).
+That is still far over the plan's 12,000 CPU-s and 30 minutes (design review R20; `signoff/pending`,
+ci-budget). The flow bench now takes 3,734 CPU-s and 1,314 s (7,529 CPU-s and 2,053 s in the run of
+5a8f42d; section Logic on sky130hd), and the drawn cell's signoff runs beside the lane's, which took
+the run from 75.8 to 64.2 minutes. The rest of the lane's signoff is ngspice, about 18,300 CPU-s. The
+commands print their own CPU-s: agreement 594 to 640 a corner (plan 300; the lane deck is most of
+it), lane_loop 387 to 514 (plan 260), budget 74 to 104 (plan 60), tracking 34. CPU-s read on a loaded
+machine run high: the lane deck at tt, code 160 takes 416 CPU-s alone on this machine and 640 in this
+run, where up to 14 processes shared the 8 cores during its first half hour. The lane deck now solves
+its operating point with device bypass off (about 13 % of a lane run; docs/failures.md). signoff
+starts a configuration's runs in the order of its rows, locked rows first, so the flow bench, whose
+rows stand near the end of the lock, started 33 minutes into the spec check and was the last run to
+end (`signoff/pending`, ci-longest-first). The lane deck holds 1,545 MOSFETs with the extracted cell
+(R8: ≤ 1,800).
 
 ## Logic on sky130hd (the flow)
 
@@ -232,19 +237,24 @@ library's temperature range: ss at −40 and 100 °C, ff at −40 and 100 °C), 
 flow's own `make lvs` is not used (it fails as installed).
 
 The flow bench of the run in section Results (`build/signoff/botvcsel/spec/flow/tt/.../summary.txt`):
-setup slack +0.253 ns (ss_n40C_1v60), hold slack +0.040 ns (ss_100C_1v60), DRC 0 (both decks and the router), antenna 0; 5,516 cells (17,525 instances with fill and taps), cell area 55,560 µm² in a 116,674 µm² core (47.6 %), the same layout as before. It took 2,053 s of wall time and 7,529 CPU-s on 8 threads beside the other benches (the plan gives it 900 CPU-s). To meet 100 MHz at the slow corner modloop's interpolation became one 13 × 6-bit product of
+setup slack +0.141 ns (ss_n40C_1v60), hold slack +0.141 ns (ff_n40C_1v95), DRC 0 (both decks and the router), antenna 0; 5,612 cells (20,016 instances with fill and taps), cell area 57,048 µm² in a 116,674 µm² core (48.9 %). It took 1,314 s of wall time and 3,734 CPU-s on 8 threads beside the other benches (the plan gives it 900 CPU-s). To meet 100 MHz at the slow corner modloop's interpolation became one 13 × 6-bit product of
 the entries' difference (rtl/modloop.sv, its header). The checks after the flow (both DRC decks, the
 four timing sessions, the antenna check) now run side by side, the parasitics are extracted once per
 RC rule set, and the final report runs no IR-drop analysis.
 
 Most of the flow's cost is detailed routing, and its cause is known: the global router counts met1 as
 80 % free (the platform's adjustment on every layer), while on sky130hd each li1 pin takes a met1
-landing and the rails take the row edges, so the first detailed pass starts from about 3,900
-violations (2,061 met1 shorts) and removes them a few hundred a pass. Keeping 30 to 50 % of met1 for
-global routing halves the first pass and brings the flow to 3,400 to 4,200 CPU-s on 4 cores, but
-each of the four settings tried so far missed setup or hold at ss_n40C_1v60 or ss_100C_1v60 by 2 to
-557 ps (docs/failures.md), so the routing stays as it was and the plan's 900 CPU-s is not met
-(`signoff/pending`, flow-cpu).
+landing and the rails take the row edges, so the first detailed pass started from about 3,900
+violations (2,061 met1 shorts) and removed them a few hundred a pass. The flow now pads every cell
+with one free site each side (PLACE_DENSITY 0.65), keeps 20 % of met1's tracks and 50 % of met2's
+for global routing (`flow/fastroute.tcl`), lets the worst fifth of the nets by slack go first in the
+global router's rip-up, and repairs setup after the clock tree to 0.5 ns above the margin, because
+the repair on the global routes stalls near zero. The reset removal checks at the late-clocked clk100
+registers, which the flow's own hold repair never touches, get delay buffers in front of their reset
+pins (`flow/post_cts.tcl`). Every flow row is met at all four Liberty corners with no row, derate,
+corner or RC rule eased; the runs tried on the way are in docs/failures.md. The plan's 900 CPU-s is
+still not met (`signoff/pending`, flow-cpu): the second detailed route after the antenna diodes and
+the passes over the remaining met1 violations are most of what is left.
 
 ## Layout (ostage_pair, the drawn cell)
 
@@ -270,7 +280,7 @@ Ap Bp An Bn, with every stub crossing the whole stack, so that both paths see th
 
 | cell's row (signoff/ostage_pair.toml) | limit | result | run |
 |---|---|---|---|
-| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.195 ps (tt), 0.200 ps (ss), 0.180 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of `.ci/run` on a fresh clone of 5a8f42d, 2026-12-21 (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
+| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.195 ps (tt), 0.200 ps (ss), 0.180 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of `.ci/run` on a fresh clone of cd0385e, 2026-12-21 (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
 
 The trunks (design review R16: a capacitance-only extraction cannot see IR drop), as the layout
 script states them from their own geometry, for the worst unit at full code (18.9 mA a path):
@@ -337,15 +347,15 @@ every lane run, the model's budget at the slow corners, the plots (the eyes and 
 from that run, its training trace, the channel loss, the layout) and every change from the original
 design with its reason. The run must be of the tree as it is (`make signoff` records the tree's
 content before it starts signoff); with none, the command runs `signoff run signoff/botvcsel.toml`
-first (about 35 minutes on 8 cores) and says so.
+first (about an hour on 8 cores) and says so.
 
 `make flow` takes the logic (vcsel_ctrl with CHK = 0, less the bench-side checker) through
 OpenROAD-flow-scripts on sky130hd (`flow/`; section Logic on sky130hd).
 
 `.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`, which goes in three
-steps, each pair side by side: `make layout` with the tests that need nothing built; `signoff run
-signoff/botvcsel.toml` with the tests that need the layout (the commands, the model, lane_loop); the
-drawn cell's signoff with the datasheet's tests, which read the lane's run. No test repeats the
+steps: `make layout` beside the tests that need nothing built; `signoff run signoff/botvcsel.toml`
+beside the drawn cell's signoff and the tests that need the layout (the commands, the model,
+lane_loop); then the datasheet's tests, which read both runs. No test repeats the
 layout, a signoff run or a signoff fault. Each step's wall time and CPU-s go to `build/cost.txt`
 (section Bench costs).
 
