@@ -34,6 +34,6 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R19 the lane counted its bits before the DAC had settled | the lane, glitch and model path decks hold the DACs' gate line vb at its own operating-point value (where vb settles under data) through the uncounted bits and let go before the counted ones; a replica DAC unit reads the tails' settling | rows tail_settled (lane bench, every corner, codes 40 and 160, ≤ 1 %) and model_tail_settled (budget bench, every corner, code 160, ≤ 1 %); tests/test_lane_tails.py, tests/test_model.py; a 400 ns run of the glitch deck's back end at tt, code 160 (vb within 0.002 mV of its operating point by extrapolation, docs/failures.md) | built; met in the CI run of 5a8f42d: tails 0.013 to 0.154 % off their settled value in the lane, 0.29 to 0.43 % in the model's fitted bits; eyes 3 to 6 % lower than before (tt, code 160: 762 → 729 mV); model_agreement 0.20 to 0.99 %; code_step_glitch 65.8 to 77.3 µA |
 | R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the lane's; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of cd0385e took 3,852 s (64.2 minutes) and about 24,800 CPU-s (plan 30 minutes, 12,000 CPU-s; 75.8 minutes and 25,000 CPU-s in the run of 5a8f42d). The flow bench now takes 3,734 CPU-s and 1,314 s in CI (7,529 and 2,053 before): padded cells, met1 and met2 at 20 and 50 % for global routing, critical nets first, setup repaired 0.5 ns above the margin after the clock tree, delay buffers on the late clk100 registers' reset pins; every flow row met (setup +0.141, hold +0.141 ns). The drawn cell's signoff runs beside the lane's. signoff/pending: flow-cpu, ci-budget, ci-longest-first |
 | R21 five schematics have no junction areas | every MOSFET line in spice/ with ad, as, pd, ps by the kit's symbol rule (0.29 µm of diffusion a side, shared diffusions of nf fingers counted, per device under m): cml_buf, predrv_deg, ostage, tail_dac, bias and cml_mux4's tail mirror; no block needed re-sizing | tests/test_junction_areas.py (every MOSFET line against the rule; six faulty cases refused); lane at ss, ss_rlow, tt, ff code 160 and ff code 40 one corner each (eyes moved −1.3 to +1.7 mV, 0 errors); chain stage delays up 1 to 3 ps (ss worst 29.3 ps, limit 45); `make layout` LVS match | closed; every row again in the CI run named in the README |
-| R22 the supplies are ideal | the package on avdd and vss and the decap block; row supply_ripple | none yet | pending (`package-and-decap`, `botvcsel:spec:supply_ripple` in signoff/pending) |
+| R22 the supplies are ideal | the package on avdd and vss and the decap block; row supply_ripple | none yet; read from the lane runs of the CI run of cd0385e (i(vsupply) over the counted bits, ideal supply): the lane's supply current swings as spikes at every bit boundary, not with the data's level: at tt, code 160 it averages 58.0 mA with 23.7 mA peak to peak, its mean over a bit is 58.06 mA in high bits and 57.90 mA in low ones, and its largest spectral line is 2.55 mA at 3.2 GHz against 0.34 mA at 0.5 GHz (ss: 52.6 mA mean, 2.31 and 0.38 mA) | pending (`package-and-decap`, `botvcsel:spec:supply_ripple` in signoff/pending) |
 | R23 seven unexplained extraction warnings | each of Magic's "device missing 1 terminal" warnings placed on its device: the dummy DAC unit's four current-source fingers, two switch fingers and gate resistor, every terminal on vss, matched by LVS against the schematic's dummy (m = 106); layout/check.py fails on any other warning, and on a log or warning file it can't read | `make layout` (LVS: match; 7 extraction warnings, each a device accounted for; build/layout/extract_warnings.txt); tests/test_layout.py (the seven accounted, on the mirrored placement too; a warning on a real unit's switch, a dummy with a resistor head off the node, seven unreadable cases and a shorted toy run in Magic each fail) | built; no fault found: the drawing is unchanged |
 | R24 the bias loss at code 160 was only estimated | bench `powerup_loss`: iref removed in RUN at code 160 with data on, BIAS_LOST clearing drv_en and th on the logic's edge (an Icarus run of the sequencer ramped to 160, bench/make_powerup.py --loss), iref restored after 5 µs | row laser_above_threshold_bias_loss (least laser current ≥ 1.0 mA, every corner); tests/test_powerup.py | built; met in the CI run of 5a8f42d: least laser current 5.78 (tt), 5.64 (ss), 6.55 (ss_rlow), 6.17 mA (ff) |
