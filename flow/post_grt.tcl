@@ -1,8 +1,13 @@
-# POST_GLOBAL_ROUTE_TCL of vcsel_ctrl's flow (flow/config.mk). The flow repairs antennas on the
-# global routes to the rule's ratio; the detailed routes come out longer on a few nets, and each
-# net that then breaks the rule costs a second detailed route. Diodes alone go in here wherever a
-# net's ratio is within 30 % of the limit. No margin has saved the second route so far (20 %: 2
-# nets broke the rule after the first detailed route, 30 %: 7, 50 %: 6, diodes alone at 30 %: 5).
+# -----------------------------------------------------------------------------------------------
+# post_grt.tcl: antenna diodes on the global routes
+# -----------------------------------------------------------------------------------------------
+
+# Antenna diodes
+# Diodes go in wherever a net's ratio is within 30 % of the limit, because the detailed routes
+# come out longer on a few nets and each net that then breaks the rule costs a second detailed
+# route. No margin has yet saved that route (5 to 7 nets at 30 to 50 %).
 repair_antennas -diode_only -ratio_margin 30 -iterations 5
+
+# Checks
 check_placement -verbose
 check_antennas

@@ -4,8 +4,12 @@
 import glob
 import os
 import re
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from test_netlists import cards  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE = os.path.join(ROOT, "spice")
@@ -13,21 +17,6 @@ CASES = os.path.join(ROOT, "tests", "cases", "junction")
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet\w*$")
 AREAS = ("ad", "as", "pd", "ps")
 DIFFUSION = 0.29
-
-
-# logical lines
-def cards(path):
-    out = []
-    with open(path) as handle:
-        for line in handle.read().splitlines():
-            text = line.split("$")[0].rstrip()
-            if not text.strip() or text.lstrip().startswith("*"):
-                continue
-            if text.startswith("+") and out:
-                out[-1] += " " + text[1:]
-            else:
-                out.append(text)
-    return [card.lower() for card in out]
 
 
 # kit symbol rule
