@@ -38,7 +38,7 @@ responses into the eye, the noise and jitter budget and the bathtub.
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit cd0385e
+Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit 73c7a62
 (empty HOME, `../shared` beside it), 2026-12-21. In it `signoff run signoff/botvcsel.toml` ended
 **SIGNOFF OPEN** (spec 53 of 54 items passed; the open one, supply_ripple, stands in signoff/pending until the package is in the lane; faults 4 of 4 caught: swapped_streams, chain_b_crossed, therm_two_lines, modloop_no_interp), with ostage_pair simulated from its
 capacitance-extracted layout (written by `make layout`) and every other block from its schematic; run
@@ -196,26 +196,26 @@ CPU-s a run (plan ≤ 300).
 
 `make test` writes each step's wall time and CPU-s (bash's `time`: the step's processes and every
 process they waited for) to `build/cost.txt`. The run of this section, `.ci/run` on a fresh clone of
-cd0385e on 8 cores:
+73c7a62 on 8 cores:
 
 | step of `make test` | runs beside | wall | CPU-s |
 |---|---|---|---|
-| make layout | the tests that need nothing built (pytest) | 303 s / 201 s | 285 / 594 |
-| signoff botvcsel (spec check 3,389 s) | signoff ostage_pair; the tests that need the layout (pytest) | 3,535 s / 1,011 s / 886 s | 22,031 / 1,151 / 718 |
-| the datasheet's tests (pytest) | | 8 s | 12 |
-| whole `.ci/run` (pip install included) | | 3,852 s (64.2 min) | about 24,800 |
+| make layout | the tests that need nothing built (pytest) | 268 s / 145 s | 254 / 456 |
+| signoff botvcsel (spec check 3,094 s) | signoff ostage_pair; the tests that need the layout (pytest) | 3,244 s / 915 s / 820 s | 20,182 / 1,015 / 638 |
+| the datasheet's tests (pytest) | | 10 s | 12 |
+| whole `.ci/run` (pip install included) | | 3,526 s (58.8 min) | about 22,600 |
 
 That is still far over the plan's 12,000 CPU-s and 30 minutes (design review R20; `signoff/pending`,
-ci-budget). The flow bench now takes 3,734 CPU-s and 1,314 s (7,529 CPU-s and 2,053 s in the run of
+ci-budget). The flow bench now takes 3,982 CPU-s and 1,504 s (7,529 CPU-s and 2,053 s in the run of
 5a8f42d; section Logic on sky130hd), and the drawn cell's signoff runs beside the lane's, which took
-the run from 75.8 to 64.2 minutes. The rest of the lane's signoff is ngspice, about 18,300 CPU-s. The
-commands print their own CPU-s: agreement 594 to 640 a corner (plan 300; the lane deck is most of
-it), lane_loop 387 to 514 (plan 260), budget 74 to 104 (plan 60), tracking 34. CPU-s read on a loaded
-machine run high: the lane deck at tt, code 160 takes 416 CPU-s alone on this machine and 640 in this
-run, where up to 14 processes shared the 8 cores during its first half hour. The lane deck now solves
+the run from 75.8 to 58.8 minutes. The rest of the lane's signoff is ngspice, about 16,200 CPU-s. The
+commands print their own CPU-s: agreement 466 to 566 a corner (plan 300; the lane deck is most of
+it), lane_loop 389 to 511 (plan 260), budget 81 to 91 (plan 60), tracking 24. CPU-s read on a loaded
+machine run high: the lane deck at tt, code 160 takes 416 CPU-s alone on this machine and about 500
+to 640 in CI, where up to 14 processes share the 8 cores during the first half hour. The lane deck now solves
 its operating point with device bypass off (about 13 % of a lane run; docs/failures.md). signoff
 starts a configuration's runs in the order of its rows, locked rows first, so the flow bench, whose
-rows stand near the end of the lock, started 33 minutes into the spec check and was the last run to
+rows stand near the end of the lock, started 25 minutes into the spec check and was the last run to
 end (`signoff/pending`, ci-longest-first). The lane deck holds 1,545 MOSFETs with the extracted cell
 (R8: ≤ 1,800).
 
@@ -237,7 +237,7 @@ library's temperature range: ss at −40 and 100 °C, ff at −40 and 100 °C), 
 flow's own `make lvs` is not used (it fails as installed).
 
 The flow bench of the run in section Results (`build/signoff/botvcsel/spec/flow/tt/.../summary.txt`):
-setup slack +0.141 ns (ss_n40C_1v60), hold slack +0.141 ns (ff_n40C_1v95), DRC 0 (both decks and the router), antenna 0; 5,612 cells (20,016 instances with fill and taps), cell area 57,048 µm² in a 116,674 µm² core (48.9 %). It took 1,314 s of wall time and 3,734 CPU-s on 8 threads beside the other benches (the plan gives it 900 CPU-s). To meet 100 MHz at the slow corner modloop's interpolation became one 13 × 6-bit product of
+setup slack +0.141 ns (ss_n40C_1v60), hold slack +0.141 ns (ff_n40C_1v95), DRC 0 (both decks and the router), antenna 0; 5,612 cells (20,016 instances with fill and taps), cell area 57,048 µm² in a 116,674 µm² core (48.9 %). It took 1,504 s of wall time and 3,982 CPU-s on 8 threads beside the other benches (the plan gives it 900 CPU-s). To meet 100 MHz at the slow corner modloop's interpolation became one 13 × 6-bit product of
 the entries' difference (rtl/modloop.sv, its header). The checks after the flow (both DRC decks, the
 four timing sessions, the antenna check) now run side by side, the parasitics are extracted once per
 RC rule set, and the final report runs no IR-drop analysis.
@@ -280,7 +280,7 @@ Ap Bp An Bn, with every stub crossing the whole stack, so that both paths see th
 
 | cell's row (signoff/ostage_pair.toml) | limit | result | run |
 |---|---|---|---|
-| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.195 ps (tt), 0.200 ps (ss), 0.180 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of `.ci/run` on a fresh clone of cd0385e, 2026-12-21 (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
+| ab_skew: A/B output crossing-time difference, same input, code 160, extracted | ≤ 1 ps | 0.195 ps (tt), 0.200 ps (ss), 0.180 ps (ff) | skew bench (bench/skew.sp) in `signoff run signoff/ostage_pair.toml` of `.ci/run` on a fresh clone of 73c7a62, 2026-12-21 (SIGNOFF PASS: KLayout and Magic DRC, LVS, extraction, the row, and the planted fault caught; run folders `build/signoff/ostage_pair/spec/skew/`); the schematic gives 0.001 ps |
 
 The trunks (design review R16: a capacitance-only extraction cannot see IR drop), as the layout
 script states them from their own geometry, for the worst unit at full code (18.9 mA a path):

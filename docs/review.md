@@ -28,11 +28,11 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R16 capacitance-only extraction cannot see the DAC's IR drop | the layout script states each trunk's width, resistance (sheet resistance x squares, the worst unit's path) and drop at full code; bench/r16.sp puts those resistances in series on tailA/B, vss, avdd and the outputs at ss with data running; only the wire loads inside the drawn cell go (ostage_pair had none; the predriver-to-cell routes' Cwp* stay in spice/lane.sp); the dummy units are in the schematic and the fingers merge at extraction | `make layout` (prints the trunk table, build/layout/trunks.json); tests/test_layout.py (the table, and bench/r16.py on it: headroom > 0; R16's example of 3 ohm on both tails leaves +28 mV with the low-Vt switch (it failed, −17.6 mV, with the standard-Vt one); the deck's own failing case is 6 ohm on both tails) | built; run of 2026-12-20 on the drawn cell: tails 0.37 ohm (6.9 mV at 18.9 mA), vss 0.016 ohm (0.6 mV), avdd 0.059 ohm (2.2 mV), outputs 0.22-0.23 ohm; at ss every unit stays above its knee (0.39 V since the DAC switch is low-Vt; 0.44 V before) by 78.5 mV at code 189 (83.7 mV with no trunk resistance) and 103.4 mV at code 160 (33.5 and 59.8 mV with the standard-Vt switch); tail currents within 0.05 % of the zero-resistance run (bench/r16.py, bias diode on the arrays' vss return, as drawn) |
 | R17 the DAC's shared gate line ripples with the data | the pattern-dependent amplitude it causes, measured and bounded | bench/pair_r17.py at ss, code 160 (63 PRBS7 bits, vb as designed against vb held by 1 µF, bit by bit); the budget and agreement benches print the tail current at the operating point and under data | measured: 13.6 mV pp pattern-dependent amplitude (1.7 % of the swing), 0.6 % of the eye height; bounded in docs/failures.md. Related: after the lane's balanced start the tails run 6 to 10 % above their operating point through the counted bits (vb lifted by the data's common-mode step), see docs/failures.md |
 | R18 a circuit fault that moves a row of the model | the budget bench builds both paths from spice/lane.sp's lane (chains, wire loads, ostage_pair, pads) and the model takes the junction's even and odd modes from the two simulated pulses; it prints the eye at BER 1e-12 as an estimate with the noise (.noise of the even mode), the clocks' 1 ps rms jitter and Q = 7.03 it assumes | rows eye_height_ber, eye_width_ber (budget bench, ss and ss_rlow, code 160); signoff fault `chain_b_crossed` (tests/faults/chain_b_crossed.patch: chain B's input pair crossed in the lane; row eye_height_ber must fail); tests/test_model.py | built; met in the CI run of 5a8f42d: eye at BER 1e-12 (estimate) 746.4 mV and 0.907 UI at ss, 639.6 mV and 0.930 UI at ss_rlow; the fault caught |
-| R18 the lane at the logic's codes | bench `lane_loop`: vcsel_ctrl in Icarus with the model in the loop, the laser held at the corner's temperature until the code has settled (model/loop_code.py), then the corner's lane deck at that code; no code is typed in | rows prbs7_errors_loop_code, prbs7_bits_loop_code (every corner); tests/test_lane_loop.py (the reset table changed in a copy moves the code handed to the lane: 123 → 143 at 27 °C, 97 → 86 at −40 °C, 160 kept at 85 °C) ; row tail_settled_loop_code (lane_loop's tails within 1 % of their settled value) | built; met in the CI run of cd0385e: codes 123 (tt, eye 576 mV), 160 (ss, ss_rlow), 97 (ff, 412 mV), 0 errors in 128 bits and tails within 0.15 to 0.28 % at each; the false operating point at codes 97 and 123 (device bypass) is mended (failure notes) |
+| R18 the lane at the logic's codes | bench `lane_loop`: vcsel_ctrl in Icarus with the model in the loop, the laser held at the corner's temperature until the code has settled (model/loop_code.py), then the corner's lane deck at that code; no code is typed in | rows prbs7_errors_loop_code, prbs7_bits_loop_code (every corner); tests/test_lane_loop.py (the reset table changed in a copy moves the code handed to the lane: 123 → 143 at 27 °C, 97 → 86 at −40 °C, 160 kept at 85 °C) ; row tail_settled_loop_code (lane_loop's tails within 1 % of their settled value) | built; met in the CI run of 73c7a62: codes 123 (tt, eye 576 mV), 160 (ss, ss_rlow), 97 (ff, 412 mV), 0 errors in 128 bits and tails within 0.15 to 0.28 % at each; the false operating point at codes 97 and 123 (device bypass) is mended (failure notes) |
 | R18 the benches' real source impedances | every clock, word and thermometer line through the kit's standard cells or a stated resistance and edge | none yet | pending (`real-source-impedances` in signoff/pending) |
 | R18 the review table's name and severity | the table moves to the statement's doc/design_review.rst with each finding's severity | none yet | not done: this table moves, with severities, when the documents are rewritten |
 | R19 the lane counted its bits before the DAC had settled | the lane, glitch and model path decks hold the DACs' gate line vb at its own operating-point value (where vb settles under data) through the uncounted bits and let go before the counted ones; a replica DAC unit reads the tails' settling | rows tail_settled (lane bench, every corner, codes 40 and 160, ≤ 1 %) and model_tail_settled (budget bench, every corner, code 160, ≤ 1 %); tests/test_lane_tails.py, tests/test_model.py; a 400 ns run of the glitch deck's back end at tt, code 160 (vb within 0.002 mV of its operating point by extrapolation, docs/failures.md) | built; met in the CI run of 5a8f42d: tails 0.013 to 0.154 % off their settled value in the lane, 0.29 to 0.43 % in the model's fitted bits; eyes 3 to 6 % lower than before (tt, code 160: 762 → 729 mV); model_agreement 0.20 to 0.99 %; code_step_glitch 65.8 to 77.3 µA |
-| R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the lane's; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of cd0385e took 3,852 s (64.2 minutes) and about 24,800 CPU-s (plan 30 minutes, 12,000 CPU-s; 75.8 minutes and 25,000 CPU-s in the run of 5a8f42d). The flow bench now takes 3,734 CPU-s and 1,314 s in CI (7,529 and 2,053 before): padded cells, met1 and met2 at 20 and 50 % for global routing, critical nets first, setup repaired 0.5 ns above the margin after the clock tree, delay buffers on the late clk100 registers' reset pins; every flow row met (setup +0.141, hold +0.141 ns). The drawn cell's signoff runs beside the lane's. signoff/pending: flow-cpu, ci-budget, ci-longest-first |
+| R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the lane's; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of 73c7a62 took 3,526 s (58.8 minutes) and about 22,600 CPU-s (plan 30 minutes, 12,000 CPU-s; 75.8 minutes and 25,000 CPU-s in the run of 5a8f42d). The flow bench now takes 3,982 CPU-s and 1,504 s in CI (7,529 and 2,053 before): padded cells, met1 and met2 at 20 and 50 % for global routing, critical nets first, setup repaired 0.5 ns above the margin after the clock tree, delay buffers on the late clk100 registers' reset pins; every flow row met (setup +0.141, hold +0.141 ns). The drawn cell's signoff runs beside the lane's. signoff/pending: flow-cpu, ci-budget, ci-longest-first |
 | R21 five schematics have no junction areas | every MOSFET line in spice/ with ad, as, pd, ps by the kit's symbol rule (0.29 µm of diffusion a side, shared diffusions of nf fingers counted, per device under m): cml_buf, predrv_deg, ostage, tail_dac, bias and cml_mux4's tail mirror; no block needed re-sizing | tests/test_junction_areas.py (every MOSFET line against the rule; six faulty cases refused); lane at ss, ss_rlow, tt, ff code 160 and ff code 40 one corner each (eyes moved −1.3 to +1.7 mV, 0 errors); chain stage delays up 1 to 3 ps (ss worst 29.3 ps, limit 45); `make layout` LVS match | closed; every row again in the CI run named in the README |
 | R22 the supplies are ideal | the package on avdd and vss and the decap block; row supply_ripple | none yet; read from the lane runs of the CI run of cd0385e (i(vsupply) over the counted bits, ideal supply): the lane's supply current swings as spikes at every bit boundary, not with the data's level: at tt, code 160 it averages 58.0 mA with 23.7 mA peak to peak, its mean over a bit is 58.06 mA in high bits and 57.90 mA in low ones, and its largest spectral line is 2.55 mA at 3.2 GHz against 0.34 mA at 0.5 GHz (ss: 52.6 mA mean, 2.31 and 0.38 mA) | pending (`package-and-decap`, `botvcsel:spec:supply_ripple` in signoff/pending) |
 | R23 seven unexplained extraction warnings | each of Magic's "device missing 1 terminal" warnings placed on its device: the dummy DAC unit's four current-source fingers, two switch fingers and gate resistor, every terminal on vss, matched by LVS against the schematic's dummy (m = 106); layout/check.py fails on any other warning, and on a log or warning file it can't read | `make layout` (LVS: match; 7 extraction warnings, each a device accounted for; build/layout/extract_warnings.txt); tests/test_layout.py (the seven accounted, on the mirrored placement too; a warning on a real unit's switch, a dummy with a resistor head off the node, seven unreadable cases and a shorted toy run in Magic each fail) | built; no fault found: the drawing is unchanged |
