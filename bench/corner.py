@@ -63,6 +63,12 @@ def header(name, temp=None, vdd=None, params=None, res=None, cap=None):
               f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
               f"rescap/{rc}.spice", f"rescap/{rc}__lin.spice"):
         lines.append(f".include {os.path.join(lib, f)}")
+    # standard cells: the logic's buffers and clock tree that drive the benches' inputs
+    cells = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                         "sky130_fd_sc_hd.spice")
+    if not os.path.isfile(cells):
+        raise CornerError(f"no sky130_fd_sc_hd cells at {cells}")
+    lines.append(f".include {cells}")
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     for k, v in (params or {}).items():
         lines.append(f".param {k}={v}")
