@@ -96,6 +96,7 @@ def main():
             ("mean laser current off bias", f"{fig['bias_error_pct']:.2f} %"),
             ("tails off their settled value", f"{fig['tail_settle_pct']:.2f} % (vb through the DAC replica)"),
             ("tails under data, off the op", f"{fig['tail_lift_pct']:+.2f} % (the loads' drop, worse path)"),
+            ("die supply ripple", f"{fig['supply_ripple_mv']:.1f} mV pp (avdd less vss at the die)"),
             ("lane power", f"{fig['power_mw']:.1f} mW"),
             ("energy per bit", f"{fig['energy_pj_per_bit']:.1f} pJ"),
             ("laser current rise / fall", f"{fig['rise_ps']:.0f} / {fig['fall_ps']:.0f} ps (20-80 %)"),

@@ -7,13 +7,16 @@ botvcsel lane, behavioural driver: proves the bench (channel, junction, laser, s
 .include prbs7_bits.inc
 .param itail={mod_code*100u}
 vsupply vpwr 0 {vdd}
+* no package: the die's rails are the board's
+Vdie_avdd vpwr die_avdd 0
+Vdie_vss die_vss 0 0
 * 30 ps RC on the ideal line: a driver edge of about 65 ps 10-90 %
 Rbit bit bitf 1k
 Cbit bitf 0 30f
-RAp vpwr padA_p 50
-RAn vpwr padA_n 50
-RBp vpwr padB_p 50
-RBn vpwr padB_n 50
+RAp die_avdd padA_p 50
+RAn die_avdd padA_n 50
+RBp die_avdd padB_p 50
+RBn die_avdd padB_n 50
 CAp padA_p 0 0.55p
 CAn padA_n 0 0.55p
 CBp padB_p 0 0.55p
@@ -35,8 +38,8 @@ Vsense sense 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n)
+save i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n) v(die_avdd) v(die_vss)
 tran 5p 53.5n
-wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n)
+wrdata lane.dat i(vlas) v(lasa) v(lask) v(vpwr) i(vsupply) i(vsense) v(padA_p) v(padA_n) v(padB_p) v(padB_n) v(die_avdd) v(die_vss)
 .endc
 .end

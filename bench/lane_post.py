@@ -2,7 +2,8 @@
 
 Reads lane.dat (written by the deck's wrdata) in the run folder ($SIGNOFF_DIR under signoff, or the
 folder given as the first argument). Prints errors, bits_checked, eye_height_mv, eye_width_ui,
-power_mw, bias_error_pct, laser_min_ma and tail_settle_pct as 'name = number' lines, and figures that
+power_mw, bias_error_pct, laser_min_ma, tail_settle_pct and supply_ripple_mv (peak to peak of the
+die's avdd less its vss over the counted bits) as 'name = number' lines, and figures that
 no row judges: rise_ps and fall_ps (the laser current's 20-80 % transition times), dj_pp_ps (the
 spread of its crossings: deterministic jitter, peak to peak), energy_pj_per_bit (lane power over
 3.2 Gb/s) and tail_lift_pct (the tails under data against their operating point, worse path).
@@ -33,7 +34,7 @@ def figures(run_dir):
     data = np.loadtxt(path, skiprows=1)
     col = {n.lower(): k for k, n in enumerate(names)}
     need = ["time", "i(vlas)", "v(lasa)", "v(lask)", "v(vpwr)", "i(vsupply)", "i(vsense)",
-            "v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)"]
+            "v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)", "v(die_avdd)", "v(die_vss)"]
     missing = [n for n in need if n not in col]
     if missing:
         raise sampler.SamplerError(f"lane.dat lacks {missing} (has {names})")
@@ -45,6 +46,7 @@ def figures(run_dir):
     ws = sampler.words(e["bits"])
     errors, checked = chk.check([w for w, _ in ws], [c for _, c in ws], sel=0)
     settle, lift = tails(t, {n: data[:, col[n]] for n in need}, e["window"])
+    ripple = supply_ripple(t, data[:, col["v(die_avdd)"]] - data[:, col["v(die_vss)"]], e["window"])
     return e, {
         "errors": errors,
         "bits_checked": checked,
@@ -54,6 +56,7 @@ def figures(run_dir):
         "bias_error_pct": abs(e["laser_mean_a"] - I_BIAS) / I_BIAS * 100,
         "laser_min_ma": e["laser_min_a"] * 1e3,
         "tail_settle_pct": settle,
+        "supply_ripple_mv": ripple * 1e3,
         # figures that no row judges (README's lane table)
         "rise_ps": e["rise_s"] * 1e12,
         "fall_ps": e["fall_s"] * 1e12,
@@ -61,6 +64,16 @@ def figures(run_dir):
         "energy_pj_per_bit": p / BIT_RATE * 1e12,
         "tail_lift_pct": lift,
     }
+
+
+def supply_ripple(t, rail, window):
+    """Peak to peak of the die's supply (avdd less vss, V) over the counted window."""
+    t = np.asarray(t, float)
+    rail = np.asarray(rail, float)
+    inside = (t >= window[0]) & (t <= window[1])
+    if inside.sum() < 2 or not np.all(np.isfinite(rail[inside])):
+        raise sampler.SamplerError("the die's supply is missing or not a number over the counted bits")
+    return float(np.ptp(rail[inside]))
 
 
 def tails(t, v, window):
@@ -71,7 +84,8 @@ def tails(t, v, window):
     through a replica of one DAC unit's source at a fixed drain voltage (i(vsense)): tail_settle_pct
     is that current's mean over the counted bits against its first point (the operating point).
     tail_lift_pct is the tails under data against the operating point, read from each path's two
-    loads (their resistance cancels); it also holds what the data do to the tails themselves.
+    loads (their resistance cancels) against the die's avdd, which the loads hang from; it also
+    holds what the data do to the tails themselves.
     """
     t = np.asarray(t, float)
     if t[0] != 0.0:
@@ -86,7 +100,7 @@ def tails(t, v, window):
     settle = abs(sampler.window_mean(t, unit, window) / unit[0] - 1) * 100
     lift = []
     for path in ("a", "b"):
-        drop = 2 * v["v(vpwr)"] - v[f"v(pad{path}_p)"] - v[f"v(pad{path}_n)"]
+        drop = 2 * v["v(die_avdd)"] - v[f"v(pad{path}_p)"] - v[f"v(pad{path}_n)"]
         if drop[0] <= 0:
             raise sampler.SamplerError(f"path {path.upper()}'s loads carry no current at the operating point")
         lift.append((sampler.window_mean(t, drop, window) / drop[0] - 1) * 100)
@@ -105,7 +119,7 @@ def main():
     for k in ("errors", "bits_checked"):
         print(f"{k} = {int(f[k])}")
     for k in ("eye_height_mv", "eye_width_ui", "power_mw", "bias_error_pct", "laser_min_ma",
-              "tail_settle_pct", "rise_ps", "fall_ps", "dj_pp_ps", "energy_pj_per_bit",
+              "tail_settle_pct", "supply_ripple_mv", "rise_ps", "fall_ps", "dj_pp_ps", "energy_pj_per_bit",
               "tail_lift_pct"):
         print(f"{k} = {f[k]:.4g}")
 

@@ -3,6 +3,7 @@
 * (quarter rate, 3.2 Gb/s) -> two identical chains (cml_buf m = 1, 2, 4, then predrv_deg m = 8) ->
 * ostage_pair (both output stages and both tail DACs) -> four pad_esd -> padA_p/n, padB_p/n.
 * bias: mirrors of the bench's reference current, replica-biased CML tails, the DACs' fixed reference.
+* decap: damped MOS decoupling across avdd and vss, against the package's bond wires.
 * The mux's clock pairs come from the four phases: c0 = (ck0, ck180), c90 = (ck90, ck270),
 * c180 = (ck180, ck0), c270 = (ck270, ck90).
 * The supply port is avdd, not vdd: ngspice 45 rewrites a node named like a .param (the corner's
@@ -62,4 +63,6 @@ xpadAn padA_n oA_n avdd vss pad_esd
 xpadBp padB_p oB_p avdd vss pad_esd
 xpadBn padB_n oB_n avdd vss pad_esd
 xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok avdd vss bias
+* decoupling against the bond wires
+xdecap avdd vss decap
 .ends lane

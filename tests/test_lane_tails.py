@@ -81,3 +81,19 @@ def test_missing_run_fails(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "lane_post.py"), str(tmp_path)],
                        capture_output=True, text=True)
     assert p.returncode == 1 and "no waveform" in p.stderr
+
+
+# die supply ripple
+def test_ripple_reads_the_counted_window_only():
+    t, _ = synth.waveforms()
+    inside = (t >= synth.WINDOW[0]) & (t <= synth.WINDOW[1])
+    rail = synth.VDD + np.where(inside, 0.012 * np.sin(2 * np.pi * t / (3 * synth.UI)), 0.2)
+    assert lane_post.supply_ripple(t, rail, synth.WINDOW) == pytest.approx(0.024, abs=2e-4)
+
+
+def test_ripple_of_a_garbled_rail_fails():
+    t, _ = synth.waveforms()
+    rail = np.full_like(t, synth.VDD)
+    rail[len(t) // 2] = np.nan
+    with pytest.raises(sampler.SamplerError, match="not a number"):
+        lane_post.supply_ripple(t, rail, synth.WINDOW)

@@ -31,6 +31,7 @@ def waveforms(settle=0.0, lift_a=0.0, lift_b=0.0, sign=-1.0, n=20000, seed=1):
 
     unit = sign * I_UNIT * shape(settle)
     drop_a, drop_b = DROP * shape(lift_a), DROP * shape(lift_b)
-    return t, {"i(vsense)": unit, "v(vpwr)": np.full_like(t, VDD),
+    return t, {"i(vsense)": unit, "v(vpwr)": np.full_like(t, VDD), "v(die_avdd)": np.full_like(t, VDD),
+               "v(die_vss)": np.zeros_like(t),
                "v(pada_p)": VDD - 0.6 * drop_a, "v(pada_n)": VDD - 0.4 * drop_a,
                "v(padb_p)": VDD - 0.3 * drop_b, "v(padb_n)": VDD - 0.7 * drop_b}
