@@ -12,9 +12,10 @@ even mode), runs the model (model/link.py) and prints the peak-distortion eye, t
 tolerance and the figures as 'name = number' lines. Under signoff ($SIGNOFF_DIR set) the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and run in $SIGNOFF_DIR; outside it, bench/corner.py's header and the blocks in
 spice/ (ostage_pair from its extracted layout, which `make layout` writes), in
-build/model/<corner>_code<code>/. With --agreement the script goes on to the lane deck
-(bench/lane.sp, as the lane bench runs it), measures its eye as bench/lane_post.py does, predicts
-the same PRBS7 bits from the model and prints eye_error_pct.
+build/model/<corner>_code<code>/. The paths keep ideal supplies, so the lane's decap is left out
+of them. With --agreement the script goes on to the lane deck (bench/lane.sp, as the lane bench
+runs it, supplies through the package), measures its eye as bench/lane_post.py does, predicts the
+same PRBS7 bits from the model and prints eye_error_pct.
 Exit status: 0 done (whatever the figures), 1 a simulation or a figure failed, 2 bad input.
 """
 import argparse
@@ -88,6 +89,7 @@ def bits_inc():
 # --- the lane's paths (spice/lane.sp) ---
 LANE_SP = os.path.join(ROOT, "spice", "lane.sp")
 MUX_SOURCE = ("ser16to4", "cml_mux4")      # replaced by the ideal source on the mux output
+IDEAL_SUPPLY = ("decap",)                  # nothing to decouple on the path deck's ideal supplies
 OUT_SUPPLY = ("ostage_pair", "pad_esd")    # on avdd_out, so that the op gives the tails' current
 DECK_NETS = {"mux_p": "in_p", "mux_n": "in_n", "avdd": "vpwr", "avdd_out": "vpo", "vss": "0"}
 NEEDED = (["mux_p", "mux_n", "ib_mux", "bias_en", "drv_en", "iref", "bias_ok", "padA_p", "padA_n",
@@ -135,7 +137,8 @@ def lane_paths(text):
     dropped = [t for t in body if t[0][0] in "xX" and _subckt_of(t) in MUX_SOURCE]
     if sorted(_subckt_of(t) for t in dropped) != sorted(MUX_SOURCE):
         raise RunError(f"spice/lane.sp: the lane should hold one each of {', '.join(MUX_SOURCE)}")
-    kept = [t for t in body if t not in dropped]
+    kept = [t for t in body if t not in dropped
+            and not (t[0][0] in "xX" and _subckt_of(t) in IDEAL_SUPPLY)]
     if not any(t[0][0] in "xX" and _subckt_of(t) == "ostage_pair" for t in kept):
         raise RunError("spice/lane.sp: the lane has no ostage_pair")
 
@@ -163,7 +166,7 @@ def lane_paths(text):
             ln += " " + w
         return out + [ln]
 
-    head = ["* --- lane_paths: spice/lane.sp's lane less " + " and ".join(MUX_SOURCE)
+    head = ["* --- lane_paths: spice/lane.sp's lane less " + ", ".join(MUX_SOURCE + IDEAL_SUPPLY)
             + " (model/budget.py) ---"]
     sub = wrap(new_ports, ".subckt lane_paths")
     sub += [" ".join(t) if len(" ".join(t)) <= 100 else "\n".join(wrap(t[1:], t[0])) for t in lines]

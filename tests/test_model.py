@@ -241,7 +241,7 @@ def test_lane_paths_keep_the_lanes_wiring():
     budget = budget_module()
     text = budget.lane_paths(lane_text())
     lines = text.splitlines()
-    assert not any(ln.split()[-1] in ("ser16to4", "cml_mux4") for ln in lines if ln[:1] in "xX")
+    assert not any(ln.split()[-1] in ("ser16to4", "cml_mux4", "decap") for ln in lines if ln[:1] in "xX")
     assert "xa1 mux_p mux_n a1_p a1_n ib_a1 avdd vss cml_buf m=1" in lines
     assert "xb1 mux_p mux_n b1_p b1_n ib_b1 avdd vss cml_buf m=1" in lines
     assert "xpadBn padB_n oB_n avdd_out vss pad_esd" in lines
