@@ -628,3 +628,34 @@
   for the flow before on 4 cores. The plan's 900 CPU-s is still not met
   (signoff/pending, flow-cpu); the second detailed route after the antenna diodes (about 320
   CPU-s) and the detailed router's passes over the met1 violations are what is left to cut.
+
+## Package and decap (design review R22)
+
+### decap: the first cut left Q 1.47 at ff
+
+- What: 300 pF of nfet_01v8 gate behind 0.91 Ω of res_high_po (144 segments) held the package's
+  resonance to Q 1.30 at tt but 1.43 at ss_rlow and 1.47 at ff (bench/decap_damping.py), too
+  near the budget of 1.5.
+- Cause: res_high_po's low corner and the cold temperature take the resistor to 0.77 Ω at ff,
+  and the lane's own 50 pF behind about 9 Ω adds undamped capacitance.
+- Fix: 119 segments (1.10 Ω at tt, 0.94 Ω at ff). Q is 1.02 to 1.27 over the corners.
+
+### lane deck: no run finished in 30 minutes with the package
+
+- What: the first lane runs through the package (tt, codes 40 and 160) had not finished after
+  signoff's 30 minutes, and a 4 ns run reached 1.2 ns in 10 minutes.
+- Cause: vb's hold kept its operating-point value on a 1 F capacitor, which was moved from node 0
+  to die_vss with the rest of the hold. Its companion conductance (about 1e12 S a step) tied
+  die_vss to a floating node, and the Newton steps on the die's rails no longer converged in a
+  few iterations.
+- Fix: both stores (vb's and die_vss's) stay on board ground behind 1 Gohm, and the hold acts on
+  their difference. The first 4 ns then took 44 s against 47 s for the ideal-supply deck, and the
+  whole runs at the four corners, codes 40 and 160, took 312 to 423 s of analysis each.
+
+### decap_damping.py: the first ring-down read Q 1.84 at tt
+
+- What: the Q reader gave 1.84 and a ring of 560 MHz for a waveform whose lobes decay to Q 1.30
+  at 380 MHz.
+- Cause: it took every change of slope as an extremum, so the flat steps of the sampled waveform
+  near each peak counted as extra half periods.
+- Fix: one extremum for each lobe between zero crossings of the settled waveform.
