@@ -48,7 +48,7 @@ SETTLE = 8             # bit slots after the start that the eye centre leaves ou
 I_BIAS = 14e-3         # bench/laser.inc
 I_CODE_SIDE = 50e-6    # one code: 100 uA of tail, half of it in each load at balanced data
 PAIRS = (0, 127, 188)
-COLS = ["time", "i(vlas)", "v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)", "v(xop.vb)", "v(vpwr)"]
+COLS = ["time", "i(vlas)", "v(pada_p)", "v(pada_n)", "v(padb_p)", "v(padb_n)", "v(xop.vb)"]
 
 
 class GlitchError(RuntimeError):

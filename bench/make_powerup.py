@@ -11,11 +11,20 @@ iref for 5 us and restores it (case 2). It prints the sequencer's outputs as eve
 turns them into PWL sources, puts data bursts at the points the post script measures, and writes
 the include (its first line says it is generated).
 
-Predriver inputs (ideal, at predrv_deg's levels: high vdd, low vdd - 0.375 vdd, the replica-biased
-swing of the chain): balanced (both pins at the mid level, so each output sits at its balanced-data
-DC level) except in data bursts of 3 periods of 8 ones and 8 zeros at 3.2 Gb/s (15 ns). Bursts sit
-where the figures are read: early and late in DRIVE (th = 0), 0.5 us after each thermometer change
-of the ramp, 1 us after bias_ok is lost, and 1 us and 3 us after iref is back.
+Drivers. bias_en, drv_en and every thermometer line that the run moves come from a
+sky130_fd_sc_hd__buf_4 on the logic's own supply vlogic (the flow's output-port buffer), behind an
+ideal source with the logic flop's edge; a line the run holds low goes to 0 through buf_4's stated
+output resistance (0.35 kohm; 1.03 kohm from vdd for a line held high). iref is the bench's current
+source beside the pin's 1 pF (pad and ESD).
+
+Predriver outputs, in the Thevenin form of predrv_deg: an ideal source hung from the die's avdd at
+the stage's drop (0 for a one, 0.375 vdd for a zero, the chain's replica-biased swing) with 100 ps
+edges, behind the predriver's load resistor (res_high_po w = 22.8, l = 6.64: 112.5 ohm at tt) and the
+lane's 30 fF of predriver-to-cell wire, as bench/skew.sp. Balanced (both pins at the mid drop, so each
+output sits at its balanced-data DC level) except in data bursts of 3 periods of 8 ones and 8 zeros at
+3.2 Gb/s (15 ns). Bursts sit where the figures are read: early and late in DRIVE (th = 0), 0.5 us
+after each thermometer change of the ramp, 1 us after bias_ok is lost, and 1 us and 3 us after iref is
+back.
 
     python3 bench/make_powerup.py            regenerate bench/powerup_pwl.inc (Icarus)
     python3 bench/make_powerup.py --check    exit 1 if the committed file differs from a new run
@@ -42,8 +51,14 @@ CODES = 189
 UI_NS = 0.3125
 RUN_BITS = 8           # a data run: 8 ones, then 8 zeros (2.5 ns each)
 PERIODS = 3            # a burst: 3 periods, 15 ns
-EDGE_DATA_NS = 0.15    # predriver output edge: 0-100 % linear, 90 ps 20-80 % (the second review's probed ss run)
-EDGE_LOGIC_NS = 0.1    # logic output edge (the DAC unit's gate resistor slows th to >= 1 ns)
+EDGE_DATA_NS = 0.1     # predriver Thevenin edge, 0-100 %: 90 ps 20-80 % at the pins at tt (bench/skew.sp)
+EDGE_LOGIC_NS = 0.1    # logic flop's output edge, into the port's buf_4
+R_HIGH = "1.03k"       # buf_4 output resistance to its high rail (DC, tt, 1.8 V, 100 uA)
+R_LOW = "0.35k"        # and to its low rail
+CELL = "sky130_fd_sc_hd__buf_4"
+LOAD = "w=22.8 l=6.64"  # predrv_deg's load resistor (spice/predrv_deg.sp)
+C_WIRE = "30f"         # predriver-to-cell wire load (spice/lane.sp)
+C_IREF = "1p"          # iref pin: pad and ESD
 EDGE_IREF_NS = 10.0    # iref removed and restored over 10 ns
 IREF_UA = 100.0
 SWING = 0.375          # predrv_deg swing as a fraction of vdd (spice/predrv_deg.sp)
@@ -230,13 +245,42 @@ def data_pwl(w, hi, lo, mid, invert, periods=PERIODS, run_bits=RUN_BITS):
     return pts
 
 
+def logic_line(sig, changes):
+    """One logic output: a buf_4 behind the flop's ideal edge where it moves, else buf_4's stated
+    resistance to the level it holds."""
+    if any(v != changes[0][1] for _, v in changes):
+        return (wrap(f"v{sig}", f"{sig}_q 0", step_pwl(changes, "0", "{vdd}", EDGE_LOGIC_NS))
+                + f"xbuf_{sig} {sig}_q 0 0 vlogic vlogic {sig} {CELL}\n")
+    if changes[0][1]:
+        return f"r{sig} vlogic {sig} {R_HIGH}\n"
+    return f"r{sig} {sig} 0 {R_LOW}\n"
+
+
+def driver_lines(sig_changes, th, iref, data):
+    """The sources shared by both decks: bias_en, drv_en, th0..th188, iref and the predriver pins."""
+    s = []
+    for sig in ("bias_en", "drv_en"):
+        s.append(logic_line(sig, sig_changes[sig]))
+    for i in range(CODES):
+        s.append(logic_line(f"th{i}", [(t, (v >> i) & 1) for t, v in th]))
+    s.append("* iref into the bias block (100 uA, the bench's current source) beside the pin's 1 pF\n")
+    s.append(wrap("iref", "0 iref", step_pwl(iref, "0", f"{IREF_UA:g}u", EDGE_IREF_NS)))
+    s.append(f"ciref iref vss {C_IREF}\n")
+    s.append("* predriver outputs: the stage's drop below avdd, its load resistor and the wire\n")
+    for pin, pts in data:
+        s.append(wrap(f"vpd_{pin}", f"avdd {pin}_src", pts))
+        s.append(f"xrpd_{pin} {pin}_src {pin} vss sky130_fd_pr__res_high_po {LOAD}\n")
+        s.append(f"cw_{pin} {pin} vss {C_WIRE}\n")
+    return "".join(s)
+
+
 def render(ev, plan=False):
     w = bursts(ev)
     s = [HEAD_PLAN if plan else HEAD]
     s.append("* Sources of bench/powerup.sp: bias_en, drv_en, th0..th188 as the bring-up sequencer makes\n"
-             "* them, iref (removed for 5 us in RUN), and the four predriver inputs (ideal, predrv_deg's\n"
-             f"* levels: high vdd, low vdd - {SWING} vdd; mid level between bursts, data only in the\n"
-             f"* bursts: {PERIODS} x ({RUN_BITS} ones, {RUN_BITS} zeros) at 3.2 Gb/s).\n")
+             "* them (buf_4 where they move), iref (removed for 5 us in RUN), and the four output-pair\n"
+             f"* inputs in predrv_deg's Thevenin form (drop below avdd 0 or {SWING} vdd; mid drop between\n"
+             f"* bursts, data only in the bursts: {PERIODS} x ({RUN_BITS} ones, {RUN_BITS} zeros) at 3.2 Gb/s).\n")
     s.append(f"* @assume bias_ok_rise_ns {ASSUMED_RISE_NS:g}\n")
     s.append(f"* @assume bias_ok_fall_ns {ASSUMED_FALL_NS:g}\n")
     s.append(f"* @assume run_bits {RUN_BITS}\n* @assume periods {PERIODS}\n")
@@ -245,22 +289,13 @@ def render(ev, plan=False):
         s.append(f"* @event {t:.3f} {n} {vv}\n")
     for name, t0, code in w:
         s.append(f"* @window {name} {t0:.3f} {code}\n")
-    for sig in ("bias_en", "drv_en"):
-        ch = [(0.0, 0)] + [(t, v) for t, n, v in ev if n == sig]
-        s.append(wrap(f"v{sig}", f"{sig} 0", step_pwl(ch, "0", "{vdd}", EDGE_LOGIC_NS)))
+    changes = {sig: [(0.0, 0)] + [(t, v) for t, n, v in ev if n == sig] for sig in ("bias_en", "drv_en")}
     th = [(0.0, 0)] + [(t, v) for t, n, v in ev if n == "th"]
-    for i in range(CODES):
-        ch = [(t, (v >> i) & 1) for t, v in th]
-        if any(b for _, b in ch):
-            s.append(wrap(f"vth{i}", f"th{i} 0", step_pwl(ch, "0", "{vdd}", EDGE_LOGIC_NS)))
-        else:
-            s.append(f"vth{i} th{i} 0 0\n")
     ir = [(0.0, 1)] + [(t, v) for t, n, v in ev if n == "iref"]
-    s.append("* iref into the bias block (100 uA, the bench's ideal reference)\n")
-    s.append(wrap("iref", "0 iref", step_pwl(ir, "0", f"{IREF_UA:g}u", EDGE_IREF_NS)))
-    hi, lo, mid = "{vdd}", f"{{vdd*{1 - SWING:g}}}", f"{{vdd*{1 - SWING / 2:g}}}"
-    for pin, inv in (("inA_p", False), ("inA_n", True), ("inB_p", False), ("inB_n", True)):
-        s.append(wrap(f"vpd_{pin}", f"{pin} 0", data_pwl(w, hi, lo, mid, inv)))
+    one, zero, mid = "0", f"{{vdd*{SWING:g}}}", f"{{vdd*{SWING / 2:g}}}"
+    data = [(pin, data_pwl(w, one, zero, mid, inv))
+            for pin, inv in (("inA_p", False), ("inA_n", True), ("inB_p", False), ("inB_n", True))]
+    s.append(driver_lines(changes, th, ir, data))
     return "".join(s)
 
 
@@ -312,8 +347,8 @@ def render_loss(ev):
     w = [("run", LOSS_DATA_START_NS, LOSS_CODE)]
     s = [HEAD.replace("(bench/tb_powerup.sv)", f"(bench/tb_powerup.sv, CODE = {LOSS_CODE})")]
     s.append(f"* Sources of bench/powerup_loss.sp: the sequencer in RUN at code {LOSS_CODE}, iref removed for\n"
-             f"* 5 us, BIAS_LOST and iref restored, the run's time less {t0:.3f} ns. The predriver inputs\n"
-             f"* carry {periods} x ({LOSS_RUN_BITS} ones, {LOSS_RUN_BITS} zeros) at 3.2 Gb/s from "
+             f"* 5 us, BIAS_LOST and iref restored, the run's time less {t0:.3f} ns. The output-pair inputs\n"
+             f"* (predrv_deg's Thevenin form) carry {periods} x ({LOSS_RUN_BITS} ones, {LOSS_RUN_BITS} zeros) at 3.2 Gb/s from "
              f"{LOSS_DATA_START_NS:g} ns to {LOSS_DATA_AFTER_NS:g} ns\n* past the edge that clears th.\n")
     s.append(f"* @assume bias_ok_rise_ns {ASSUMED_RISE_NS:g}\n")
     s.append(f"* @assume bias_ok_fall_ns {ASSUMED_FALL_NS:g}\n")
@@ -324,23 +359,13 @@ def render_loss(ev):
         s.append(f"* @event {t:.3f} {n} {vv}\n")
     for name, t, code in w:
         s.append(f"* @window {name} {t:.3f} {code}\n")
-    for sig in ("bias_en", "drv_en"):
-        ch = [(t, v) for t, n, v in shifted if n == sig]
-        s.append(wrap(f"v{sig}", f"{sig} 0", step_pwl(ch, "0", "{vdd}", EDGE_LOGIC_NS)))
+    changes = {sig: [(t, v) for t, n, v in shifted if n == sig] for sig in ("bias_en", "drv_en")}
     th = [(t, v) for t, n, v in shifted if n == "th"]
-    for i in range(CODES):
-        ch = [(t, (v >> i) & 1) for t, v in th]
-        if any(b for _, b in ch):
-            s.append(wrap(f"vth{i}", f"th{i} 0", step_pwl(ch, "0", "{vdd}", EDGE_LOGIC_NS)))
-        else:
-            s.append(f"vth{i} th{i} 0 0\n")
     ir = [(t, v) for t, n, v in shifted if n == "iref"]
-    s.append("* iref into the bias block (100 uA, the bench's ideal reference)\n")
-    s.append(wrap("iref", "0 iref", step_pwl(ir, "0", f"{IREF_UA:g}u", EDGE_IREF_NS)))
-    hi, lo, mid = "{vdd}", f"{{vdd*{1 - SWING:g}}}", f"{{vdd*{1 - SWING / 2:g}}}"
-    for pin, inv in (("inA_p", False), ("inA_n", True), ("inB_p", False), ("inB_n", True)):
-        s.append(wrap(f"vpd_{pin}", f"{pin} 0", data_pwl(w, hi, lo, mid, inv, periods,
-                                                         LOSS_RUN_BITS)))
+    one, zero, mid = "0", f"{{vdd*{SWING:g}}}", f"{{vdd*{SWING / 2:g}}}"
+    data = [(pin, data_pwl(w, one, zero, mid, inv, periods, LOSS_RUN_BITS))
+            for pin, inv in (("inA_p", False), ("inA_n", True), ("inB_p", False), ("inB_n", True))]
+    s.append(driver_lines(changes, th, ir, data))
     return "".join(s)
 
 

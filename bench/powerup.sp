@@ -2,8 +2,9 @@ botvcsel power-up: bias, ostage_pair, pads, channel and laser from bias_en low, 
 * The plan, section Remaining benches (power-up); design review R7 and R15; second review, case 1.
 * Transistors: the bias block (bias_en, iref -> iref_dac, bias_ok) and ostage_pair (both output
 * stages, both tail DACs) with the four pad_esd; then the lane's channel (channel.sp) and the bench
-* laser with its coupling capacitors and bias tee (laser.inc). No chain: the predriver inputs are
-* ideal sources at predrv_deg's levels (powerup_pwl.inc).
+* laser with its coupling capacitors and bias tee (laser.inc). No chain: the output pairs' inputs
+* come from predrv_deg's Thevenin form (its 112.5 ohm load resistor behind a source at its drop
+* below avdd, and the 30 fF wire), all in powerup_pwl.inc.
 * Everything the logic makes (bias_en, drv_en, th0..th188), the reference current iref and the
 * predriver data are PWL sources generated from an Icarus run of vcsel_ctrl (bench/make_powerup.py
 * writes powerup_pwl.inc; its header lists the sequencer's events and the measuring windows):
@@ -12,7 +13,11 @@ botvcsel power-up: bias, ostage_pair, pads, channel and laser from bias_en low, 
 *   case 2: in RUN, iref removed for 5 us and restored; the sequencer's BIAS_LOST takes drv_en low,
 *           clears th and takes bias_en low on one clock edge, and nothing restarts (the host never
 *           clears the flag in this run).
-* The predriver inputs sit balanced (both pins at the mid level: each output at its balanced-data
+* The logic's lines that move come from sky130_fd_sc_hd__buf_4 cells on vlogic, and the lines it
+* holds go through buf_4's stated output resistance; iref stands beside its pin's 1 pF.
+* The blocks sit on the die's rails avdd and vss, fed from the board rail through the package with
+* the decap across them, as in the lane; the channel, the laser and the logic stay on board ground.
+* The output pairs' inputs sit balanced (both pins at the mid level: each output at its balanced-data
 * DC level) from the start, and carry data only in 15 ns bursts where the figures are read: twice in
 * DRIVE (th = 0), 0.5 us after each ramp tick, after the loss and after iref is back.
 * The logic's run saw bias_ok from a model of this block (delays from the slowest corner with some
@@ -22,22 +27,27 @@ botvcsel power-up: bias, ostage_pair, pads, channel and laser from bias_en low, 
 * bench/powerup_post.py reads powerup.dat and prints the figures.
 .include ../channel/channel.sp
 .include laser.inc
+.include package.inc
 .include powerup_pwl.inc
-* supply node vpwr (not vdd: ngspice 45 rewrites a node named like the corner's .param vdd on long
-* instance lines, see spice/lane.sp)
-vsupply vpwr 0 {vdd}
-xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok vpwr 0 bias
+
+* supplies: the die's rails through the package, the decap across them, the logic on its own rail
+vsupply vboard 0 {vdd}
+xpackage vboard 0 avdd vss package
+xdecap avdd vss decap
+vlogic vlogic 0 {vdd}
+
+xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok avdd vss bias
 * the CML tail references go to their blocks' diodes, as in bench/bias_startup.sp (cml_mux4: nfet
 * w=2 l=0.5; cml_buf and predrv_deg: w=2.5 l=0.5); no chain is simulated
-XDmux ib_mux ib_mux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDa1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDa2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDa3 ib_a3 ib_a3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDa4 ib_a4 ib_a4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDb1 ib_b1 ib_b1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDb2 ib_b2 ib_b2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDb3 ib_b3 ib_b3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
-XDb4 ib_b4 ib_b4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDmux ib_mux ib_mux vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDa1 ib_a1 ib_a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa2 ib_a2 ib_a2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa3 ib_a3 ib_a3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa4 ib_a4 ib_a4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb1 ib_b1 ib_b1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb2 ib_b2 ib_b2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb3 ib_b3 ib_b3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb4 ib_b4 ib_b4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 * bias_ok goes to the logic: a light CMOS load (the logic's response is in the generated PWL)
 Cbias_ok bias_ok 0 5f
 xop inA_p inA_n inB_p inB_n oA_p oA_n oB_p oB_n
@@ -52,11 +62,11 @@ xop inA_p inA_n inB_p inB_n oA_p oA_n oB_p oB_n
 + th146 th147 th148 th149 th150 th151 th152 th153 th154 th155 th156 th157 th158 th159 th160 th161
 + th162 th163 th164 th165 th166 th167 th168 th169 th170 th171 th172 th173 th174 th175 th176 th177
 + th178 th179 th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ drv_en iref_dac vpwr 0 ostage_pair
-xpadAp padA_p oA_p vpwr 0 pad_esd
-xpadAn padA_n oA_n vpwr 0 pad_esd
-xpadBp padB_p oB_p vpwr 0 pad_esd
-xpadBn padB_n oB_n vpwr 0 pad_esd
++ drv_en iref_dac avdd vss ostage_pair
+xpadAp padA_p oA_p avdd vss pad_esd
+xpadAn padA_n oA_n avdd vss pad_esd
+xpadBp padB_p oB_p avdd vss pad_esd
+xpadBn padB_n oB_n avdd vss pad_esd
 * the lane's channel: a 50 ohm package-and-trace line a pad, the junction, a 25 ohm line a side
 xchAp padA_p jp 0 line50
 xchAn padA_n jn 0 line50
@@ -76,8 +86,8 @@ xl25n jn ln 0 line25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0)
+save i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0) v(avdd) v(vss)
 tran 20n 18u
-wrdata powerup.dat i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0)
+wrdata powerup.dat i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0) v(avdd) v(vss)
 .endc
 .end

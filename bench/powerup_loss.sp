@@ -4,35 +4,41 @@ botvcsel bias lost at code 160: bias, ostage_pair, pads, channel and laser, time
 * ------------------------------------------------------------------------------------------------
 * The generated sources start 300 ns before iref is removed, from the operating point in RUN.
 * Their data come in runs of 16 bits, which halves the edges, and the laser's low level is
-* settled within a run.
+* settled within a run. The 160 lines that BIAS_LOST clears, drv_en and bias_en come from buf_4
+* cells on vlogic; the die's rails come through the package with the decap across them.
 .include ../channel/channel.sp
 .include laser.inc
 * sequencer, iref and data from an Icarus run ramped to 160 (make_powerup.py --loss)
 .include powerup_loss_pwl.inc
-* supply node vpwr (not vdd: ngspice 45 rewrites a node named like the corner's .param vdd on long
-* instance lines, see spice/lane.sp)
-vsupply vpwr 0 {vdd}
-xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok vpwr 0 bias
+.include package.inc
+
+* supplies: the die's rails through the package, the decap across them, the logic on its own rail
+vsupply vboard 0 {vdd}
+xpackage vboard 0 avdd vss package
+xdecap avdd vss decap
+vlogic vlogic 0 {vdd}
+
+xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok avdd vss bias
 * the CML tail references go to their blocks' diodes, as in bench/bias_startup.sp (cml_mux4: nfet
 * w=2 l=0.5; cml_buf and predrv_deg: w=2.5 l=0.5); no chain is simulated. Junctions: 0.29 um of
 * diffusion each side of one finger.
-XDmux ib_mux ib_mux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDmux ib_mux ib_mux vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDa1 ib_a1 ib_a1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa1 ib_a1 ib_a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDa2 ib_a2 ib_a2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa2 ib_a2 ib_a2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDa3 ib_a3 ib_a3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa3 ib_a3 ib_a3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDa4 ib_a4 ib_a4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDa4 ib_a4 ib_a4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDb1 ib_b1 ib_b1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb1 ib_b1 ib_b1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDb2 ib_b2 ib_b2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb2 ib_b2 ib_b2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDb3 ib_b3 ib_b3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb3 ib_b3 ib_b3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDb4 ib_b4 ib_b4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
+XDb4 ib_b4 ib_b4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 * bias_ok goes to the logic: a light CMOS load (the logic's response is in the generated PWL)
 Cbias_ok bias_ok 0 5f
@@ -48,11 +54,11 @@ xop inA_p inA_n inB_p inB_n oA_p oA_n oB_p oB_n
 + th146 th147 th148 th149 th150 th151 th152 th153 th154 th155 th156 th157 th158 th159 th160 th161
 + th162 th163 th164 th165 th166 th167 th168 th169 th170 th171 th172 th173 th174 th175 th176 th177
 + th178 th179 th180 th181 th182 th183 th184 th185 th186 th187 th188
-+ drv_en iref_dac vpwr 0 ostage_pair
-xpadAp padA_p oA_p vpwr 0 pad_esd
-xpadAn padA_n oA_n vpwr 0 pad_esd
-xpadBp padB_p oB_p vpwr 0 pad_esd
-xpadBn padB_n oB_n vpwr 0 pad_esd
++ drv_en iref_dac avdd vss ostage_pair
+xpadAp padA_p oA_p avdd vss pad_esd
+xpadAn padA_n oA_n avdd vss pad_esd
+xpadBp padB_p oB_p avdd vss pad_esd
+xpadBn padB_n oB_n avdd vss pad_esd
 * the lane's channel: a 50 ohm package-and-trace line a pad, the junction, a 25 ohm line a side
 xchAp padA_p jp 0 line50
 xchAn padA_n jn 0 line50
@@ -72,8 +78,8 @@ xl25n jn ln 0 line25
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0)
+save i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0) v(avdd) v(vss)
 tran 20n 5.8u
-wrdata powerup_loss.dat i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0)
+wrdata powerup_loss.dat i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0) v(avdd) v(vss)
 .endc
 .end

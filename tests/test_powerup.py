@@ -47,7 +47,7 @@ def test_generator_check():
 def test_generator_check_refuses_a_changed_file(tmp_path):
     bad = tmp_path / "pwl.inc"
     text = open(os.path.join(ROOT, "bench", "powerup_pwl.inc")).read()
-    bad.write_text(text.replace("vth4 th4 0 0", "vth4 th4 0 {vdd}"))
+    bad.write_text(text.replace("rth4 th4 0 0.35k", "rth4 vlogic th4 1.03k"))
     rc, _, err = run(GEN, "--check", "--out", str(bad))
     assert rc == 1 and "differs" in err
 
@@ -137,8 +137,9 @@ def test_loss_generator_check():
 def test_loss_generator_takes_the_logics_edge():
     text = make_powerup.render_loss(loss_events(1430.0))
     assert "* @event 300.000 iref 0" in text and "* @event 730.000 th 0" in text
-    assert "vth159 th159 0 pwl(0.0000n {vdd} 730.0000n {vdd} 730.1000n 0)" in text
-    assert "vth160 th160 0 0\n" in text
+    assert "vth159 th159_q 0 pwl(0.0000n {vdd} 730.0000n {vdd} 730.1000n 0)" in text
+    assert "xbuf_th159 th159_q 0 0 vlogic vlogic th159 sky130_fd_sc_hd__buf_4\n" in text
+    assert "rth160 th160 0 0.35k\n" in text
 
 
 def test_loss_generator_refuses_th_cleared_apart_from_drv_en():
