@@ -18,9 +18,9 @@
              when low. The stepped lines keep their cells in the static runs, so that the four runs of
              a pair differ only in the step.
 
-Edge of the data sources (EDGE): 90 ps, 0-100 %. Behind the 225 ohm into the predriver's input it
-gives 57 ps 20-80 % at tt, the m = 4 stage's own output edge in bench/chain_swing.sp at tt (57 to
-58 ps); 60 ps gave 44 ps.
+Edge of the data sources (EDGE): 90 ps, 0-100 %. Behind the 225 ohm into a predrv_deg loaded as in
+bench/chain_swing.sp it gave 57 ps 20-80 % at its input at tt, the m = 4 stage's own output edge in
+that bench at tt (57 to 58 ps); 60 ps gave 44 ps.
 
 Phase of entry (ROT = 93): a kick scales every unit's current, so it moves a bit the more the further
 the bit's level lies from the bias. The line enters the RTL's period so that the period's longest runs

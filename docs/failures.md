@@ -628,3 +628,27 @@
   for the flow before on 4 cores. The plan's 900 CPU-s is still not met
   (signoff/pending, flow-cpu); the second detailed route after the antenna diodes (about 320
   CPU-s) and the detailed router's passes over the met1 violations are what is left to cut.
+
+## Glitch and power-up benches: real drivers and the package
+
+### glitch deck: every transient stopped at its first step with the package
+
+- What: the first tt run of bench/glitch.sp through the package stopped all twelve transients within
+  0.7 ps ("timestep too small", at vdn, avdd, th0 or a buf_4 device), so code_step_glitch had no value.
+- Cause: the deck keeps vb's operating point on a 1 F capacitor, which had moved onto the die's vss.
+  Behind the bond wires it stopped the first steps; the same deck with that capacitor on board ground
+  ran.
+- Fix: vb's and vss's operating points each on 1 F to board ground, and the hold acts on
+  v(vb, vss) less their difference. A 3 ns run at tt then went through, and so did every corner.
+
+### glitch and power-up benches: CPU time with the drivers and the package
+
+- What: at tt, glitch 546 → 825 CPU-s (+51 %, plan 600), powerup 168 → 246 (+47 %), powerup_loss
+  250 → 583 (+133 %, plan 300 for the power-up cases). At ss, ss_rlow and ff: glitch 670, 614 and
+  655, powerup 183, 170 and 206, powerup_loss 562, 528 and 511 CPU-s.
+- Cause: powerup_loss moves 160 thermometer lines at BIAS_LOST, so 162 buf_4 cells (1,620 MOSFETs)
+  stand beside ostage_pair through the whole run. In the glitch deck the drivers alone (three buf_4,
+  the Thevenin resistors, no package) took it to 783 CPU-s; the package and decap added the rest.
+  Every run shared the machine with other benches' runs, which reads CPU-s high.
+- Open: no fix in the decks; the cells stand where the lines move. The CI budget table needs the new
+  figures.
