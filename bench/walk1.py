@@ -3,9 +3,10 @@
     python3 bench/walk1.py --corner tt --skew -150|0|150 [--out DIR] [--deck bench/walk1.sp]
 
 Runs bench/walk1.sp with bench/spicerun.py (ck200_skew set to --skew ps), then slices
-out_p - out_n at each UI's centre. The centre is found from the run's own crossings: their
-mean phase against the ck0 grid (taken in [-UI/4, 3UI/4): the mux adds a small positive delay)
-plus UI/2. Word j (after the deck's nzero all-zero words) is registered at ck200 edge
+out_p - out_n at each UI's centre. The ck0 grid is ck0 as it reaches the mux, behind the clock
+tree's last stage: the ideal edge's time plus the buffer's mean delay, read from v(ck0). The centre
+is found from the run's own crossings: their mean phase against that grid (taken in [-UI/4, 3UI/4):
+the mux adds a small positive delay) plus UI/2. Word j (after the deck's nzero all-zero words) is registered at ck200 edge
 nzero + j + 1; its bit p must be on the line in UI 8 + p after that edge's ck0 edge
 (architecture, Serializer timing: w0 in the window c270.c0 two UI after stream d0 loads at 6).
 Every word must show exactly one 1, at p = j mod 16.
@@ -53,6 +54,18 @@ def read_wrdata(path, ncol):
 def mean_over(t, y, t0, t1):
     m = (t >= t0) & (t <= t1)
     return np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0])
+
+
+def clock_delay(t, ck, tck, vdd):
+    """Mean delay of ck0's rising mid-rail crossings after their ideal times tck + k * 4 UI."""
+    s = np.sign(ck - vdd / 2)
+    idx = np.where((s[:-1] < 0) & (s[1:] > 0))[0]
+    if len(idx) == 0:
+        raise ValueError("ck0 never rises through mid-rail")
+    tx = t[idx] + (vdd / 2 - ck[idx]) * (t[idx + 1] - t[idx]) / (ck[idx + 1] - ck[idx])
+    period = 4 * UI
+    late = (tx - tck) % period
+    return float(np.mean(np.where(late > period / 2, late - period, late)))
 
 
 def slice_walk(t, vp, vn, tck, nzero, nword):
@@ -122,14 +135,16 @@ def main():
         if rc != 0 or not os.path.exists(wr):
             print(f"walk1: simulation failed (ngspice rc {rc}); see {log}")
             sys.exit(2)
-        t, (vp, vn, iser, imux, ibias) = read_wrdata(wr, 5)
-        t_need = p["tck"] + (p["nzero"] + p["nword"]) * 5e-9 + 24 * UI
+        t, (vp, vn, iser, imux, ibias, ck0) = read_wrdata(wr, 6)
+        vdd = spicerun._corner.corner(a.corner)[3]
+        tck = p["tck"] + clock_delay(t, ck0, p["tck"], vdd)
+        t_need = tck + (p["nzero"] + p["nword"]) * 5e-9 + 24 * UI
         if t[-1] < t_need:
             raise ValueError(f"run ends at {t[-1] * 1e9:.2f} ns, slicing needs {t_need * 1e9:.2f} ns")
     except (OSError, ValueError, spicerun._corner.CornerError) as e:
         print(f"walk1: simulation failed: {e}")
         sys.exit(2)
-    fails, info = slice_walk(t, vp, vn, p["tck"], int(p["nzero"]), int(p["nword"]))
+    fails, info = slice_walk(t, vp, vn, tck, int(p["nzero"]), int(p["nword"]))
     ta = p["tck"] + (p["nzero"] + 1) * 5e-9
     tb = ta + (p["nword"] - 1) * 5e-9
     cur = {k: -1e3 * mean_over(t, y, ta, tb) for k, y in
@@ -139,7 +154,8 @@ def main():
               + (f"; {len(fails)} words wrong" if len(fails) > 6 else ""))
     else:
         print("walking-one order: PASS")
-    print(f"corner {a.corner}, ck200 skew {a.skew:g} ps, {int(p['nword'])} words checked")
+    print(f"corner {a.corner}, ck200 skew {a.skew:g} ps, {int(p['nword'])} words checked; "
+          f"ck0 at the mux {1e12 * (tck - p['tck']):.1f} ps after its ideal edge")
     if info:
         print(f"slice phase {info['phase_ps']:.1f} ps after the ck0 grid + UI/2; "
               f"smallest |out_p - out_n| at a slice {info['min_abs_mv']:.0f} mV; "

@@ -4,16 +4,18 @@ walk1: walking-one word through ser16to4 + cml_mux4 (design review R4)
 * 16-UI frame on the line must sit at position j mod 16. bench/walk1.py slices the result.
 *
 * Timing, as the serializer brief states it: UI = 312.5 ps; ck0/ck90/ck180/ck270 800 MHz
-* rail-to-rail, 50 % duty, 40 ps edges (10-90 % not specified: linear 0-100 % ramps of 40 ps),
-* ck90 = ck0 + 1 UI, ck180 = ~ck0, ck270 = ~ck90; first ck0 rising edge at tck.
-* ck200 200 MHz rail-to-rail, its rising edge ck200_skew ps from a ck0 rising edge.
-* The words change 0.5 ns after each ck200 rising edge (logic flops on the same clock).
+* rail-to-rail, 50 % duty, ck90 = ck0 + 1 UI, ck180 = ~ck0, ck270 = ~ck90; first ideal ck0
+* rising edge at tck. ck200 200 MHz rail-to-rail, its ideal rising edge ck200_skew ps from a ck0
+* ideal rising edge. The words change 0.5 ns after each ck200 rising edge (logic flops on the
+* same clock). Every clock and word reaches the blocks through the lane's own drivers (the clock
+* tree's clkbuf_16 leaves and the logic's buf_4 port buffers), so the edges at the blocks are
+* the cells'; bench/walk1.py reads v(ck0) for the grid.
 .param ck200_skew=0
 .param tck=0.2n
 .param ui=312.5p
 .param nzero=0
 .param nword=16
-.param tstop={tck + (nzero + nword)*5n + 25*ui}
+.param tstop={tck + (nzero + nword)*5n + 26*ui}
 .param t200={tck + ck200_skew*1e-12}
 *
 * supplies: the serializer, the mux and the bench's bias source apart, to measure each
@@ -21,30 +23,78 @@ Vser vdds 0 {vdd}
 Vmux vddm 0 {vdd}
 Vbias vddb 0 {vdd}
 *
-* clocks (PULSE: the 50 % point of each edge sits at the nominal time)
-Vck0 ck0 0 PULSE(0 {vdd} {tck-20p} 40p 40p 585p 1.25n)
-Vck90 ck90 0 PULSE(0 {vdd} {tck+ui-20p} 40p 40p 585p 1.25n)
-Vck180 ck180 0 PULSE({vdd} 0 {tck-20p} 40p 40p 585p 1.25n)
-Vck270 ck270 0 PULSE({vdd} 0 {tck+ui-20p} 40p 40p 585p 1.25n)
-Vck200 ck200 0 PULSE(0 {vdd} {t200-20p} 40p 40p 2.46n 5n)
+* logic supply: the clock buffers and the word buffers
+vlogic vlogic 0 {vdd}
 *
-* words: w_i is high for 5 ns once every 16 words, from 0.5 ns after ck200 edge nzero + i
-Vw0 w0 0 PULSE(0 {vdd} {t200+(nzero+0)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw1 w1 0 PULSE(0 {vdd} {t200+(nzero+1)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw2 w2 0 PULSE(0 {vdd} {t200+(nzero+2)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw3 w3 0 PULSE(0 {vdd} {t200+(nzero+3)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw4 w4 0 PULSE(0 {vdd} {t200+(nzero+4)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw5 w5 0 PULSE(0 {vdd} {t200+(nzero+5)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw6 w6 0 PULSE(0 {vdd} {t200+(nzero+6)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw7 w7 0 PULSE(0 {vdd} {t200+(nzero+7)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw8 w8 0 PULSE(0 {vdd} {t200+(nzero+8)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw9 w9 0 PULSE(0 {vdd} {t200+(nzero+9)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw10 w10 0 PULSE(0 {vdd} {t200+(nzero+10)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw11 w11 0 PULSE(0 {vdd} {t200+(nzero+11)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw12 w12 0 PULSE(0 {vdd} {t200+(nzero+12)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw13 w13 0 PULSE(0 {vdd} {t200+(nzero+13)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw14 w14 0 PULSE(0 {vdd} {t200+(nzero+14)*5n+0.48n} 40p 40p 4.96n 80n)
-Vw15 w15 0 PULSE(0 {vdd} {t200+(nzero+15)*5n+0.48n} 40p 40p 4.96n 80n)
+* ideal clock edges (PULSE: the 50 % point of each edge sits at the nominal time)
+Vck0 ck0_ideal 0 PULSE(0 {vdd} {tck-20p} 40p 40p 585p 1.25n)
+Vck90 ck90_ideal 0 PULSE(0 {vdd} {tck+ui-20p} 40p 40p 585p 1.25n)
+Vck180 ck180_ideal 0 PULSE({vdd} 0 {tck-20p} 40p 40p 585p 1.25n)
+Vck270 ck270_ideal 0 PULSE({vdd} 0 {tck+ui-20p} 40p 40p 585p 1.25n)
+Vck200 ck200_ideal 0 PULSE(0 {vdd} {t200-20p} 40p 40p 2.46n 5n)
+*
+* clock tree leaves and routes, as in bench/clocks.inc
+Xbck0 ck0_ideal 0 0 vlogic vlogic ck0 sky130_fd_sc_hd__clkbuf_16
+Xbck90 ck90_ideal 0 0 vlogic vlogic ck90 sky130_fd_sc_hd__clkbuf_16
+Xbck180 ck180_ideal 0 0 vlogic vlogic ck180 sky130_fd_sc_hd__clkbuf_16
+Xbck270 ck270_ideal 0 0 vlogic vlogic ck270 sky130_fd_sc_hd__clkbuf_16
+Xbck200 ck200_ideal 0 0 vlogic vlogic ck200 sky130_fd_sc_hd__clkbuf_16
+Cwck0 ck0 0 20f
+Cwck90 ck90 0 28f
+Cwck180 ck180 0 20f
+Cwck270 ck270 0 28f
+Cwck200 ck200 0 20f
+*
+* words: w_i is high for 5 ns once every 16 words, from 0.5 ns after ck200 edge nzero + i, each
+* through the logic's port buffer and a short wire, as in bench/prbs7_words.inc
+Vw0 w0_ideal 0 PULSE(0 {vdd} {t200+(nzero+0)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw0 w0_ideal 0 0 vlogic vlogic w0 sky130_fd_sc_hd__buf_4
+Cww0 w0 0 10f
+Vw1 w1_ideal 0 PULSE(0 {vdd} {t200+(nzero+1)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw1 w1_ideal 0 0 vlogic vlogic w1 sky130_fd_sc_hd__buf_4
+Cww1 w1 0 10f
+Vw2 w2_ideal 0 PULSE(0 {vdd} {t200+(nzero+2)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw2 w2_ideal 0 0 vlogic vlogic w2 sky130_fd_sc_hd__buf_4
+Cww2 w2 0 10f
+Vw3 w3_ideal 0 PULSE(0 {vdd} {t200+(nzero+3)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw3 w3_ideal 0 0 vlogic vlogic w3 sky130_fd_sc_hd__buf_4
+Cww3 w3 0 10f
+Vw4 w4_ideal 0 PULSE(0 {vdd} {t200+(nzero+4)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw4 w4_ideal 0 0 vlogic vlogic w4 sky130_fd_sc_hd__buf_4
+Cww4 w4 0 10f
+Vw5 w5_ideal 0 PULSE(0 {vdd} {t200+(nzero+5)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw5 w5_ideal 0 0 vlogic vlogic w5 sky130_fd_sc_hd__buf_4
+Cww5 w5 0 10f
+Vw6 w6_ideal 0 PULSE(0 {vdd} {t200+(nzero+6)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw6 w6_ideal 0 0 vlogic vlogic w6 sky130_fd_sc_hd__buf_4
+Cww6 w6 0 10f
+Vw7 w7_ideal 0 PULSE(0 {vdd} {t200+(nzero+7)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw7 w7_ideal 0 0 vlogic vlogic w7 sky130_fd_sc_hd__buf_4
+Cww7 w7 0 10f
+Vw8 w8_ideal 0 PULSE(0 {vdd} {t200+(nzero+8)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw8 w8_ideal 0 0 vlogic vlogic w8 sky130_fd_sc_hd__buf_4
+Cww8 w8 0 10f
+Vw9 w9_ideal 0 PULSE(0 {vdd} {t200+(nzero+9)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw9 w9_ideal 0 0 vlogic vlogic w9 sky130_fd_sc_hd__buf_4
+Cww9 w9 0 10f
+Vw10 w10_ideal 0 PULSE(0 {vdd} {t200+(nzero+10)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw10 w10_ideal 0 0 vlogic vlogic w10 sky130_fd_sc_hd__buf_4
+Cww10 w10 0 10f
+Vw11 w11_ideal 0 PULSE(0 {vdd} {t200+(nzero+11)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw11 w11_ideal 0 0 vlogic vlogic w11 sky130_fd_sc_hd__buf_4
+Cww11 w11 0 10f
+Vw12 w12_ideal 0 PULSE(0 {vdd} {t200+(nzero+12)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw12 w12_ideal 0 0 vlogic vlogic w12 sky130_fd_sc_hd__buf_4
+Cww12 w12 0 10f
+Vw13 w13_ideal 0 PULSE(0 {vdd} {t200+(nzero+13)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw13 w13_ideal 0 0 vlogic vlogic w13 sky130_fd_sc_hd__buf_4
+Cww13 w13 0 10f
+Vw14 w14_ideal 0 PULSE(0 {vdd} {t200+(nzero+14)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw14 w14_ideal 0 0 vlogic vlogic w14 sky130_fd_sc_hd__buf_4
+Cww14 w14 0 10f
+Vw15 w15_ideal 0 PULSE(0 {vdd} {t200+(nzero+15)*5n+0.48n} 40p 40p 4.96n 80n)
+Xbw15 w15_ideal 0 0 vlogic vlogic w15 sky130_fd_sc_hd__buf_4
+Cww15 w15 0 10f
 *
 Xser w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 ck200 ck0 ck90 ck180 ck270
 + d0 d1 d2 d3 d0b d1b d2b d3b vdds 0 ser16to4
@@ -75,6 +125,6 @@ Fib vddb ib Vsense {50e-6*rload_tt/0.1}
 .tran 100p {tstop}
 .control
 run
-wrdata walk1_out.txt v(out_p) v(out_n) i(Vser) i(Vmux) i(Vbias)
+wrdata walk1_out.txt v(out_p) v(out_n) i(Vser) i(Vmux) i(Vbias) v(ck0)
 .endc
 .end
