@@ -19,7 +19,7 @@ import corner as _corner  # noqa: E402
 
 # Leaf blocks, in the order they are loaded; a run loads each file that exists.
 BLOCKS = ["dff_tg", "ser16to4", "cml_mux4", "cml_buf", "predrv_deg", "tail_dac",
-          "ostage", "ostage_pair", "pad_esd", "bias"]
+          "ostage", "ostage_pair", "pad_esd", "bias", "decap"]
 
 
 # Drawn blocks: the capacitance-extracted netlist that `make layout` writes (layout/check.py), in
