@@ -1,11 +1,11 @@
 botvcsel budget: both paths under PRBS7 data from a settled start (chains, ostage_pair, pads, lines matched at the far end)
 * The plan, section Model ("Paths"): both chains as spice/lane.sp wires them (bench/budget_path.inc)
-* from one ideal differential source at cml_mux4's output levels (high vdd, low vdd - 0.5 V:
-* cml_mux4 measures 485 to 507 mV a side), 40 ps edges centred on the bit boundaries, 312.5 ps a bit
-* (bench/budget_bits.inc): one bit balanced (as cml_mux4 sits at the lane's op), then PRBS7. The
-* model (model/budget.py) fits each path's pulse to its far-end waveform over the bits after vb's
-* release and checks it on the bits that follow. The first point (the op, input balanced) gives the
-* tails' current and the load R from the pads' level.
+* from one ideal differential source at cml_mux4's output levels behind the mux load's resistance
+* (high vdd, low vdd - 0.5 V: cml_mux4 measures 485 to 507 mV a side), 40 ps edges centred on the
+* bit boundaries, 312.5 ps a bit (bench/budget_bits.inc): one bit balanced (as cml_mux4 sits at the
+* lane's op), then PRBS7. The model (model/budget.py) fits each path's pulse to its far-end waveform
+* over the bits after vb's release and checks it on the bits that follow. The first point (the op,
+* input balanced) gives the tails' current and the load R from the pads' level.
 * KLU and device bypass as in the lane deck; the paths' .noise is bench/budget_noise.sp (no KLU).
 .include budget_path.inc
 .include budget_bits.inc

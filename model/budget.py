@@ -38,7 +38,8 @@ import wavefile  # noqa: E402
 
 # --- the path deck's stimulus (bench/budget_bits.inc) ---
 UI = link.UI
-EDGE = 40e-12                       # s, 0-100 % edge of the ideal source (as bench/chain_swing.sp)
+EDGE = 90e-12                       # s, 0-100 % edge of the ideal source: cml_mux4's own edge
+                                    # behind the clock tree's leaves, 56-60 ps 20-80 % at tt
 SWING_MUX = 0.5                     # V a side: cml_mux4's level (485 to 507 mV measured)
 N_LEAD = 1                          # balanced bits from the op (the lane holds the mux balanced)
 HOLD_STIFF = 5                      # vb held stiffly to this bit, through the data start's kick
@@ -69,14 +70,15 @@ def bits_inc():
     lines = [HEAD,
              "* Path A's input for bench/budget_pulse.sp: an ideal differential source at cml_mux4's\n",
              f"* levels (high vdd, low vdd - {SWING_MUX} V), {EDGE*1e12:.0f} ps edges centred on the bit "
-             f"boundaries, {UI*1e12} ps a bit;\n",
+             f"boundaries, {UI*1e12} ps a bit,\n",
+             "* behind the mux load's resistance (bench/budget_path.inc);\n",
              "* balanced (both at vdd - 0.25 V) for the first bits, as the mux sits at the lane's op.\n",
              "* Bits (b: balanced): " + "".join("b" if x == 0 else str((x + 1) // 2) for x in s) + "\n",
              f"* vb's hold: stiff to bit {HOLD_STIFF}, released from bit {HOLD_RELEASE}; fit from bit "
              f"{FIT[0]}, run to bit {N_BITS}.\n",
              f".param tstiff={HOLD_STIFF * UI * 1e12:.2f}p trelease={HOLD_RELEASE * UI * 1e12:.2f}p "
              f"tstop={N_BITS * UI * 1e12:.2f}p\n"]
-    for sign, name in ((1, "vip in_p"), (-1, "vin in_n")):
+    for sign, name in ((1, "vip mux_src_p"), (-1, "vin mux_src_n")):
         vals = [f"{t*1e12:.2f}p {{vdd-{half}{sign * v * half:+.2f}}}" for t, v in pts]
         lines.append(f"{name} 0 PWL(\n")
         for k in range(0, len(vals), 6):
