@@ -52,7 +52,7 @@ def deck(bits, vbhold):
     text, k1 = re.subn(r"^\.param both=0$", ".param both=1", text, flags=re.M)
     # vb is the ostage_pair instance's inner net xop.vb (the schematic's name): held by 1 uF at
     # its operating point, or 1 fF (nothing against the line's ~95 pF of gates)
-    hold = f"Cvbhold xop.vb 0 {'1u' if vbhold else '1f'}\n"
+    hold = f"Cvbhold xop.vb die_vss {'1u' if vbhold else '1f'}\n"
     text, k2 = re.subn(r"^(\.option klu)", lambda m: hold + m.group(1), text, flags=re.M)
     text, k4 = re.subn(r"^((?:save|wrdata pair\.dat) .*)$", r"\g<1> v(xop.vb)", text, flags=re.M)
     tstop = 0.3 + (len(bits) + 2) * UI_PS * 1e-3 + 0.8
