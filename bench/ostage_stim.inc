@@ -3,15 +3,19 @@
 * with linear 100 ps edges on the pattern 1 0 1 1 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 0 1 at 312.5 ps a
 * bit, into every input pin through its own copy of the predriver's output resistance (res_high_po
 * w = 22.8, l = 6.64: 112.5 ohm at tt) and the lane's 30 fF of predriver-to-cell wire; vpwr at vdd,
-* iref 100 uA into the iref pin, drv_en at vdd. The including deck brings th_sources.inc first.
+* iref 100 uA into the iref pin beside 1 pF, drv_en high through 1.03 kohm. The including deck
+* brings th_sources.inc first.
 .param ui=312.5p
 .param ramp=100p
 .param t0=0.5n
 .param vhi={vdd}
 .param vlo={vdd-0.375*vdd}
 vsupply vpwr 0 {vdd}
+* reference and enable
 Iref 0 iref 100u
-vdrv_en drv_en 0 {vdd}
+Cref iref 0 1p
+vdrv_en drv_en_ideal 0 {vdd}
+rdrv_en drv_en_ideal drv_en 1.03k
 * the pattern, 0 (a zero) to 1 (a one), edges at t0 + k ui for k = 0 1 2 4 6 9 12 16 20 21
 vpat pat 0 PWL(
 + 0 0 {t0+0*ui-ramp/2} 0 {t0+0*ui+ramp/2} 1 {t0+1*ui-ramp/2} 1 {t0+1*ui+ramp/2} 0

@@ -17,14 +17,19 @@ botvcsel skew: ostage_pair alone, paths A and B driven by one predriver-level so
 * Load: each output pin into 50 ohm to its path's centre tap, held by 100 pF (as the pair bench's
 * matched far end: 50 ohm a side to AC ground for the differential signal; the tap rests at the far
 * end's balanced level vdd - I R / 2 and carries no DC current, like the lane's AC-coupled laser).
-* Tail DACs at mod_code through the lane's thermometer sources; iref 100 uA into the pin; drv_en at
-* vdd. Param (no default: the row gives 160; outside signoff bench/spicerun.py's --param, which
-* comes ahead of the deck, where a default would override it): mod_code. The supply node is vpwr
-* (ngspice 45 renames a node named like a .param when it is the 100th or later node of an X line).
+* Tail DACs at mod_code through the lane's thermometer lines (each through buf_4's output
+* resistance); iref 100 uA into the pin beside 1 pF; drv_en high through 1.03 kohm. Param (no
+* default: the row gives 160; outside signoff bench/spicerun.py's --param, which comes ahead of the
+* deck, where a default would override it): mod_code. The supply node is vpwr (ngspice 45 renames a
+* node named like a .param when it is the 100th or later node of an X line).
 * Writes skew.dat (the output pins, the source's pattern); bench/skew_post.py takes each output's
 * differential zero crossing at every data edge and prints ab_skew_ps = |mean(tA - tB)| and
 * ab_skew_max_ps = max |tA - tB|. The deck probes only the cell's pins. Sensitivity at tt, on the
 * schematic: 5 fF more on both of path A's input pins reads 0.38 ps, on both its output pins 0.10 ps.
+* Rails: ideal. The drawn cell's configuration loads ostage_pair and its own sub-blocks alone
+* (signoff/ostage_pair.toml), so the decap block can't sit on the die's rails here, and the
+* package without the decap is not the lane's supply. A copy of this deck with the package and the
+* decap, run at tt through bench/spicerun.py on the extracted cell, read 0.188 ps against 0.200 ps.
 .include th_sources.inc
 .include ostage_stim.inc
 xdut inA_p inA_n inB_p inB_n outA_p outA_n outB_p outB_n
