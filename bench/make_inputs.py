@@ -19,7 +19,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "rtl"))
 
 UI = 312.5e-12
-T0 = 0.5e-9          # first clock edge (bench/clocks.inc)
+T0 = 0.5e-9          # first ideal clock edge (bench/clocks.inc)
 WORD = 16 * UI       # one ck200 period
 T_WORD = 0.5e-9      # logic's clk->q after ck200
 EDGE = 40e-12

@@ -34,7 +34,7 @@
 * with d0..d3b probed): every d_k and d_kb crosses mid-rail 120-200 ps after its step edge, so
 * >= 429 ps before its window opens; d_k to d_kb skew <= 80 ps (the q path is one stage longer
 * than the qb path), which costs no window margin.
-* Clocks come straight from the bench/lane clock sources (rail-to-rail, 40 ps edges).
+* Clocks arrive rail-to-rail from the clock tree's leaves (clkbuf_16, bench/clocks.inc).
 * MOSFETs: 34 dff_tg x 18 = 612, 12 load muxes x 4 = 48, 2 nor2 x 4 = 8, 1 inverter = 2,
 * 8 output inverters = 16: 686 (budget 700).
 .subckt ser16to4 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
@@ -73,11 +73,15 @@ XMn1d pn1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5
 * ld180b for the six pfet/nfet TG gates of stream d0: n 0.65 / p 1.3
 XMi1a ld180b ld180 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMi1b ld180b ld180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* pre270 = nor(fa, fb): one flop input, minimum-ish n 0.42, p 2 x 0.84 in series
-XMn2a pre270 fa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn2b pre270 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn2c pre270 fa pn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn2d pn2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pre270 = nor(fa, fb): one flop input; n 0.65, p 2 x 2.6 in series, fb (the later input, B at 14)
+* on the pfet at the output so that pn2 is already high when it falls. Its rise is the 2 UI path
+* B (ck180 at 14) -> H (ck0 at 16). With p 2 x 0.84 and fb at the top, clocked from the clock
+* tree's clkbuf_16 leaves at ss, 1.71 V, -40 C, pre270 crossed mid-rail 193 ps before H's edge and
+* H missed it in the first frame (d1 not loaded: 2 errors in the lane there, docs/failures.md)
+XMn2a pre270 fa vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMn2b pre270 fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMn2c pre270 fb pn2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMn2d pn2 fa vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XFE ld180 ck0 ld0 ld0b vdd vss dff_tg
 XFK ld180 ck90 ld90 ld90b vdd vss dff_tg
 XFH pre270 ck0 fh fhb vdd vss dff_tg

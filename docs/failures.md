@@ -628,3 +628,30 @@
   for the flow before on 4 cores. The plan's 900 CPU-s is still not met
   (signoff/pending, flow-cpu); the second detailed route after the antenna diodes (about 320
   CPU-s) and the detailed router's passes over the met1 violations are what is left to cut.
+
+## Bench drivers: the logic's cells on the lane's inputs
+
+### walk1 bench: the slice phase near the edge of its window behind the clock buffers
+
+- What: with the four phases through clkbuf_16 leaves, bench/walk1.py read the slice phase 211.5 ps
+  after the ideal ck0 grid at tt (42.4 ps from ideal clocks). The slicer takes the phase in
+  [−UI/4, 3UI/4), which ends at 234 ps, so a slower corner could have sliced one UI early.
+- Cause: the grid was the ideal edge, and the leaf adds its insertion delay (ck0 reaches the mux
+  139 ps after its ideal edge at tt, mid-rail).
+- Fix: walk1.py takes the grid from v(ck0) at the mux. At tt, skew 0 the phase reads 72.5 ps and the
+  order passes; with tests/faults/swap_streams.patch applied to a copy it fails (8 words wrong).
+
+### ser16to4: stream d1 not loaded at ss, 1.71 V, −40 °C behind the clock tree's leaves
+
+- What: with the clocks from clkbuf_16 leaves, row prbs7_errors_ss_cold failed in the lane at code
+  160: 2 errors at ss (d1 not loaded in the first frame, whose bits fill the checker's history) and
+  47 at ss_rlow (bits 1, 5 and 9 of every word wrong, so d1 was never loaded). The same corners at
+  85 °C and tt passed.
+- Cause: the 2 UI path B (ck180 at 14) → pre270 → H (ck0 at 16). The nor for pre270 (n 0.42, p 2 ×
+  0.84 in series, fb on the pfet at vdd) crossed mid-rail 251 ps after B fell and 193 ps before H's
+  edge (the lane deck at ss, −40 °C, probed to 16 ns). H missed it in the first frame and took it
+  with a 441 ps clk->q in the next. The leaves' slower edges lengthen every flop's clk->q, which took
+  the margin that the ideal 40 ps edges had left.
+- Fix: that nor sized as ld180's (n 0.65, p 2 × 2.6), with fb on the pfet at the output so that the
+  inner node is already high when it falls. pre270 then rises 89 ps after B, 351 ps before H's edge,
+  and H's clk->q is 121 ps. The lane at code 160: 0 errors at ss and ss_rlow, both at 85 and −40 °C.
