@@ -710,3 +710,26 @@
 - Fix: that nor sized as ld180's (n 0.65, p 2 × 2.6), with fb on the pfet at the output so that the
   inner node is already high when it falls. pre270 then rises 89 ps after B, 351 ps before H's edge,
   and H's clk->q is 121 ps. The lane at code 160: 0 errors at ss and ss_rlow, both at 85 and −40 °C.
+
+## CI budget (design review R20, R28)
+
+### `.ci/run` over its 30 minutes and 12,000 CPU-s
+
+- What: on fresh clones on 8 cores, `.ci/run` took 84, 77, 75.8, 64.2 and 58.8 minutes in turn
+  (about 25,000 to 22,600 CPU-s), and 43.5 minutes and about 19,500 CPU-s (commit 415a82f) with the
+  real drivers, the package and the decap, against 30 minutes and 12,000 CPU-s.
+- Cause: the runs that the locked rows ask for cost more than the whole budget by themselves.
+  Measured in that last run (ngspice's own analysis time, the command's own CPU-s, or a deck's wall
+  time on one core): the lane's ten runs 5,136 CPU-s, lane_loop 1,506, agreement 1,672, glitch 2,411,
+  powerup 677, powerup_loss 2,232, pair 413, the flow 2,568: 16,615 before the layout, the tests, the
+  faults and the drawn cell's signoff (about 2,900 more).
+  The wall time follows the longest chain of runs inside one signoff configuration, which starts
+  its runs in the order of its rows (the flow's rows stand near the end of the lock).
+- Attempts, each recorded above or in the closing runs: (1) the flow's detailed routing, nine runs
+  (7,529 to 3,982 CPU-s in CI, every flow row met); (2) `make test`'s steps side by side (the layout
+  beside the tests, the drawn cell's signoff beside the lane's: 75.8 to 58.8 minutes); (3) the lane
+  deck's solver: reltol 2e-3 (−20 %) and trtol 14 (−17 %) not taken for accuracy, Gear integration
+  17 % slower, fewer channel cells broke the channel's pulse-fit row, ideal T lines slower, device
+  bypass on gave false operating points at codes 97 and 123.
+- Open: `signoff/pending`, ci-budget, with the figure of the last run. A cut below the budget would
+  need a lane deck about three times cheaper or fewer lane runs than the rows name.

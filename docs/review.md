@@ -1,7 +1,7 @@
 # Review table
 
 Each finding of the plan's design review ("Design review of the plan", R1 to R10, its second round,
-R11 to R17, and its third round, R18 to R24) and each case of the second review ("Cases from a second
+R11 to R17, and its third round, R18 to R24, and R28 of the plan's review) and each case of the second review ("Cases from a second
 review of the plan", cases 1 and 2), with the test or run in this project that would fail if the fault
 came back, and its status. "Pending" means the part is not
 built yet; such a finding stands in `signoff/pending` under a key with no colon.
@@ -29,11 +29,12 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R17 the DAC's shared gate line ripples with the data | the pattern-dependent amplitude it causes, measured and bounded | bench/pair_r17.py at ss, code 160 (63 PRBS7 bits, vb as designed against vb held by 1 µF, bit by bit); the budget and agreement benches print the tail current at the operating point and under data | measured: 13.6 mV pp pattern-dependent amplitude (1.7 % of the swing), 0.6 % of the eye height; bounded in docs/failures.md. Related: after the lane's balanced start the tails run 6 to 10 % above their operating point through the counted bits (vb lifted by the data's common-mode step), see docs/failures.md |
 | R18 a circuit fault that moves a row of the model | the budget bench builds both paths from spice/lane.sp's lane (chains, wire loads, ostage_pair, pads) and the model takes the junction's even and odd modes from the two simulated pulses; it prints the eye at BER 1e-12 as an estimate with the noise (.noise of the even mode), the clocks' 1 ps rms jitter and Q = 7.03 it assumes | rows eye_height_ber, eye_width_ber (budget bench, ss and ss_rlow, code 160); signoff fault `chain_b_crossed` (tests/faults/chain_b_crossed.patch: chain B's input pair crossed in the lane; row eye_height_ber must fail); tests/test_model.py | built; met in the CI run of 5a8f42d: eye at BER 1e-12 (estimate) 746.4 mV and 0.907 UI at ss, 639.6 mV and 0.930 UI at ss_rlow; the fault caught |
 | R18 the lane at the logic's codes | bench `lane_loop`: vcsel_ctrl in Icarus with the model in the loop, the laser held at the corner's temperature until the code has settled (model/loop_code.py), then the corner's lane deck at that code; no code is typed in | rows prbs7_errors_loop_code, prbs7_bits_loop_code (every corner); tests/test_lane_loop.py (the reset table changed in a copy moves the code handed to the lane: 123 → 143 at 27 °C, 97 → 86 at −40 °C, 160 kept at 85 °C) ; row tail_settled_loop_code (lane_loop's tails within 1 % of their settled value) | built; met in the CI run of 73c7a62: codes 123 (tt, eye 576 mV), 160 (ss, ss_rlow), 97 (ff, 412 mV), 0 errors in 128 bits and tails within 0.15 to 0.28 % at each; the false operating point at codes 97 and 123 (device bypass) is mended (failure notes) |
-| R18 the benches' real source impedances | every clock, word and thermometer line through the kit's standard cells or a stated resistance and edge | none yet | pending (`real-source-impedances` in signoff/pending) |
+| R18 the benches' real source impedances | every clock, word and thermometer line through the kit's standard cells or a stated resistance and edge: the four phases and ck200 through sky130_fd_sc_hd__clkbuf_16 leaves (each phase padded to about 124 fF), word16 through buf_4 port buffers, static thermometer and enable lines through buf_4's output resistance (1.03 kΩ high, 0.35 kΩ low), moving ones through buf_4 cells (glitch: the stepped lines; powerup: bias_en, drv_en, th0..th3; powerup_loss: bias_en, drv_en, th0..th159), every cell on the logic's own rail; CML-level data into a block through the driving stage's load resistance (pair, budget: the mux's; glitch: the m = 4 cml_buf's; powerup, skew: the predriver's); iref beside 1 pF | every bench of the lane (lane, lane_loop, agreement, budget, walk1, pair, glitch, powerup, powerup_loss, skew) at every corner it runs; tests/test_inputs.py (the generated sources), tests/test_powerup.py, tests/test_serializer.py (walking-one at ±150 ps behind the leaves) | built; met in the CI run of 415a82f (botvcsel and ostage_pair SIGNOFF PASS, every row at every corner): eyes 0 to 1.8 % above the ideal-source runs of 73c7a62, code_step_glitch 65.7 to 75.0 µA, ab_skew 0.182 to 0.201 ps; one block mended on the real clocks (ser16to4's pre270 gate, row prbs7_errors_ss_cold, failure notes) |
 | R18 the review table's name and severity | the table moves to the statement's doc/design_review.rst with each finding's severity | none yet | not done: this table moves, with severities, when the documents are rewritten |
 | R19 the lane counted its bits before the DAC had settled | the lane, glitch and model path decks hold the DACs' gate line vb at its own operating-point value (where vb settles under data) through the uncounted bits and let go before the counted ones; a replica DAC unit reads the tails' settling | rows tail_settled (lane bench, every corner, codes 40 and 160, ≤ 1 %) and model_tail_settled (budget bench, every corner, code 160, ≤ 1 %); tests/test_lane_tails.py, tests/test_model.py; a 400 ns run of the glitch deck's back end at tt, code 160 (vb within 0.002 mV of its operating point by extrapolation, docs/failures.md) | built; met in the CI run of 5a8f42d: tails 0.013 to 0.154 % off their settled value in the lane, 0.29 to 0.43 % in the model's fitted bits; eyes 3 to 6 % lower than before (tt, code 160: 762 → 729 mV); model_agreement 0.20 to 0.99 %; code_step_glitch 65.8 to 77.3 µA |
-| R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the lane's; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of 73c7a62 took 3,526 s (58.8 minutes) and about 22,600 CPU-s (plan 30 minutes, 12,000 CPU-s; 75.8 minutes and 25,000 CPU-s in the run of 5a8f42d). The flow bench now takes 3,982 CPU-s and 1,504 s in CI (7,529 and 2,053 before): padded cells, met1 and met2 at 20 and 50 % for global routing, critical nets first, setup repaired 0.5 ns above the margin after the clock tree, delay buffers on the late clk100 registers' reset pins; every flow row met (setup +0.141, hold +0.141 ns). The drawn cell's signoff runs beside the lane's. signoff/pending: flow-cpu, ci-budget, ci-longest-first |
+| R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the lane's; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of 415a82f took 2,610 s (43.5 minutes) and about 19,500 CPU-s (plan 30 minutes, 12,000 CPU-s; 58.8 minutes and 22,600 CPU-s in the run of 73c7a62, 75.8 minutes and 25,000 in the run of 5a8f42d). The flow bench took 2,568 CPU-s and 952 s in that run (7,529 and 2,053 before the routing fixes): padded cells, met1 and met2 at 20 and 50 % for global routing, critical nets first, setup repaired 0.5 ns above the margin after the clock tree, delay buffers on the late clk100 registers' reset pins; every flow row met (setup +0.141, hold +0.141 ns). The drawn cell's signoff runs beside the lane's. signoff/pending: flow-cpu, ci-budget, ci-longest-first |
 | R21 five schematics have no junction areas | every MOSFET line in spice/ with ad, as, pd, ps by the kit's symbol rule (0.29 µm of diffusion a side, shared diffusions of nf fingers counted, per device under m): cml_buf, predrv_deg, ostage, tail_dac, bias and cml_mux4's tail mirror; no block needed re-sizing | tests/test_junction_areas.py (every MOSFET line against the rule; six faulty cases refused); lane at ss, ss_rlow, tt, ff code 160 and ff code 40 one corner each (eyes moved −1.3 to +1.7 mV, 0 errors); chain stage delays up 1 to 3 ps (ss worst 29.3 ps, limit 45); `make layout` LVS match | closed; every row again in the CI run named in the README |
-| R22 the supplies are ideal | the package on avdd and vss and the decap block; row supply_ripple | none yet; read from the lane runs of the CI run of cd0385e (i(vsupply) over the counted bits, ideal supply): the lane's supply current swings as spikes at every bit boundary, not with the data's level: at tt, code 160 it averages 58.0 mA with 23.7 mA peak to peak, its mean over a bit is 58.06 mA in high bits and 57.90 mA in low ones, and its largest spectral line is 2.55 mA at 3.2 GHz against 0.34 mA at 0.5 GHz (ss: 52.6 mA mean, 2.31 and 0.38 mA) | pending (`package-and-decap`, `botvcsel:spec:supply_ripple` in signoff/pending) |
+| R22 the supplies are ideal | avdd and vss through four bond wires a rail (1 nH, 100 mΩ each, bench/package.inc) from ideal board rails in the lane, lane_loop, agreement, glitch, powerup, powerup_loss and pair decks; the decap block (spice/decap.sp: 300 pF of nfet_01v8 gate behind 1.10 Ω of res_high_po at tt, 37,760 µm² of gate and about 2,100 µm² of resistor) placed in spice/lane.sp; the skew bench of the drawn cell stays on ideal rails, because its configuration loads only ostage_pair and its sub-blocks (a copy with package and decap read 0.188 ps at tt) | row supply_ripple (lane bench, every corner, codes 40 and 160, ≤ 50 mV pp); bench/decap_damping.py (Q of the die supply's resonance from a current step's ring-down with the lane's fitted admittance: 1.13 tt, 1.02 ss, 1.24 ss_rlow, 1.27 ff, at 378 to 397 MHz, budget 1.5); tests/test_lane_tails.py (the ripple reader) | built; met in the CI run of 415a82f: supply ripple 8.1 to 10.3 mV pp at code 40 and 18.9 to 22.7 mV pp at code 160 over the corners (limit 50); every lane row held through the package. The lane's supply current is mostly spikes at the bit boundaries (tt, code 160, ideal supply: 58.7 mA mean, 23.7 mA pp; a 2 mA part that follows the data's level comes from upstream in the lane), and the decap was sized from the spikes |
 | R23 seven unexplained extraction warnings | each of Magic's "device missing 1 terminal" warnings placed on its device: the dummy DAC unit's four current-source fingers, two switch fingers and gate resistor, every terminal on vss, matched by LVS against the schematic's dummy (m = 106); layout/check.py fails on any other warning, and on a log or warning file it can't read | `make layout` (LVS: match; 7 extraction warnings, each a device accounted for; build/layout/extract_warnings.txt); tests/test_layout.py (the seven accounted, on the mirrored placement too; a warning on a real unit's switch, a dummy with a resistor head off the node, seven unreadable cases and a shorted toy run in Magic each fail) | built; no fault found: the drawing is unchanged |
 | R24 the bias loss at code 160 was only estimated | bench `powerup_loss`: iref removed in RUN at code 160 with data on, BIAS_LOST clearing drv_en and th on the logic's edge (an Icarus run of the sequencer ramped to 160, bench/make_powerup.py --loss), iref restored after 5 µs | row laser_above_threshold_bias_loss (least laser current ≥ 1.0 mA, every corner); tests/test_powerup.py | built; met in the CI run of 5a8f42d: least laser current 5.78 (tt), 5.64 (ss), 6.55 (ss_rlow), 6.17 mA (ff) |
+| R28 the CI budget did not close, and the new benches were not in it | the CI table rebuilt from measured CPU-s, one line a bench and fault (README, section Bench costs); static thermometer lines in the lane decks through buf_4's stated resistance, real cells only where lines move; the lane deck's MOSFETs counted without the bench's drivers | tests/test_netlists.py (the lane deck ≤ 1,800 MOSFETs: 1,546 with the decap); `.ci/run` on a fresh clone | fix built; the budget not met: the CI run of 415a82f took 2,610 s (43.5 minutes) and about 19,500 CPU-s against 30 minutes and 12,000 CPU-s; the table in the README gives each bench and fault; signoff/pending, ci-budget (after the attempts in the failure notes) |
