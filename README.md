@@ -438,7 +438,8 @@ and ostage_pair's gate and output lines stacked A B B A (the layout remade; row 
   100 mΩ each, `bench/package.inc`) from ideal board rails; the lane holds its own decoupling,
   `spice/decap.sp` (300 pF of nfet_01v8 gate behind 1.10 Ω of res_high_po at tt; 37,760 µm² of gate
   and about 2,100 µm² of resistor), which damps the package's resonance near 390 MHz to Q 1.02 to
-  1.27 over the corners (`bench/decap_damping.py`). The supply current is mostly spikes at the bit
+  1.27 over the corners (`bench/decap_damping.py`, held by tests/test_decap.py with the decap's 297 to
+  301 pF). The supply current is mostly spikes at the bit
   boundaries (58.7 mA mean, 23.7 mA peak to peak at tt, code 160).
 - Drivers in the benches: the clocks come through sky130_fd_sc_hd__clkbuf_16 leaves (about 124 fF on
   each phase, 131 fF on ck200), word16 through buf_4 port buffers (the flow's port cell), the

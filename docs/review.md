@@ -34,7 +34,7 @@ built yet; such a finding stands in `signoff/pending` under a key with no colon.
 | R19 the lane counted its bits before the DAC had settled | the lane, glitch and model path decks hold the DACs' gate line vb at its own operating-point value (where vb settles under data) through the uncounted bits and let go before the counted ones; a replica DAC unit reads the tails' settling | rows tail_settled (lane bench, every corner, codes 40 and 160, ≤ 1 %) and model_tail_settled (budget bench, every corner, code 160, ≤ 1 %); tests/test_lane_tails.py, tests/test_model.py; a 400 ns run of the glitch deck's back end at tt, code 160 (vb within 0.002 mV of its operating point by extrapolation, docs/failures.md) | built; met in the CI run of 5a8f42d: tails 0.013 to 0.154 % off their settled value in the lane, 0.29 to 0.43 % in the model's fitted bits; eyes 3 to 6 % lower than before (tt, code 160: 762 → 729 mV); model_agreement 0.20 to 0.99 %; code_step_glitch 65.8 to 77.3 µA |
 | R20 CI cost 2.8 times its aim | the flow's routing cost found and cut; `make test` runs the layout beside the tests that need nothing built, the lane's signoff beside the tests that need the layout, the drawn cell's signoff beside the lane's; no test repeats make layout, a signoff run or a signoff fault; each step's CPU-s in build/cost.txt | `.ci/run` on a fresh clone (README, section Bench costs) | not met: the CI run of 415a82f took 2,610 s (43.5 minutes) and about 19,500 CPU-s (plan 30 minutes, 12,000 CPU-s; 58.8 minutes and 22,600 CPU-s in the run of 73c7a62, 75.8 minutes and 25,000 in the run of 5a8f42d). The flow bench took 2,568 CPU-s and 952 s in that run (7,529 and 2,053 before the routing fixes): padded cells, met1 and met2 at 20 and 50 % for global routing, critical nets first, setup repaired 0.5 ns above the margin after the clock tree, delay buffers on the late clk100 registers' reset pins; every flow row met (setup +0.141, hold +0.141 ns). The drawn cell's signoff runs beside the lane's. signoff/pending: flow-cpu, ci-budget, ci-longest-first |
 | R21 five schematics have no junction areas | every MOSFET line in spice/ with ad, as, pd, ps by the kit's symbol rule (0.29 µm of diffusion a side, shared diffusions of nf fingers counted, per device under m): cml_buf, predrv_deg, ostage, tail_dac, bias and cml_mux4's tail mirror; no block needed re-sizing | tests/test_junction_areas.py (every MOSFET line against the rule; six faulty cases refused); lane at ss, ss_rlow, tt, ff code 160 and ff code 40 one corner each (eyes moved −1.3 to +1.7 mV, 0 errors); chain stage delays up 1 to 3 ps (ss worst 29.3 ps, limit 45); `make layout` LVS match | closed; every row again in the CI run named in the README |
-| R22 the supplies are ideal | avdd and vss through four bond wires a rail (1 nH, 100 mΩ each, bench/package.inc) from ideal board rails in the lane, lane_loop, agreement, glitch, powerup, powerup_loss and pair decks; the decap block (spice/decap.sp: 300 pF of nfet_01v8 gate behind 1.10 Ω of res_high_po at tt, 37,760 µm² of gate and about 2,100 µm² of resistor) placed in spice/lane.sp; the skew bench of the drawn cell stays on ideal rails, because its configuration loads only ostage_pair and its sub-blocks (a copy with package and decap read 0.188 ps at tt) | row supply_ripple (lane bench, every corner, codes 40 and 160, ≤ 50 mV pp); bench/decap_damping.py (Q of the die supply's resonance from a current step's ring-down with the lane's fitted admittance: 1.13 tt, 1.02 ss, 1.24 ss_rlow, 1.27 ff, at 378 to 397 MHz, budget 1.5); tests/test_lane_tails.py (the ripple reader) | built; met in the CI run of 415a82f: supply ripple 8.1 to 10.3 mV pp at code 40 and 18.9 to 22.7 mV pp at code 160 over the corners (limit 50); every lane row held through the package. The lane's supply current is mostly spikes at the bit boundaries (tt, code 160, ideal supply: 58.7 mA mean, 23.7 mA pp; a 2 mA part that follows the data's level comes from upstream in the lane), and the decap was sized from the spikes |
+| R22 the supplies are ideal | avdd and vss through four bond wires a rail (1 nH, 100 mΩ each, bench/package.inc) from ideal board rails in the lane, lane_loop, agreement, glitch, powerup, powerup_loss and pair decks; the decap block (spice/decap.sp: 300 pF of nfet_01v8 gate behind 1.10 Ω of res_high_po at tt, 37,760 µm² of gate and about 2,100 µm² of resistor) placed in spice/lane.sp; the skew bench of the drawn cell stays on ideal rails, because its configuration loads only ostage_pair and its sub-blocks (a copy with package and decap read 0.188 ps at tt) | row supply_ripple (lane bench, every corner, codes 40 and 160, ≤ 50 mV pp); bench/decap_damping.py (Q of the die supply's resonance from a current step's ring-down with the lane's fitted admittance: 1.13 tt, 1.02 ss, 1.24 ss_rlow, 1.27 ff, at 378 to 397 MHz, budget 1.5); tests/test_lane_tails.py (the ripple reader); tests/test_decap.py (the decap alone 297 to 301 pF over the corners, at least 200; Q at most 1.5 at every corner; with the planted tests/faults/decap_undamped.patch, the damping resistor about 0.011 ohm, Q reads 6.6 and the bench fails) | built; met in the CI run of 415a82f: supply ripple 8.1 to 10.3 mV pp at code 40 and 18.9 to 22.7 mV pp at code 160 over the corners (limit 50); every lane row held through the package. The lane's supply current is mostly spikes at the bit boundaries (tt, code 160, ideal supply: 58.7 mA mean, 23.7 mA pp; a 2 mA part that follows the data's level comes from upstream in the lane), and the decap was sized from the spikes |
 | R23 seven unexplained extraction warnings | each of Magic's "device missing 1 terminal" warnings placed on its device: the dummy DAC unit's four current-source fingers, two switch fingers and gate resistor, every terminal on vss, matched by LVS against the schematic's dummy (m = 106); layout/check.py fails on any other warning, and on a log or warning file it can't read | `make layout` (LVS: match; 7 extraction warnings, each a device accounted for; build/layout/extract_warnings.txt); tests/test_layout.py (the seven accounted, on the mirrored placement too; a warning on a real unit's switch, a dummy with a resistor head off the node, seven unreadable cases and a shorted toy run in Magic each fail) | built; no fault found: the drawing is unchanged |
 | R24 the bias loss at code 160 was only estimated | bench `powerup_loss`: iref removed in RUN at code 160 with data on, BIAS_LOST clearing drv_en and th on the logic's edge (an Icarus run of the sequencer ramped to 160, bench/make_powerup.py --loss), iref restored after 5 µs | row laser_above_threshold_bias_loss (least laser current ≥ 1.0 mA, every corner); tests/test_powerup.py | built; met in the CI run of 5a8f42d: least laser current 5.78 (tt), 5.64 (ss), 6.55 (ss_rlow), 6.17 mA (ff) |
 | R28 the CI budget did not close, and the new benches were not in it | the CI table rebuilt from measured CPU-s, one line a bench and fault (README, section Bench costs); static thermometer lines in the lane decks through buf_4's stated resistance, real cells only where lines move; the lane deck's MOSFETs counted without the bench's drivers | tests/test_netlists.py (the lane deck ≤ 1,800 MOSFETs: 1,546 with the decap); `.ci/run` on a fresh clone | fix built; the budget not met: the CI run of 415a82f took 2,610 s (43.5 minutes) and about 19,500 CPU-s against 30 minutes and 12,000 CPU-s; the table in the README gives each bench and fault; signoff/pending, ci-budget (after the attempts in the failure notes) |
