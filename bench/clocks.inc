@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* clocks.inc: the lane's clocks through the clock tree's last stage
+* clocks.inc: the lane's ideal clock edges
 * ------------------------------------------------------------------------------------------------
 * Every ideal edge is low until t0 = 0.5 ns, so no mux stack conducts at the operating point: the
 * CML chain and both output stages start balanced, each load carrying half its tail, and each
@@ -7,31 +7,9 @@
 
 .param t0=0.5n ui=312.5p tedge=40p
 
-* logic supply
-vlogic vlogic 0 {vdd}
-
 * ideal edges
 vck0i   ck0_ideal   0 pulse(0 {vdd} {t0}             {tedge} {tedge} {2*ui-tedge} {4*ui})
 vck90i  ck90_ideal  0 pulse(0 {vdd} {t0+ui}          {tedge} {tedge} {2*ui-tedge} {4*ui})
 vck180i ck180_ideal 0 pulse(0 {vdd} {t0+2*ui}        {tedge} {tedge} {2*ui-tedge} {4*ui})
 vck270i ck270_ideal 0 pulse(0 {vdd} {t0+3*ui}        {tedge} {tedge} {2*ui-tedge} {4*ui})
 vck200i ck200_ideal 0 pulse(0 {vdd} {t0+ck200_skew}  {tedge} {tedge} {8*ui-tedge} {16*ui})
-
-* clock tree leaves
-* Each clock's load was read from the charge of its rising edge at tt (ser16to4 and cml_mux4 from
-* ideal clocks): ck0 and ck180 104 fF (five flops and two 32 um mux switches), ck90 and ck270
-* 96 fF (four flops and two switches), ck200 131 fF (sixteen word flops). The phases' routes are
-* padded so that each phase carries about 124 fF, and every clock takes the same clkbuf_16 (input
-* 7.4 fF, fan-out about 17 on a phase and 20 on ck200). The phases then keep their relative timing.
-xbck0   ck0_ideal   0 0 vlogic vlogic ck0   sky130_fd_sc_hd__clkbuf_16
-xbck90  ck90_ideal  0 0 vlogic vlogic ck90  sky130_fd_sc_hd__clkbuf_16
-xbck180 ck180_ideal 0 0 vlogic vlogic ck180 sky130_fd_sc_hd__clkbuf_16
-xbck270 ck270_ideal 0 0 vlogic vlogic ck270 sky130_fd_sc_hd__clkbuf_16
-xbck200 ck200_ideal 0 0 vlogic vlogic ck200 sky130_fd_sc_hd__clkbuf_16
-
-* routes to the sinks
-Cwck0   ck0   0 20f
-Cwck90  ck90  0 28f
-Cwck180 ck180 0 20f
-Cwck270 ck270 0 28f
-Cwck200 ck200 0 20f

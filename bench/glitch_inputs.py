@@ -37,6 +37,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "rtl"))
+from make_inputs import R_HIGH, R_LOW  # noqa: E402  (buf_4's stated output resistance)
 
 UI = 312.5e-12
 T0 = 0.5e-9          # first bit at the predriver input
@@ -47,8 +48,6 @@ N_BITS = 80          # longer than each run of bench/glitch.sp (75 bits)
 CODES = 189
 STEPPED = (0, 127, 188)   # th<c> moves at a step c <-> c + 1 (up: th<c> rises; down: it falls)
 TTH = 40e-12         # the logic's flop output edge
-R_HIGH = "1030"      # buf_4 output resistance to its high rail (DC, tt, 1.8 V, 100 uA)
-R_LOW = "350"        # and to its low rail
 LOAD = "w=11.4 l=6.64"   # the m = 4 cml_buf's load resistor (spice/cml_buf.sp)
 CELL = "sky130_fd_sc_hd__buf_4"
 OUT = os.path.join(HERE, "glitch_inputs.inc")

@@ -13,6 +13,7 @@ botvcsel lane: PRBS7 words from the logic through the transistor lane, both chan
 .include ../channel/channel.sp
 .include laser.inc
 .include clocks.inc
+.include clock_leaves.inc
 .include prbs7_words.inc
 .include th_sources.inc
 .include package.inc

@@ -54,7 +54,7 @@ def _pwl(levels, t_change, start):
 def words_inc(words):
     lines = [HEAD, "* word16 lines w0..w15 (w0 first on the line): PRBS7 from rtl/words.py, word j from\n",
              "* 0.5 ns after the j-th ck200 rising edge, each through the logic's port buffer (buf_4 on\n",
-             "* vlogic, which bench/clocks.inc sets) and a short wire.\n"]
+             "* vlogic, which bench/clock_leaves.inc sets) and a short wire.\n"]
     t_change = [0.0] + [T0 + (j - 1) * WORD + T_WORD for j in range(1, len(words))]
     for b in range(16):
         lv = ["{vdd}" if (w >> b) & 1 else "0" for w in words]

@@ -45,6 +45,7 @@ ROOT = os.path.dirname(HERE)
 OUT = os.path.join(HERE, "powerup_pwl.inc")
 TB = os.path.join(HERE, "tb_powerup.sv")
 sys.path.insert(0, os.path.join(ROOT, "rtl"))
+from make_inputs import R_HIGH, R_LOW  # noqa: E402  (buf_4's stated output resistance)
 import simrun  # noqa: E402  (Icarus runs and the logic's source list)
 
 CODES = 189
@@ -53,8 +54,6 @@ RUN_BITS = 8           # a data run: 8 ones, then 8 zeros (2.5 ns each)
 PERIODS = 3            # a burst: 3 periods, 15 ns
 EDGE_DATA_NS = 0.1     # predriver Thevenin edge, 0-100 %: 90 ps 20-80 % at the pins at tt (bench/skew.sp)
 EDGE_LOGIC_NS = 0.1    # logic flop's output edge, into the port's buf_4
-R_HIGH = "1.03k"       # buf_4 output resistance to its high rail (DC, tt, 1.8 V, 100 uA)
-R_LOW = "0.35k"        # and to its low rail
 CELL = "sky130_fd_sc_hd__buf_4"
 LOAD = "w=22.8 l=6.64"  # predrv_deg's load resistor (spice/predrv_deg.sp)
 C_WIRE = "30f"         # predriver-to-cell wire load (spice/lane.sp)

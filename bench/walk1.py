@@ -113,7 +113,8 @@ def main():
         ROOT, "build", "ser", "walk1", f"{a.corner}_skew{a.skew:g}"))
     os.makedirs(out, exist_ok=True)
     try:
-        text = open(a.deck).read()
+        # the deck runs from the run folder: its .include lines made absolute first
+        text = "\n".join(spicerun.inline(a.deck)) + "\n"
         if not re.search(r"^\.param ck200_skew=\S+$", text, re.M):
             raise ValueError("deck has no '.param ck200_skew=' line")
         text = re.sub(r"^\.param ck200_skew=\S+$", f".param ck200_skew={a.skew:g}", text,

@@ -23,9 +23,6 @@ Vser vdds 0 {vdd}
 Vmux vddm 0 {vdd}
 Vbias vddb 0 {vdd}
 *
-* logic supply: the clock buffers and the word buffers
-vlogic vlogic 0 {vdd}
-*
 * ideal clock edges (PULSE: the 50 % point of each edge sits at the nominal time)
 Vck0 ck0_ideal 0 PULSE(0 {vdd} {tck-20p} 40p 40p 585p 1.25n)
 Vck90 ck90_ideal 0 PULSE(0 {vdd} {tck+ui-20p} 40p 40p 585p 1.25n)
@@ -33,17 +30,8 @@ Vck180 ck180_ideal 0 PULSE({vdd} 0 {tck-20p} 40p 40p 585p 1.25n)
 Vck270 ck270_ideal 0 PULSE({vdd} 0 {tck+ui-20p} 40p 40p 585p 1.25n)
 Vck200 ck200_ideal 0 PULSE(0 {vdd} {t200-20p} 40p 40p 2.46n 5n)
 *
-* clock tree leaves and routes, as in bench/clocks.inc
-Xbck0 ck0_ideal 0 0 vlogic vlogic ck0 sky130_fd_sc_hd__clkbuf_16
-Xbck90 ck90_ideal 0 0 vlogic vlogic ck90 sky130_fd_sc_hd__clkbuf_16
-Xbck180 ck180_ideal 0 0 vlogic vlogic ck180 sky130_fd_sc_hd__clkbuf_16
-Xbck270 ck270_ideal 0 0 vlogic vlogic ck270 sky130_fd_sc_hd__clkbuf_16
-Xbck200 ck200_ideal 0 0 vlogic vlogic ck200 sky130_fd_sc_hd__clkbuf_16
-Cwck0 ck0 0 20f
-Cwck90 ck90 0 28f
-Cwck180 ck180 0 20f
-Cwck270 ck270 0 28f
-Cwck200 ck200 0 20f
+* clock tree leaves and routes, and the logic supply vlogic, as in the lane
+.include clock_leaves.inc
 *
 * words: w_i is high for 5 ns once every 16 words, from 0.5 ns after ck200 edge nzero + i, each
 * through the logic's port buffer and a short wire, as in bench/prbs7_words.inc
