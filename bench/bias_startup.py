@@ -14,23 +14,25 @@ from bench.common import spicerun
 
 DECK = os.path.join(HERE, "bias_startup.sp")
 PINS = ["ib_mux", "ib_a1", "ib_a2", "ib_a3", "ib_a4", "ib_b1", "ib_b2", "ib_b3", "ib_b4",
-        "iref_dac"]
+        "iref_dac", "iref_bias", "iref_md"]
+REFS = ["iref_dac", "iref_bias", "iref_md"]
 T_EN = 200.5e-9    # bias_en's 50 % point: low for 200 ns, then a 1 ns edge
 
 
 def figures(path, vdd):
     d = np.loadtxt(path)
     t = d[:, 0]
-    v = d[:, 1::2]             # wrdata's values: bias_en, bias_ok, ten outputs, supply, ...
+    v = d[:, 1::2]             # wrdata's values: bias_en, bias_ok, twelve outputs, supply, ...
     ok = v[:, 1]
-    cur = v[:, 2:12]           # output currents, into the loads (A)
-    ivdd = -v[:, 12]
+    n = len(PINS)
+    cur = v[:, 2:2 + n]        # output currents, into the loads (A)
+    ivdd = -v[:, 2 + n]
     out = {}
     off = (t > 100e-9) & (t < 199e-9)                # bias_en low
     out["off_max_ua"] = np.max(np.abs(cur[off])) * 1e6
     fin = cur[-1]
     for k, p in enumerate(PINS):
-        out[(p if p != "iref_dac" else "iref_dac") + "_ua"] = fin[k] * 1e6
+        out[p + "_ua"] = fin[k] * 1e6
     out["own_ua"] = (ivdd[-1] - fin.sum()) * 1e6     # the block's own supply current
     after = t > T_EN
     hi = np.where(after & (ok > vdd / 2))[0]
@@ -55,10 +57,10 @@ def post(run_dir):
     iref = float(os.environ["SIGNOFF_IREF_UA"])
     f = figures(wave, vdd)
     if iref > 0:
-        ib = [f[p + "_ua"] for p in PINS if p != "iref_dac"]
+        ib = [f[p + "_ua"] for p in PINS if p not in REFS]
         f["ib_min_ua"], f["ib_max_ua"] = min(ib), max(ib)
         for k in ("t_ok_ns", "t_settle_ns", "off_max_ua", "ib_min_ua", "ib_max_ua", "iref_dac_ua",
-                  "own_ua"):
+                  "iref_bias_ua", "iref_md_ua", "own_ua"):
             if not np.isfinite(f[k]):
                 print(f"error: {k} could not be measured (bias_ok never rose)", file=sys.stderr)
                 sys.exit(1)

@@ -26,7 +26,7 @@ Iref     0      iref    100u
 Ciref    iref   vss     1p
 rbias_en vlogic bias_en 1.03k
 rdrv_en  vlogic drv_en  1.03k
-xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok avdd vss bias
+xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac iref_bias iref_md bias_ok avdd vss bias
 * bias_ok into a light CMOS load
 Cbias_ok bias_ok 0 5f
 * the unused CML references, each into a diode like its block's own (cml_buf, cml_mux4)

@@ -95,7 +95,7 @@ xpadAp padA_p oA_p die_avdd die_vss pad_esd
 xpadAn padA_n oA_n die_avdd die_vss pad_esd
 xpadBp padB_p oB_p die_avdd die_vss pad_esd
 xpadBn padB_n oB_n die_avdd die_vss pad_esd
-xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok die_avdd die_vss bias
+xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac iref_bias iref_md bias_ok die_avdd die_vss bias
 * ib_mux into the mux's tail diode, bias_ok into a light CMOS load
 XDmux ib_mux ib_mux die_vss die_vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2
 Cbias_ok bias_ok 0 5f

@@ -19,7 +19,7 @@ xdecap avdd vss decap
 vlogic vlogic 0 {vdd}
 
 * bias block
-xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok avdd vss bias
+xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac iref_bias iref_md bias_ok avdd vss bias
 * CML tail references into their blocks' diodes (no chain is simulated)
 * junctions of one finger, 0.29 um of diffusion each side
 XDmux ib_mux ib_mux vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5

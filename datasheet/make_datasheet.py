@@ -362,7 +362,8 @@ CHANGES = [
     ("Coupling and bias", "DC bias from the module's DOM loop (Figure 13.8.3)",
      "AC coupling through 10 nF with a bias tee of ideal inductors. The capacitors start at the "
      "balanced-data point.", "The driver's common mode (near vdd) is far from the laser's. The "
-     "bias-current loop from the module's photodiode is later work."),
+     "bias-current loop's transistor blocks (bias_dac, pad_hv, md_sense) are built and stand in "
+     "their own benches. Its logic, and the lane biased through them, are later work."),
     ("Channel",
      "Package and board traces as 50 Ω lines, with 25 Ω lines to the VCSEL (Figure 13.8.2)",
      "A 50 Ω RLGC line per path with skin and dielectric loss (2.0 to 2.2 dB at 1.6 GHz), then a "
@@ -503,6 +504,14 @@ def build(run, out):
     L.append(f"| Path mismatch (20 samples) | amplitude {worst('path_amplitude_mismatch')}, skew "
              f"{worst('path_skew')} |")
     L.append(f"| Code-step glitch at the laser | {worst('code_step_glitch')} |")
+    L.append("| Laser bias sink (BIAS pad, 64 µA steps from VCC_LD) | full scale "
+             f"{worst('bias_full_scale')}, steps {worst('bias_step_min')} to "
+             f"{worst('bias_step_max')}, carry excursion {worst('bias_carry')}, pad "
+             f"{worst('bias_pad_low')} to {worst('bias_pad_high')} through switching |")
+    L.append("| Monitor photodiode sense (4 µA steps) | threshold "
+             f"{worst('md_threshold')} of the set current ({worst('md_threshold_mismatch')} in "
+             f"20 mismatch samples), response {worst('md_response')}, ripple shift "
+             f"{worst('md_ripple')}, MD {worst('md_level_low')} to {worst('md_level_high')} |")
     L.append("| Temperature tracking at 125 °C/ms | largest distance from the table "
              f"{worst('tracking')} over {worst('tracking_span')} |")
     L.append("| Logic on sky130hd (100 and 200 MHz), routed | setup slack "

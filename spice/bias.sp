@@ -6,8 +6,11 @@
 *   bias_en    in    low turns every output current off and holds bias_ok low
 *   ib_*       out   50 uA at tt each (V_ref / R_rep), into the CML blocks' mirror diodes
 *   iref_dac   out   1:1 copy of iref for the tail DACs, not replica-biased
+*   iref_bias  out   1:1 copy of iref for bias_dac, sourced from vdd like iref_dac
+*   iref_md    out   1:1 copy of iref for md_sense, sourced from vdd like iref_dac
 *   bias_ok    out   bias_en and iref/4 < I_rep < iref, filtered
-.subckt bias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok
+.subckt bias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac iref_bias
++ iref_md bias_ok
 + vdd vss
 
 * ---- iref side ---------------------------------------------------------------------------------
@@ -40,6 +43,10 @@ XMNOT ot nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 * (1.08 V at ss, 1.71 V, -40 C)
 XMPD2  pd2      pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPDAC iref_dac pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the bias loop's references, each MPDAC's twin: off with pd2 while bias_en is low, and gone with
+* iref, so bias_dac's soft units and md_sense's set current lose their reference together
+XMPBI  iref_bias pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPMD  iref_md   pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * bias_en gate
 XMPEN2 pd2 bias_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -73,7 +73,9 @@ xpadBp padB_p oB_p avdd vss pad_esd
 xpadBn padB_n oB_n avdd vss pad_esd
 
 * ---- bias and decoupling -----------------------------------------------------------------------
-xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok avdd vss bias
+* iref_bias and iref_md feed bias_dac and md_sense, which the lane does not place yet: their two
+* mirrors sit in triode at no current
+xbias iref bias_en ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac iref_bias iref_md bias_ok avdd vss bias
 * decoupling against the bond wires
 xdecap avdd vss decap
 .ends lane

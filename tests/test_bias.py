@@ -55,13 +55,13 @@ OWN_UA = 500.0
 
 
 def _waves(path, ib_final, ok_rises=True, vdd=1.8):
-    """wrdata columns as the deck writes them: bias_en, bias_ok, ten output currents, i(vdd)."""
+    """wrdata columns as the deck writes them: bias_en, bias_ok, twelve output currents, i(vdd)."""
     t = np.linspace(0, 1.4e-6, 1401)
     on = t > 200.5e-9
     ramp = np.clip((t - 200.5e-9) / 100e-9, 0, 1)
     en = np.where(on, vdd, 0.0)
     ok = np.where(t > 300.5e-9, vdd, 0.0) if ok_rises else np.full_like(t, 0.02)
-    finals = np.array(ib_final + [100.0]) * 1e-6
+    finals = np.array(ib_final + [100.0, 99.0, 101.0]) * 1e-6
     cur = ramp[:, None] * finals[None, :]
     ivdd = -(cur.sum(axis=1) + OWN_UA * 1e-6 * ramp)
     cols = [en, ok, *cur.T, ivdd, *(np.zeros_like(t) for _ in range(4))]
@@ -89,6 +89,8 @@ def test_post_currents_known(tmp_path, order):
     assert f["ib_min_ua"] == pytest.approx(47.0, abs=0.01)
     assert f["ib_max_ua"] == pytest.approx(53.0, abs=0.01)
     assert f["iref_dac_ua"] == pytest.approx(100.0, abs=0.01)
+    assert f["iref_bias_ua"] == pytest.approx(99.0, abs=0.01)
+    assert f["iref_md_ua"] == pytest.approx(101.0, abs=0.01)
     assert f["own_ua"] == pytest.approx(OWN_UA, abs=0.5)
     assert f["t_ok_ns"] == pytest.approx(100.0, abs=1.5)
     assert f["off_max_ua"] < 1e-9

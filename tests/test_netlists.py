@@ -77,8 +77,8 @@ def test_only_kit_devices_and_documented_elements():
             # wire loads: estimated capacitance on long nets, marked 'wire load'
             if k == "c" and tok[0].startswith("cw"):
                 continue
-            # the pad's 200 fF ideal capacitor, as no pad is drawn
-            if k == "c" and base == "pad_esd.sp" and tok[0] == "cpad":
+            # the pads' 200 fF ideal capacitors, as no pad is drawn
+            if k == "c" and base in ("pad_esd.sp", "pad_hv.sp") and tok[0] == "cpad":
                 continue
             bad.append(f"{base}: {c}")
     assert not bad, "elements that are not the kit's devices:\n" + "\n".join(bad)

@@ -13,7 +13,7 @@ from bench.common.paths import ROOT
 
 # leaf blocks in load order; a missing file is skipped
 BLOCKS = ["dff_tg", "ser16to4", "cml_mux4", "cml_buf", "predrv_deg", "tail_dac",
-          "ostage", "ostage_pair", "pad_esd", "bias", "decap"]
+          "ostage", "ostage_pair", "pad_esd", "bias", "decap", "bias_dac", "pad_hv", "md_sense"]
 
 
 # drawn blocks: the extracted netlist that make layout writes, in the schematic's port order

@@ -9,7 +9,7 @@ botvcsel chain swing: bias and chain A from the mux's levels
 * supply, and the bias block with its ideal 100 uA reference
 Vdd  vdd 0    {vdd}
 Iref 0   iref 100u
-Xb iref vdd ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac bias_ok vdd 0 bias
+Xb iref vdd ib_mux ib_a1 ib_a2 ib_a3 ib_a4 ib_b1 ib_b2 ib_b3 ib_b4 iref_dac iref_bias iref_md bias_ok vdd 0 bias
 * unused outputs into diodes like their blocks' own
 XDmux ib_mux ib_mux 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDb1 ib_b1 ib_b1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5

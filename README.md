@@ -30,7 +30,10 @@ package, the channel and the laser.
                                                            tail DAC 189 x 100 uA, th0..th188, drv_en)
                                                            | outA_p/n                    | outB_p/n
  bias: iref -> replica-biased CML tails,                 pad_esd x2                   pad_esd x2
- DAC reference; bias_en, bias_ok                           |                            |
+ DAC, bias sink and monitor references; bias_en, bias_ok   |                            |
+ BIAS LOOP (own benches; its logic is later work): bias_dac (0 to 16.32 mA, 64 uA steps, soft and
+   make-before-break) -> pad_hv (BIAS pad, 5 V tolerant, damped) -> tee -> laser cathode;
+   MPD -> pad_esd (MD) -> md_sense (MD held, tau 0.2 to 0.5 us, s_code x 4 uA threshold) -> mon_hi
  decap: 300 pF of MOS gate behind 1.1 ohm across avdd/vss; both rails through 4 bond wires each (1 nH)
  BENCH: clocks through clkbuf_16 leaves, word16 through buf_4 port buffers, th through buf_4's resistance;
  50 ohm line (2.1 dB at 1.6 GHz) x2 per side -> junction -> 25 ohm line -> 10 nF + bias tee -> laser
@@ -214,6 +217,7 @@ The planted faults (`tests/faults/`, each applied to a copy of the tree) are lis
 | therm_two_lines | the thermometer moves two lines a tick | logic bench |
 | modloop_no_interp | the modulation loop drops the table's interpolation | tracking bench |
 | ostage_pair_abba_lines | ostage_pair's gate and output lines stacked A B B A | row ab_skew |
+| bias_dac_no_soft_rc | bias_dac's units driven straight from the code lines, without their soft RC | row bias_pad_high |
 | decap_undamped | the decap's damping resistor about 0.011 Ω | tests/test_decap.py (not a signoff fault) |
 
 ## 5. Layout
@@ -248,10 +252,14 @@ The lane's signals are listed below with what the user supplies or can expect.
 | ck200 | 200 MHz, rising edge within ±150 ps of a ck0 rising edge |
 | word16[15:0] | changes after the ck200 rising edge, bit 0 first on the line |
 | clk100, clk200, rst_n | the logic's aligned clocks and asynchronous reset (registers in rtl/README.md) |
-| iref | 100 µA into the bias block |
+| iref | 100 µA into the bias block, which sources 100 µA copies to the tail DACs (iref_dac), bias_dac (iref_bias) and md_sense (iref_md) |
 | bias_en, bias_ok | bias_ok rises within 1 µs of bias_en at every corner (rows bias_start, bias_settle) |
 | drv_en | low holds every DAC unit off |
 | th0..th188 | thermometer code of both tail DACs, 100 µA of tail a line. Code 160 gives ±8.25 mA at the laser at ss and ±7.15 mA at ss_rlow (dac bench), and full code ±8.40 mA at ss_rlow |
+| BIAS (pad_hv) | the laser's cathode through the module's 10 µH tee, its anode through the other to VCC_LD (3.3 V ±5 %). bias_dac sinks b[7:0] × 64 µA with the pad from 0.45 to 3.465 V |
+| b0..b7, bias_on | 1.8 V CMOS from the logic. Every code step and bias_on edge ramps the sink over about a microsecond |
+| MD (pad_esd) | the monitor photodiode's anode (cathode at avdd, 2 pF), 50 µA to 1 mA. md_sense holds the pad at about 0.6 to 0.67 V |
+| s0..s7, apc_on, mon_hi | 1.8 V CMOS. mon_hi is high while the MPD's filtered current exceeds s[7:0] × 4 µA |
 | avdd, vss | one 1.8 V supply, fed in the benches through four bond wires a rail (1 nH, 100 mΩ each). The decap (300 pF behind 1.10 Ω) damps the package's resonance near 390 MHz to Q 1.02 to 1.27 |
 
 Bring-up starts when CTRL.enable is set. The sequencer raises bias_en, waits for bias_ok (time-out

@@ -703,3 +703,62 @@ below ran to the end; CPU-s are ngspice's or the process's own.
   Routing (about 1,200 CPU-s, the first detailed route alone about 650) and the two DRC decks
   (about 230) remain. Open: flow-cpu.
 - The drawn cell's fault rebuilds its copy without Magic's DRC, which no row of the fault reads.
+
+## 11. Bias loop's transistor blocks
+
+### 11.1 md_sense: a diode-connected MD sink left its window or matched poorly
+
+- What failed: a diode-connected NMOS on MD could not hold the pad within 0.5 to 0.8 V from 50 µA to
+  1 mA without running in weak inversion, where its copy mismatched by about 1.8 %.
+- Cause: the diode's VGS moves with the MPD's current over a 20:1 range.
+- Fix: an OTA holds MD at 0.36 avdd through the gate of a 4-unit NMOS sink, with a Miller capacitor
+  setting the hold loop's bandwidth, and a 1-unit copy shares the sink's gate and drain voltage.
+
+### 11.2 md_sense: the pin switch starved the bias block's mirror
+
+- What failed: the threshold sat 8.6 % low at every code.
+- Cause: an nfet pin switch of w 8, l 0.15 dropped 0.54 V at 100 µA, so the bias block's iref_md
+  mirror ran out of headroom.
+- Fix: a pfet_01v8_lvt switch of w 40 (57 mV at 100 µA).
+
+### 11.3 md_sense: the comparator decided too slowly at code 13
+
+- What failed: a five-transistor comparator whose output sat near the rail took 0.47 to 0.58 µs to
+  answer a response step at code 13 (limit 0.5 µs). Loads of w 8, l 16, tried for a lower offset,
+  took 0.48 µs at ss.
+- Fix: a current-mirror comparator with a 20 µA tail and loads of w 4, l 8 (about 0.26 µs at tt).
+
+### 11.4 md_sense: copies off by their drain voltage
+
+- What failed: a plain NMOS copy into the set DAC's diode read 0.2 to 0.4 % off at ss and ff, and
+  self-cascodes with short tops (l 0.2) let it drift 0.9 to 1.2 %.
+- Fix: self-cascoded receiver and copies with bottoms of w 40, l 12 and tops of w 300, l 1.
+
+### 11.5 md_sense: τ moved with the current
+
+- What failed: the filter's τ read 0.40 µs at code 13 against 0.27 µs at code 250, and later 0.2045
+  to 0.4615 µs over the corners.
+- Cause: a copy unit of w 60, l 12 went into triode at 250 µA (19 kΩ at ss), and even saturated the
+  copy's and the DAC's output conductance shortened τ by 28 % at code 250 and ss. The comparator's
+  2.7 pF of gate on the filter node had not been counted.
+- Fix: copy units of w 120, l 6, R_F lowered from 37 to 25 kΩ with a larger C_F that counts the
+  comparator's gates (0.22 to 0.45 µs over the corners and codes).
+
+### 11.6 md bench: the PRBS7 ripple run started off its mean
+
+- What failed: the filtered current took 1.5 µs to settle after the PRBS7 light started, and in one
+  draft the ripple run carried the step case's waveform (a light mean of 0.468 against 0.452 mA,
+  caught by the post script's check of the light's mean).
+- Cause: the pattern's first bit leaves about 0.7 pC of charge on MD against its period average, and
+  the source's DC value had been changed without its waveform.
+- Fix: the pattern starts at bit 63, where its running charge equals its period average, and the
+  ripple case sets the source's waveform itself.
+
+### 11.7 md bench: control-language traps and cost
+
+- What failed: `if s_code = 113` was never true for a `.csparam` value, `let` vectors vanished after
+  an `op`, and the first bench took 4.7 to 5.5 CPU-s a run at ff against 4.
+- Fix: the deck compares `abs(s_code - 113) < 0.5` and carries values across an `op` with `set`.
+  The DC level sweep runs at code 113 only, the threshold ramp runs at 2 %/µs outside ±4 % of the set
+  current and 0.5 %/µs inside it, the deck saves only the vectors it writes, and the post step starts
+  numpy's BLAS on one thread (0.75 CPU-s a run). `bypass=1` moved τ by 6 % and was not taken.
