@@ -217,13 +217,20 @@ def test_missing_or_short_waveform_fails(tmp_path, monkeypatch, dat):
         lane_loop.run_lane("", 123, str(tmp_path))
 
 
+# the bias loop's blocks, which the lane deck does not place yet
+NOT_IN_LANE = {"bias_dac", "pad_hv", "md_sense"}
+
+
 def test_bench_entry_holds_every_block():
     with open(os.path.join(ROOT, "signoff", "botvcsel.toml"), "rb") as fh:
         cfg = tomllib.load(fh)
     bench = [b for b in cfg["bench"] if b["name"] == "lane_loop"]
     assert len(bench) == 1
     assert bench[0]["command"] == "python3 -m bench.lane_loop --signoff"
-    assert sorted(bench[0]["cell"]) == sorted(cfg["library"]["cells"])
+    placed = set(cfg["library"]["cells"]) - NOT_IN_LANE
+    assert sorted(bench[0]["cell"]) == sorted(placed)
+    lane = open(os.path.join(ROOT, "spice", "lane.sp")).read()
+    assert not [c for c in NOT_IN_LANE if re.search(rf"\s{c}\s*$", lane, re.M)]
     assert "no_corners" not in bench[0]
 
     # the comparison with the lane is lane_loop's alone

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 BLOCK = os.path.join(CASES, "terminals_block.sp")
 DECK = os.path.join(CASES, "terminals_deck.sp")
-RAW = os.path.join(CASES, "terminals_op.raw")
+RAW = os.path.join(CASES, "terminals_op.txt")   # an ASCII raw file
 
 
 def found():
