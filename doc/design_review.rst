@@ -193,20 +193,20 @@ run whose figures the README gives.
      - At 85 °C in RUN the bias sink carries 14 mA through the cathode's 10 µH. Switched off in 2 ns it rings the BIAS pad to about 44 V (12.6 V even with 1 µH), far beyond 5.5 V, and a first code of 8 mA pulls it to −0.75 V.
      - high
      - The DAC turns on and off softly, its gates slewing over ≥ 1 µs through an RC that also holds them when iref vanishes (about 1.5 V of kick with 10 µH). The logic never moves the bias by more than a code a tick, except to 0 through that path.
-     - Rows bias_pad_high, bias_pad_low and bias_thin_oxide_switching (bench bias_pad), and a planted fault with the soft RC left out (fault-bias-dac-soft-rc in signoff/pending).
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Rows bias_pad_high, bias_pad_low and bias_thin_oxide_switching (bench bias_pad: bias_on falling and iref lost at full code, bias_on rising at code 64, the carry steps, VCC_LD at 3.135 and 3.465 V) and fault bias_dac_no_soft_rc (the units' soft RC left out), caught by bias_pad_high. The logic's one-code-a-tick rule is the bias loop's logic, the next part to be built.
+     - Closed for the blocks. In the CI run of 7dac4b6 the pad stayed within 0.291 V (ss_rlow) and 2.479 V (tt), the 1.8 V devices within 1.91 V (ff), and the fault was caught (a run of its copy at tt by `signoff sim` read 11.5 V). The logic's part stands in signoff/pending (bias-loop-logic).
    * - R26
      - BIAS_LOST was defined only for bias_ok falling in DRIVE, RAMP or RUN. With iref removed in APC, md_sense compares against a set current of zero, APC takes mon_hi as lock and the sequence goes on with no reference. When iref returns the bias steps by 9.4 mA at once.
      - high
      - BIAS_LOST is bias_ok seen low, as a level, in every state from APC to DOWN, and APC neither steps nor locks while bias_ok is low.
      - apc_tracking (iref lost in APC and in DATA).
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Open. It is the bias loop's logic and apc_tracking, not built yet (bias-loop-logic in signoff/pending). The bias block's iref_bias and iref_md now die with iref, which the case needs.
    * - R27
      - The loop holds the MPD current, not the light. An MPD that tracks 10 % high at 85 °C takes the power from 3.0 to 2.73 mW (−0.41 dB against ±0.2 dB) and the extinction ratio from 6.18 to 7.03 dB (against ±0.5 dB).
      - high
      - The set point comes from a temperature-indexed table APC_SET(T), interpolated from TEMP as the modulation table is, and calibrated to the MPD's tracking curve.
      - apc_tracking with an ideal MPD and with a ±10 % one and its calibrated table.
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Open. It is the bias loop's logic and apc_tracking, not built yet (bias-loop-logic in signoff/pending).
    * - R28
      - The CI table's own entries summed to 10,620 CPU-s with the flow at 900, while the flow was measured at 7,180, so with the faults, layout and pytest the run was 41 % over the 12,000 CPU-s cap (about 141 minutes on 2 cores). The bias loop's benches were not budgeted, and standard cells on all 189 thermometer lines would add 756 MOSFETs to the lane deck, past its 1,800.
      - high
@@ -218,7 +218,7 @@ run whose figures the README gives.
      - medium
      - A 64 µA step (16.32 mA at full code), and MD held at 0.5 to 0.8 V.
      - Rows bias_full_scale, md_level_low and md_level_high.
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Closed. In the CI run of 7dac4b6 bias_full_scale read 16.17 mA at worst (ss) and MD sat at 0.604 to 0.672 V over the corners, so the MPD keeps at least 1.10 V of reverse bias at avdd 1.71 V.
    * - R30
      - The fresh-clone run of 25a541f took 2,553 s and about 18,300 CPU-s on 8 cores, at least 9,150 s on 2 cores against CI's 7,200 s. The agreement bench ran a second transistor lane at every corner, the lane, glitch and powerup_loss decks cost two to three times their budgets, and the flow's rows stood late in the lock.
      - high
@@ -229,29 +229,29 @@ run whose figures the README gives.
      - A step of the mean from 0.98 to 1.02 of the set current crosses a perfect threshold after 0.69 τ, so τ = 1 µs takes 0.69 µs against 0.5 µs. A part whose threshold sits 1.7 % high answers after 2.7 τ, and at exactly 2 % it never answers.
      - high
      - The step goes from 2 % below to 2 % above the threshold that the same run found, and τ is 0.2 to 0.5 µs at every corner.
-     - Row md_response (bench md).
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Row md_response (bench md, steps from 2 % below to 2 % above the threshold found in the same run) and the project's rows md_tau_low and md_tau_high (τ 0.2 to 0.5 µs at every corner, codes 13 to 250).
+     - Closed. In the CI run of 7dac4b6 md_response read 0.396 µs at worst (ss, code 13) and τ 0.2245 to 0.454 µs.
    * - R32
      - After a filter of τ the MPD's PRBS31 current wanders by 0.72·√(T_bit/2τ) of its mean (1.06 % rms at 0.72 µs, 2.0 % at 0.2 µs), so the 1 % row fails on an ideal comparator, and averaging it down needs about 128,000 bits, far past the bench's 40 CPU-s.
      - high
      - The row runs PRBS7 and reads the shift of the filtered current's mean over whole periods against the same mean unmodulated. PRBS31's slow wander goes into the bias loop's tracking model.
-     - Row md_ripple (bench md), apc_tracking.
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Row md_ripple (bench md, PRBS7 light at code 189 from the logic's generator, whole periods against a DC run at the waveform's mean). PRBS31's wander is apc_tracking's, with the bias loop's logic.
+     - Closed for md_sense. In the CI run of 7dac4b6 md_ripple read 0.187 % at worst (ss). PRBS31's wander in apc_tracking is not built yet (bias-loop-logic).
    * - R33
      - A cascode sized for 16.32 mA at 0.45 V puts 1 to 2 pF on the BIAS pad, which resonates with the tee's 10 µH at 35 to 50 MHz (Q 25 to 60). The cathode carries about ±0.2 V of data at code 160, so the pad rings by tenths of a volt to over 1 V and falls past the −0.3 V floor.
      - high
      - The port is damped on chip by a series R and C from the pad to vss (R near √(L/C), C several times the pad's own, no DC path).
      - Row bias_pad_peaking (an .ac case of bias_pad, gain from the cathode to the pad ≤ 1.5).
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Closed. pad_hv damps the pad with 1.43 kΩ in series with about 30 pF. In the CI run of 7dac4b6 bias_pad_peaking read 1.263 to 1.304.
    * - R34
      - Each unit's soft RC gate conducts only above Vt, so for at least 0.4 µs at a carry neither the unit turning off nor the one turning on conducts. At 27 °C the loop locks near code 167, each dither to 168 dips the bias by 7 codes (4.5 % of the light above threshold), and at 15↔16 and 127↔128 the dip is 15 codes.
      - medium
      - Carries switch make-before-break (overlapping ramps, or each unit steering between the pad and a dump).
      - Row bias_carry (bench bias_pad, one-code steps at 15↔16, 127↔128 and 167↔168, held to one code).
-     - Not built yet. The bias loop's blocks bias_dac, md_sense and pad_hv and its logic stand in signoff/pending.
+     - Closed. Each unit steers between the pad and a dump through the same soft gate pair and load. In the CI run of 7dac4b6 bias_carry read 23.67 to 27.53 µA (one code is 64 µA).
    * - R35
      - The first draft of the CI targets lay above the budget table's (lane 260 against 220, flow 1,500 against 1,200, and five more), about 10,980 CPU-s if met, and apc_tracking and the lane biased through bias_dac had no entry.
      - medium
      - The targets follow the table, which gains apc_tracking and the larger lane_loop deck and closes at 9,840 CPU-s. The BIAS pad's power-up cases are bias_pad's switching cases.
      - ``.ci/run`` on a fresh clone.
-     - Open. The table is in the architecture, the bias loop's benches are not built yet, and ci-budget is unmet.
+     - Open. The BIAS pad's power-up cases are bias_pad's switching cases. The ci run of 7dac4b6 took 1,643 s and about 10,350 CPU-s against 30 minutes and 10,000 CPU-s; bias_dac is over its 40 CPU-s a corner (bias-dac-cpu), and ci-budget stays open.

@@ -57,14 +57,21 @@ The same figures were made again by `.ci/run` on a fresh clone of commit 92044a5
 the sources were restyled and bench/ was split. Every figure of both configurations' `spec/values.csv`
 (234 and 3) equals a signoff run of the tree before those changes (b5cf924).
 
-The latest run is `.ci/run` on a fresh clone of commit 444856a (2026-12-21, 1,847 s, about 11,630
-CPU-s), after the costly decks were cut (section 8). botvcsel ended **SIGNOFF OPEN**: 54 of 72 spec
-items passed, faults 4 of 4 were caught, and the 18 open items are the bias loop's rows in
-`signoff/pending`. ostage_pair ended **SIGNOFF PASS**. Against the run of 92044a5, 202 figures are
-equal and 32 moved: the power-up and bias-loss rows, because powerup_loss's lines that clear together
-follow one real buf_4 and powerup takes a 100 ns largest step (at most 2.2 %, bias_ok's margins read
-between wider samples). The tables below give those rows and row model_agreement, now read at the
-logic's code in lane_loop, as that run printed them. doc/datasheet.md is generated from that run.
+The run of 444856a (2026-12-21, 1,847 s, about 11,630 CPU-s), after the costly decks were cut,
+ended **SIGNOFF OPEN** (54 of 72, the open items the bias loop's rows).
+
+The latest run is `.ci/run` on a fresh clone of commit 7dac4b6 (2026-12-22, 1,643 s, about 10,350
+CPU-s), after the bias loop's transistor blocks and their benches landed. botvcsel ended **SIGNOFF
+PASS**: 78 of 78 spec items passed (the eighteen rows of the bias loop among them, section 2.3) and
+faults 5 of 5 were caught. ostage_pair ended **SIGNOFF PASS**. The run's pytest step failed on two
+test faults (a test case file matched by `.gitignore`, and a test that held lane_loop's cells to the
+whole library), which commit ef47800 mends with no change to a block, bench or figure. Against the
+run of 444856a, 87 figures are equal and 151 moved, by under 1 % except near-zero settling figures
+and the pair's mismatch samples. The bias block gained two mirrors, so every deck that holds it solves
+two more devices and nodes, and its time steps moved. The pair's samples moved most (amplitude 0.347 to
+0.342 % at worst, skew 1.185 to 1.498 ps), which fits mismatch draws handed out in netlist order,
+although that was not traced. The bias bench now takes bias_en through buf_4. The tables below give every row as that run printed it,
+and doc/datasheet.md is generated from it.
 
 ### 2.1 The lane
 
@@ -101,57 +108,57 @@ row held at codes 40 and 160 gives both as "code 40 / code 160". The model's eye
 
 | row (specification) | limit | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|---|
-| laser_above_threshold | ≥ 1.0 mA | 11.53 / 5.641 | 11.31 / 5.25 | 11.82 / 6.608 | 11.75 / 6.373 |
-| coupling_settled | ≤ 2 % | 0.09774 / 0.5501 | 0.03942 / 0.7101 | 0.01452 / 0.6283 | 0.003382 / 0.4125 |
-| eye_height (code 160) | ≥ 450 mV | | 761.3 | 680.7 | |
-| eye_width (code 160) | ≥ 0.65 UI | | 0.9533 | 0.9619 | |
-| lane_power (code 189) | ≤ 300 mW | 114.6 | | | |
-| mod_max | ≥ 8.0 mA | | 9.692 | 8.41 | |
-| mod_step_min | ≥ 25 uA | | 50.12 | 43.67 | |
-| mod_step_max | ≤ 75 uA | | 52.16 | 45.12 | |
-| code_step_glitch | ≤ 100 uA | 74.95 | 72.55 | 65.71 | 73.81 |
-| path_amplitude_mismatch | ≤ 4 % | 20 samples, 0.01131 to 0.3466 | | | |
-| path_skew | ≤ 8 ps | 20 samples, 0.009897 to 1.185 | | | |
-| path_skew_stretch (stretch) | ≤ 4 ps | 20 samples, 0.009897 to 1.185 | | | |
-| channel_loss | 2.0 to 2.2 dB | 2.099 | | | |
-| channel_pulse_fit | ≤ 3 % | 1.143 | | | |
-| model_agreement (the logic's code: 123, 160, 160, 97) | ≤ 20 % | 4.08 | 0.9322 | 1.794 | 3.576 |
-| skew_tolerance_stretch (stretch, code 160) | ≤ 5 % | 0.1171 | 0.2788 | 0.09301 | 0.1226 |
-| tracking | ≤ 1 codes | 0.8066 | | | |
-| tracking_span | ≥ 125 C | 125 | | | |
-| logic_tests | ≥ 1 | 43 | | | |
-| logic_setup_slack | ≥ 0 ns | 0.141 at ss_n40C_1v60, the worst of the four Liberty corners (ss_100C_1v60 0.395, ff_n40C_1v95 1.784, ff_100C_1v95 1.788) | | | |
-| logic_hold_slack | ≥ 0 ns | 0.141 at ff_n40C_1v95 (ss_n40C_1v60 0.266, ss_100C_1v60 0.292, ff_100C_1v95 0.155) | | | |
-| logic_drc | ≤ 0 | 0 (the platform's KLayout deck 0, the kit's deck 0, the detailed router 0) | | | |
-| logic_antenna | ≤ 0 | 0 (check_antennas: 0 pins on 0 nets) | | | |
-| eye_height_ber (code 160) | ≥ 450 mV | | 746.7 | 640.4 | |
-| eye_width_ber (code 160) | ≥ 0.65 UI | | 0.8945 | 0.9287 | |
-| supply_ripple | ≤ 50 mV pp | 9.64 / 22.46 | 10.33 / 22.66 | 8.052 / 18.93 | 8.833 / 19.78 |
+| laser_above_threshold | ≥ 1.0 mA | 11.53 / 5.641 | 11.3 / 5.262 | 11.82 / 6.608 | 11.75 / 6.373 |
+| coupling_settled | ≤ 2 % | 0.09836 / 0.5502 | 0.01538 / 0.8014 | 0.01452 / 0.6283 | 0.004655 / 0.4128 |
+| eye_height (code 160) | ≥ 450 mV |  | 761.4 | 680.7 |  |
+| eye_width (code 160) | ≥ 0.65 UI |  | 0.9532 | 0.9619 |  |
+| lane_power (code 189) | ≤ 300 mW | 114.6 |  |  |  |
+| mod_max | ≥ 8.0 mA |  | 9.692 | 8.41 |  |
+| mod_step_min | ≥ 25 uA |  | 50.12 | 43.67 |  |
+| mod_step_max | ≤ 75 uA |  | 52.16 | 45.12 |  |
+| code_step_glitch | ≤ 100 uA | 74.95 | 72.55 | 65.72 | 73.57 |
+| path_amplitude_mismatch | ≤ 4 % | 20 samples, 0.002259 to 0.342 |  |  |  |
+| path_skew | ≤ 8 ps | 20 samples, 0.0254 to 1.498 |  |  |  |
+| path_skew_stretch (stretch) | ≤ 4 ps | 20 samples, 0.0254 to 1.498 |  |  |  |
+| channel_loss | 2.0 to 2.2 dB | 2.099 |  |  |  |
+| channel_pulse_fit | ≤ 3 % | 1.143 |  |  |  |
+| model_agreement (the logic's code: 123, 160, 160, 97) | ≤ 20 % | 4.081 | 0.9484 | 1.795 | 3.579 |
+| skew_tolerance_stretch (stretch, code 160) | ≤ 5 % | 0.1276 | 0.2786 | 0.08548 | 0.1282 |
+| tracking | ≤ 1 codes | 0.8066 |  |  |  |
+| tracking_span | ≥ 125 C | 125 |  |  |  |
+| logic_tests | ≥ 1 | 43 |  |  |  |
+| logic_setup_slack | ≥ 0 ns | 0.141 at ss_n40C_1v60, the worst of the four Liberty corners (ss_100C_1v60 0.395, ff_n40C_1v95 1.784, ff_100C_1v95 1.788) |  |  |  |
+| logic_hold_slack | ≥ 0 ns | 0.141 at ff_n40C_1v95 (ss_n40C_1v60 0.266, ss_100C_1v60 0.292, ff_100C_1v95 0.155) |  |  |  |
+| logic_drc | ≤ 0 | 0 (the platform's KLayout deck 0, the kit's deck 0, the detailed router 0) |  |  |  |
+| logic_antenna | ≤ 0 | 0 (check_antennas: 0 pins on 0 nets) |  |  |  |
+| eye_height_ber (code 160) | ≥ 450 mV |  | 746.6 | 640.3 |  |
+| eye_width_ber (code 160) | ≥ 0.65 UI |  | 0.8945 | 0.9287 |  |
+| supply_ripple | ≤ 50 mV pp | 9.64 / 22.46 | 10.33 / 22.66 | 8.052 / 18.93 | 8.834 / 19.77 |
 
 The project's own rows (signoff/botvcsel.toml) follow in the same form. The bias rows run with iref at
 100 µA, or at 0 where named "without_iref", and bias_off_current read the same at both.
 
 | row (project) | limit | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|---|
-| tail_settled | ≤ 1 % | 0.05845 / 0.06042 | 0.02961 / 0.07243 | 0.01516 / 0.1816 | 0.02562 / 0.07101 |
-| bias_start | ≤ 1000 ns | 329.4 | 456.8 | 273 | 232 |
-| bias_settle | ≤ 1000 ns | 212 | 274.4 | 162.2 | 160 |
+| tail_settled | ≤ 1 % | 0.05845 / 0.06017 | 0.03247 / 0.06457 | 0.01513 / 0.1812 | 0.02564 / 0.06987 |
+| bias_start | ≤ 1000 ns | 329.7 | 457 | 273.4 | 232.2 |
+| bias_settle | ≤ 1000 ns | 212.3 | 274.8 | 162.6 | 160.2 |
 | bias_off_current | ≤ 1.0 uA | 0.000256 | 0.001132 | 0.00153 | 1.46e-05 |
-| bias_ib_low | ≥ 45 uA | 50.66 | | | |
-| bias_ib_high | ≤ 55 uA | 50.83 | | | |
-| bias_iref_dac_low, bias_iref_dac_high | 98 to 102 uA | 100.2 | 99.57 | 99.57 | 100.8 |
-| bias_own_current | ≤ 1000 uA | 241.1 | 217.2 | 250.2 | 273.9 |
-| bias_ok_level_without_iref | ≤ 0.1 | 2.353e-05 | 3.41e-05 | 3.41e-05 | 1.563e-05 |
-| powerup_laser_before_ramp | ≤ 20 uA | 1.809 | 1.724 | 1.345 | 1.706 |
-| powerup_mod_before_ramp | ≤ 20 uA | 0.7645 | 2.28 | 1.906 | 3.703 |
-| powerup_ramp_step_min | ≥ 25 uA | 48.13 | 50.51 | 43.28 | 44.71 |
-| powerup_ramp_step_max | ≤ 75 uA | 52.17 | 55.64 | 47.26 | 45.73 |
-| powerup_mod_after_loss | ≤ 20 uA | 13.08 | 15.57 | 13.07 | 9.681 |
-| powerup_bias_ok_rise_margin | ≥ 0 ns | 221.9 | 97.06 | 282.8 | 321.3 |
-| powerup_bias_ok_fall_margin | ≥ 0 ns | 140.1 | 85.84 | 204.6 | 193.1 |
-| laser_above_threshold_bias_loss | ≥ 1.0 mA | 5.968 | 5.559 | 6.719 | 6.485 |
-| model_tail_settled (code 160) | ≤ 1 % | 0.328 | 0.435 | 0.3429 | 0.4506 |
-| tail_settled_loop_code | ≤ 1 % | 0.2604 | 0.07243 | 0.1816 | 0.1535 |
+| bias_ib_low | ≥ 45 uA | 50.66 |  |  |  |
+| bias_ib_high | ≤ 55 uA | 50.83 |  |  |  |
+| bias_iref_dac_low, bias_iref_dac_high | 98 to 102 uA | 100.2 | 99.56 | 99.56 | 100.8 |
+| bias_own_current | ≤ 1000 uA | 241.3 | 217.5 | 250.5 | 273.6 |
+| bias_ok_level_without_iref | ≤ 0.1 | 0.0003148 | 5.22e-05 | 5.222e-05 | 0.0002231 |
+| powerup_laser_before_ramp | ≤ 20 uA | 1.808 | 1.724 | 1.345 | 1.706 |
+| powerup_mod_before_ramp | ≤ 20 uA | 0.7641 | 2.277 | 1.909 | 3.686 |
+| powerup_ramp_step_min | ≥ 25 uA | 48.17 | 50.51 | 43.3 | 44.72 |
+| powerup_ramp_step_max | ≤ 75 uA | 52.17 | 55.65 | 47.25 | 45.73 |
+| powerup_mod_after_loss | ≤ 20 uA | 13.15 | 15.52 | 13.1 | 9.693 |
+| powerup_bias_ok_rise_margin | ≥ 0 ns | 221.5 | 90.55 | 283.2 | 317.7 |
+| powerup_bias_ok_fall_margin | ≥ 0 ns | 143.2 | 88.13 | 209.5 | 196.3 |
+| laser_above_threshold_bias_loss | ≥ 1.0 mA | 5.968 | 5.561 | 6.719 | 6.487 |
+| model_tail_settled (code 160) | ≤ 1 % | 0.337 | 0.4205 | 0.3219 | 0.4406 |
+| tail_settled_loop_code | ≤ 1 % | 0.2602 | 0.06457 | 0.1812 | 0.1539 |
 
 `doc/datasheet.md` adds each row's margin. It is generated by `make datasheet` from the run of 444856a.
 The run of 2dbe17e (2,886 s, about 21,200 CPU-s) moved three figures at ff, code 40 in their last
@@ -165,6 +172,64 @@ The eye at ss_rlow and the bathtub at ss (code 160) are drawn by `make datasheet
 `doc/eye_ss.png`. `doc/eye_tt.png` is from an earlier run (commit 57abb9e, before the settled start).
 The training trace, written by `make tracking`, shows the code against the table while the laser is
 ramped from −40 to 85 °C.
+
+### 2.3 The bias loop's blocks
+
+The laser's bias is sunk by bias_dac through the BIAS pad (pad_hv), and md_sense compares the
+monitor photodiode's filtered current with its set current. Both blocks stand in their own benches,
+fed from the bias block's new outputs iref_bias and iref_md, with every code line and enable through
+the logic's buf_4 and the module side of the plan (VCC_LD 3.3 V ±5 % through the laser and the tee's
+two 10 µH, the MPD a current source with 2 pF and a 1 GHz pole). The lane is not yet biased through
+them, and the loop's logic is later work.
+
+bias_dac holds 15 unary units of 1.024 mA and four binary ones (64, 128, 256 and 512 µA), built
+from cells of 64 µA. Each unit steers its current between the pad and a dump to avdd through one
+differential pair, whose gates slew between about 0.4 V and avdd through 200 kΩ and 2.5 pF. Every
+unit has the same gate pair and load, so at a carry the units going on and off move on the same
+curve, and the sum passes from one end value to the other without a dip (design review R34). A
+thick-oxide nfet_g5v0d10v5 cascode of 2.4 mm, its gate at avdd, stands between the pad and every
+1.8 V device, and its twin does on the dump side. With bias_on low or iref_bias lost, the units'
+bias lines decay through about 30 kΩ over several microseconds, so the tee never sees a current
+step (R25). The dump carries the share of the 16.32 mA that the pad does not, so the block draws
+16.32 mA less the bias from avdd while bias_on is high. pad_hv damps the pad's node against the
+tee with 1.43 kΩ in series with about 30 pF (R33).
+
+md_sense holds MD at 0.36 avdd with an OTA that drives a 4-unit NMOS sink, whose bandwidth a Miller
+capacitor sets. A 1-unit copy of the sink, at the same gate and drain voltage, carries a quarter of
+the MPD's mean current exactly, and meets a steered PMOS set DAC (1 µA units) at the filter node.
+25 kΩ and 11.5 pF low-pass their difference, so τ (0.22 to 0.45 µs) follows R and C, not a
+transistor's gm (R31). Both sides come from iref_md, and a current-mirror comparator drives mon_hi.
+
+The table below gives the eighteen rows of the specification and the project's own τ rows at each
+corner, as the run of section 2 printed them.
+
+| row | limit | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|---|
+| bias_full_scale | ≥ 16.0 mA | 16.3 | 16.17 | 16.19 | 16.41 |
+| bias_step_min | ≥ 32 uA | 63.88 | 63.35 | 63.43 | 64.35 |
+| bias_step_max | ≤ 96 uA | 63.92 | 63.47 | 63.54 | 64.37 |
+| bias_compliance | ≤ 1 % | 0.1197 | 0.1294 | 0.149 | 0.1577 |
+| bias_thin_oxide_dc | ≤ 1.95 V | 1.8 | 1.71 | 1.71 | 1.89 |
+| bias_thick_oxide_dc | ≤ 5.5 V | 3.465 | 3.465 | 3.465 | 3.465 |
+| bias_pad_high | ≤ 5.5 V | 2.479 | 2.395 | 2.395 | 2.447 |
+| bias_pad_low | ≥ −0.3 V | 0.4265 | 0.2957 | 0.2909 | 0.5944 |
+| bias_thin_oxide_switching | ≤ 1.95 V | 1.826 | 1.738 | 1.736 | 1.91 |
+| bias_carry | ≤ 64 uA | 23.67 | 24.8 | 27.53 | 24.23 |
+| bias_pad_peaking | ≤ 1.5 | 1.298 | 1.304 | 1.263 | 1.281 |
+| bias_pad_leakage | ≤ 1 uA | 0.0005049 | 0.003324 | 0.003325 | 0.0003793 |
+| md_level_low | ≥ 0.5 V | 0.6371 | 0.6054 | 0.6045 | 0.6689 |
+| md_level_high | ≤ 0.8 V | 0.6414 | 0.6103 | 0.6092 | 0.6723 |
+| md_threshold (codes 13, 63, 125, 250) | ≤ 2 % | 0.35 to 0.4164 | 0.85 | 0.75 to 0.8 | 1.15 to 1.2 |
+| md_threshold_mismatch (20 samples, codes 13 and 250) | ≤ 2 % | 0.25 to 1.45 | | | |
+| md_response (codes 13 and 250) | ≤ 0.5 us | 0.2457 to 0.3257 | 0.2857 to 0.3957 | 0.2157 to 0.3157 | 0.2032 to 0.2657 |
+| md_ripple (code 113) | ≤ 1 % | 0.1498 | 0.1866 | 0.1651 | 0.1025 |
+| md_tau_low, md_tau_high (project, codes 13 to 250) | 0.2 to 0.5 us | 0.2819 to 0.358 | 0.2961 to 0.454 | 0.2287 to 0.3266 | 0.2245 to 0.2801 |
+| bias_iref_bias_low/high, bias_iref_md_low/high (project) | 98 to 102 uA | 100.2 | 99.56 | 99.56 | 100.8 |
+
+The thin-oxide figures of the operating points are the supply itself (the pad's cascode leaves
+every 1.8 V node at or below avdd), and through the switching cases the worst is 1.91 V at ff, where
+a steered pair's source and the gate falling past it meet. With the units' soft RC left out (fault
+bias_dac_no_soft_rc) the pad rose to 11.5 V at tt in a run of the fault's copy.
 
 ## 3. Set-up and use
 
@@ -205,8 +270,7 @@ ab_skew). The last line of each run is the verdict, and only a last line **SIGNO
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
 `signoff/pending` gives each open item with its reason: the unmet CI budgets (ci-budget and the
-benches' own, such as lane-cpu and flow-cpu) and the bias loop, whose rows, blocks, fault and logic are
-not built yet.
+benches' own, such as lane-cpu and bias-dac-cpu) and the bias loop's logic, which is not built yet.
 
 The planted faults (`tests/faults/`, each applied to a copy of the tree) are listed below.
 
@@ -285,43 +349,45 @@ unmet (flow-cpu), because routing alone takes about 1,200 CPU-s.
 ## 8. Bench costs
 
 `make test` runs its steps side by side as listed below, and no test repeats a layout, signoff run or
-fault. Each step's wall time and CPU-s go to `build/cost.txt`. The run of 444856a on 8 cores gave these
+fault. Each step's wall time and CPU-s go to `build/cost.txt`. The run of 7dac4b6 on 8 cores gave these
 figures (user and system CPU-s of every process the step waited for).
 
 | step of `make test` | runs beside | wall | CPU-s |
 |---|---|---|---|
-| make layout | pytest | 190 s / 161 s | 184 / 341 |
-| signoff botvcsel (spec 1,539 s, faults 107 s) | signoff ostage_pair, pytest | 1,647 s / 407 s / 514 s | 11,083 / 555 / 442 |
-| the datasheet's tests (pytest) | | 7 s | 12 |
-| whole `.ci/run` | | 1,847 s (30.8 min) | about 11,630 |
+| make layout | pytest | 142 s / 107 s | 137 / 268 |
+| signoff botvcsel (spec 1,384 s, faults 109 s) | signoff ostage_pair, pytest | 1,493 s / 415 s / 448 s | 9,933 / 494 / 365 |
+| the datasheet's tests (pytest) | | 5 s | 9 |
+| whole `.ci/run` | | 1,643 s (27.4 min) | about 10,350 |
 
-The whole run is **unmet** against the plan's 30 minutes and 10,000 CPU-s (ci-budget), by 47 s and about
-1,630 CPU-s. It was 2,553 s and about 18,300 CPU-s in the run of 25a541f. A second run of the same code
-(`.ci/run` on a fresh clone of f822c20, which changed only documents) took 2,007 s and about 12,870
-CPU-s on the same machine, with every figure equal, because every bench ran 10 to 20 % slower; the
-costs below are those of the run of 444856a. The benches and faults are
-listed below against the plan's budget. A deck's time is its run's wall time on one core of the eight,
-which is close to its CPU-s. The flow and the command benches give their own CPU-s.
+The whole run met the plan's 30 minutes and missed its 10,000 CPU-s by about 350 (ci-budget). The
+same code without the bias loop's benches (444856a) took 1,847 to 2,007 s and 11,630 to 12,870 CPU-s
+in three runs, so this machine's speed moves a run by 10 to 20 %, and the run of 7dac4b6 was a fast one.
+The benches and faults are listed below against the plan's budget. A deck's time is its run's wall time
+on one core of the eight, which is close to its CPU-s. The flow and the command benches give their own
+CPU-s.
 
 | bench or step | runs | a run | sum | plan a run (sum) | status |
 |---|---|---|---|---|---|
-| lane | 10 | 334 to 562 s | 4,202 s | ≤ 220 (2,200) | **unmet** (lane-cpu) |
-| lane_loop (logic, path deck, model, lane, agreement) | 4 | 289 to 419 CPU-s | 1,345 CPU-s | ≤ 310 (1,240) | **unmet** (lane-loop-cpu) |
-| budget | 4 | 47 to 62 CPU-s | 212 CPU-s | ≤ 70 (280) | met |
-| glitch | 4 | 467 to 532 s | 2,006 s | ≤ 250 (1,000) | **unmet** (glitch-cpu) |
-| powerup | 4 | 85 to 116 s | 385 s | ≤ 100 | **unmet** at ff (powerup-cpu) |
-| powerup_loss | 4 | 195 to 224 s | 845 s | ≤ 150 | **unmet** (powerup-cpu) |
-| pair | 20 samples | 14 to 27 s | 342 s | ≤ 20 (400) | sum met |
-| dac, bias, channel, logic, tracking | 2, 9, 1, 1, 1 | 54 to 61, 2 to 3, 2, 18, 13 s | 173 s | as before (220) | met |
-| flow | 1 | 1,393 CPU-s (838 s on 3 threads) | 1,393 CPU-s | ≤ 1,200 | **unmet** (flow-cpu) |
-| faults of botvcsel (four) | | | 107 s | (350) | met |
-| ostage_pair configuration with its fault | 1 | 407 s (the fault 283 s) | 555 CPU-s | (500) | **unmet** |
-| make layout, pytest | 1 each | 190 s, 161 + 514 + 7 s | 184, 795 CPU-s | (200, 400) | layout met, pytest **unmet** |
+| lane | 10 | 206 to 478 s | 3,678 s | ≤ 220 (2,200) | **unmet** (lane-cpu) |
+| lane_loop (logic, path deck, model, lane, agreement) | 4 | 233 to 342 CPU-s | 1,112 CPU-s | ≤ 310 (1,240) | sum met, ff over |
+| budget | 4 | 33 to 44 CPU-s | 158 CPU-s | ≤ 70 (280) | met |
+| glitch | 4 | 384 to 445 s | 1,679 s | ≤ 250 (1,000) | **unmet** (glitch-cpu) |
+| powerup | 4 | 60 to 69 s | 262 s | ≤ 100 | met in this run |
+| powerup_loss | 4 | 115 to 144 s | 532 s | ≤ 150 | met in this run |
+| pair | 20 samples | 11 to 20 s | 283 s | ≤ 20 (400) | met |
+| dac, bias, channel, logic, tracking | 2, 9, 1, 1, 1 | 35 to 43, 2 to 3, 2, 11, 11 s | 123 s | as before (220) | met |
+| bias_dac | 4 | 30 to 176 s | 482 s | ≤ 40 (160) | **unmet** (bias-dac-cpu) |
+| bias_pad | 4 | 27 to 31 s | 113 s | ≤ 40 (160) | met |
+| md (64 runs: codes 13, 63, 125, 250 and 113 a corner, 40 mismatch samples) | 64 | 2 to 27 s | 306 s | ≤ 4, ripple ≤ 40 (380) | met |
+| flow | 1 | 756 CPU-s | 756 CPU-s | ≤ 1,200 | met in this run |
+| faults of botvcsel (five) | | | 109 s | (350) | met |
+| ostage_pair configuration with its fault | 1 | 415 s | 494 CPU-s | (500) | met in this run |
+| make layout, pytest | 1 each | 142 s, 107 + 448 + 5 s | 137, 642 CPU-s | (200, 400) | layout met, pytest **unmet** |
 
 The attempts and each floor are in the failure notes (section CI budget). In short, a lane point
 takes about 4.5 Newton iterations over 1,546 MOSFETs at 3,954 to 4,766 points a run, the glitch bench's
-12 transients take about 1,450 points each on 7,519 equations, the power-up decks' data bursts hold the
-step near 20 ps after each edge, and the flow's routing alone takes about 1,200 CPU-s. The settings
+12 transients take about 1,450 points each on 7,519 equations, and the bias_dac bench's 256 operating
+points each solve every unit's soft gate pair and steered cells from their own start. The settings
 that reached the targets moved figures beyond what a solver change may (the lane's ff edges by 13 ps,
 the glitch kicks by 9 µA, the laser's troughs by 0.68 mA), so they were not taken. pytest holds the
 specification's commands as written, and `make lane CORNER=ss TEMP=85` is one lane run. The lane deck
@@ -338,9 +404,9 @@ example `python3 -m bench.lane_post`, `python3 -m bench.studies.crossed` or `pyt
 | `spice/` | the transistor blocks, one a file |
 | `layout/` | the ostage_pair script and its checker |
 | `bench/` | the decks and post scripts that signoff runs |
-| `bench/stimulus/` | shared stimulus: clocks and clock-tree leaves, package, laser, output-stage drive |
-| `bench/generated/` | generated includes (PRBS7 words, thermometer sources, power-up PWL, DC lines) with their generators |
-| `bench/common/` | shared Python: spicerun, corner, wavefile, sampler |
+| `bench/stimulus/` | shared stimulus: clocks and clock-tree leaves, package, laser, output-stage drive, the module's bias tee and VCC_LD |
+| `bench/generated/` | generated includes (PRBS7 words, thermometer sources, power-up PWL, DC lines, the BIAS pad's switching cases, the MPD's PRBS7 light) with their generators |
+| `bench/common/` | shared Python: spicerun, corner, wavefile, sampler, terminals (the largest voltage across a device's terminals) |
 | `bench/studies/` | design-time studies that no signoff row reads: crossed corners, R16, Monte Carlo and step studies |
 | `rtl/` | the logic, its cocotb tests and its README with the register map |
 | `model/` | optics, link model, budget, tracking |

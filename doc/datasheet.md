@@ -10,7 +10,7 @@ The logic (SystemVerilog) contains the PRBS generator, the register block, the b
 
 ## 2. Summary
 
-**Signoff run of 2026-12-21 (19:21 UTC): SIGNOFF OPEN.** The run was made by `signoff run signoff/botvcsel.toml` in the folder `build/signoff/botvcsel`. 54 of its 72 spec items passed, and 4 of 4 faults were caught. Every figure in this datasheet comes from that run, either from its `spec/values.csv` and `spec/table.md` or from the bench folder named beside the figure. Only SIGNOFF PASS is signed off, and the items still open are listed in section 5 with their reasons.
+**Signoff run of 2026-12-22 (01:08 UTC): SIGNOFF PASS.** The run was made by `signoff run signoff/botvcsel.toml` in the folder `build/signoff/botvcsel`. 78 of its 78 spec items passed, and 5 of 5 faults were caught. Every figure in this datasheet comes from that run, either from its `spec/values.csv` and `spec/table.md` or from the bench folder named beside the figure. Only SIGNOFF PASS is signed off, and the items still open are listed in section 5 with their reasons.
 
 The main characteristics are given below. A measured figure is its worst value over the corners, with that corner in brackets.
 
@@ -23,8 +23,10 @@ The main characteristics are given below. A measured figure is its worst value o
 | Eye at the laser, code 160, slow corner | 680.7 mV (ss_rlow, code 160), 0.953 UI (ss, code 160) |
 | Bit errors (PRBS7, every corner, codes 40 and 160) | 0 (tt, code 40) |
 | Lane power, full code, tt | 114.6 mW, 35.8 pJ a bit |
-| Path mismatch (20 samples) | amplitude 0.347 % (tt sample 6), skew 1.185 ps (tt sample 18) |
+| Path mismatch (20 samples) | amplitude 0.342 % (tt sample 13), skew 1.498 ps (tt sample 18) |
 | Code-step glitch at the laser | 74.95 uA (tt) |
+| Laser bias sink (BIAS pad, 64 µA steps from VCC_LD) | full scale 16.17 mA (ss), steps 63.35 uA (ss) to 64.37 uA (ff), carry excursion 27.53 uA (ss_rlow), pad 0.291 V (ss_rlow) to 2.479 V (tt) through switching |
+| Monitor photodiode sense (4 µA steps) | threshold 1.200 % (ff s_code=13) of the set current (1.450 % (tt s_code=13 sample 15) in 20 mismatch samples), response 0.396 us (ss s_code=13), ripple shift 0.187 % (ss s_code=113), MD 0.604 V (ss_rlow) to 0.672 V (ff) |
 | Temperature tracking at 125 °C/ms | largest distance from the table 0.807 codes (tt) over 125 C (tt) |
 | Logic on sky130hd (100 and 200 MHz), routed | setup slack 0.141 ns (tt), hold slack 0.141 ns (tt), DRC violations 0 (tt), antenna violations 0 (tt) |
 
@@ -41,49 +43,49 @@ The table below gives each row of the specification with its limit and its worst
 | prbs7_errors | PRBS7 bit errors at 3.2 Gb/s, words from the logic through the transistor lane, channel and laser | ≤ 0 | 0 | tt, code 40 (schematic) | 0 | tt, code 40: 0; tt, code 160: 0; ss, code 40: 0; ss, code 160: 0; ss_rlow, code 40: 0; ss_rlow, code 160: 0; ff, code 40: 0; ff, code 160: 0 | met |
 | prbs7_errors_typical | PRBS7 bit errors at the typical corner, +-8 mA setting: the lane's first milestone, held on its own | ≤ 0 | 0 | tt, code 160 (schematic) | 0 | tt, code 160: 0 | met |
 | prbs7_bits | bits that the PRBS7 checker compared in that run | ≥ 127 | 128 | tt, code 40 (schematic) | 1 (+1 %) | tt, code 40: 128; tt, code 160: 128; ss, code 40: 128; ss, code 160: 128; ss_rlow, code 40: 128; ss_rlow, code 160: 128; ff, code 40: 128; ff, code 160: 128 | met |
-| laser_above_threshold | least laser current in the counted bits (the bench laser's threshold is 1 mA) | ≥ 1 mA | 5.250 mA | ss, code 160 (schematic) | 4.250 (+425 %) mA | tt, code 40: 11.53; tt, code 160: 5.641; ss, code 40: 11.31; ss, code 160: 5.250; ss_rlow, code 40: 11.82; ss_rlow, code 160: 6.608; ff, code 40: 11.75; ff, code 160: 6.373 | met |
-| coupling_settled | mean laser current over the counted bits against the bias: the coupling capacitors start settled | ≤ 2 % | 0.71 % | ss, code 160 (schematic) | 1.290 (+64 %) % | tt, code 40: 0.0977; tt, code 160: 0.55; ss, code 40: 0.0394; ss, code 160: 0.71; ss_rlow, code 40: 0.0145; ss_rlow, code 160: 0.628; ff, code 40: 0.00338; ff, code 160: 0.412 | met |
-| eye_height | differential eye height at the laser, +-8 mA setting | ≥ 450 mV | 680.7 mV | ss_rlow, code 160 (schematic) | 230.7 (+51 %) mV | ss, code 160: 761.3; ss_rlow, code 160: 680.7 | met |
+| laser_above_threshold | least laser current in the counted bits (the bench laser's threshold is 1 mA) | ≥ 1 mA | 5.262 mA | ss, code 160 (schematic) | 4.262 (+426 %) mA | tt, code 40: 11.53; tt, code 160: 5.641; ss, code 40: 11.30; ss, code 160: 5.262; ss_rlow, code 40: 11.82; ss_rlow, code 160: 6.608; ff, code 40: 11.75; ff, code 160: 6.373 | met |
+| coupling_settled | mean laser current over the counted bits against the bias: the coupling capacitors start settled | ≤ 2 % | 0.801 % | ss, code 160 (schematic) | 1.199 (+60 %) % | tt, code 40: 0.0984; tt, code 160: 0.55; ss, code 40: 0.0154; ss, code 160: 0.801; ss_rlow, code 40: 0.0145; ss_rlow, code 160: 0.628; ff, code 40: 0.00466; ff, code 160: 0.413 | met |
+| eye_height | differential eye height at the laser, +-8 mA setting | ≥ 450 mV | 680.7 mV | ss_rlow, code 160 (schematic) | 230.7 (+51 %) mV | ss, code 160: 761.4; ss_rlow, code 160: 680.7 | met |
 | eye_width | eye width at the laser, +-8 mA setting | ≥ 0.65 UI | 0.953 UI | ss, code 160 (schematic) | 0.303 (+47 %) UI | ss, code 160: 0.953; ss_rlow, code 160: 0.962 | met |
 | lane_power | lane power from the 1.8 V supply at full DAC code | ≤ 300 mW | 114.6 mW | tt, code 189 (schematic) | 185.4 (+62 %) mW | tt, code 189: 114.6 | met |
 | mod_max | modulation amplitude at the laser at full DAC code | ≥ 8 mA | 8.410 mA | ss_rlow (schematic) | 0.41 (+5 %) mA | ss: 9.692; ss_rlow: 8.410 | met |
 | mod_step_min | smallest step of laser modulation amplitude, each code from 40 to 160 (monotonic, 50 uA steps) | ≥ 25 uA | 43.67 uA | ss_rlow (schematic) | 18.67 (+75 %) uA | ss: 50.12; ss_rlow: 43.67 | met |
 | mod_step_max | largest step of laser modulation amplitude, each code from 40 to 160 | ≤ 75 uA | 52.16 uA | ss (schematic) | 22.84 (+30 %) uA | ss: 52.16; ss_rlow: 45.12 | met |
-| code_step_glitch | laser current beyond its end values during a one-code DAC step under live data | ≤ 100 uA | 74.95 uA | tt (schematic) | 25.05 (+25 %) uA | tt: 74.95; ss: 72.55; ss_rlow: 65.71; ff: 73.81 | met |
-| path_amplitude_mismatch | amplitude mismatch between the two paths, each driven alone, +-8 mA setting | ≤ 4 % | 0.347 % | tt sample 6 (schematic) | 3.653 (+91 %) % | tt: 20 samples, 0.0113 to 0.347 | met |
-| path_skew | delay mismatch between the two paths, each driven alone, +-8 mA setting | ≤ 8 ps | 1.185 ps | tt sample 18 (schematic) | 6.815 (+85 %) ps | tt: 20 samples, 0.0099 to 1.185 | met |
-| path_skew_stretch (stretch) | delay mismatch between the two paths (stretch) | ≤ 4 ps | 1.185 ps | tt sample 18 (schematic) | 2.815 (+70 %) ps | tt: 20 samples, 0.0099 to 1.185 | met (stretch row, gates nothing) |
+| code_step_glitch | laser current beyond its end values during a one-code DAC step under live data | ≤ 100 uA | 74.95 uA | tt (schematic) | 25.05 (+25 %) uA | tt: 74.95; ss: 72.55; ss_rlow: 65.72; ff: 73.57 | met |
+| path_amplitude_mismatch | amplitude mismatch between the two paths, each driven alone, +-8 mA setting | ≤ 4 % | 0.342 % | tt sample 13 (schematic) | 3.658 (+91 %) % | tt: 20 samples, 0.00226 to 0.342 | met |
+| path_skew | delay mismatch between the two paths, each driven alone, +-8 mA setting | ≤ 8 ps | 1.498 ps | tt sample 18 (schematic) | 6.502 (+81 %) ps | tt: 20 samples, 0.0254 to 1.498 | met |
+| path_skew_stretch (stretch) | delay mismatch between the two paths (stretch) | ≤ 4 ps | 1.498 ps | tt sample 18 (schematic) | 2.502 (+63 %) ps | tt: 20 samples, 0.0254 to 1.498 | met (stretch row, gates nothing) |
 | channel_loss | insertion loss of one path's 50 ohm package-and-trace line at 1.6 GHz | 2 to 2.200 dB | 2.099 dB | tt (configured) | 0.0992 (+5 %) dB | tt: 2.099 | met |
 | channel_pulse_fit | SPICE channel's single-bit pulse against the inverse FFT of its S21, share of the pulse peak | ≤ 3 % | 1.143 % | tt (configured) | 1.857 (+62 %) % | tt: 1.143 | met |
-| model_agreement | model eye height against the transistor lane's, both at the code that the logic's modulation loop reached on the model at the corner's temperature (160 at ss and ss_rlow, the +-8 mA setting) | ≤ 20 % | 4.080 % | tt (schematic) | 15.92 (+80 %) % | tt: 4.080; ss: 0.932; ss_rlow: 1.794; ff: 3.576 | met |
-| skew_tolerance_stretch (stretch) | model eye height lost with 8 ps rms random skew between the paths (stretch) | ≤ 5 % | 0.279 % | ss, code 160 (schematic) | 4.721 (+94 %) % | tt, code 160: 0.117; ss, code 160: 0.279; ss_rlow, code 160: 0.093; ff, code 160: 0.123 | met (stretch row, gates nothing) |
+| model_agreement | model eye height against the transistor lane's, both at the code that the logic's modulation loop reached on the model at the corner's temperature (160 at ss and ss_rlow, the +-8 mA setting) | ≤ 20 % | 4.081 % | tt (schematic) | 15.92 (+80 %) % | tt: 4.081; ss: 0.948; ss_rlow: 1.795; ff: 3.579 | met |
+| skew_tolerance_stretch (stretch) | model eye height lost with 8 ps rms random skew between the paths (stretch) | ≤ 5 % | 0.279 % | ss, code 160 (schematic) | 4.721 (+94 %) % | tt, code 160: 0.128; ss, code 160: 0.279; ss_rlow, code 160: 0.0855; ff, code 160: 0.128 | met (stretch row, gates nothing) |
 | tracking | largest distance of the DAC code from the table at the laser's temperature, -40 to 85 C at 125 C/ms | ≤ 1 codes | 0.807 codes | tt (configured) | 0.193 (+19 %) codes | tt: 0.807 | met |
 | tracking_span | temperature span that the tracking run ramped over | ≥ 125 C | 125 C | tt (configured) | 0 (+0 %) C | tt: 125 | met |
 | logic_failures | failed tests of the logic's bench | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
 | logic_tests | tests that the logic's bench ran | ≥ 1 | 43 | tt (configured) | 42 (+4200 %) | tt: 43 | met |
 | prbs7_errors_loop_code | PRBS7 bit errors with both DACs at the code that the logic's modulation loop reached on the model at the corner's temperature | ≤ 0 | 0 | tt (schematic) | 0 | tt: 0; ss: 0; ss_rlow: 0; ff: 0 | met |
 | prbs7_bits_loop_code | bits that the PRBS7 checker compared in that run | ≥ 127 | 128 | tt (schematic) | 1 (+1 %) | tt: 128; ss: 128; ss_rlow: 128; ff: 128 | met |
-| eye_height_ber | model estimate of the differential eye height at the laser at BER 1e-12 (its noise and jitter stated), +-8 mA setting | ≥ 450 mV | 640.4 mV | ss_rlow, code 160 (schematic) | 190.4 (+42 %) mV | ss, code 160: 746.7; ss_rlow, code 160: 640.4 | met |
+| eye_height_ber | model estimate of the differential eye height at the laser at BER 1e-12 (its noise and jitter stated), +-8 mA setting | ≥ 450 mV | 640.3 mV | ss_rlow, code 160 (schematic) | 190.3 (+42 %) mV | ss, code 160: 746.6; ss_rlow, code 160: 640.3 | met |
 | eye_width_ber | model estimate of the eye width at the laser at BER 1e-12 (its noise and jitter stated), +-8 mA setting | ≥ 0.65 UI | 0.894 UI | ss, code 160 (schematic) | 0.244 (+38 %) UI | ss, code 160: 0.894; ss_rlow, code 160: 0.929 | met |
-| supply_ripple | peak-to-peak of avdd less vss at the die over the counted bits, the supplies fed through the package | ≤ 50 mV | 22.66 mV | ss, code 160 (schematic) | 27.34 (+55 %) mV | tt, code 40: 9.640; tt, code 160: 22.46; ss, code 40: 10.33; ss, code 160: 22.66; ss_rlow, code 40: 8.052; ss_rlow, code 160: 18.93; ff, code 40: 8.833; ff, code 160: 19.78 | met |
-| bias_full_scale | bias sink current at full code (255) with the BIAS pad at 0.45 V | ≥ 16 mA | — | — | — | — | not measured, pending (there is no [[bench]] named bias_dac yet) |
-| bias_step_min | smallest step of the bias sink current over every code 0 to 255, pad at 0.45 V (monotonic, 64 uA steps) | ≥ 32 uA | — | — | — | — | not measured, pending (there is no [[bench]] named bias_dac yet) |
-| bias_step_max | largest step of the bias sink current over every code 0 to 255, pad at 0.45 V | ≤ 96 uA | — | — | — | — | not measured, pending (there is no [[bench]] named bias_dac yet) |
-| bias_compliance | largest change of the full-code sink current from its value at 1.2 V as the pad moves from 0.45 to 3.465 V | ≤ 1 % | — | — | — | — | not measured, pending (there is no [[bench]] named bias_dac yet) |
-| bias_thin_oxide_dc | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv, pad at 3.465 V, codes 0 and 255, bias_on low and high | ≤ 1.950 V | — | — | — | — | not measured, pending (there is no [[bench]] named bias_dac yet) |
-| bias_thick_oxide_dc | largest voltage across any two terminals of a 5 V device in bias_dac and pad_hv in the same operating points | ≤ 5.500 V | — | — | — | — | not measured, pending (there is no [[bench]] named bias_dac yet) |
-| bias_pad_high | highest BIAS pad voltage through the switching cases | ≤ 5.500 V | — | — | — | — | not measured, pending (there is no [[bench]] named bias_pad yet) |
-| bias_pad_low | lowest BIAS pad voltage through the switching cases | ≥ -0.3 V | — | — | — | — | not measured, pending (there is no [[bench]] named bias_pad yet) |
-| bias_thin_oxide_switching | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv through the switching cases | ≤ 1.950 V | — | — | — | — | not measured, pending (there is no [[bench]] named bias_pad yet) |
-| bias_carry | sink current beyond both its end values through a one-code step at a carry (soft units switch make-before-break) | ≤ 64 uA | — | — | — | — | not measured, pending (there is no [[bench]] named bias_pad yet) |
-| bias_pad_peaking | largest gain from the laser's cathode to the BIAS pad from 100 kHz to 1 GHz, the sink at code 219 | ≤ 1.500 | — | — | — | — | not measured, pending (there is no [[bench]] named bias_pad yet) |
-| bias_pad_leakage | current into the BIAS pad at 3.465 V with bias_on low | ≤ 1 uA | — | — | — | — | not measured, pending (there is no [[bench]] named bias_pad yet) |
-| md_level_low | least MD pad voltage with the MPD carrying 50 uA to 1 mA | ≥ 0.5 V | — | — | — | — | not measured, pending (there is no [[bench]] named md yet) |
-| md_level_high | highest MD pad voltage with the MPD carrying 50 uA to 1 mA | ≤ 0.8 V | — | — | — | — | not measured, pending (there is no [[bench]] named md yet) |
-| md_threshold | distance of the MPD current at which mon_hi changes from the set current, in % of the set current | ≤ 2 % | — | — | — | — | not measured, pending (there is no [[bench]] named md yet) |
-| md_threshold_mismatch | the same, with fixed-seed mismatch | ≤ 2 % | — | — | — | — | not measured, pending (there is no [[bench]] named md yet) |
-| md_response | time from a step of the MPD's mean current from 2 % below the threshold that the same run found to 2 % above it, or back, to mon_hi's change | ≤ 0.5 us | — | — | — | — | not measured, pending (there is no [[bench]] named md yet) |
-| md_ripple | shift of md_sense's filtered current, averaged over whole periods, with the MPD's current swinging +-72 % about its mean under 3.2 Gb/s PRBS7 (code 189 on the 14 mA bias at 85 C), against the same mean unmodulated, in % of the mean | ≤ 1 % | — | — | — | — | not measured, pending (there is no [[bench]] named md yet) |
+| supply_ripple | peak-to-peak of avdd less vss at the die over the counted bits, the supplies fed through the package | ≤ 50 mV | 22.66 mV | ss, code 160 (schematic) | 27.34 (+55 %) mV | tt, code 40: 9.640; tt, code 160: 22.46; ss, code 40: 10.33; ss, code 160: 22.66; ss_rlow, code 40: 8.052; ss_rlow, code 160: 18.93; ff, code 40: 8.834; ff, code 160: 19.77 | met |
+| bias_full_scale | bias sink current at full code (255) with the BIAS pad at 0.45 V | ≥ 16 mA | 16.17 mA | ss (schematic) | 0.172 (+1 %) mA | tt: 16.30; ss: 16.17; ss_rlow: 16.19; ff: 16.41 | met |
+| bias_step_min | smallest step of the bias sink current over every code 0 to 255, pad at 0.45 V (monotonic, 64 uA steps) | ≥ 32 uA | 63.35 uA | ss (schematic) | 31.35 (+98 %) uA | tt: 63.88; ss: 63.35; ss_rlow: 63.43; ff: 64.35 | met |
+| bias_step_max | largest step of the bias sink current over every code 0 to 255, pad at 0.45 V | ≤ 96 uA | 64.37 uA | ff (schematic) | 31.63 (+33 %) uA | tt: 63.92; ss: 63.47; ss_rlow: 63.54; ff: 64.37 | met |
+| bias_compliance | largest change of the full-code sink current from its value at 1.2 V as the pad moves from 0.45 to 3.465 V | ≤ 1 % | 0.158 % | ff (schematic) | 0.842 (+84 %) % | tt: 0.12; ss: 0.129; ss_rlow: 0.149; ff: 0.158 | met |
+| bias_thin_oxide_dc | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv, pad at 3.465 V, codes 0 and 255, bias_on low and high | ≤ 1.950 V | 1.890 V | ff (schematic) | 0.06 (+3 %) V | tt: 1.800; ss: 1.710; ss_rlow: 1.710; ff: 1.890 | met |
+| bias_thick_oxide_dc | largest voltage across any two terminals of a 5 V device in bias_dac and pad_hv in the same operating points | ≤ 5.500 V | 3.465 V | tt (schematic) | 2.035 (+37 %) V | tt: 3.465; ss: 3.465; ss_rlow: 3.465; ff: 3.465 | met |
+| bias_pad_high | highest BIAS pad voltage through the switching cases | ≤ 5.500 V | 2.479 V | tt (schematic) | 3.021 (+55 %) V | tt: 2.479; ss: 2.395; ss_rlow: 2.395; ff: 2.447 | met |
+| bias_pad_low | lowest BIAS pad voltage through the switching cases | ≥ -0.3 V | 0.291 V | ss_rlow (schematic) | 0.591 (+197 %) V | tt: 0.426; ss: 0.296; ss_rlow: 0.291; ff: 0.594 | met |
+| bias_thin_oxide_switching | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv through the switching cases | ≤ 1.950 V | 1.910 V | ff (schematic) | 0.0395 (+2 %) V | tt: 1.826; ss: 1.738; ss_rlow: 1.736; ff: 1.910 | met |
+| bias_carry | sink current beyond both its end values through a one-code step at a carry (soft units switch make-before-break) | ≤ 64 uA | 27.53 uA | ss_rlow (schematic) | 36.47 (+57 %) uA | tt: 23.67; ss: 24.80; ss_rlow: 27.53; ff: 24.23 | met |
+| bias_pad_peaking | largest gain from the laser's cathode to the BIAS pad from 100 kHz to 1 GHz, the sink at code 219 | ≤ 1.500 | 1.304 | ss (schematic) | 0.196 (+13 %) | tt: 1.298; ss: 1.304; ss_rlow: 1.263; ff: 1.281 | met |
+| bias_pad_leakage | current into the BIAS pad at 3.465 V with bias_on low | ≤ 1 uA | 0.00332 uA | ss_rlow (schematic) | 0.997 (+100 %) uA | tt: 0.000505; ss: 0.00332; ss_rlow: 0.00332; ff: 0.000379 | met |
+| md_level_low | least MD pad voltage with the MPD carrying 50 uA to 1 mA | ≥ 0.5 V | 0.604 V | ss_rlow (schematic) | 0.104 (+21 %) V | tt: 0.637; ss: 0.605; ss_rlow: 0.604; ff: 0.669 | met |
+| md_level_high | highest MD pad voltage with the MPD carrying 50 uA to 1 mA | ≤ 0.8 V | 0.672 V | ff (schematic) | 0.128 (+16 %) V | tt: 0.641; ss: 0.61; ss_rlow: 0.609; ff: 0.672 | met |
+| md_threshold | distance of the MPD current at which mon_hi changes from the set current, in % of the set current | ≤ 2 % | 1.200 % | ff s_code=13 (schematic) | 0.8 (+40 %) % | tt s_code=13: 0.416; tt s_code=63: 0.4; tt s_code=125: 0.4; tt s_code=250: 0.35; ss s_code=13: 0.85; ss s_code=63: 0.85; ss s_code=125: 0.85; ss s_code=250: 0.85; ss_rlow s_code=13: 0.75; ss_rlow s_code=63: 0.751; ss_rlow s_code=125: 0.75; ss_rlow s_code=250: 0.8; ff s_code=13: 1.200; ff s_code=63: 1.200; ff s_code=125: 1.178; ff s_code=250: 1.150 | met |
+| md_threshold_mismatch | the same, with fixed-seed mismatch | ≤ 2 % | 1.450 % | tt s_code=13 sample 15 (schematic) | 0.55 (+27 %) % | tt s_code=13: 20 samples, 0.25 to 1.450; tt s_code=250: 20 samples, 0.25 to 1.300 | met |
+| md_response | time from a step of the MPD's mean current from 2 % below the threshold that the same run found to 2 % above it, or back, to mon_hi's change | ≤ 0.5 us | 0.396 us | ss s_code=13 (schematic) | 0.104 (+21 %) us | tt s_code=13: 0.326; tt s_code=250: 0.246; ss s_code=13: 0.396; ss s_code=250: 0.286; ss_rlow s_code=13: 0.316; ss_rlow s_code=250: 0.216; ff s_code=13: 0.266; ff s_code=250: 0.203 | met |
+| md_ripple | shift of md_sense's filtered current, averaged over whole periods, with the MPD's current swinging +-72 % about its mean under 3.2 Gb/s PRBS7 (code 189 on the 14 mA bias at 85 C), against the same mean unmodulated, in % of the mean | ≤ 1 % | 0.187 % | ss s_code=113 (schematic) | 0.813 (+81 %) % | tt s_code=113: 0.15; ss s_code=113: 0.187; ss_rlow s_code=113: 0.165; ff s_code=113: 0.102 | met |
 
 ## 4. Rows of the project
 
@@ -91,30 +93,36 @@ The project adds the rows below in signoff/botvcsel.toml. They hold design revie
 
 | Row | Description | Limit | Worst figure | Where | Margin | Every run | Status |
 |---|---|---|---|---|---|---|---|
-| tail_settled | the tails' mean over the counted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.182 % | ss_rlow, code 160 (schematic) | 0.818 (+82 %) % | tt, code 40: 0.0585; tt, code 160: 0.0604; ss, code 40: 0.0296; ss, code 160: 0.0724; ss_rlow, code 40: 0.0152; ss_rlow, code 160: 0.182; ff, code 40: 0.0256; ff, code 160: 0.071 | met |
-| bias_start | bias_en rising to bias_ok high, with the reference current present | ≤ 1000 ns | 456.8 ns | ss, iref 100 (schematic) | 543.2 (+54 %) ns | tt, iref 100: 329.4; ss, iref 100: 456.8; ss_rlow, iref 100: 273; ff, iref 100: 232 | met |
-| bias_settle | bias_en rising to every CML tail reference and the DAC reference within 2 % of final | ≤ 1000 ns | 274.4 ns | ss, iref 100 (schematic) | 725.6 (+73 %) ns | tt, iref 100: 212; ss, iref 100: 274.4; ss_rlow, iref 100: 162.2; ff, iref 100: 160 | met |
+| tail_settled | the tails' mean over the counted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.181 % | ss_rlow, code 160 (schematic) | 0.819 (+82 %) % | tt, code 40: 0.0585; tt, code 160: 0.0602; ss, code 40: 0.0325; ss, code 160: 0.0646; ss_rlow, code 40: 0.0151; ss_rlow, code 160: 0.181; ff, code 40: 0.0256; ff, code 160: 0.0699 | met |
+| bias_start | bias_en rising to bias_ok high, with the reference current present | ≤ 1000 ns | 457 ns | ss, iref 100 (schematic) | 543 (+54 %) ns | tt, iref 100: 329.7; ss, iref 100: 457; ss_rlow, iref 100: 273.4; ff, iref 100: 232.2 | met |
+| bias_settle | bias_en rising to every CML tail reference and the three DAC and sense references within 2 % of final | ≤ 1000 ns | 274.8 ns | ss, iref 100 (schematic) | 725.2 (+73 %) ns | tt, iref 100: 212.3; ss, iref 100: 274.8; ss_rlow, iref 100: 162.6; ff, iref 100: 160.2 | met |
 | bias_ok_without_iref | bias_ok ever high (1) or never (0) with the reference current missing | ≤ 0 | 0 | tt, iref 0 (schematic) | 0 | tt, iref 0: 0; ss, iref 0: 0; ss_rlow, iref 0: 0; ff, iref 0: 0 | met |
 | bias_off_current | largest output current while bias_en is low | ≤ 1 uA | 0.00153 uA | ss_rlow, iref 0 (schematic) | 0.998 (+100 %) uA | tt, iref 0: 0.000256; tt, iref 100: 0.000256; ss, iref 0: 0.00113; ss, iref 100: 0.00113; ss_rlow, iref 0: 0.00153; ss_rlow, iref 100: 0.00153; ff, iref 0: 1.46e-05; ff, iref 100: 1.46e-05 | met |
 | bias_ib_low | least of the nine CML tail references (ib_*) | ≥ 45 uA | 50.66 uA | tt, iref 100 (schematic) | 5.660 (+13 %) uA | tt, iref 100: 50.66 | met |
 | bias_ib_high | largest of the nine CML tail references (ib_*) | ≤ 55 uA | 50.83 uA | tt, iref 100 (schematic) | 4.170 (+8 %) uA | tt, iref 100: 50.83 | met |
-| bias_iref_dac_low | the DAC's reference current (iref_dac), 100 uA in | ≥ 98 uA | 99.57 uA | ss, iref 100 (schematic) | 1.570 (+2 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.57; ss_rlow, iref 100: 99.57; ff, iref 100: 100.8 | met |
-| bias_iref_dac_high | the DAC's reference current (iref_dac), 100 uA in | ≤ 102 uA | 100.8 uA | ff, iref 100 (schematic) | 1.200 (+1 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.57; ss_rlow, iref 100: 99.57; ff, iref 100: 100.8 | met |
-| bias_own_current | the block's own supply current, less its outputs | ≤ 1000 uA | 273.9 uA | ff, iref 100 (schematic) | 726.1 (+73 %) uA | tt, iref 100: 241.1; ss, iref 100: 217.2; ss_rlow, iref 100: 250.2; ff, iref 100: 273.9 | met |
-| bias_ok_level_without_iref | bias_ok's highest level over vdd with the reference current missing | ≤ 0.1 | 3.41e-05 | ss, iref 0 (schematic) | 0.1 (+100 %) | tt, iref 0: 2.35e-05; ss, iref 0: 3.41e-05; ss_rlow, iref 0: 3.41e-05; ff, iref 0: 1.56e-05 | met |
-| powerup_laser_before_ramp | largest laser current deviation from its 14 mA bias, from bias_en low to the first ramp tick (outside the data bursts) | ≤ 20 uA | 1.809 uA | tt (schematic) | 18.19 (+91 %) uA | tt: 1.809; ss: 1.724; ss_rlow: 1.345; ff: 1.706 | met |
-| powerup_mod_before_ramp | modulation in data bursts in DRIVE (drv_en high, th = 0), before the ramp | ≤ 20 uA | 3.703 uA | ff (schematic) | 16.30 (+81 %) uA | tt: 0.764; ss: 2.280; ss_rlow: 1.906; ff: 3.703 | met |
-| powerup_ramp_step_min | least change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≥ 25 uA | 43.28 uA | ss_rlow (schematic) | 18.28 (+73 %) uA | tt: 48.13; ss: 50.51; ss_rlow: 43.28; ff: 44.71 | met |
-| powerup_ramp_step_max | largest change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≤ 75 uA | 55.64 uA | ss (schematic) | 19.36 (+26 %) uA | tt: 52.17; ss: 55.64; ss_rlow: 47.26; ff: 45.73 | met |
-| powerup_mod_after_loss | modulation after bias_ok is lost in RUN (iref removed 5 us) and after iref is restored | ≤ 20 uA | 15.57 uA | ss (schematic) | 4.434 (+22 %) uA | tt: 13.08; ss: 15.57; ss_rlow: 13.07; ff: 9.681 | met |
+| bias_iref_dac_low | the DAC's reference current (iref_dac), 100 uA in | ≥ 98 uA | 99.56 uA | ss, iref 100 (schematic) | 1.560 (+2 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
+| bias_iref_dac_high | the DAC's reference current (iref_dac), 100 uA in | ≤ 102 uA | 100.8 uA | ff, iref 100 (schematic) | 1.200 (+1 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
+| bias_iref_bias_low | the bias sink DAC's reference current (iref_bias), 100 uA in | ≥ 98 uA | 99.56 uA | ss, iref 100 (schematic) | 1.560 (+2 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
+| bias_iref_bias_high | the bias sink DAC's reference current (iref_bias), 100 uA in | ≤ 102 uA | 100.8 uA | ff, iref 100 (schematic) | 1.200 (+1 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
+| bias_iref_md_low | the monitor sense's reference current (iref_md), 100 uA in | ≥ 98 uA | 99.56 uA | ss, iref 100 (schematic) | 1.560 (+2 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
+| bias_iref_md_high | the monitor sense's reference current (iref_md), 100 uA in | ≤ 102 uA | 100.8 uA | ff, iref 100 (schematic) | 1.200 (+1 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
+| bias_own_current | the block's own supply current, less its outputs | ≤ 1000 uA | 273.6 uA | ff, iref 100 (schematic) | 726.4 (+73 %) uA | tt, iref 100: 241.3; ss, iref 100: 217.5; ss_rlow, iref 100: 250.5; ff, iref 100: 273.6 | met |
+| bias_ok_level_without_iref | bias_ok's highest level over vdd with the reference current missing | ≤ 0.1 | 0.000315 | tt, iref 0 (schematic) | 0.0997 (+100 %) | tt, iref 0: 0.000315; ss, iref 0: 5.22e-05; ss_rlow, iref 0: 5.22e-05; ff, iref 0: 0.000223 | met |
+| powerup_laser_before_ramp | largest laser current deviation from its 14 mA bias, from bias_en low to the first ramp tick (outside the data bursts) | ≤ 20 uA | 1.808 uA | tt (schematic) | 18.19 (+91 %) uA | tt: 1.808; ss: 1.724; ss_rlow: 1.345; ff: 1.706 | met |
+| powerup_mod_before_ramp | modulation in data bursts in DRIVE (drv_en high, th = 0), before the ramp | ≤ 20 uA | 3.686 uA | ff (schematic) | 16.31 (+82 %) uA | tt: 0.764; ss: 2.277; ss_rlow: 1.909; ff: 3.686 | met |
+| powerup_ramp_step_min | least change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≥ 25 uA | 43.30 uA | ss_rlow (schematic) | 18.30 (+73 %) uA | tt: 48.17; ss: 50.51; ss_rlow: 43.30; ff: 44.72 | met |
+| powerup_ramp_step_max | largest change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≤ 75 uA | 55.65 uA | ss (schematic) | 19.35 (+26 %) uA | tt: 52.17; ss: 55.65; ss_rlow: 47.25; ff: 45.73 | met |
+| powerup_mod_after_loss | modulation after bias_ok is lost in RUN (iref removed 5 us) and after iref is restored | ≤ 20 uA | 15.52 uA | ss (schematic) | 4.481 (+22 %) uA | tt: 13.15; ss: 15.52; ss_rlow: 13.10; ff: 9.693 | met |
 | powerup_restart_after_loss | 1 if drv_en or a thermometer line rises again after BIAS_LOST while the flag stands, else 0 | ≤ 0 | 0 | tt (schematic) | 0 | tt: 0; ss: 0; ss_rlow: 0; ff: 0 | met |
-| powerup_bias_ok_rise_margin | time the logic's run had bias_ok rise less the transistor bias_ok's rise | ≥ 0 ns | 97.06 ns | ss (schematic) | 97.06 ns | tt: 221.9; ss: 97.06; ss_rlow: 282.8; ff: 321.3 | met |
-| powerup_bias_ok_fall_margin | time the logic's run had bias_ok fall after iref was removed less the transistor bias_ok's fall | ≥ 0 ns | 85.84 ns | ss (schematic) | 85.84 ns | tt: 140.1; ss: 85.84; ss_rlow: 204.6; ff: 193.1 | met |
-| laser_above_threshold_bias_loss | least laser current from iref's removal in RUN at code 160, through BIAS_LOST, until after iref returns | ≥ 1 mA | 5.559 mA | ss (schematic) | 4.559 (+456 %) mA | tt: 5.968; ss: 5.559; ss_rlow: 6.719; ff: 6.485 | met |
+| powerup_bias_ok_rise_margin | time the logic's run had bias_ok rise less the transistor bias_ok's rise | ≥ 0 ns | 90.55 ns | ss (schematic) | 90.55 ns | tt: 221.5; ss: 90.55; ss_rlow: 283.2; ff: 317.7 | met |
+| powerup_bias_ok_fall_margin | time the logic's run had bias_ok fall after iref was removed less the transistor bias_ok's fall | ≥ 0 ns | 88.13 ns | ss (schematic) | 88.13 ns | tt: 143.2; ss: 88.13; ss_rlow: 209.5; ff: 196.3 | met |
+| laser_above_threshold_bias_loss | least laser current from iref's removal in RUN at code 160, through BIAS_LOST, until after iref returns | ≥ 1 mA | 5.561 mA | ss (schematic) | 4.561 (+456 %) mA | tt: 5.968; ss: 5.561; ss_rlow: 6.719; ff: 6.487 | met |
 | prbs7_errors_ss_cold | PRBS7 bit errors over the checked bits at ss with the die at -40 C (slow and cold), mod_code 160 | ≤ 0 | 0 | ss, code 160, -40 (schematic) | 0 | ss, code 160, -40: 0 | met |
 | bias_ok_without_iref_cold | bias_ok ever high (1) or never (0) with the reference current missing, at ss with the die at -40 C | ≤ 0 | 0 | ss, iref 0, -40 (schematic) | 0 | ss, iref 0, -40: 0 | met |
-| model_tail_settled | the tails' mean over the model's fitted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.451 % | ff, code 160 (schematic) | 0.549 (+55 %) % | tt, code 160: 0.328; ss, code 160: 0.435; ss_rlow, code 160: 0.343; ff, code 160: 0.451 | met |
-| tail_settled_loop_code | the tails' mean over the counted bits against their settled value, at the logic's code | ≤ 1 % | 0.26 % | tt (schematic) | 0.74 (+74 %) % | tt: 0.26; ss: 0.0724; ss_rlow: 0.182; ff: 0.153 | met |
+| model_tail_settled | the tails' mean over the model's fitted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.441 % | ff, code 160 (schematic) | 0.559 (+56 %) % | tt, code 160: 0.337; ss, code 160: 0.42; ss_rlow, code 160: 0.322; ff, code 160: 0.441 | met |
+| tail_settled_loop_code | the tails' mean over the counted bits against their settled value, at the logic's code | ≤ 1 % | 0.26 % | tt (schematic) | 0.74 (+74 %) % | tt: 0.26; ss: 0.0646; ss_rlow: 0.181; ff: 0.154 | met |
+| md_tau_low | least time for the comparator's input (filt - md_avg) to cover 63 % of a response step, up or down | ≥ 0.2 us | 0.225 us | ff s_code=250 (schematic) | 0.0245 (+12 %) us | tt s_code=13: 0.356; tt s_code=63: 0.324; tt s_code=125: 0.307; tt s_code=250: 0.282; ss s_code=13: 0.448; ss s_code=63: 0.402; ss s_code=125: 0.377; ss s_code=250: 0.296; ss_rlow s_code=13: 0.325; ss_rlow s_code=63: 0.278; ss_rlow s_code=125: 0.263; ss_rlow s_code=250: 0.229; ff s_code=13: 0.28; ff s_code=63: 0.256; ff s_code=125: 0.243; ff s_code=250: 0.225 | met |
+| md_tau_high | largest time for the comparator's input (filt - md_avg) to cover 63 % of a response step, up or down | ≤ 0.5 us | 0.454 us | ss s_code=13 (schematic) | 0.046 (+9 %) us | tt s_code=13: 0.358; tt s_code=63: 0.326; tt s_code=125: 0.313; tt s_code=250: 0.292; ss s_code=13: 0.454; ss s_code=63: 0.405; ss s_code=125: 0.383; ss s_code=250: 0.34; ss_rlow s_code=13: 0.327; ss_rlow s_code=63: 0.278; ss_rlow s_code=125: 0.266; ss_rlow s_code=250: 0.245; ff s_code=13: 0.28; ff s_code=63: 0.26; ff s_code=125: 0.253; ff s_code=250: 0.241 | met |
 
 ## 5. Open items
 
@@ -122,38 +130,16 @@ The items below are still open in `signoff/pending`, each with its reason.
 
 | Item | Reason |
 |---|---|
-| `flow-cpu` | unmet after the attempts recorded in doc/failures.md (sections 7.2 and 10.2): the flow bench took 1,393 CPU-s (838 s on 3 threads) in the CI run of 444856a with every figure unchanged (2,568 on 8 threads in the run of 415a82f) against the plan's 1,200; global and detailed routing take about 1,200 CPU-s and the two DRC decks about 230 |
-| `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below) |
-| `botvcsel:spec:bias_full_scale` | bench bias_dac not built yet (block bias_dac and the BIAS pad pad_hv not built) |
-| `botvcsel:spec:bias_step_min` | bench bias_dac not built yet (block bias_dac and the BIAS pad pad_hv not built) |
-| `botvcsel:spec:bias_step_max` | bench bias_dac not built yet (block bias_dac and the BIAS pad pad_hv not built) |
-| `botvcsel:spec:bias_compliance` | bench bias_dac not built yet (block bias_dac and the BIAS pad pad_hv not built) |
-| `botvcsel:spec:bias_thin_oxide_dc` | bench bias_dac not built yet (block bias_dac and the BIAS pad pad_hv not built) |
-| `botvcsel:spec:bias_thick_oxide_dc` | bench bias_dac not built yet (block bias_dac and the BIAS pad pad_hv not built) |
-| `botvcsel:spec:bias_pad_high` | bench bias_pad not built yet (blocks bias_dac and pad_hv, the tee and VCC_LD bench not built) |
-| `botvcsel:spec:bias_pad_low` | bench bias_pad not built yet (blocks bias_dac and pad_hv, the tee and VCC_LD bench not built) |
-| `botvcsel:spec:bias_thin_oxide_switching` | bench bias_pad not built yet (blocks bias_dac and pad_hv, the tee and VCC_LD bench not built) |
-| `botvcsel:spec:bias_carry` | bench bias_pad not built yet (blocks bias_dac and pad_hv, the tee and VCC_LD bench not built) |
-| `botvcsel:spec:bias_pad_peaking` | bench bias_pad not built yet (blocks bias_dac and pad_hv, the tee and VCC_LD bench not built) |
-| `botvcsel:spec:bias_pad_leakage` | bench bias_pad not built yet (blocks bias_dac and pad_hv, the tee and VCC_LD bench not built) |
-| `botvcsel:spec:md_level_low` | bench md not built yet (block md_sense not built) |
-| `botvcsel:spec:md_level_high` | bench md not built yet (block md_sense not built) |
-| `botvcsel:spec:md_threshold` | bench md not built yet (block md_sense not built) |
-| `botvcsel:spec:md_threshold_mismatch` | bench md not built yet (block md_sense not built) |
-| `botvcsel:spec:md_response` | bench md not built yet (block md_sense not built) |
-| `botvcsel:spec:md_ripple` | bench md not built yet (block md_sense not built) |
-| `bias_dac` | cell not built yet: the bias loop's sink DAC (0 to 16.32 mA in 64 uA steps, soft units, thick-oxide cascode) |
-| `md_sense` | cell not built yet: the monitor photodiode's sense, filter and comparator |
-| `pad_hv` | cell not built yet: the BIAS pad (no diode to avdd, damping R and C) |
-| `bias-references` | the bias block's outputs iref_bias and iref_md are not built yet |
-| `fault-bias-dac-soft-rc` | fault not built yet: bias_dac with its units' soft RC left out, which row bias_pad_high must catch |
+| `flow-cpu` | unmet after the attempts recorded in doc/failures.md (sections 7.2 and 10.2): the flow bench took 1,393 CPU-s (838 s on 3 threads) in the CI run of 444856a with every figure unchanged (2,568 on 8 threads in the run of 415a82f) against the plan's 1,200; global and detailed routing take about 1,200 CPU-s and the two DRC decks about 230; in the CI run of 7dac4b6 it took 756 CPU-s, a fast run of this machine, so it stays open until runs meet it in turn |
+| `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below); the CI run of 7dac4b6, with the bias loop's benches, took 1,643 s and about 10,350 CPU-s |
 | `bias-loop-logic` | the bias loop's logic (apcloop, the APC state, its registers and flags), the optics model, apc_tracking and the lane biased through bias_dac are not built yet |
-| `lane-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): the lane's runs took 334 to 562 s each in the CI run of 444856a against the plan's 220; each of their 3,954 to 4,766 time points takes about 4.5 Newton iterations over 1,546 MOSFETs, and the step and tolerance cuts that reach 250 move the ff figures (rise and fall 102 to 115 ps) |
-| `lane-loop-cpu` | unmet: lane_loop (the logic, the path deck and model, and the lane at the logic's code) took 289 to 419 CPU-s a run in the CI run of 444856a against the plan's 310, the lane deck being most of it (lane-cpu) |
-| `glitch-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): 467 to 532 s a corner in the CI run of 444856a against the plan's 250; 12 transients of about 1,450 points at 3 Newton iterations on 7,519 equations, and a shared start for the stepping runs crashed ngspice 45 under KLU |
-| `powerup-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): powerup 85 to 116 s and powerup_loss 195 to 224 s a corner in the CI run of 444856a against the plan's 100 and 150; their data bursts hold the step at 13 to 25 ps for 0.5 ns after each edge, and looser tolerances moved the laser's troughs by 0.68 mA |
-| `ostage-pair-cpu` | unmet: the drawn cell's configuration with its fault took 555 CPU-s (407 s) in the CI run of 444856a against the plan's 500; signoff's own DRC, LVS and extraction take about 230 s of it and the fault's rebuild runs without DRC |
-| `pytest-cpu` | unmet: pytest took 795 CPU-s in the CI run of 444856a against the plan's 400; make lane CORNER=ss TEMP=85, run as written, is one lane run (lane-cpu), and the walking-one runs at a ck200 skew of -150 and +150 ps are about 200 more |
+| `bias-dac-cpu` | unmet: the bias_dac bench took 30 (tt) to 176 (ff) CPU-s a corner in the CI run of 7dac4b6 against the plan's 40; its 256-code operating points each solve every unit's soft gate pair and steered cells, and the pad sweep adds more |
+| `lane-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): the lane's runs took 334 to 562 s each in the CI run of 444856a against the plan's 220; each of their 3,954 to 4,766 time points takes about 4.5 Newton iterations over 1,546 MOSFETs, and the step and tolerance cuts that reach 250 move the ff figures (rise and fall 102 to 115 ps); 206 to 478 s a run in the CI run of 7dac4b6 |
+| `lane-loop-cpu` | unmet: lane_loop (the logic, the path deck and model, and the lane at the logic's code) took 289 to 419 CPU-s a run in the CI run of 444856a against the plan's 310, the lane deck being most of it (lane-cpu); 233 to 342 CPU-s in the CI run of 7dac4b6 (sum 1,112 against 1,240) |
+| `glitch-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): 467 to 532 s a corner in the CI run of 444856a against the plan's 250; 12 transients of about 1,450 points at 3 Newton iterations on 7,519 equations, and a shared start for the stepping runs crashed ngspice 45 under KLU; 384 to 445 s a corner in the CI run of 7dac4b6 |
+| `powerup-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): powerup 85 to 116 s and powerup_loss 195 to 224 s a corner in the CI run of 444856a against the plan's 100 and 150; their data bursts hold the step at 13 to 25 ps for 0.5 ns after each edge, and looser tolerances moved the laser's troughs by 0.68 mA; 60 to 69 s and 115 to 144 s in the CI run of 7dac4b6, a fast run of this machine |
+| `ostage-pair-cpu` | unmet: the drawn cell's configuration with its fault took 555 CPU-s (407 s) in the CI run of 444856a against the plan's 500; signoff's own DRC, LVS and extraction take about 230 s of it and the fault's rebuild runs without DRC; 494 CPU-s in the CI run of 7dac4b6, a fast run of this machine |
+| `pytest-cpu` | unmet: pytest took 795 CPU-s in the CI run of 444856a against the plan's 400; make lane CORNER=ss TEMP=85, run as written, is one lane run (lane-cpu), and the walking-one runs at a ck200 skew of -150 and +150 ps are about 200 more; 642 CPU-s in the CI run of 7dac4b6 |
 
 ## 6. Power and energy a bit
 
@@ -163,14 +149,14 @@ The power and eye of each lane run of the signoff run are given below. Lane powe
 |---|---|---|---|---|---|---|---|
 | ff | 160 | 123.2 mW | 38.5 pJ | 671 mV | 0.952 UI | 90 / 90 ps | `build/signoff/botvcsel/spec/lane/ff_mod_code_160` |
 | ff | 40 | 77.4 mW | 24.2 pJ | 171 mV | 0.945 UI | 102 / 102 ps | `build/signoff/botvcsel/spec/lane/ff_mod_code_40` |
-| ss | 160 | 89.9 mW | 28.1 pJ | 761 mV | 0.953 UI | 111 / 110 ps | `build/signoff/botvcsel/spec/lane/ss_mod_code_160` |
+| ss | 160 | 90.0 mW | 28.1 pJ | 761 mV | 0.953 UI | 111 / 110 ps | `build/signoff/botvcsel/spec/lane/ss_mod_code_160` |
 | ss, -40 °C | 160 | 90.8 mW | 28.4 pJ | 748 mV | 0.953 UI | 110 / 110 ps | `build/signoff/botvcsel/spec/lane/ss_mod_code_160_temp_-40` |
 | ss | 40 | 49.7 mW | 15.5 pJ | 204 mV | 0.936 UI | 134 / 134 ps | `build/signoff/botvcsel/spec/lane/ss_mod_code_40` |
 | ss_rlow | 160 | 100.6 mW | 31.4 pJ | 681 mV | 0.962 UI | 97 / 97 ps | `build/signoff/botvcsel/spec/lane/ss_rlow_mod_code_160` |
 | ss_rlow | 40 | 60.3 mW | 18.9 pJ | 174 mV | 0.950 UI | 108 / 108 ps | `build/signoff/botvcsel/spec/lane/ss_rlow_mod_code_40` |
 | tt | 160 | 104.3 mW | 32.6 pJ | 740 mV | 0.957 UI | 104 / 103 ps | `build/signoff/botvcsel/spec/lane/tt_mod_code_160` |
 | tt | 189 | 114.6 mW | 35.8 pJ | 844 mV | 0.959 UI | 101 / 100 ps | `build/signoff/botvcsel/spec/lane/tt_mod_code_189` |
-| tt | 40 | 61.3 mW | 19.2 pJ | 188 mV | 0.941 UI | 120 / 120 ps | `build/signoff/botvcsel/spec/lane/tt_mod_code_40` |
+| tt | 40 | 61.3 mW | 19.2 pJ | 188 mV | 0.942 UI | 120 / 120 ps | `build/signoff/botvcsel/spec/lane/tt_mod_code_40` |
 
 ## 7. Voltage and timing budget at the slow corners
 
@@ -181,23 +167,23 @@ The budget at both slow corners is given below.
 | Item | ss | ss_rlow |
 |---|---|---|
 | **voltage budget at the laser (differential, mV)** | | |
-| ideal swing: (I_A + I_B)/4 x 2R/(R + 50) into Rs + rd, pp (tails under data) | 867.9 | 753.5 |
-| settled swing at the laser (long runs, model) | 891.9 | 754.3 |
-| ISI of the paths (chains, output nodes, pads, 50 ohm lines) | -127.8 | -101.8 |
-| ISI of the 25 ohm line and the laser (Cj, pads, reflections) | -15.2 | -10.0 |
-| peak-distortion eye | 748.9 | 642.6 |
+| ideal swing: (I_A + I_B)/4 x 2R/(R + 50) into Rs + rd, pp (tails under data) | 867.8 | 753.4 |
+| settled swing at the laser (long runs, model) | 891.9 | 754.2 |
+| ISI of the paths (chains, output nodes, pads, 50 ohm lines) | -128.0 | -101.9 |
+| ISI of the 25 ohm line and the laser (Cj, pads, reflections) | -15.2 | -9.9 |
+| peak-distortion eye | 748.7 | 642.5 |
 | noise, 2 Q sigma_v (sigma_v 0.15 mV, Q 7.03) | -2.2 | -2.1 |
-| eye height at BER 1e-12, estimate | 746.7 | 640.4 |
-| skew 8 ps rms added between the paths, 99th percentile | -2.1 | -0.6 |
-| eye height at BER 1e-12 with that skew, estimate | 744.7 | 639.8 |
+| eye height at BER 1e-12, estimate | 746.6 | 640.3 |
+| skew 8 ps rms added between the paths, 99th percentile | -2.1 | -0.5 |
+| eye height at BER 1e-12 with that skew, estimate | 744.5 | 639.8 |
 | limit (specification, slow corner) | 450.0 | 450.0 |
 | **timing budget (ps)** | | |
 | unit interval | 312.5 | 312.5 |
-| ISI jitter of the PRBS7 crossings at the laser, pp | -11.3 | -6.8 |
+| ISI jitter of the PRBS7 crossings at the laser, pp | -11.4 | -6.8 |
 | random jitter 2 Q sigma_t (clock 1.0 ps, noise 1.37 ps rms) at ss; at ss_rlow: random jitter 2 Q sigma_t (clock 1.0 ps, noise 0.68 ps rms) | -23.9 | -17.0 |
 | eye width at BER 1e-12, estimate (bathtub of DJ and RJ) | 279.5 | 290.2 |
-| peak-distortion eye width (worst pattern) | 291.5 | 298.3 |
-| peak-distortion eye width with 8 ps skew | 291.6 | 298.4 |
+| peak-distortion eye width (worst pattern) | 291.4 | 298.3 |
+| peak-distortion eye width with 8 ps skew | 291.5 | 298.4 |
 | limit 0.65 UI (specification, slow corner) | 203.1 | 203.1 |
 
 ## 8. Figures
@@ -239,7 +225,7 @@ The original is "An Integrated VCSEL Driver for 10Gb Ethernet in 0.13 µm CMOS" 
 | Bring-up | Not described | A sequencer OFF → BIAS → DATA → DRIVE → RAMP → RUN with a bias time-out. BIAS_LOST drops drv_en and clears the thermometer in the same cycle. | A DAC must never move the laser before its reference is good or after it is lost. |
 | Both output stages in one cell | Careful IC, package and board layout for < 4 % and 2 ps systematic mismatch (section on alternative (b)) | ostage_pair is drawn as one common-centroid cell (gdstk), checked by Magic and netgen and simulated from its capacitance-extracted netlist. | The dual path only works with matched paths. The common centroid cancels gradients across the two tails, switch pairs and loads. |
 | Bench laser | A 10 Gb/s VCSEL in a module (Figure 13.8.5) | A bench laser of Rs 46 Ω in series with a diode (Vf ≈ 1.95 V at 14 mA, rd ≈ 4 Ω, so 50 Ω differential), with Cj 0.3 pF and 0.1 pF a terminal, biased at 14 mA | The kit holds no VCSEL model. A bias of 14 mA keeps the laser above its 1 mA threshold at ±10.2 mA. |
-| Coupling and bias | DC bias from the module's DOM loop (Figure 13.8.3) | AC coupling through 10 nF with a bias tee of ideal inductors. The capacitors start at the balanced-data point. | The driver's common mode (near vdd) is far from the laser's. The bias-current loop from the module's photodiode is later work. |
+| Coupling and bias | DC bias from the module's DOM loop (Figure 13.8.3) | AC coupling through 10 nF with a bias tee of ideal inductors. The capacitors start at the balanced-data point. | The driver's common mode (near vdd) is far from the laser's. The bias-current loop's transistor blocks (bias_dac, pad_hv, md_sense) are built and stand in their own benches. Its logic, and the lane biased through them, are later work. |
 | Channel | Package and board traces as 50 Ω lines, with 25 Ω lines to the VCSEL (Figure 13.8.2) | A 50 Ω RLGC line per path with skin and dielectric loss (2.0 to 2.2 dB at 1.6 GHz), then a lossless 25 Ω line of 100 ps per side. Each output has a 200 fF pad with ESD. | The same topology, with its loss set at this lane's Nyquist frequency. |
 | Temperature coefficient | Not stated | Slope efficiency falls 0.4 %/°C (model/optics.py), which sets the table to code 160 at 85 °C and 97 at −40 °C. | The table holds the optical modulation constant. |
 | Test patterns | PRBS 2^31−1 (section on measurements) | PRBS7, 15 and 31 generated in the logic. The checker is a bench sampler (bench logic, not in the product's flow). | PRBS7 over 127 bits is what a transistor simulation can run at each corner. |

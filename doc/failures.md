@@ -762,3 +762,36 @@ below ran to the end; CPU-s are ngspice's or the process's own.
   The DC level sweep runs at code 113 only, the threshold ramp runs at 2 %/µs outside ±4 % of the set
   current and 0.5 %/µs inside it, the deck saves only the vectors it writes, and the post step starts
   numpy's BLAS on one thread (0.75 CPU-s a run). `bypass=1` moved τ by 6 % and was not taken.
+
+### 11.8 bias_dac: binary units' gates ran ahead of the unary units' at a carry
+
+- What failed: a carry dipped or overshot the sink current, by about 10 µA for each ns that one unit's
+  soft gates led another's.
+- Cause: a binary unit's steered pair is smaller than a 16-cell unary unit's, so its soft gates,
+  driven through the same RC, ran 3 to 5 % of their slew ahead. A decoder path of one cell fewer gave
+  a 2 ns lead, which dipped the current by 20 µA at 15 → 16.
+- Fix: every unit carries the gate load of 16 pairs (dummy pairs beside the binary units), and every
+  line that reaches a unit's gate passes two cells of the decoder. bias_carry reads 23.7 to 27.5 µA
+  over the corners in the CI run of 7dac4b6 (limit 64).
+
+### 11.9 bias_dac: the static units sagged during a carry
+
+- What failed: with 26 pF on the cascodes' gate line vcg, the units that do not switch sagged by
+  0.4 % during a carry.
+- Cause: a steered pair's source swing couples into vcg through the cascodes' Cgd, and every unit's
+  source follows vcg.
+- Fix: about 100 pF on vcg.
+
+### 11.10 bias_dac: the code lines' edges kicked the gates' stacked nodes
+
+- What failed: the buf_4 cells' 100 ps edges, and their ring, kicked the soft gates' stacked nodes past
+  the rails.
+- Fix: 20 kΩ and 60 fF on every input of the block.
+
+### 11.11 bias_dac bench over its CPU budget
+
+- What failed: the bench took 30 (tt) to 176 (ff) CPU-s a corner in the CI run of 7dac4b6 against the
+  plan's 40.
+- Cause: its 256 operating points, one a code, each solve every unit's soft gate pair and steered
+  cells, beside the pad sweep and the four terminal points.
+- Open: bias-dac-cpu in signoff/pending.
