@@ -65,7 +65,9 @@ CPU-s), after the bias loop's transistor blocks and their benches landed. botvcs
 PASS**: 78 of 78 spec items passed (the eighteen rows of the bias loop among them, section 2.3) and
 faults 5 of 5 were caught. ostage_pair ended **SIGNOFF PASS**. The run's pytest step failed on two
 test faults (a test case file matched by `.gitignore`, and a test that held lane_loop's cells to the
-whole library), which commit ef47800 mends with no change to a block, bench or figure. Against the
+whole library), which commit ef47800 mends with no change to a block, bench or figure. `.ci/run` on a
+fresh clone of ef47800 (1,600 s, about 10,240 CPU-s) then passed: both configurations SIGNOFF PASS,
+all 410 figures equal to the run of 7dac4b6, and 261 + 115 + 6 tests passed. Against the
 run of 444856a, 87 figures are equal and 151 moved, by under 1 % except near-zero settling figures
 and the pair's mismatch samples. The bias block gained two mirrors, so every deck that holds it solves
 two more devices and nodes, and its time steps moved. The pair's samples moved most (amplitude 0.347 to

@@ -131,7 +131,7 @@ The items below are still open in `signoff/pending`, each with its reason.
 | Item | Reason |
 |---|---|
 | `flow-cpu` | unmet after the attempts recorded in doc/failures.md (sections 7.2 and 10.2): the flow bench took 1,393 CPU-s (838 s on 3 threads) in the CI run of 444856a with every figure unchanged (2,568 on 8 threads in the run of 415a82f) against the plan's 1,200; global and detailed routing take about 1,200 CPU-s and the two DRC decks about 230; in the CI run of 7dac4b6 it took 756 CPU-s, a fast run of this machine, so it stays open until runs meet it in turn |
-| `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below); the CI run of 7dac4b6, with the bias loop's benches, took 1,643 s and about 10,350 CPU-s |
+| `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below); the CI runs of 7dac4b6 and ef47800, with the bias loop's benches, took 1,643 and 1,600 s and about 10,350 and 10,240 CPU-s |
 | `bias-loop-logic` | the bias loop's logic (apcloop, the APC state, its registers and flags), the optics model, apc_tracking and the lane biased through bias_dac are not built yet |
 | `bias-dac-cpu` | unmet: the bias_dac bench took 30 (tt) to 176 (ff) CPU-s a corner in the CI run of 7dac4b6 against the plan's 40; its 256-code operating points each solve every unit's soft gate pair and steered cells, and the pad sweep adds more |
 | `lane-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): the lane's runs took 334 to 562 s each in the CI run of 444856a against the plan's 220; each of their 3,954 to 4,766 time points takes about 4.5 Newton iterations over 1,546 MOSFETs, and the step and tolerance cuts that reach 250 move the ff figures (rise and fall 102 to 115 ps); 206 to 478 s a run in the CI run of 7dac4b6 |
