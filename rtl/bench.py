@@ -21,7 +21,7 @@ SUITES = [
     ("prbs_gen", ["prbs_pkg.sv", "prbs_gen.sv"], "prbs_gen", "rtl.tests.cocotb_prbs_gen"),
     ("gearbox", ["gearbox.sv", "tb/tb_gearbox.sv"], "tb_gearbox", "rtl.tests.cocotb_gearbox"),
     ("prbs_chk", ["prbs_pkg.sv", "prbs_chk.sv"], "prbs_chk", "rtl.tests.cocotb_prbs_chk"),
-    ("therm", ["tick.sv", "therm.sv", "modloop.sv", "tb/th_watch.sv", "tb/tb_loop.sv"], "tb_loop",
+    ("therm", ["tick.sv", "therm.sv", "interp.sv", "modloop.sv", "tb/th_watch.sv", "tb/tb_loop.sv"], "tb_loop",
      "rtl.tests.cocotb_therm"),
     ("bringup", CTRL_SOURCES, "tb_vcsel_ctrl", "rtl.tests.cocotb_bringup", {"CHK": 0}),
     ("regs", CTRL_SOURCES, "tb_vcsel_ctrl", "rtl.tests.cocotb_regs", {"CHK": 0}),

@@ -6,12 +6,20 @@ module bringup (
     input  logic       rst_n,        // asynchronous assert, release synchronous to clk
     input  logic       stb,          // 1 MHz tick
     input  logic       enable,       // CTRL.enable
-    input  logic       fault_hold,   // BIAS_TIMEOUT or BIAS_LOST pending in FLAGS
+    input  logic       fault_hold,   // a fault's flag pending in FLAGS
     input  logic       bias_ok,      // from the bias block, asynchronous
     input  logic [7:0] code,         // therm count
     input  logic       at_goal,      // modloop code equals its goal
+    input  logic       locked,       // apcloop: APC may pass to DATA
+    input  logic       apc_fault,    // apcloop: APC_TIMEOUT or LASER_FAULT due on this edge
     output logic       bias_en,
     output logic       drv_en,
+    output logic       bias_on,      // bias_dac's units may conduct
+    output logic       bias_on_d,    // bias_on on the next edge
+    output logic       apc_on,       // md_sense runs
+    output logic       apc,          // state APC
+    output logic       track,        // DATA to RUN: the bias loop follows mon_hi
+    output logic       idle,         // OFF or FAULT: the bias loop's settings may change
     output logic       data_en,      // prbs_gen runs
     output logic       run,          // modloop moves therm toward its goal
     output logic       to_zero,      // modloop moves therm toward 0
@@ -30,7 +38,8 @@ module bringup (
         RUN   = 4'd5,
         DOWN  = 4'd6,
         STOP  = 4'd7,
-        FAULT = 4'd8
+        FAULT = 4'd8,
+        APC   = 4'd9                             // between BIAS and DATA; numbered last
     } state_t;
 
     // state times in clk cycles
@@ -57,31 +66,35 @@ module bringup (
     // bias watch
     // DATA and DOWN are watched too, so that drv_en never rises or stays high with no reference.
     logic watched;                             // states in which bias_ok must stay high
-    assign watched  = (st == DATA) || (st == DRIVE) || (st == RAMP) || (st == RUN) || (st == DOWN);
+    assign watched  = (st == APC) || (st == DATA) || (st == DRIVE) || (st == RAMP) || (st == RUN) ||
+                      (st == DOWN);
     assign set_lost = watched && !bias_ok_s;
     assign set_timeout = (st == BIAS) && enable && !bias_ok_s && (timer == T_BIAS);
 
     // next state
     // OFF waits for bias_ok low, so that a bias_ok left over from the last run never passes for
-    // the new one. A lost bias is checked before a disable, so both in one cycle still cut drv_en
-    // at once.
+    // the new one. A fault is checked before a disable, so both in one cycle still cut drv_en and
+    // bias_on at once.
     always_comb begin
         nx = st;
         case (st)
             OFF:   if (enable && !fault_hold && !bias_ok_s) nx = BIAS;
             BIAS:  if (!enable)               nx = DOWN;
-                   else if (bias_ok_s)        nx = DATA;
+                   else if (bias_ok_s)        nx = APC;
                    else if (timer == T_BIAS)  nx = FAULT;
-            DATA:  if (set_lost)              nx = FAULT;
+            APC:   if (set_lost || apc_fault) nx = FAULT;
+                   else if (!enable)          nx = DOWN;
+                   else if (locked)           nx = DATA;
+            DATA:  if (set_lost || apc_fault) nx = FAULT;
                    else if (!enable)          nx = DOWN;
                    else if (timer == T_DATA)  nx = DRIVE;
-            DRIVE: if (set_lost)              nx = FAULT;
+            DRIVE: if (set_lost || apc_fault) nx = FAULT;
                    else if (!enable)          nx = DOWN;
                    else if (timer == T_DRIVE) nx = RAMP;
-            RAMP:  if (set_lost)              nx = FAULT;
+            RAMP:  if (set_lost || apc_fault) nx = FAULT;
                    else if (!enable)          nx = DOWN;
                    else if (at_goal)          nx = RUN;
-            RUN:   if (set_lost)              nx = FAULT;
+            RUN:   if (set_lost || apc_fault) nx = FAULT;
                    else if (!enable)          nx = DOWN;
             DOWN:  if (set_lost)              nx = FAULT;
                    else if (code == 8'd0)     nx = STOP;
@@ -99,22 +112,36 @@ module bringup (
             bias_en <= 1'b0;
             drv_en  <= 1'b0;
             data_en <= 1'b0;
+            bias_on <= 1'b0;
+            apc_on  <= 1'b0;
         end else begin
             st      <= nx;
             timer   <= (nx != st) ? '0 : (timer == '1 ? timer : timer + 9'd1);
-            bias_en <= (nx == BIAS) || (nx == DATA) || (nx == DRIVE) || (nx == RAMP) ||
-                       (nx == RUN) || (nx == DOWN) || (nx == STOP);
+            bias_en <= (nx == BIAS) || (nx == APC) || (nx == DATA) || (nx == DRIVE) ||
+                       (nx == RAMP) || (nx == RUN) || (nx == DOWN) || (nx == STOP);
             drv_en  <= (nx == DRIVE) || (nx == RAMP) || (nx == RUN) || (nx == DOWN);
             data_en <= (nx == DATA) || (nx == DRIVE) || (nx == RAMP) || (nx == RUN) ||
                        (nx == DOWN) || (nx == STOP);
+            bias_on <= bias_on_d;
+            apc_on  <= (nx == BIAS) || (nx == APC) || (nx == DATA) || (nx == DRIVE) ||
+                       (nx == RAMP) || (nx == RUN) || ((nx == DOWN) && apc_on);
         end
     end
 
+    // bias_on
+    // A disable in BIAS passes through DOWN with the laser still dark, so DOWN keeps bias_on only
+    // where it was already high.
+    assign bias_on_d = (nx == APC) || (nx == DATA) || (nx == DRIVE) || (nx == RAMP) ||
+                       (nx == RUN) || ((nx == DOWN) && bias_on);
+
     // loop and thermometer controls
-    // A lost bias clears every th line on the edge that cuts drv_en, because with no reference
-    // in the DAC no ramp down can be trusted.
+    // Every fault clears every th line on the edge that cuts drv_en and bias_on, because with no
+    // reference in the DAC, or no light seen, no ramp can be trusted.
     assign run     = (st == RAMP) || (st == RUN);
     assign to_zero = (st == DOWN);
-    assign clr     = set_lost || (st == OFF) || (st == FAULT);
+    assign clr     = (nx == FAULT) || (st == OFF) || (st == FAULT);
+    assign apc     = (st == APC);
+    assign track   = (st == DATA) || (st == DRIVE) || (st == RAMP) || (st == RUN);
+    assign idle    = (st == OFF) || (st == FAULT);
     assign state   = st;
 endmodule

@@ -13,91 +13,40 @@ module modloop (
     input  logic [7:0]        code,         // therm count
     output logic              up,
     output logic              dn,
+    input  logic [7:0]        cap,          // the bias loop's clamp for this tick
     output logic [7:0]        goal,         // 5 cycles after a TEMP write
-    output logic              at_goal,
+    output logic              at_goal,      // code at the goal, or at the clamp below it
+    output logic              clamped,      // the clamp holds the code below the goal
     output logic              temp_range,   // level, made sticky in regs
     output logic              code_sat      // level, made sticky in regs
 );
-    localparam logic signed [11:0] T_LO = -12'sd320;   // -40.0 C in 1/8 C
-    localparam logic signed [11:0] T_HI = 12'sd680;    //  85.0 C, itself in range
-    localparam logic [8:0]         CODE_MAX = 9'd189;
+    localparam logic [8:0] CODE_MAX = 9'd189;
 
-    // S1: clamp and split
-    // 85.0 C gives k = 31, f = 8, so entry 32 (88 C) is the upper point and no index wraps.
-    logic signed [11:0] tc;
-    logic [9:0]         off;
-    always_comb begin
-        if (temp < T_LO)      tc = T_LO;
-        else if (temp > T_HI) tc = T_HI;
-        else                  tc = temp;
-        off = 10'(tc - T_LO);                            // 0 .. 1000, k = off / 32, f = off mod 32
-    end
+    // S1 to S4: the table at TEMP
+    logic [8:0] r4;
+    interp u_interp (.clk, .rst_n, .temp, .table_q, .value(r4), .temp_range);
 
-    logic [31:0] sel1;                                   // one-hot of k (k <= 31)
-    logic [4:0]  f1, f2;
-    logic [11:0] lo, hi;                                 // entries k and k + 1
-    logic [11:0] a2, a3;
-    logic signed [12:0] d2;                              // table[k+1] - table[k]
-    logic signed [18:0] p3;                              // d * f, |d * f| <= 4095 * 31
-    /* verilator lint_off UNUSEDSIGNAL */     // s4[8:0]: the fraction that the rounding drops
-    logic signed [18:0] s4;                              // 32 a + p + 256 in 1/512 code
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic [8:0]  r4;
-
-    // entries k and k + 1, an AND-OR of the 32 candidates each
-    always_comb begin
-        lo = '0;
-        hi = '0;
-        for (int i = 0; i < 32; i++) begin
-            lo = lo | ({12{sel1[i]}} & table_q[12 * i +: 12]);
-            hi = hi | ({12{sel1[i]}} & table_q[12 * (i + 1) +: 12]);
-        end
-    end
-    assign s4 = p3 + $signed({2'b0, a3, 5'd0}) + 19'sd256;
-
-    // pipeline
-    // One step a stage, the one-hot select and a single 13 x 6-bit product let the routed logic
-    // meet 100 MHz at the slow corner (ss, 1.60 V, -40 C).
+    // S5: request, saturated at 189
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sel1       <= 32'd1;                         // k = 0
-            f1         <= '0;
-            temp_range <= 1'b0;
-            a2         <= '0;
-            d2         <= '0;
-            f2         <= '0;
-            p3         <= '0;
-            a3         <= '0;
-            r4         <= '0;
-            goal       <= '0;
-            code_sat   <= 1'b0;
+            goal     <= '0;
+            code_sat <= 1'b0;
+        end else if (loop_en) begin
+            code_sat <= (r4 > CODE_MAX);
+            goal     <= (r4 > CODE_MAX) ? 8'(CODE_MAX) : r4[7:0];
         end else begin
-            // S1
-            sel1       <= 32'd1 << off[9:5];
-            f1         <= off[4:0];
-            temp_range <= (temp < T_LO) || (temp > T_HI);
-            // S2: a = table[k], d = table[k+1] - table[k]
-            a2 <= lo;
-            d2 <= $signed({1'b0, hi}) - $signed({1'b0, lo});
-            f2 <= f1;
-            // S3: p = d * f
-            p3 <= d2 * $signed({1'b0, f2});
-            a3 <= a2;
-            // S4: nearest code, halves up
-            r4 <= s4[17:9];
-            // S5: request, saturated at 189
-            if (loop_en) begin
-                code_sat <= (r4 > CODE_MAX);
-                goal     <= (r4 > CODE_MAX) ? 8'(CODE_MAX) : r4[7:0];
-            end else begin
-                code_sat <= ({1'b0, man_code} > CODE_MAX);
-                goal     <= ({1'b0, man_code} > CODE_MAX) ? 8'(CODE_MAX) : man_code;
-            end
+            code_sat <= ({1'b0, man_code} > CODE_MAX);
+            goal     <= ({1'b0, man_code} > CODE_MAX) ? 8'(CODE_MAX) : man_code;
         end
     end
 
+    // goal under the bias loop's clamp
+    logic [7:0] target;
+    assign target  = (goal > cap) ? cap : goal;
+    assign clamped = run && !to_zero && (goal > cap);
+
     // moves, taken by therm on the tick
-    assign at_goal = (code == goal);
-    assign up = run && !to_zero && (code < goal);
-    assign dn = (run && !to_zero && (code > goal)) || (to_zero && (code != 8'd0));
+    assign at_goal = (code == target);
+    assign up = run && !to_zero && (code < target);
+    assign dn = (run && !to_zero && (code > target)) || (to_zero && (code != 8'd0));
 endmodule

@@ -10,7 +10,7 @@ from pathlib import Path
 RTL = Path(__file__).resolve().parent
 # the product logic's sources in compile order, for every tool that reads them
 VCSEL_CTRL = ["prbs_pkg.sv", "prbs_gen.sv", "gearbox.sv", "prbs_chk.sv", "tick.sv", "therm.sv",
-              "bringup.sv", "modloop.sv", "regs.sv", "vcsel_ctrl.sv"]
+              "bringup.sv", "interp.sv", "modloop.sv", "apcloop.sv", "regs.sv", "vcsel_ctrl.sv"]
 ROOT = RTL.parent
 
 

@@ -18,6 +18,11 @@ module vcsel_ctrl #(
     output logic         bias_en,
     output logic         drv_en,
     input  logic         bias_ok,
+    input  logic         mon_hi,     // md_sense's comparator, asynchronous
+    output logic [7:0]   bias_code,  // to bias_dac
+    output logic         bias_on,
+    output logic         apc_on,     // to md_sense
+    output logic [7:0]   s_code,     // md_sense's set current
     input  logic [31:0]  chk_word,   // from the bench sampler, on clk100
     input  logic         chk_valid,
     output logic         irq
@@ -27,8 +32,11 @@ module vcsel_ctrl #(
     logic [1:0]  prbs_sel;
     logic [7:0]  man_code, code, goal;
     logic signed [11:0] temp;
-    logic [33*12-1:0] table_q;
+    logic [33*12-1:0] table_q, apc_table_q;
     logic        bias_fault;
+    logic        open_loop, limits_lock, idle, bias_on_d, apc, track, locked, mon_s, clamped;
+    logic        set_apc_timeout, set_laser_fault;
+    logic [7:0]  bias_init, bias_min, bias_max, cap;
     logic [3:0]  state;
     logic        data_en, run, to_zero, clr, set_timeout, set_lost, bias_ok_s, at_goal;
     logic        up, dn, temp_range, code_sat;
@@ -47,24 +55,36 @@ module vcsel_ctrl #(
         .clk(clk100), .rst_n,
         .reg_addr, .reg_wdata, .reg_we, .reg_re, .reg_rdata,
         .enable, .prbs_sel, .loop_en, .chk_en, .man_code, .temp, .table_q,
-        .code, .goal, .state, .bias_en, .drv_en, .bias_ok_s, .chk_locked, .chk_err, .chk_bits,
+        .open_loop, .bias_init, .bias_min, .bias_max, .apc_table_q, .limits_lock,
+        .code, .goal, .state, .bias_en, .drv_en, .bias_ok_s, .chk_locked, .bias_on, .apc_on, .mon_s,
+        .bias_code, .s_code, .chk_err, .chk_bits,
         .set_temp_range(temp_range), .set_code_sat(code_sat),
         .set_bias_timeout(set_timeout), .set_bias_lost(set_lost),
+        .set_apc_timeout, .set_laser_fault, .set_mod_clamp(stb && clamped),
         .bias_fault, .irq
     );
+    assign limits_lock = !idle;
 
-    // sequencer, loop and thermometer
+    // sequencer, loops and thermometer
     bringup u_bringup (
         .clk(clk100), .rst_n, .stb, .enable,
         .fault_hold(bias_fault),
-        .bias_ok, .code, .at_goal,
-        .bias_en, .drv_en, .data_en, .run, .to_zero, .clr,
+        .bias_ok, .code, .at_goal, .locked, .apc_fault(set_apc_timeout || set_laser_fault),
+        .bias_en, .drv_en, .bias_on, .bias_on_d, .apc_on, .apc, .track, .idle,
+        .data_en, .run, .to_zero, .clr,
         .set_timeout, .set_lost, .bias_ok_s, .state
+    );
+
+    apcloop u_apcloop (
+        .clk(clk100), .rst_n, .stb, .mon_hi, .bias_on, .bias_on_d, .apc, .track, .bias_ok_s,
+        .open_loop, .bias_init, .bias_min, .bias_max, .mod_code(code), .temp,
+        .table_q(apc_table_q), .bias_code, .s_code, .cap, .locked, .mon_s, .set_apc_timeout,
+        .set_laser_fault
     );
 
     modloop u_modloop (
         .clk(clk100), .rst_n, .run, .to_zero, .loop_en, .man_code, .temp, .table_q, .code,
-        .up, .dn, .goal, .at_goal, .temp_range, .code_sat
+        .up, .dn, .cap, .goal, .at_goal, .clamped, .temp_range, .code_sat
     );
 
     therm u_therm (.clk(clk100), .rst_n, .stb, .up, .dn, .clr, .th, .code);

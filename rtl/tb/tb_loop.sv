@@ -36,9 +36,11 @@ module tb_loop (
     // loop, thermometer and watch
     logic up, dn;
     tick u_tick (.clk, .rst_n, .stb);
+    // no bias loop here: its clamp stands above every code
+    logic clamped;
     modloop u_modloop (.clk, .rst_n, .run, .to_zero, .loop_en, .man_code, .temp,
-                       .table_q(TABLE_INIT), .code, .up, .dn, .goal, .at_goal, .temp_range,
-                       .code_sat);
+                       .table_q(TABLE_INIT), .code, .up, .dn, .cap(8'd255), .goal, .at_goal,
+                       .clamped, .temp_range, .code_sat);
     therm u_therm (.clk, .rst_n, .stb, .up(direct ? d_up : up), .dn(direct ? d_dn : dn), .clr,
                    .th, .code);
     th_watch u_watch (.clk, .stb, .th, .code, .ones, .multi(th_multi), .offtick(th_offtick),

@@ -22,6 +22,14 @@ module tb_vcsel_ctrl #(
     output logic         drv_en,
     input  logic         bias_kill,  // holds bias_ok low (no reference current)
     output logic         bias_ok,
+    input  logic [8:0]   mpd_code,   // the stand-in MPD's light crosses the set point here
+    input  logic         mon_sel,    // 1: mon_hi from mon_in (a model), 0: the stand-in
+    input  logic         mon_in,
+    output logic         mon_hi,
+    output logic [7:0]   bias_code,
+    output logic         bias_on,
+    output logic         apc_on,
+    output logic [7:0]   s_code,
     input  logic         loopback,   // word16 back into the checker
     input  logic [31:0]  flip,       // XORed into chk_word (error injection)
     output logic [31:0]  chk_word,
@@ -49,10 +57,16 @@ module tb_vcsel_ctrl #(
     assign #(300, 0) bias_dly = bias_en;
     assign bias_ok = bias_dly && !bias_kill;
 
+    // monitor photodiode stand-in: mon_hi while the bias code is at mpd_code or above (511: an
+    // open MPD), 200 ns after the code as md_sense's filter would give it
+    logic mon_dly;
+    assign #(200, 200) mon_dly = bias_on && ({1'b0, bias_code} >= mpd_code);
+    assign mon_hi = mon_sel ? mon_in : mon_dly;
+
     // device under test
     vcsel_ctrl #(.CHK(CHK)) u_dut (.clk100, .clk200, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_re,
-                      .reg_rdata, .word16, .th, .bias_en, .drv_en, .bias_ok, .chk_word,
-                      .chk_valid, .irq);
+                      .reg_rdata, .word16, .th, .bias_en, .drv_en, .bias_ok, .mon_hi, .bias_code,
+                      .bias_on, .apc_on, .s_code, .chk_word, .chk_valid, .irq);
 
     // sampler stand-in
     // word16 is regrouped into word32, low half first as the line sends it. The word16 before a

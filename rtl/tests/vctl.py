@@ -7,25 +7,39 @@ from cocotb.triggers import FallingEdge, First, RisingEdge, ReadOnly, Timer
 # register map
 ID, CTRL, TEMP, CODE, STATE, FLAGS = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 CHK_ERR_LO, CHK_ERR_HI, CHK_BITS_LO, CHK_BITS_HI = 0x06, 0x07, 0x08, 0x09
+APC_CTRL, BIAS_CODE, BIAS_INIT, BIAS_MIN, BIAS_MAX = 0x0A, 0x0B, 0x0C, 0x0D, 0x0E
 TABLE0, TABLE32 = 0x20, 0x40
+APC_TABLE0, APC_TABLE32 = 0x60, 0x80
 ID_VALUE = 0xBC01
 UNMAPPED = 0xDEAD
 # CTRL fields
 EN, LOOP_EN, CHK_EN = 0x0001, 0x0008, 0x0010
+# APC_CTRL fields
+OPEN_LOOP = 0x0001
 # FLAGS bits
 TEMP_RANGE, CODE_SAT, BIAS_TIMEOUT, BIAS_LOST, BAD_ADDR = 1, 2, 4, 8, 16
+APC_TIMEOUT, LASER_FAULT, MOD_CLAMP = 32, 64, 128
 # STATE codes (bringup)
-OFF, BIAS, DATA, DRIVE, RAMP, RUN, DOWN, STOP, FAULT = range(9)
-STATE_NAMES = ["OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN", "DOWN", "STOP", "FAULT"]
+OFF, BIAS, DATA, DRIVE, RAMP, RUN, DOWN, STOP, FAULT, APC = range(10)
+STATE_NAMES = ["OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN", "DOWN", "STOP", "FAULT", "APC"]
+# the harness's MPD stand-in: mon_hi from this bias code up, so APC locks on its first free tick
+MPD_DEFAULT = 64
+MPD_OPEN = 511
+# the bias loop's clamp on the modulation
+def clamp(b):
+    return max(0, ((b * 291) >> 8) - 37)
 
 
 def ctrl(enable=0, sel=0, loop=0, chk=0, man=0):
     return (man << 8) | (chk << 4) | (loop << 3) | (sel << 1) | enable
 
 
-async def start(dut, bias_kill=0):
+async def start(dut, bias_kill=0, mpd=MPD_DEFAULT):
     """Reset asserted between edges, released just after a clk100 falling edge."""
     dut.clk_stop.value = 0
+    dut.mpd_code.value = mpd
+    dut.mon_sel.value = 0
+    dut.mon_in.value = 0
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
