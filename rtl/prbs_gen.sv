@@ -1,9 +1,7 @@
 // -----------------------------------------------------------------------------------------------
 // prbs_gen.sv: PRBS7, PRBS15 and PRBS31 words, 32 bits a cycle
 // -----------------------------------------------------------------------------------------------
-module prbs_gen
-    import prbs_pkg::*;
-(
+module prbs_gen (
     input  logic        clk,
     input  logic        rst_n,       // asynchronous assert, release synchronous to clk
     input  logic        en,          // low: state and word hold
@@ -19,24 +17,27 @@ module prbs_gen
     logic [31:0] word_d;
     logic [1:0]  sel_q;
 
-    // 32 steps of one polynomial, unrolled: {new history, word}
+    // 32 steps of one polynomial, b[t] = b[t - p] ^ b[t - q] with p > q
+    // u[m] = b[n + 31 - m]: the history in u[62:32], the 32 new bits below it. Every new bit lags
+    // its taps by q or more, so q bits come right on each pass and ceil(32 / q) passes fill the
+    // word (6, 3 and 2), where a bit a pass would take 32.
     function automatic logic [62:0] step32(input logic [30:0] h0, input logic [1:0] s);
-        logic [30:0] h;
-        logic [31:0] w;
-        logic        b;
-        h = h0;
-        for (int i = 0; i < 32; i++) begin
-            b    = prbs_next(h, s);
-            w[i] = b;
-            h    = {h[29:0], b};
-        end
-        step32 = {h, w};
+        logic [62:0] u;
+        u = {h0, 32'd0};
+        case (s)
+            2'd0:    for (int i = 0; i < 6; i++) u = {h0, 32'((u >> 7) ^ (u >> 6))};     // PRBS7
+            2'd1:    for (int i = 0; i < 3; i++) u = {h0, 32'((u >> 15) ^ (u >> 14))};   // PRBS15
+            default: for (int i = 0; i < 2; i++) u = {h0, 32'((u >> 31) ^ (u >> 28))};   // PRBS31
+        endcase
+        step32 = u;
     endfunction
 
     // advance, then select
     // With a fixed polynomial each output bit is a shallow XOR tree of history bits, and the 32
     // steps from the seed are constants.
+    /* verilator lint_off UNUSEDSIGNAL */   // adv[62:32]: the old history, shifted out
     logic [62:0] adv;
+    /* verilator lint_on UNUSEDSIGNAL */
     always_comb begin
         if (sel != sel_q) begin
             case (sel)
@@ -51,7 +52,12 @@ module prbs_gen
                 default: adv = step32(hist_q, 2'd2);
             endcase
         end
-        {hist_d, word_d} = adv;
+    end
+
+    // new history and the word, first bit at word[0]
+    assign hist_d = adv[30:0];
+    for (genvar i = 0; i < 32; i++) begin : g_word
+        assign word_d[i] = adv[31 - i];
     end
 
     // registers
