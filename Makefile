@@ -10,7 +10,7 @@ MOD_CODE ?= 160
 # as its temporary folder, so it stays unexported (with TMP).
 unexport TEMP TMP
 
-.PHONY: lane lane-loop lane-ideal budget inputs tables table channel logic test layout-log pytest signoff verdicts tracking layout datasheet flow
+.PHONY: lane lane-loop lane-ideal budget inputs tables table channel logic test layout-log pytest signoff verdicts tracking apc layout datasheet flow
 
 # ---- lane and model ----------------------------------------------------------------------------
 EXTRACTED = build/layout/ostage_pair.ext.spice
@@ -112,6 +112,13 @@ unexport TSTART TEND
 
 tracking:
 	$(PYTHON) -m model.tracking --tstart="$(TSTART)" --tend="$(TEND)"
+
+# both loops on the optics model: lock at TSTART, the ramp to TEND, the training trace
+CASE ?= ideal
+unexport CASE
+
+apc:
+	$(PYTHON) -m model.apc_tracking --tstart="$(TSTART)" --tend="$(TEND)" --case="$(CASE)"
 
 # With no signoff run of this tree in build/, it starts one first (about 35 minutes on 8 cores).
 datasheet:

@@ -33,10 +33,13 @@ WRITE_BEFORE = 5                # clk100 edges from a TEMP write to the next tic
 TEMP_LSB = 0.125                # C, TEMP is 1/8 C in signed 12 bits (register map)
 T_CONV = 1.0                    # us, a reading is written one conversion after it was taken
                                 # (assumed: a pipelined monitor, one period to convert)
+MON_BEFORE = 12                 # clk100 edges from the MPD model's mon_hi to the next tick edge
+                                # (two flops and the tick's sample need three)
 
 # ---- the run's bounds ---------------------------------------------------------------------------
-CONVERGE_TICKS = 250            # ticks from enable to RUN with code = goal at TSTART: the bring-up
-                                # (about 5 us) and a ramp from 0 of at most 189 codes, one a tick
+CONVERGE_TICKS = 600            # ticks from enable to RUN with code = goal at TSTART: the bring-up
+                                # (about 5 us), APC's lock (APC_TIMEOUT, 400 ticks, at most) and a
+                                # ramp from 0 of at most 189 codes, one a tick
 HOLD_END_US = 20.0              # us held at TEND after the ramp, so that the loop's last moves count
 
 # ---- the logic's table --------------------------------------------------------------------------
@@ -66,13 +69,16 @@ class Laser:
         self.t_r = float(t_ns)
 
     def ramp_end_ns(self):
-        return self.t_r + (self.tend - self.tstart) / RAMP * 1e3
+        return self.t_r + abs(self.tend - self.tstart) / RAMP * 1e3
 
     def temp(self, t_ns):
-        # T(t) = TSTART up to t_r, then min(TSTART + RAMP (t - t_r), TEND)
+        # T(t) = TSTART up to t_r, then TSTART +- RAMP (t - t_r) until TEND, either way
         if self.t_r is None or t_ns <= self.t_r:
             return self.tstart
-        return min(self.tstart + RAMP * (t_ns - self.t_r) * 1e-3, self.tend)
+        step = RAMP * (t_ns - self.t_r) * 1e-3
+        if self.tend >= self.tstart:
+            return min(self.tstart + step, self.tend)
+        return max(self.tstart - step, self.tend)
 
 
 def quantise(t_c):
@@ -165,10 +171,12 @@ def parse_record(lines):
     # record lines
     #   table Q0 .. Q32              TABLE0..32 as read from the registers
     #   tick T_NS LASER_C TEMP8 GOAL CODE STATE
+    #   bias T_NS BIAS_CODE S_CODE   the bias loop's codes after the same tick
     #   converged T_NS TICKS         RUN with code = goal read here; the ramp starts
     #   noconverge TICKS             no convergence within the bound; the run stopped
     #   end FLAGS MULTI OFFTICK NOTHERM STEPS
-    rec = {"ticks": [], "table": None, "converged": None, "noconverge": None, "end": None}
+    rec = {"ticks": [], "bias": [], "table": None, "converged": None, "noconverge": None,
+           "end": None}
     for n, line in enumerate(lines, 1):
         w = line.split()
         try:
@@ -179,6 +187,8 @@ def parse_record(lines):
             elif w[0] == "tick" and len(w) == 7:
                 rec["ticks"].append((float(w[1]), float(w[2]), int(w[3]), int(w[4]), int(w[5]),
                                      int(w[6])))
+            elif w[0] == "bias" and len(w) == 4:
+                rec["bias"].append((float(w[1]), int(w[2]), int(w[3])))
             elif w[0] == "converged" and len(w) == 3 and rec["converged"] is None:
                 rec["converged"] = (float(w[1]), int(w[2]))
             elif w[0] == "noconverge" and len(w) == 2:

@@ -82,17 +82,17 @@ module apcloop (
     end
 
     // steps on the tick
-    // A falling bias waits for the modulation: it steps down only when the modulation is already
-    // at or below the clamp one code lower, and the modulation is held to that lower clamp on the
-    // same tick, so a zero never falls below the clamp's current.
-    logic settled, climb, lock_now, step_up, step_dn, at_max_low;
+    // A falling bias waits for the modulation: while the bias would fall, the modulation is held
+    // to the clamp one code lower, and the bias steps down only once the modulation is already
+    // there, so a zero never falls below the clamp's current.
+    logic settled, climb, lock_now, step_up, fall, step_dn, at_max_low;
     assign settled  = (settle == SETTLE_TICKS);
     assign climb    = apc && settled && !open_loop && bias_ok_s && !mon_s;
     assign lock_now = apc && settled && bias_ok_s && (open_loop || mon_s);
     assign step_up  = stb && (climb || (track && !open_loop && !mon_s)) && (bias_code < bias_max);
-    assign step_dn  = stb && track && !open_loop && mon_s && (bias_code > bias_min) &&
-                      (mod_code <= clm_q);
-    assign cap      = step_dn ? clm_q : cl_q;
+    assign fall     = track && !open_loop && mon_s && (bias_code > bias_min);
+    assign step_dn  = stb && fall && (mod_code <= clm_q);
+    assign cap      = fall ? clm_q : cl_q;
     assign locked   = stb && lock_now;
 
     // LASER_FAULT: ticks at BIAS_MAX with mon_hi low, in APC to RUN only, so that a disable at

@@ -67,6 +67,35 @@ def test_make_tracking_as_written():
     assert os.path.getmtime(png) >= before
 
 
+# From 60 C the bias loop's lock comes first (design review R37), about 5 CPU-s
+def test_make_tracking_60_85_as_written():
+    p = sh("make tracking TSTART=60 TEND=85")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    out = p.stdout
+    assert re.search(r"^converged at 60 C: RUN with code (\d+) = goal \1 read at", out, re.M), out
+    m = re.search(r"^largest \|code - table code at the laser's true temperature\|: ([\d.]+) code "
+                  r"\(limit 1\)", out, re.M)
+    assert m and float(m.group(1)) <= 1.0, out
+    assert "wrote build/tracking/trace.csv and build/tracking/training_trace.png" in out, out
+
+
+# both loops on the model, about 6 CPU-s
+def test_make_apc_as_written():
+    png = os.path.join(ROOT, "doc", "apc_trace.png")
+    p = sh("make apc TSTART=-40 TEND=85 CASE=skewed")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    out = p.stdout
+    assert re.search(r"^locked [\d.]+ us after enable at -40 C", out, re.M), out
+    rows = re.findall(r"^\s+[\d.]+\s+-?[\d.]+\s+[A-Z]+\s+\d+\s+[\d.]+\s+\d+\s+\d+\s+\d+$", out, re.M)
+    assert len(rows) >= 60, out
+    for name, lim in (("power_error_db", "<= 0.2"), ("er_error_db", "<= 0.5"),
+                      ("lock_us", "<= 400"), ("zero_min_ma", ">= 1.9")):
+        assert re.search(rf"^{name} = [\d.e+-]+  \(meets {re.escape(lim)}\)$", out, re.M), out
+    assert "wrote doc/apc_trace.png" in out, out
+    with open(png, "rb") as fh:
+        assert fh.read(8) == b"\x89PNG\r\n\x1a\n"
+
+
 # make test runs `make layout` as written before signoff and keeps its output here
 LAYOUT_LOG = os.path.join(ROOT, "build", "make_layout.log")
 LAYOUT_SOURCES = ["layout/ostage_pair.py", "layout/check.py", "spice/ostage_pair.sp",

@@ -6,7 +6,8 @@ import os
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model import tracking
+from model import apc, tracking
+from rtl.tests.mpd_loop import MpdLoop
 from rtl.tests.vctl import (CODE, CTRL, FLAGS, STATE, TABLE0, TEMP, ctrl, now, read, start, watch,  # noqa: F401
                   write)
 
@@ -16,6 +17,8 @@ from rtl.tests.vctl import (CODE, CTRL, FLAGS, STATE, TABLE0, TEMP, ctrl, now, r
 @cocotb.test()
 async def tracking_run(dut):
     """Bring-up at TSTART, convergence, the ramp to TEND at 125 C/ms and the hold."""
+    # The bias loop runs on an ideal MPD (model/apc.py) with the registers' flat set-point table,
+    # so that APC locks and the clamp follows the bias as in the product.
     assert tracking.MONITOR_US == tracking.TICK_US, "the monitor writes once a tick"
     tstart = float(os.environ["TRACKING_TSTART"])
     tend = float(os.environ["TRACKING_TEND"])
@@ -23,6 +26,7 @@ async def tracking_run(dut):
     monitor = tracking.Monitor(laser)
     lines = []
     await start(dut)
+    mpd = MpdLoop(dut, apc.Sense(), laser.temp, now)
     table = [(await read(dut, TABLE0 + k)) & 0xFFF for k in range(tracking.N_ENTRIES)]
     lines.append("table " + " ".join(str(q) for q in table))
     temp8 = monitor.reading(now())
@@ -36,10 +40,13 @@ async def tracking_run(dut):
         t_tick = now() + tracking.CLK_NS       # the edge on which therm steps
         await FallingEdge(dut.clk100)
         rd = await read(dut, CODE)             # lands on the edge after the step
+        mpd.sample()
         st = (await read(dut, STATE)) & 0xF
         code, goal = rd & 0xFF, rd >> 8
         ticks += 1
         lines.append(f"tick {t_tick:.1f} {laser.temp(t_tick)!r} {temp8} {goal} {code} {st}")
+        lines.append(f"bias {t_tick:.1f} {dut.bias_code.value.to_unsigned()} "
+                     f"{dut.s_code.value.to_unsigned()}")
         # the laser holds TSTART until the first tick in RUN at the goal, then ramps
         if t_stop is None:
             if st == tracking.STATE_RUN and code == goal:
@@ -55,6 +62,9 @@ async def tracking_run(dut):
         # one edge too late for that step, so the loop moves on it a tick later (105 cycles, the
         # worst phase of the monitor against the tick). write() starts on the falling edge after
         # this wait and lands on the rising edge after that.
+        t_mon = t_tick + (tracking.TICK_CYCLES - tracking.MON_BEFORE) * tracking.CLK_NS
+        await Timer(t_mon - tracking.CLK_NS * 0.5 - now(), unit="ns")
+        mpd.drive()
         t_land = t_tick + (tracking.TICK_CYCLES - tracking.WRITE_BEFORE) * tracking.CLK_NS
         await Timer(t_land - tracking.CLK_NS * 0.8 - now(), unit="ns")
         temp8 = monitor.reading(t_land)
