@@ -43,7 +43,7 @@ def test_sby_reads_the_product_sources():
 
 # ---- planted fault -----------------------------------------------------------------------------
 def test_clamp_without_hold_fails_rule_5(tmp_path):
-    patch = ROOT / "tests" / "faults" / "apc_clamp_no_hold.patch"
+    patch = ROOT / "tests" / "faults" / "apcloop_bias_leads.patch"
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl", ignore=shutil.ignore_patterns("__pycache__"))
     p = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True,
