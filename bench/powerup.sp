@@ -69,7 +69,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0) v(avdd) v(vss)
-tran 20n 18u 0 100n
+tran 20n 23u 0 100n
 wrdata powerup.dat i(vlas) v(bias_ok) v(bias_en) v(drv_en) v(iref_dac) v(xop.vb) v(xop.taila) v(th0) v(avdd) v(vss)
 .endc
 .end

@@ -13,6 +13,8 @@ GEN = "bench.generated.make_powerup"
 POST = "bench.powerup_post"
 CASE = os.path.join(ROOT, "tests", "cases", "powerup")
 from bench.generated import make_powerup
+from bench import powerup_post
+from rtl.tests import vctl
 
 
 def run(*args):
@@ -37,6 +39,22 @@ def test_generator_check_refuses_a_changed_file(tmp_path):
     bad.write_text(text.replace("rth4 th4 0 0.35k", "rth4 vlogic th4 1.03k"))
     rc, _, err = run(GEN, "--check", "--out", str(bad))
     assert rc == 1 and "differs" in err
+
+
+def test_generated_run_passes_apc_open_loop():
+    # APC holds for its four settling ticks and locks on the fifth, with no search
+    ev, _, _ = powerup_post.read_header(os.path.join(ROOT, "bench", "generated", "powerup_pwl.inc"))
+    states = [(t * 1e9, v) for t, n, v in ev if n == "state"]
+    order = [v for k, (_, v) in enumerate(states) if k == 0 or v != states[k - 1][1]]
+    assert order == [0, 1, 9, 2, 3, 4, 5, 8]
+    t_apc = next(t for t, v in states if v == 9)
+    t_data = next(t for t, v in states if v == 2)
+    assert 4000.0 < t_data - t_apc <= 5000.0
+
+
+def test_bias_init_leaves_the_loss_code_unclamped():
+    assert vctl.clamp(make_powerup.BIAS_INIT) >= make_powerup.LOSS_CODE
+    assert make_powerup.BIAS_INIT * 64e-6 == pytest.approx(14e-3, abs=32e-6)
 
 
 def test_generator_refuses_two_codes_a_tick():

@@ -28,6 +28,11 @@ IREF_UA = 100.0
 SWING = 0.375          # predrv_deg swing as a fraction of vdd
 MANUAL_CODE = 4        # CTRL manual code, loop_en = 0
 
+# The bias loop runs open (APC_CTRL.open_loop), so APC passes after its four settling ticks with no
+# search. BIAS_INIT is set to the bench laser's 14 mA at 64 uA a code, because the modulation is
+# clamped to clamp(bias code) and the default 64 would hold code 160 to 35.
+BIAS_INIT = 219
+
 # bias_ok as the testbench's model makes it, from the transistors at the slowest corner (ss) with
 # some 20 % added. The bias bench and a first pass of bench/powerup.sp put bias_en rising to
 # bias_ok high at 229 (ff) to 455 ns (ss), and iref removed to bias_ok low at 197 (ss_rlow) to
@@ -37,7 +42,7 @@ ASSUMED_RISE_NS = 550.0
 ASSUMED_FALL_NS = 400.0
 IREF_OFF_AFTER_RUN_NS = 1500.0   # iref removed this long after the sequencer reaches RUN
 IREF_OFF_NS = 5000.0             # and restored 5 us later
-T_STOP_NS = 18000.0              # bench/powerup.sp: tran 20n 18u 0 100n
+T_STOP_NS = 23000.0              # bench/powerup.sp: tran 20n 23u 0 100n
 
 # bias lost at code 160 (bench/powerup_loss.sp)
 LOSS_CODE = 160
@@ -64,7 +69,7 @@ class GenError(RuntimeError):
 def icarus_events(code=MANUAL_CODE):
     """Run the testbench on the RTL (rtl/simrun.py); return its event lines as (t_ns, name, value)."""
     params = {"RISE_NS": f"{ASSUMED_RISE_NS:g}", "FALL_NS": f"{ASSUMED_FALL_NS:g}",
-              "CODE": code, "IREF_AFTER_RUN_NS": f"{IREF_OFF_AFTER_RUN_NS:g}",
+              "CODE": code, "BIAS_INIT": BIAS_INIT, "IREF_AFTER_RUN_NS": f"{IREF_OFF_AFTER_RUN_NS:g}",
               "IREF_OFF_NS": f"{IREF_OFF_NS:g}"}
     try:
         lines = simrun.run("tb_powerup", simrun.VCSEL_CTRL + [TB], [],
@@ -101,7 +106,8 @@ def plan_events():
     ev.append((t_en, "bias_en", 1))
     t_ok = t_en + ASSUMED_RISE_NS
     ev.append((t_ok, "bias_ok", 1))
-    t_drv = t_ok + 16 * 5.0 + 20.0              # DATA: 16 words at 200 MHz
+    t_data = (int(t_ok // 1000.0) + 5) * 1000.0 + 10.0   # APC locks on its fifth tick
+    t_drv = t_data + 16 * 5.0 + 20.0            # DATA: 16 words at 200 MHz
     ev.append((t_drv, "drv_en", 1))
     t_ramp = t_drv + 4000.0                     # DRIVE waits 4 us
     t_tick = (int(t_ramp // 1000.0) + 1) * 1000.0 + 10.0   # the 1 MHz strobe

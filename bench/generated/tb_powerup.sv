@@ -6,6 +6,7 @@ module tb_powerup;
     parameter real RISE_NS = 600.0;
     parameter real FALL_NS = 600.0;
     parameter int  CODE = 4;
+    parameter int  BIAS_INIT = 64;
     parameter real IREF_AFTER_RUN_NS = 1500.0;
     parameter real IREF_OFF_NS = 5000.0;
     parameter real HOLD_NS = 3500.0;          // watched after iref returns
@@ -18,6 +19,9 @@ module tb_powerup;
     logic [15:0] reg_rdata, word16;
     logic [188:0] th;
     logic bias_en, drv_en, irq;
+    logic [7:0] bias_code, s_code;
+    logic bias_on, apc_on;
+    logic mon_hi = 1'b0;                      // no MPD: open_loop holds the code
     logic bias_ok = 1'b0;
     logic iref_on = 1'b1;
     int fails = 0;
@@ -32,7 +36,8 @@ module tb_powerup;
 
     vcsel_ctrl dut (
         .clk100, .clk200, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_re, .reg_rdata,
-        .word16, .th, .bias_en, .drv_en, .bias_ok, .chk_word(32'd0), .chk_valid(1'b0), .irq
+        .word16, .th, .bias_en, .drv_en, .bias_ok, .mon_hi, .bias_code, .bias_on, .apc_on, .s_code,
+        .chk_word(32'd0), .chk_valid(1'b0), .irq
     );
 
     function automatic longint tps();
@@ -69,6 +74,13 @@ module tb_powerup;
         if (lost && (drv_en || th != '0)) begin
             $display("FAIL %0d: drv_en or th back after BIAS_LOST", tps()); fails++;
         end
+        if (lost && (bias_on || bias_code != '0)) begin
+            $display("FAIL %0d: bias_on or bias_code back after BIAS_LOST", tps()); fails++;
+        end
+        if (bias_on && bias_code != 8'(BIAS_INIT)) begin
+            $display("FAIL %0d: bias_code %0d, not BIAS_INIT %0d", tps(), bias_code, BIAS_INIT);
+            fails++;
+        end
         th_q = th;
     end
 
@@ -102,6 +114,8 @@ module tb_powerup;
         $display("EV 0 iref 1");
         #100 rst_n = 1'b1;                               // a falling edge of clk100
         #100;
+        wr(8'h0A, 16'h0001);                             // APC_CTRL: open_loop
+        wr(8'h0C, 16'(BIAS_INIT));                       // BIAS_INIT: the bench laser's bias
         wr(8'h01, {8'(CODE), 8'h01});                    // CTRL: manual code, loop_en 0, enable
         wait (dut.state == 4'd5);                        // RUN
         if ($countones(th) != CODE) begin
@@ -117,6 +131,10 @@ module tb_powerup;
         #(HOLD_NS);
         rd(8'h05, r);
         if (!r[3]) begin $display("FAIL: BIAS_LOST not set (FLAGS %h)", r); fails++; end
+        if (r[7:4] != 4'd0) begin
+            $display("FAIL: BAD_ADDR, APC_TIMEOUT, LASER_FAULT or MOD_CLAMP set (FLAGS %h)", r);
+            fails++;
+        end
         rd(8'h04, r);
         $display("INFO state %0d bias_en %0d drv_en %0d", r[3:0], r[4], r[5]);
         if (fails == 0) $display("TB DONE");
