@@ -315,6 +315,30 @@ def draw(cmd, what):
         raise DatasheetError(f"{what}: {' '.join(cmd)} exited {p.returncode}: {p.stderr.strip()[-500:]}")
 
 
+# The register map of vcsel_ctrl (rtl/regs.sv), by address.
+REGISTERS = [
+    ("0x00", "ID", "RO", "0xBC01", "identity, version 1"),
+    ("0x01", "CTRL", "RW", "0x0000", "[0] enable, [2:1] prbs_sel (PRBS7, 15, 31, 31), [3] loop_en, "
+     "[4] chk_en, [15:8] manual modulation code"),
+    ("0x02", "TEMP", "RW", "0x0000", "[11:0] temperature in 1/8 °C, signed, from the module monitor"),
+    ("0x03", "CODE", "RO", "0x0000", "[7:0] modulation code, [15:8] its goal"),
+    ("0x04", "STATE", "RO", "0x0000", "[3:0] bring-up state, [4] bias_en, [5] drv_en, [6] bias_ok, "
+     "[7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi"),
+    ("0x05", "FLAGS", "RW1C", "0x0000", "[0] TEMP_RANGE, [1] CODE_SAT, [2] BIAS_TIMEOUT, [3] BIAS_LOST, "
+     "[4] BAD_ADDR, [5] APC_TIMEOUT, [6] LASER_FAULT, [7] MOD_CLAMP"),
+    ("0x06 to 0x09", "CHK_ERR_LO/HI, CHK_BITS_LO/HI", "RO", "0x0000",
+     "the bench checker's error and bit counts, LO read first"),
+    ("0x0A", "APC_CTRL", "RW*", "0x0000", "[0] open_loop: the bias held at BIAS_INIT, no search"),
+    ("0x0B", "BIAS_CODE", "RO", "0x0000", "[7:0] bias code, [15:8] s_code (4 µA a code)"),
+    ("0x0C", "BIAS_INIT", "RW*", "0x0040", "[7:0] the bias code at which APC starts (64, 4.1 mA)"),
+    ("0x0D", "BIAS_MIN", "RW*", "0x0020", "[7:0] the loop's least bias code (32, 2.05 mA)"),
+    ("0x0E", "BIAS_MAX", "RW*", "0x00F0", "[7:0] the loop's largest bias code (240, 15.4 mA)"),
+    ("0x20 to 0x40", "TABLE0 to TABLE32", "RW", "from the model",
+     "[11:0] modulation code at −40 + 4k °C, Q8.4"),
+    ("0x60 to 0x80", "APC_TABLE0 to APC_TABLE32", "RW", "0x0710",
+     "[11:0] set code at −40 + 4k °C, Q8.4 (113, flat for an ideal MPD)"),
+]
+
 CHANGES = [
     ("Process and supply", "0.13 µm generic CMOS, 1.2 V (Figure 13.8.6)",
      "SKY130 (sky130A with nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the ESD diodes), "
@@ -432,6 +456,11 @@ def build(run, out):
     btable, bfolders, bcols = budget_section(run)
     draw([sys.executable, "-m", "model.plot_bathtub", bcols["ss"][1], os.path.join(docs, "bathtub.png")],
          "bathtub")
+    apc_dir = one_dir(run, "apc_tracking", r"tt_case_skewed_tstart_-40(\.0)?", "for case skewed at -40 C")
+    apc_trace = os.path.join(apc_dir, "apc_trace.png")
+    if not os.path.exists(apc_trace):
+        raise DatasheetError(f"the apc_tracking run wrote no {os.path.relpath(apc_trace, ROOT)}")
+    shutil.copyfile(apc_trace, os.path.join(docs, "apc_trace.png"))
     tr = one_dir(run, "tracking", r".*", "")
     trace = os.path.join(tr, "training_trace.png")
     if not os.path.exists(trace):
@@ -514,6 +543,13 @@ def build(run, out):
              f"{worst('md_ripple')}, MD {worst('md_level_low')} to {worst('md_level_high')} |")
     L.append("| Temperature tracking at 125 °C/ms | largest distance from the table "
              f"{worst('tracking')} over {worst('tracking_span')} |")
+    L.append("| Bias loop on the model, 125 °C/ms over −40 to 85 °C (ideal and skewed MPD) | "
+             f"average power within {worst('apc_power')} of its value at lock, extinction ratio "
+             f"within {worst('apc_extinction')}, lock {worst('apc_lock_time')}, least zero "
+             f"{worst('apc_zeros')} (with the set point dropped under data too), LASER_FAULT "
+             f"{worst('apc_fault_ticks')} ticks after BIAS_MAX with the MPD open |")
+    L.append("| The bias loop's safety rules (SymbiYosys, k-induction) | proved "
+             f"{worst('apc_safety_proved')} of 5, failed or undecided {worst('apc_safety_failed')} |")
     L.append("| Logic on sky130hd (100 and 200 MHz), routed | setup slack "
              f"{worst('logic_setup_slack')}, hold slack {worst('logic_hold_slack')}, DRC "
              f"violations {worst('logic_drc')}, antenna violations {worst('logic_antenna')} |")
@@ -606,7 +642,28 @@ def build(run, out):
     L.append("Figure 5. ostage_pair, both output stages as one common-centroid cell "
              "(doc/layout.png). It is drawn by `make layout` from layout/ostage_pair.py.")
     L.append("")
-    L.append("## 9. Changes from the original design")
+    L.append("![bias loop trace](apc_trace.png)")
+    L.append("")
+    L.append("Figure 6. Bias loop's training trace, skewed MPD, −40 to 85 °C at 125 °C/ms "
+             "(doc/apc_trace.png). The bias and modulation codes, and the average power and "
+             "extinction ratio against their values at lock, are drawn by `python3 -m "
+             f"model.apc_tracking` in this run's folder (`{os.path.relpath(apc_dir, ROOT)}`) and "
+             "copied here.")
+    L.append("")
+    L.append("## 9. Register map")
+    L.append("")
+    L.append("The host bus of vcsel_ctrl runs on clk100 with an 8-bit address and 16-bit data. "
+             "An unmapped address reads 0xDEAD, and a write to an unmapped or read-only address "
+             "is ignored. Both set BAD_ADDR. The registers marked RW* take writes only while the "
+             "bring-up sequencer is in OFF or FAULT, so that the bias loop never runs under a new "
+             "limit. The registers are listed below.")
+    L.append("")
+    L.append("| Address | Name | Access | Reset | Fields |")
+    L.append("|---|---|---|---|---|")
+    for addr, name, acc, rst, fields in REGISTERS:
+        L.append(f"| {addr} | {name} | {acc} | {rst} | {fields} |")
+    L.append("")
+    L.append("## 10. Changes from the original design")
     L.append("")
     L.append("The original is \"An Integrated VCSEL Driver for 10Gb Ethernet in 0.13 µm CMOS\" "
              "(ISSCC 2005, paper 13.8). Each change from it is listed below with its reason.")

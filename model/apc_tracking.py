@@ -354,6 +354,8 @@ def main():
         print(f"{name}: {ex}", file=sys.stderr)
         return 1
     if a.signoff:
+        # the trace stays in the run folder, so that make datasheet draws this run's
+        plot(work / PNG.name, fig)
         for k in FIGURES[case]:
             print(f"{k} = {fig[k]:.4f}")
         print(f"apc_tracking: {case} {tstart:g} -> {tend:g} C, {time.time() - t_wall:.0f} s wall, "

@@ -56,8 +56,16 @@ def test_generated_run_and_changes():
                  "bench laser", "bias tee"):
         assert what.lower() in t.lower(), f"change not stated: {what}"
     for png in ("eye_ss.png", "eye_ss_rlow.png", "bathtub.png", "training_trace.png", "layout.png",
-                "loss.png"):
+                "loss.png", "apc_trace.png"):
         assert png in t, png
+
+
+def test_register_map():
+    t = text()
+    i = t.index("## 9. Register map")
+    for name in ("CTRL", "FLAGS", "APC_CTRL", "BIAS_CODE", "BIAS_INIT", "BIAS_MIN", "BIAS_MAX",
+                 "APC_TABLE0 to APC_TABLE32", "LASER_FAULT", "MOD_CLAMP", "APC_TIMEOUT"):
+        assert name in t[i:], name
 
 
 def test_refuses_a_folder_with_no_run(tmp_path):

@@ -794,4 +794,40 @@ below ran to the end; CPU-s are ngspice's or the process's own.
   plan's 40.
 - Cause: its 256 operating points, one a code, each solve every unit's soft gate pair and steered
   cells, beside the pad sweep and the four terminal points.
+- Tried: node sets on the sink's shared nodes (cascode, dump, gate and reference lines) as starting
+  guesses for every code's point. At ss the bench then took 163 CPU-s against 143 without them, with
+  every figure equal, so they were not taken.
 - Open: bias-dac-cpu in signoff/pending.
+
+## 12. Bias loop's logic and model
+
+### 12.1 apcloop: a held bias waited for a modulation that never moved
+
+- What failed: with the set points written to 0 under data (apc_tracking, case setdrop, from
+  −40 °C) the bias stopped at code 119 and the modulation at 98 for the rest of the run, so the bias
+  never reached BIAS_MIN.
+- Cause: the bias stepped down only when the modulation code was at or below clamp(b − 1) = 97, and
+  the modulation was held to the clamp of the present code, clamp(119) = 98, unless the bias stepped
+  on that tick. Neither moved.
+- Fix: while the bias would fall (mon_hi high in DATA to RUN, above BIAS_MIN), the modulation is held
+  to clamp(b − 1), so it steps down first and the bias follows on the tick after. The run then took
+  the bias to 32 and the modulation to 0, with the least zero at 2.048 mA (BIAS_MIN alone).
+
+### 12.2 apc_tracking over its CPU budget
+
+- What failed: the first case took 17 CPU-s against the plan's 16, and the tracking run 15.
+- Cause: Icarus spent about three quarters of the run in prbs_gen, whose 32 steps a cycle were 32
+  calls of a one-bit function. A run of vcsel_ctrl in RUN with no cocotb traffic took 12.9 s for
+  1.4 ms of simulated time, and 3.3 s with the loop cut to one step.
+- Fix: prbs_gen takes the 32 steps as ceil(32 / q) vector passes of the recurrence (6, 3 and 2 for
+  PRBS7, PRBS15 and PRBS31), with the same words (the prbs_gen, prbs_chk and vcsel_ctrl suites, the
+  power-up generator's check). A case now takes 3 to 6 CPU-s and the tracking run 5.
+
+### 12.3 apc_run read the codes before the tick edge
+
+- What failed: no case locked. The record never showed state DATA after APC.
+- Cause: the harness read the logic's outputs at the falling edge after stb rose, which comes before
+  the edge that takes the tick, so every record line held the state of the tick before. DATA lasts 20
+  cycles and was never seen.
+- Fix: the harness waits one more falling edge, after the tick edge, as the tracking run's bus reads
+  already did.
