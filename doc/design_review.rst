@@ -194,19 +194,19 @@ run whose figures the README gives.
      - high
      - The DAC turns on and off softly, its gates slewing over ≥ 1 µs through an RC that also holds them when iref vanishes (about 1.5 V of kick with 10 µH). The logic never moves the bias by more than a code a tick, except to 0 through that path.
      - Rows bias_pad_high, bias_pad_low and bias_thin_oxide_switching (bench bias_pad: bias_on falling and iref lost at full code, bias_on rising at code 64, the carry steps, VCC_LD at 3.135 and 3.465 V) and fault bias_dac_no_soft_rc (the units' soft RC left out), caught by bias_pad_high. The logic's one-code-a-tick rule is the bias loop's logic, the next part to be built.
-     - Closed for the blocks. In the CI run of 7dac4b6 the pad stayed within 0.291 V (ss_rlow) and 2.479 V (tt), the 1.8 V devices within 1.91 V (ff), and the fault was caught (a run of its copy at tt by `signoff sim` read 11.5 V). The logic's part stands in signoff/pending (bias-loop-logic).
+     - Closed for the blocks. In the CI run of 7dac4b6 the pad stayed within 0.291 V (ss_rlow) and 2.479 V (tt), the 1.8 V devices within 1.91 V (ff), and the fault was caught (a run of its copy at tt by `signoff sim` read 11.5 V). The logic's one-code-a-tick rule is rule 1 of the bench proofs, which was proved.
    * - R26
      - BIAS_LOST was defined only for bias_ok falling in DRIVE, RAMP or RUN. With iref removed in APC, md_sense compares against a set current of zero, APC takes mon_hi as lock and the sequence goes on with no reference. When iref returns the bias steps by 9.4 mA at once.
      - high
      - BIAS_LOST is bias_ok seen low, as a level, in every state from APC to DOWN, and APC neither steps nor locks while bias_ok is low.
-     - apc_tracking (iref lost in APC and in DATA).
-     - Open. It is the bias loop's logic and apc_tracking, not built yet (bias-loop-logic in signoff/pending). The bias block's iref_bias and iref_md now die with iref, which the case needs.
+     - The logic bench's apc suite (iref lost in APC, DATA and RUN: BIAS_LOST, bias_on low and th cleared on one edge) and the bench proofs (rule 3, every fault takes bias_on and drv_en low and clears th on its edge).
+     - Closed for the logic. apcloop neither steps nor locks while bias_ok is low, and bringup watches bias_ok from APC to DOWN. The bias block's iref_bias and iref_md die with iref.
    * - R27
      - The loop holds the MPD current, not the light. An MPD that tracks 10 % high at 85 °C takes the power from 3.0 to 2.73 mW (−0.41 dB against ±0.2 dB) and the extinction ratio from 6.18 to 7.03 dB (against ±0.5 dB).
      - high
      - The set point comes from a temperature-indexed table APC_SET(T), interpolated from TEMP as the modulation table is, and calibrated to the MPD's tracking curve.
-     - apc_tracking with an ideal MPD and with a ±10 % one and its calibrated table.
-     - Open. It is the bias loop's logic and apc_tracking, not built yet (bias-loop-logic in signoff/pending).
+     - apc_tracking with an ideal MPD and with a ±10 % one and its calibrated table (cases ideal and skewed, rows apc_power and apc_extinction).
+     - Closed. APC_TABLE0..32 is interpolated from TEMP by the same interp module as the modulation table. Signoff runs of apc_tracking read apc_power 0.076 dB (ideal) and 0.074 dB (skewed) at worst, apc_extinction 0.127 and 0.164 dB.
    * - R28
      - The CI table's own entries summed to 10,620 CPU-s with the flow at 900, while the flow was measured at 7,180, so with the faults, layout and pytest the run was 41 % over the 12,000 CPU-s cap (about 141 minutes on 2 cores). The bias loop's benches were not budgeted, and standard cells on all 189 thermometer lines would add 756 MOSFETs to the lane deck, past its 1,800.
      - high
@@ -235,8 +235,8 @@ run whose figures the README gives.
      - After a filter of τ the MPD's PRBS31 current wanders by 0.72·√(T_bit/2τ) of its mean (1.06 % rms at 0.72 µs, 2.0 % at 0.2 µs), so the 1 % row fails on an ideal comparator, and averaging it down needs about 128,000 bits, far past the bench's 40 CPU-s.
      - high
      - The row runs PRBS7 and reads the shift of the filtered current's mean over whole periods against the same mean unmodulated. PRBS31's slow wander goes into the bias loop's tracking model.
-     - Row md_ripple (bench md, PRBS7 light at code 189 from the logic's generator, whole periods against a DC run at the waveform's mean). PRBS31's wander is apc_tracking's, with the bias loop's logic.
-     - Closed for md_sense. In the CI run of 7dac4b6 md_ripple read 0.187 % at worst (ss). PRBS31's wander in apc_tracking is not built yet (bias-loop-logic).
+     - Row md_ripple (bench md, PRBS7 light at code 189 from the logic's generator, whole periods against a DC run at the waveform's mean). PRBS31's wander is apc_tracking's (model/apc.py, a seeded first-order Gaussian process of τ 0.5 µs and 0.72·√(T_bit/2τ) rms).
+     - Closed. In the CI run of 7dac4b6 md_ripple read 0.187 % at worst (ss). apc_tracking rides the wander at 1.27 % rms with apc_power at 0.076 dB at worst.
    * - R33
      - A cascode sized for 16.32 mA at 0.45 V puts 1 to 2 pF on the BIAS pad, which resonates with the tee's 10 µH at 35 to 50 MHz (Q 25 to 60). The cathode carries about ±0.2 V of data at code 160, so the pad rings by tenths of a volt to over 1 V and falls past the −0.3 V floor.
      - high
@@ -255,3 +255,39 @@ run whose figures the README gives.
      - The targets follow the table, which gains apc_tracking and the larger lane_loop deck and closes at 9,840 CPU-s. The BIAS pad's power-up cases are bias_pad's switching cases.
      - ``.ci/run`` on a fresh clone.
      - Open. The BIAS pad's power-up cases are bias_pad's switching cases. The ci run of 7dac4b6 took 1,643 s and about 10,350 CPU-s against 30 minutes and 10,000 CPU-s; bias_dac is over its 40 CPU-s a corner (bias-dac-cpu), and ci-budget stays open.
+   * - R36
+     - The clamp fell 1.28 modulation codes a bias code while the modulation moves one code a tick, so with the set point written to 0 in RUN at 85 °C the modulation was still at 35 at BIAS_MIN, a zero at 0.30 mA for 51 ticks. With nominal gains it left zeros at 1.18 mA at ss.
+     - high
+     - clamp(b) = max(0, (b × 291 >> 8) − 37) with the DACs' worst gains, and the bias steps down only when the modulation is at or below clamp(b − 1) (MOD_CLAMP flags a clamped goal).
+     - Row apc_zeros in apc_tracking's case setdrop (set point to 0 under data at both tstarts), fault apcloop_bias_leads (the hold removed), the bench proofs (rule 5, the modulation code never above clamp(bias code)), the logic bench's apc suite (the clamp leading a falling bias).
+     - Closed. setdrop read apc_zeros 2.048 mA at both tstarts. The fault's copy read 1.498 and 1.198 mA against 1.9 and was caught. Rule 5 was proved. The first hold deadlocked a held bias in setdrop (the failure notes, section 12.1).
+   * - R37
+     - The tracking bench, lane_loop's logic run and the power-up generator drove only TEMP, so every run of vcsel_ctrl would stall in APC or fault.
+     - high
+     - The tracking bench and lane_loop's logic run close the bias loop on model/apc.py, and the tracking run's convergence allows APC's lock. The power-up generator sets APC_CTRL.open_loop.
+     - Row tracking (tracking bench, bias loop closed), tests/test_commands.py (``make tracking TSTART=60 TEND=85`` as written), tests/test_powerup.py (state order through APC, bias at BIAS_INIT).
+     - Closed. Row tracking read 0.807 code. The power-up decks grow by APC's four settling ticks and the lock tick (5 µs, not the plan's 4), and powerup runs to 23 µs.
+   * - R38
+     - The bench laser's default diode law left the BIAS pad at 0.40 V at ss (0.285 V at code 255), below the sink rows' 0.45 V.
+     - high
+     - The bench laser's law is stated (2.60 V at 14 mA and 27 °C, −1.5 mV/K), and row bias_held_loop holds the sink under data.
+     - lane_loop with the lane biased through bias_dac (rows laser_above_threshold_loop and bias_held_loop).
+     - Open. This is the next part, the lane biased through the product's bias path (lane-bias-path in signoff/pending).
+   * - R39
+     - bias_dac adds 407 MOSFETs to the lane deck (1,954 against 1,800) and about a quarter to lane_loop's CPU-s.
+     - high
+     - lane_loop's deck may hold 2,000 MOSFETs with bias_dac unchanged, at 350 CPU-s a run.
+     - lane_loop with the lane biased through bias_dac, tests/test_netlists.py.
+     - Open. This is the next part (lane-bias-path in signoff/pending).
+   * - R40
+     - A laser dithering between 239 and 240 at 85 °C held the bias at BIAS_MAX through DOWN while the modulation ramped down, and at the 64th tick LASER_FAULT cut the ramp on a laser that held its power.
+     - high
+     - LASER_FAULT counts only ticks at BIAS_MAX with mon_hi low, in APC to RUN, and none in DOWN.
+     - The logic bench's apc suite (a disable while the code dithers at BIAS_MAX), the bench proofs (rule 4, 64 ticks at BIAS_MAX with mon_hi low in APC to RUN are followed by LASER_FAULT), apc_tracking's case open (row apc_fault_ticks).
+     - Closed. Case open read apc_fault_ticks 64.01 at both tstarts, and rule 4 was proved.
+   * - R41
+     - On two cores CI passes its 120 minutes (9,985 s and about 19,400 CPU-s for a fresh clone of 481a490 on two cores of a slower machine).
+     - high
+     - None yet. The cut is planned after the closed loop and the second drawn cell are measured, because a row's condition may not be dropped to buy time.
+     - ``.ci/run`` on a fresh clone.
+     - Open (ci-budget in signoff/pending).

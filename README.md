@@ -5,7 +5,7 @@ electrical side of a short-reach optical module. It ports the dual-path driver o
 Driver for 10Gb Ethernet in 0.13 µm CMOS" (ISSCC 2005, alternative (b) of its Figure 13.8.2). Two
 identical 50 Ω current-mode drivers feed lines that join on the board into a 25 Ω-per-side line to the
 laser. The logic (PRBS generator and checker, register block, bring-up sequencer, temperature-indexed
-modulation loop) is SystemVerilog. Every block of the data path is a hand-written transistor netlist on
+modulation loop and the laser's average-power loop on the monitor photodiode) is SystemVerilog. Every block of the data path is a hand-written transistor netlist on
 the kit's devices. Both output stages and their tail DACs are drawn as one common-centroid cell
 (ostage_pair), and the lane simulates its capacitance-extracted netlist. A Python model turns the
 transistor pulse responses into the eye, the noise and jitter budget and the bathtub.
@@ -18,10 +18,14 @@ package, the channel and the laser.
 ```
  LOGIC (rtl/, SystemVerilog: vcsel_ctrl)              TRANSISTORS (spice/, avdd 1.8 V, vss)
  prbs_gen 7/15/31 -> word32 @100M -> gearbox -> word16 @200M --> ser16to4  (CMOS, word register on ck200,
- regs <- host bus (CTRL, TEMP, TABLE0..32, FLAGS ...)            |          four 4:1 shift registers)
- bringup: OFF -> BIAS -> DATA -> DRIVE -> RAMP -> RUN           |  d0..d3, d0b..d3b, 800 Mb/s each
-   bias_en, drv_en out; bias_ok in (time-out, BIAS_LOST)        v
- modloop: TEMP -> 33-entry table -> target code        cml_mux4 (quarter rate, four 800 MHz phases) -> 3.2 Gb/s
+ regs <- host bus (CTRL, TEMP, TABLE0..32,                      |          four 4:1 shift registers)
+   APC_TABLE0..32, FLAGS ...)                                   |  d0..d3, d0b..d3b, 800 Mb/s each
+ bringup: OFF -> BIAS -> APC -> DATA -> DRIVE -> RAMP -> RUN    v
+   bias_en, drv_en out; bias_ok in (time-outs, BIAS_LOST)  cml_mux4 (quarter rate, four 800 MHz phases)
+ apcloop: mon_hi in, bias code +-1 a tick, s_code               |  -> 3.2 Gb/s
+   from TEMP; bias_on, apc_on out; LASER_FAULT                  |
+ modloop: TEMP -> 33-entry table -> target code,                |
+   limited by apcloop's clamp                                   |
  therm: registered thermometer th[188:0],                +------------------------+-----------------------+
    one line a 1 MHz tick, reset to 0 with no clock       chain A: cml_buf m=1,2,4  chain B: the same
  prbs_chk <- word32 from the bench sampler               + predrv_deg (R || MIM C) + predrv_deg
@@ -31,15 +35,17 @@ package, the channel and the laser.
                                                            | outA_p/n                    | outB_p/n
  bias: iref -> replica-biased CML tails,                 pad_esd x2                   pad_esd x2
  DAC, bias sink and monitor references; bias_en, bias_ok   |                            |
- BIAS LOOP (own benches; its logic is later work): bias_dac (0 to 16.32 mA, 64 uA steps, soft and
+ BIAS LOOP: apcloop's bias_code -> bias_dac (0 to 16.32 mA, 64 uA steps, soft and
    make-before-break) -> pad_hv (BIAS pad, 5 V tolerant, damped) -> tee -> laser cathode;
    MPD -> pad_esd (MD) -> md_sense (MD held, tau 0.2 to 0.5 us, s_code x 4 uA threshold) -> mon_hi
+   (the loop is closed on the model, model/apc.py; the lane is not yet biased through bias_dac)
  decap: 300 pF of MOS gate behind 1.1 ohm across avdd/vss; both rails through 4 bond wires each (1 nH)
  BENCH: clocks through clkbuf_16 leaves, word16 through buf_4 port buffers, th through buf_4's resistance;
  50 ohm line (2.1 dB at 1.6 GHz) x2 per side -> junction -> 25 ohm line -> 10 nF + bias tee -> laser
  MODEL (model/): both paths' pulses p_A(t), p_B(t), even/odd modes at the junction, 25 ohm line and
    laser (scikit-rf), eta(T), noise (.noise) and jitter -> peak-distortion eye, eye at BER 1e-12
-   (an estimate), budget tables, bathtub, skew tolerance
+   (an estimate), budget tables, bathtub, skew tolerance; optics (I_th(T), the MPD's rho(T)) and
+   the bias loop's sense filter, comparator, bias DAC steps and PRBS31 wander (apc_tracking)
  LAYOUT (layout/): ostage_pair drawn (gdstk) -> Magic DRC, netgen LVS, C-only extraction -> the lane
 ```
 
@@ -233,6 +239,51 @@ every 1.8 V node at or below avdd), and through the switching cases the worst is
 a steered pair's source and the gate falling past it meet. With the units' soft RC left out (fault
 bias_dac_no_soft_rc) the pad rose to 11.5 V at tt in a run of the fault's copy.
 
+### 2.4 The bias loop closed on the model
+
+apcloop holds the laser's average power with the monitor photodiode. In APC the bias code starts at
+BIAS_INIT, waits four settling ticks, then steps by one code a 1 µs tick (up while mon_hi is low, down
+while it is high) within BIAS_MIN and BIAS_MAX, and the lock is declared on the first high mon_hi.
+The set current is s_code × 4 µA, interpolated from APC_TABLE0..32 at TEMP exactly as the modulation
+goal is from TABLE0..32, so the table can be calibrated to an MPD whose response drifts with
+temperature. From DATA to RUN the loop keeps tracking. The modulation goal is limited to
+clamp(b) = max(0, (b × 291 >> 8) − 37), made with the DACs' worst gains, and a falling bias steps down
+only when the modulation is already at or below clamp(b − 1), so every zero stays above threshold
+(design review R36). Sixty-four ticks in a row at BIAS_MAX with mon_hi low, in APC to RUN, give
+LASER_FAULT, and 400 ticks in APC without a lock give APC_TIMEOUT. Every fault takes bias_on low and
+clears th on the edge on which it is taken, and bias_dac then ramps the sink down softly.
+APC_CTRL.open_loop holds the bias at BIAS_INIT and passes APC after its four ticks.
+
+Bench apc_tracking runs vcsel_ctrl in Icarus against the model (model/optics.py, model/apc.py). The
+laser is ramped at 125 °C/ms from one end of the range to the other after the lock and 20 µs of
+data. The table below gives the rows for each of its eight runs, as `signoff sim signoff/botvcsel.toml
+apc_tracking` printed them on this tree (each run takes 3 to 6 CPU-s).
+
+| case, tstart | apc_power (≤ 0.2 dB) | apc_extinction (≤ 0.5 dB) | apc_lock_time (≤ 400 µs) | apc_zeros (≥ 1.9 mA) | apc_fault_ticks (≤ 70) |
+|---|---|---|---|---|---|
+| ideal, −40 °C | 0.075 | 0.127 | 80.0 | 3.80 | |
+| ideal, 85 °C | 0.076 | 0.124 | 161 | 3.77 | |
+| skewed, −40 °C | 0.073 | 0.144 | 79.3 | 3.80 | |
+| skewed, 85 °C | 0.074 | 0.164 | 160.3 | 3.70 | |
+| setdrop, −40 and 85 °C | | | | 2.048 | |
+| open, −40 and 85 °C | | | | | 64.01 |
+
+The case skewed uses an MPD that tracks 10 % off over temperature with its calibrated table, setdrop
+writes the set point to 0 under data, and open removes the MPD's current 20 µs into the ramp. Bench
+proofs proves the loop's five safety rules by k-induction with SymbiYosys (rows apc_safety_proved 5
+and apc_safety_failed 0): the bias moves at most one code a tick except to 0 with bias_on low, it
+never exceeds BIAS_MAX, every fault takes bias_on and drv_en low and clears th on its edge, LASER_FAULT
+follows 64 ticks at BIAS_MAX with mon_hi low, and the modulation code never exceeds clamp(bias code).
+With the clamp's hold removed (fault apcloop_bias_leads) setdrop read 1.498 and 1.198 mA and the
+proof of rule 5 failed, so both catch it.
+
+![bias loop training trace](doc/apc_trace.png)
+
+The training trace above is `make apc TSTART=-40 TEND=85 CASE=skewed` (bias and modulation codes,
+power and extinction ratio against time). The lane is still biased from the bench's ideal 14 mA, so
+rows laser_above_threshold_loop and bias_held_loop stand in `signoff/pending` until the next part
+biases it through bias_dac.
+
 ## 3. Set-up and use
 
 The machine must hold ngspice 45, Icarus, Verilator, Yosys, Magic, netgen, KLayout,
@@ -257,6 +308,7 @@ status 2, before any simulation.
 | `make lane-ideal` | the lane bench on a behavioural driver |
 | `make budget [CORNER=tt] [MOD_CODE=160]` | the peak-distortion eye, the voltage and timing budget tables, the eye at BER 1e-12 (an estimate), the bathtub and the skew tolerance (about 60 to 90 CPU-s) |
 | `make tracking TSTART=-40 TEND=85` | the logic with the model in the loop, converged at TSTART and ramped at 125 °C/ms (about 30 CPU-s). It prints the code history and its largest distance from the table, and writes `doc/training_trace.png` |
+| `make apc TSTART=-40 TEND=85 CASE=skewed` | the bias loop with the model (CASE ideal, skewed, setdrop or open). It prints the lock time, the bias and modulation code history and the power, extinction-ratio and zero-current figures against their limits, and writes `doc/apc_trace.png` |
 | `make layout` | ostage_pair drawn, then Magic DRC, netgen LVS and the extracted netlist that the lane simulates, with reports in `build/layout/` |
 | `make datasheet` | `doc/datasheet.md` from the signoff run of this tree, running signoff first if there is none (about an hour on 8 cores) |
 | `make signoff` | both signoff configurations, after recording the tree's content |
@@ -272,7 +324,8 @@ ab_skew). The last line of each run is the verdict, and only a last line **SIGNO
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
 `signoff/pending` gives each open item with its reason: the unmet CI budgets (ci-budget and the
-benches' own, such as lane-cpu and bias-dac-cpu) and the bias loop's logic, which is not built yet.
+benches' own, such as lane-cpu and bias-dac-cpu), the lane biased through bias_dac (lane-bias-path and
+its two rows) and the second drawn cell (predrv_pair), which are not built yet.
 
 The planted faults (`tests/faults/`, each applied to a copy of the tree) are listed below.
 
@@ -284,6 +337,7 @@ The planted faults (`tests/faults/`, each applied to a copy of the tree) are lis
 | modloop_no_interp | the modulation loop drops the table's interpolation | tracking bench |
 | ostage_pair_abba_lines | ostage_pair's gate and output lines stacked A B B A | row ab_skew |
 | bias_dac_no_soft_rc | bias_dac's units driven straight from the code lines, without their soft RC | row bias_pad_high |
+| apcloop_bias_leads | the clamp's hold removed, so a falling bias steps down before the modulation | row apc_zeros (case setdrop), and rule 5 of bench proofs in tests/test_proofs.py |
 | decap_undamped | the decap's damping resistor about 0.011 Ω | tests/test_decap.py (not a signoff fault) |
 
 ## 5. Layout
@@ -329,11 +383,34 @@ The lane's signals are listed below with what the user supplies or can expect.
 | avdd, vss | one 1.8 V supply, fed in the benches through four bond wires a rail (1 nH, 100 mΩ each). The decap (300 pF behind 1.10 Ω) damps the package's resonance near 390 MHz to Q 1.02 to 1.27 |
 
 Bring-up starts when CTRL.enable is set. The sequencer raises bias_en, waits for bias_ok (time-out
-4 µs), runs the word path, raises drv_en, waits 4 µs and ramps the code one step a µs to its target.
-bias_ok falling once the driver is up is BIAS_LOST, which drops drv_en and bias_en and clears every
-thermometer line until the host clears the flag. Through such a loss at code 160 the least laser
+4 µs), raises bias_on and apc_on and runs APC until the bias loop locks (time-out 400 µs), runs the
+word path, raises drv_en, waits 4 µs and ramps the code one step a µs to its target. bias_ok seen low
+in any state from APC on is BIAS_LOST, which drops bias_on, drv_en and bias_en and clears every
+thermometer line until the host clears the flag. LASER_FAULT and APC_TIMEOUT do the same, and a host
+clear of the flag restarts bring-up from OFF. Through such a loss at code 160 the least laser
 current is 5.56 mA (ss) to 6.72 mA (ss_rlow) in the run of 444856a, above the 1 mA threshold (design review R24). Reset
-clears th, bias_en and drv_en with no clock.
+clears th, bias_en, drv_en and bias_on with no clock.
+
+The host registers are listed below. RW* registers can be written only while bring-up is idle (OFF or
+FAULT), and any other write to them is refused with BAD_ADDR. Flags are cleared by writing 1.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0xBC01 | identity, version 1 |
+| 0x01 | CTRL | RW | 0x0000 | [0] enable, [2:1] prbs_sel (PRBS7, 15, 31, 31), [3] loop_en, [4] chk_en, [15:8] manual modulation code |
+| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed, from the module monitor |
+| 0x03 | CODE | RO | 0x0000 | [7:0] modulation code, [15:8] its goal |
+| 0x04 | STATE | RO | 0x0000 | [3:0] bring-up state, [4] bias_en, [5] drv_en, [6] bias_ok, [7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi |
+| 0x05 | FLAGS | RW1C | 0x0000 | [0] TEMP_RANGE, [1] CODE_SAT, [2] BIAS_TIMEOUT, [3] BIAS_LOST, [4] BAD_ADDR, [5] APC_TIMEOUT, [6] LASER_FAULT, [7] MOD_CLAMP |
+| 0x06 to 0x09 | CHK_ERR_LO/HI, CHK_BITS_LO/HI | RO | 0x0000 | the bench checker's error and bit counts, LO read first |
+| 0x0A | APC_CTRL | RW* | 0x0000 | [0] open_loop: the bias held at BIAS_INIT, no search |
+| 0x0B | BIAS_CODE | RO | 0x0000 | [7:0] bias code, [15:8] s_code (4 µA a code) |
+| 0x0C | BIAS_INIT | RW* | 0x0040 | [7:0] the bias code at which APC starts (64, 4.1 mA) |
+| 0x0D | BIAS_MIN | RW* | 0x0020 | [7:0] the loop's least bias code (32, 2.05 mA) |
+| 0x0E | BIAS_MAX | RW* | 0x00F0 | [7:0] the loop's largest bias code (240, 15.4 mA) |
+| 0x20 to 0x40 | TABLE0 to TABLE32 | RW | from the model | [11:0] modulation code at −40 + 4k °C, Q8.4 |
+| 0x60 to 0x80 | APC_TABLE0 to APC_TABLE32 | RW | 0x0710 | [11:0] set code at −40 + 4k °C, Q8.4 (113, flat for an ideal MPD) |
+
 
 ## 7. Logic on sky130hd
 
