@@ -32,11 +32,16 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Drivers: clkbuf_8 on the clocks, and buf_4 in the host, bias block and bench sampler
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports {clk100 clk200}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4    -pin X [all_inputs -no_clocks]
+# mon_hi: md_sense's output inverter (pfet 2 um, nfet 1 um), about an inv_2
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2    -pin Y [get_ports mon_hi]
 # th: two DAC units' gate resistor heads (one a path) and the route into ostage_pair
 set_load 0.050 [get_ports {th[*]}]
 # drv_en: dac_bias's pass switch (W = 20 um), its inverter and the route
 # bias_en: the bias block's three enable gates and the route
 set_load 0.050 [get_ports {drv_en bias_en}]
+# bias_code, bias_on: one input filter's resistor head each in bias_dac, and the route
+# s_code, apc_on: md_sense's gates (five on apc_on), and the route
+set_load 0.050 [get_ports {bias_code[*] bias_on s_code[*] apc_on}]
 # word16: one dff_tg data input of ser16to4 (its transmission gate's diffusion) and the route
 set_load 0.010 [get_ports {word16[*]}]
 # reg_rdata, irq: one flop input of the host and the route
@@ -81,29 +86,32 @@ set_output_delay {*}$at200 -max [expr {0.30 * $T200}] [get_ports {word16[*]}]
 set_output_delay {*}$at200 -min [expr {-0.05 * $T200}] [get_ports {word16[*]}]
 # th, bias_en and drv_en drive the DACs and the bias block, which no clock takes in. th steps once a
 # tick and its DAC unit ramps its gate over >= 1 ns, so settling within half a clk100 cycle bounds
-# the route.
-set analog_out [get_ports {th[*] bias_en drv_en}]
+# the route. The bias loop's outputs set bias_dac's code (each bit behind an RC filter) and
+# md_sense's set current and enable, which no clock takes in either, so the same bound serves them.
+set analog_out [get_ports {th[*] bias_en drv_en bias_code[*] bias_on apc_on s_code[*]}]
 set_output_delay {*}$at100 -max [expr {0.50 * $T100}] $analog_out
 set_output_delay {*}$at100 -min 0.0 $analog_out
 
-# bias_ok is asynchronous (the bias block's comparator) and goes only into bringup's two-flop
-# synchroniser. Its input delay only gives it an arrival.
-set_input_delay -clock clk100 0.0 [get_ports bias_ok]
+# bias_ok and mon_hi are asynchronous (the bias block's and md_sense's comparators), and each goes
+# only into a two-flop synchroniser (bringup's, apcloop's). Their input delay only gives them an
+# arrival.
+set async_in [get_ports {bias_ok mon_hi}]
+set_input_delay -clock clk100 0.0 $async_in
 # Exception: bound the wire and buffers to the first flop at 20 % of a clk100 cycle, clock latency
 # ignored, in place of the setup check, so that the first flop keeps most of the cycle to resolve.
-set_max_delay -ignore_clock_latency [expr {0.20 * $T100}] -from [get_ports bias_ok]
-# Exception: no hold check on the asynchronous input, since the synchroniser takes any arrival.
-set_false_path -hold -from [get_ports bias_ok]
+set_max_delay -ignore_clock_latency [expr {0.20 * $T100}] -from $async_in
+# Exception: no hold check on the asynchronous inputs, since the synchronisers take any arrival.
+set_false_path -hold -from $async_in
 
 # ---- therm's multicycle paths -------------------------------------------------------------------
 # th and code change only on an edge E that samples the tick's strobe stb high (one clk100 cycle in
-# 100, so stb is low at E+1), or through clr (st OFF or FAULT, or set_lost entering FAULT on that
+# 100, so stb is low at E+1), or through clr (st OFF or FAULT, or a fault entering FAULT on that
 # edge). After a clear, clr is high again at E+1 or st is BIAS with run and to_zero low, so neither
 # up nor dn is high. No step is taken at E+1, and no th or code register takes in another one's new
 # value before E+2, so those paths have two cycles. A register's path to itself (its hold leg, clr's
 # constant) has one. Relaxed here, none of them a path to itself:
 #   code -> th, which reaches th only through up and dn into the step's enable (the comparison
-#     with goal, therm's longest path);
+#     with modloop's target, therm's longest path);
 #   th[0], th[188] -> code, the ends reaching code only through the step's enable (saturation).
 # th[k +- 1] -> th[k] and code -> code (its increment) are 2-cycle paths too but stay single cycle,
 # because they are short and an exception for each register slowed every timing update about

@@ -590,6 +590,39 @@ open say so.
 - Open: the plan's 900 CPU-s (flow-cpu in signoff/pending). The second detailed route after the
   antenna diodes (about 320 CPU-s) and the passes over the met1 violations are what is left.
 
+### 7.3 Global routing stopped on the bias loop's logic
+
+- What failed: with the bias loop (apcloop, APC_TABLE0 to 32 and the shared interpolation) the flow
+  stopped at global routing (GRT-0116) after 1,349 CPU-s, with met1 at 159 %, met2 at 120 % and
+  114 % in all at CORE_UTILIZATION 40 and PLACE_DENSITY 0.65.
+- Cause: the logic grew from 5,516 to 12,007 routed cells (84,482 µm² after synthesis). The 33
+  table registers of 12 bits and their read-back are wide fan-in trees, and the padded cells at
+  0.65 left too few tracks for them.
+- Fix: CORE_UTILIZATION 25 and PLACE_DENSITY 0.45, with the padding and the layer capacities of
+  note 7.2 unchanged. Global routing then ended with no overflow (met1 76 %, met2 66 %, 55 % in all),
+  and the detailed route with 0 violations. The whole bench took 1,097 s and 2,582 CPU-s on 3 cores
+  (detailed route 405 s and 1,110 CPU-s).
+
+The routed figures at each corner are listed below.
+
+| Corner       | Setup slack (ns) | Setup TNS (ns) | Hold slack (ns) |
+|--------------|------------------|----------------|-----------------|
+| ss_n40C_1v60 | −3.425           | −962.6         | +0.197          |
+| ss_100C_1v60 | −1.749           | −303.3         | +0.028          |
+| ff_n40C_1v95 | +1.808           | 0              | +0.076          |
+| ff_100C_1v95 | +1.811           | 0              | +0.074          |
+
+DRC was 0 with both decks and the router, antennas 0, and the utilisation 33.5 % (112,796 µm² of
+cells in a 336,597 µm² core).
+
+- Open: setup at the ss corners. The worst path runs from u_regs.bias_min through a chain of three
+  maj3 cells (a comparison with bias_min) and the modulation target's logic into therm's th
+  registers, about 13 ns of logic at ss_n40C_1v60. It is not covered by therm's multicycle paths,
+  which start at code. The repair after the clock tree started at −3.6 ns on 1,009 endpoints and
+  reached only −3.2 ns, so the path needs less logic depth or a pipeline stage in the RTL, not a
+  floorplan change. At ss_n40C_1v60 three pins are also 0.07 ns
+  over their slew limit on one net (_11626_). The bench remains over the plan's 1,200 CPU-s.
+
 ## 8. Package and decap (design review R22)
 
 ### 8.1 The first decap left Q 1.47 at ff
