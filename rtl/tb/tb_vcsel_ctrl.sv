@@ -61,7 +61,9 @@ module tb_vcsel_ctrl #(
     // open MPD), 200 ns after the code as md_sense's filter would give it
     logic mon_dly;
     assign #(200, 200) mon_dly = bias_on && ({1'b0, bias_code} >= mpd_code);
-    assign mon_hi = mon_sel ? mon_in : mon_dly;
+    // The delayed net is X for its first 200 ns, so it reads low until then, as a settled
+    // comparator with no light would.
+    assign mon_hi = mon_sel ? mon_in : (mon_dly === 1'b1);
 
     // device under test
     vcsel_ctrl #(.CHK(CHK)) u_dut (.clk100, .clk200, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_re,

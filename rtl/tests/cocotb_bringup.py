@@ -41,7 +41,7 @@ async def sequence_and_timing(dut):
     await Timer(5, unit="us")                          # RUN holds the code
     assert code(dut) == 12 and state(dut) == RUN
     slog.stop()
-    assert slog.names() == ["OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
+    assert slog.names() == ["OFF", "BIAS", "APC", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
     dut._log.info(f"bias_en to drv_en {t_drv - t_bias:.0f} ns ({words} word16), "
                   f"drv_en to RAMP {t_ramp - t_drv:.0f} ns")
     quiet_th(dut, 12)
@@ -77,7 +77,7 @@ async def bias_timeout(dut):
     await write(dut, FLAGS, BIAS_TIMEOUT)
     await wait_state(dut, RUN, 20)
     slog.stop()
-    assert slog.names() == ["FAULT", "OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
+    assert slog.names() == ["FAULT", "OFF", "BIAS", "APC", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
     assert code(dut) == 3 and drv_rises == 1
     assert await read(dut, FLAGS) == 0 and int(dut.irq.value) == 0
     mon.cancel()
@@ -122,7 +122,7 @@ async def restart_after_lost(dut, man):
     await write(dut, FLAGS, BIAS_LOST)
     await wait_state(dut, RUN, 60)
     slog.stop()
-    assert slog.names() == ["FAULT", "OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
+    assert slog.names() == ["FAULT", "OFF", "BIAS", "APC", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
     assert code(dut) == man
 
 
@@ -182,7 +182,7 @@ async def disable_ramps_down(dut):
     slog = StateLog(dut)                                # enabled again: the whole sequence
     await bring_up(dut, ctrl(man=3))
     slog.stop()
-    assert slog.names() == ["OFF", "BIAS", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
+    assert slog.names() == ["OFF", "BIAS", "APC", "DATA", "DRIVE", "RAMP", "RUN"], slog.names()
     assert code(dut) == 3
 
 
@@ -206,8 +206,11 @@ async def reset_without_clock(dut):
     await Timer(20, unit="ns")
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
+    assert unknown_outputs(dut) == [], f"unknown outputs in reset: {unknown_outputs(dut)}"
     assert th(dut) == 0, "th not cleared by reset alone"
     assert int(dut.bias_en.value) == 0 and int(dut.drv_en.value) == 0
+    assert int(dut.bias_on.value) == 0 and int(dut.apc_on.value) == 0
+    assert dut.bias_code.value.to_unsigned() == 0
     assert state(dut) == OFF
     await Timer(50, unit="ns")
     assert edges == 0, "a clock edge came while the clocks were stopped"
@@ -219,6 +222,8 @@ async def reset_without_clock(dut):
     dut.rst_n.value = 1
     await Timer(10, unit="us")
     assert state(dut) == OFF and th(dut) == 0 and int(dut.bias_en.value) == 0
+    assert unknown_outputs(dut) == [], f"unknown outputs after reset: {unknown_outputs(dut)}"
+    assert int(dut.bias_on.value) == 0 and dut.bias_code.value.to_unsigned() == 0
 
 
 @cocotb.test()

@@ -11,8 +11,8 @@ from rtl.tests.vctl import *  # noqa: F403
 
 TABLE_INIT = [q for _, _, q in gen_table.entries()]
 RO = {ID: "ID", CODE: "CODE", STATE: "STATE", CHK_ERR_LO: "CHK_ERR_LO", CHK_ERR_HI: "CHK_ERR_HI",
-      CHK_BITS_LO: "CHK_BITS_LO", CHK_BITS_HI: "CHK_BITS_HI"}
-UNMAPPED_ADDRS = (0x0A, 0x0F, 0x10, 0x1F, 0x41, 0x42, 0x80, 0xC3, 0xFF)
+      CHK_BITS_LO: "CHK_BITS_LO", CHK_BITS_HI: "CHK_BITS_HI", BIAS_CODE: "BIAS_CODE"}
+UNMAPPED_ADDRS = (0x0F, 0x10, 0x1F, 0x41, 0x42, 0x5F, 0x81, 0xC3, 0xFF)
 
 
 @cocotb.test()
@@ -46,6 +46,10 @@ async def read_write(dut):
         await write(dut, TABLE0 + k, v)
     for k, v in enumerate(vals):
         assert await read(dut, TABLE0 + k) == v & 0xFFF, f"TABLE{k}"
+    for k, v in enumerate(vals):
+        await write(dut, APC_TABLE0 + k, v ^ 0x0F0F)
+    for k, v in enumerate(vals):
+        assert await read(dut, APC_TABLE0 + k) == (v ^ 0x0F0F) & 0xFFF, f"APC_TABLE{k}"
     assert await read(dut, FLAGS) & BAD_ADDR == 0
     await start(dut)
     assert [await read(dut, TABLE0 + k) for k in (0, 16, 32)] == [TABLE_INIT[k] for k in (0, 16, 32)]

@@ -30,6 +30,16 @@ def clamp(b):
     return max(0, ((b * 291) >> 8) - 37)
 
 
+# vcsel_ctrl's outputs as the harness shows them
+OUTPUTS = ("reg_rdata", "word16", "th", "bias_en", "drv_en", "bias_code", "bias_on", "apc_on",
+           "s_code", "irq")
+
+
+def unknown_outputs(dut):
+    """Names of the outputs holding an X or Z bit."""
+    return [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+
+
 def ctrl(enable=0, sel=0, loop=0, chk=0, man=0):
     return (man << 8) | (chk << 4) | (loop << 3) | (sel << 1) | enable
 
