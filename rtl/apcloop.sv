@@ -35,6 +35,7 @@ module apcloop (
     logic [8:0] apc_ticks;                           // ticks in APC, up to APC_TICKS
     logic [6:0] max_ticks;                           // ticks in a row at BIAS_MAX, mon_hi low
     logic [7:0] cl_q, clm_q;                         // clamp(bias_code), clamp(bias_code - 1)
+    logic       fall_q, fall_qq;                     // fall, one and two cycles late
 
     // set point
     // The set code comes from APC_TABLE at TEMP exactly as the modulation goal comes from TABLE,
@@ -91,9 +92,23 @@ module apcloop (
     assign lock_now = apc && settled && bias_ok_s && (open_loop || mon_s);
     assign step_up  = stb && (climb || (track && !open_loop && !mon_s)) && (bias_code < bias_max);
     assign fall     = track && !open_loop && mon_s && (bias_code > bias_min);
-    assign step_dn  = stb && fall && (mod_code <= clm_q);
-    assign cap      = fall ? clm_q : cl_q;
+    assign step_dn  = stb && track && fall_qq && (bias_code > bias_min) && (mod_code <= clm_q);
+    assign cap      = fall_q ? clm_q : cl_q;
     assign locked   = stb && lock_now;
+
+    // fall, registered
+    // The bias_min compare is kept off the path from cap through modloop into the th lines.
+    // modloop registers its target from cap a cycle later, so the tick's down step reads fall two
+    // cycles late, exactly as the target it stepped the modulation to.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_q  <= 1'b0;
+            fall_qq <= 1'b0;
+        end else begin
+            fall_q  <= fall;
+            fall_qq <= fall_q;
+        end
+    end
 
     // LASER_FAULT: ticks at BIAS_MAX with mon_hi low, in APC to RUN only, so that a disable at
     // BIAS_MAX ramps down in DOWN as it should

@@ -41,8 +41,13 @@ module modloop (
     end
 
     // goal under the bias loop's clamp
+    // The target is registered, to keep the clamp's mux and compare off therm's step path. It
+    // lags goal and cap by a cycle, and the tick is 100 cycles.
     logic [7:0] target;
-    assign target  = (goal > cap) ? cap : goal;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) target <= '0;
+        else        target <= (goal > cap) ? cap : goal;
+    end
     assign clamped = run && !to_zero && (goal > cap);
 
     // moves, taken by therm on the tick
