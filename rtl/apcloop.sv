@@ -101,13 +101,8 @@ module apcloop (
     // modloop registers its target from cap a cycle later, so the tick's down step reads fall two
     // cycles late, exactly as the target it stepped the modulation to.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            fall_q  <= 1'b0;
-            fall_qq <= 1'b0;
-        end else begin
-            fall_q  <= fall;
-            fall_qq <= fall_q;
-        end
+        if (!rst_n) {fall_qq, fall_q} <= '0;
+        else        {fall_qq, fall_q} <= {fall_q, fall};
     end
 
     // LASER_FAULT: ticks at BIAS_MAX with mon_hi low, in APC to RUN only, so that a disable at

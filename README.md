@@ -257,14 +257,15 @@ APC_CTRL.open_loop holds the bias at BIAS_INIT and passes APC after its four tic
 Bench apc_tracking runs vcsel_ctrl in Icarus against the model (model/optics.py, model/apc.py). The
 laser is ramped at 125 °C/ms from one end of the range to the other after the lock and 20 µs of
 data. The table below gives the rows for each of its eight runs, as `signoff sim signoff/botvcsel.toml
-apc_tracking` printed them on this tree (each run takes 3 to 6 CPU-s).
+apc_tracking` printed them on 2026-12-22, on the RTL with the falling-bias decision and the modulation
+target registered (each run takes 3 to 6 CPU-s). This is a run of the bench alone, not of `.ci/run`.
 
 | case, tstart | apc_power (≤ 0.2 dB) | apc_extinction (≤ 0.5 dB) | apc_lock_time (≤ 400 µs) | apc_zeros (≥ 1.9 mA) | apc_fault_ticks (≤ 70) |
 |---|---|---|---|---|---|
-| ideal, −40 °C | 0.075 | 0.127 | 80.0 | 3.80 | |
-| ideal, 85 °C | 0.076 | 0.124 | 161 | 3.77 | |
-| skewed, −40 °C | 0.073 | 0.144 | 79.3 | 3.80 | |
-| skewed, 85 °C | 0.074 | 0.164 | 160.3 | 3.70 | |
+| ideal, −40 °C | 0.075 | 0.127 | 79.97 | 3.804 | |
+| ideal, 85 °C | 0.0765 | 0.124 | 160.97 | 3.768 | |
+| skewed, −40 °C | 0.0727 | 0.1438 | 79.31 | 3.804 | |
+| skewed, 85 °C | 0.0743 | 0.1643 | 160.31 | 3.704 | |
 | setdrop, −40 and 85 °C | | | | 2.048 | |
 | open, −40 and 85 °C | | | | | 64.01 |
 

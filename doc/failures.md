@@ -623,6 +623,20 @@ cells in a 336,597 µm² core).
   floorplan change. At ss_n40C_1v60 three pins are also 0.07 ns
   over their slew limit on one net (_11626_). The bench remains over the plan's 1,200 CPU-s.
 
+### 7.4 The clamp's path into th after the first routed try
+
+- What failed: setup at ss_n40C_1v60, −3.425 ns on the routed logic of note 7.3.
+- Cause: on the tick the bias loop's cap was a mux driven by the compare with BIAS_MIN, and modloop
+  took the least of cap and its goal in the same cycle, so both compares sat in front of therm's
+  step enable.
+- Fix tried: apcloop registers the falling-bias decision (twice, so that the down step reads the
+  decision that the target was built from) and modloop registers its target. The proofs stayed 5 of
+  5, the logic bench 43 of 43 and apc_tracking's eight runs equal. The flow run of that RTL
+  (`python3 -m flow.run`, 1,062 s, 2,471 CPU-s) read setup −2.221 ns and hold −0.089 ns, with 0 DRC
+  and 0 antenna violations.
+- Open: setup and hold (logic_setup_slack and logic_hold_slack in signoff/pending). The path that
+  now limits setup was not read before the session ended.
+
 ## 8. Package and decap (design review R22)
 
 ### 8.1 The first decap left Q 1.47 at ff
