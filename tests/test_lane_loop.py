@@ -131,7 +131,7 @@ def test_settled_code_is_the_held_code(temp, code):
     ({"end": "end 2 0 0 0 123"}, "FLAGS reads 0x02"),
     ({"end": "end 0 0 0 1 123"}, "not a clean thermometer"),
     ({"end": "end 0 1 0 0 123"}, "not a clean thermometer"),
-    ({"conv": 251}, "over the bound"),
+    ({"conv": tracking.CONVERGE_TICKS + 1}, "over the bound"),
 ])
 def test_unsettled_record_fails(kw, says):
     with pytest.raises(loop_code.RunError, match=says):
