@@ -27,6 +27,7 @@ SUITES = [
     ("regs", CTRL_SOURCES, "tb_vcsel_ctrl", "rtl.tests.cocotb_regs", {"CHK": 0}),
     ("modloop", CTRL_SOURCES, "tb_vcsel_ctrl", "rtl.tests.cocotb_modloop", {"CHK": 0}),
     ("vcsel_ctrl", CTRL_SOURCES, "tb_vcsel_ctrl", "rtl.tests.cocotb_vcsel_ctrl", {"CHK": 1}),
+    ("apc", CTRL_SOURCES, "tb_vcsel_ctrl", "rtl.tests.cocotb_apc", {"CHK": 0}),
 ]
 
 
