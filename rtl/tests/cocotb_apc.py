@@ -119,17 +119,26 @@ async def lock_on_model(dut):
 
 
 # ---- 2. APC's settling ticks --------------------------------------------------------------------
+async def toggle(dut):
+    while True:
+        await FallingEdge(dut.clk100)
+        dut.mon_in.value = 1 - int(dut.mon_in.value)
+
+
 async def settle_run(dut, mon):
-    """mon_hi held at `mon`: the trace and APC's tick edges, from enable to six ticks into APC."""
+    """mon_hi held at `mon` or toggled every cycle: the trace and APC's tick edges."""
     await setup(dut, init=100)
     dut.mon_sel.value = 1
-    dut.mon_in.value = mon
+    dut.mon_in.value = 0 if mon == "toggle" else mon
+    toggler = cocotb.start_soon(toggle(dut)) if mon == "toggle" else None
     trace = Trace(dut)
     await write(dut, CTRL, ctrl(enable=1, man=2))
     await wait_state(dut, APC, 10)
     for _ in range(SETTLE_TICKS + 2):
         await after_tick(dut)
     trace.stop()
+    if toggler:
+        toggler.cancel()
     rows = trace.rows
     entry = next(i for i, r in enumerate(rows) if r[1] == APC)
     ticks = [i + 1 for i in range(entry, len(rows) - 1) if rows[i][0] == 1]
@@ -139,14 +148,16 @@ async def settle_run(dut, mon):
 
 @cocotb.test()
 async def settle_ignores_mon(dut):
-    """For four ticks in APC the code stays at BIAS_INIT with mon_hi high or low."""
-    for mon in (1, 0):
+    """For four ticks in APC the code stays at BIAS_INIT with mon_hi high, low or toggling."""
+    for mon in (1, 0, "toggle"):
         rows, ticks = await settle_run(dut, mon)
         for n, i in enumerate(ticks[:SETTLE_TICKS], 1):
             assert rows[i][1] == APC and rows[i][2] == 100, \
                 f"mon_hi {mon}, tick {n}: state {STATE_NAMES[rows[i][1]]}, bias {rows[i][2]}"
         fifth = rows[ticks[SETTLE_TICKS]]
-        if mon:
+        if mon == "toggle":
+            assert (fifth[1], fifth[2]) in ((DATA, 100), (APC, 101)), f"mon_hi toggling, tick 5: {fifth}"
+        elif mon:
             assert fifth[1] == DATA and fifth[2] == 100, f"mon_hi high, tick 5: {fifth}"
         else:
             assert fifth[1] == APC and fifth[2] == 101, f"mon_hi low, tick 5: {fifth}"

@@ -169,12 +169,12 @@ raises mon_hi 200 ns after the bias code reaches mpd_code (511 is an open MPD), 
 mon_hi to a model instead. The suites that need no checker build vcsel_ctrl with CHK = 0, because
 prbs_chk's counter logic costs about 0.1 ms of Icarus time a clk100 cycle.
 
-The apc suite holds the ten cases listed below. It simulates about 0.95 ms and takes about 3 CPU-s.
+The apc suite holds the ten cases listed below. It simulates about 0.96 ms and takes about 3 CPU-s.
 
 | case | checks |
 |---|---|
 | lock_on_model | the MPD model at 25 °C (fixed seed): lock within 2 codes of the model's code 167, RUN within 4 codes of it, steps of one code |
-| settle_ignores_mon | BIAS_INIT held for APC's first 4 ticks with mon_hi high and with it low, lock or the first step on the 5th |
+| settle_ignores_mon | BIAS_INIT held for APC's first 4 ticks with mon_hi high, low and toggling every cycle, lock or the first step on the 5th |
 | reference_lost | bias_ok lost in APC, DATA and RUN: BIAS_LOST, and bias_on, the bias code, th and drv_en at 0 on one edge |
 | mpd_open | an open MPD in APC (defaults) and in RUN: LASER_FAULT 64 or 65 ticks after BIAS_MAX, before APC_TIMEOUT, the laser dark |
 | disable_at_max | a disable on code 240 of a 239/240 dither with mon_hi then low: DOWN holds the bias through a 70-tick ramp, no flag |
