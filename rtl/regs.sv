@@ -161,8 +161,9 @@ module regs (
     end
 
     // flags, sticky and write-1-to-clear
-    // A set wins over a clear on the same edge, so a flag whose cause is still there (TEMP_RANGE,
-    // CODE_SAT, MOD_CLAMP) stays set.
+    // A set wins over a clear on the same edge, so TEMP_RANGE and CODE_SAT stay set while their
+    // cause is there. MOD_CLAMP is set on the ticks that the clamp bites, so after a clear it can
+    // read 0 for up to a tick.
     logic [7:0] set_v, clr_v, flags_d;
     always_comb begin
         set_v                 = '0;
