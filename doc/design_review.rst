@@ -200,7 +200,7 @@ run whose figures the README gives.
      - high
      - BIAS_LOST is bias_ok seen low, as a level, in every state from APC to DOWN, and APC neither steps nor locks while bias_ok is low.
      - The logic bench's apc suite (iref lost in APC, DATA and RUN: BIAS_LOST, bias_on low and th cleared on one edge) and the bench proofs (rule 3, every fault takes bias_on and drv_en low and clears th on its edge).
-     - Closed for the logic. apcloop neither steps nor locks while bias_ok is low, and bringup watches bias_ok from APC to DOWN. The bias block's iref_bias and iref_md die with iref.
+     - Closed for the logic. apcloop neither steps nor locks while bias_ok is low, and bringup watches bias_ok from APC to DOWN. The bias block's iref_bias and iref_md die with iref. The apc suite's case reference_lost passed (BIAS_LOST alone, and bias_on, the bias code, th and drv_en at 0 on one edge, in APC, DATA and RUN).
    * - R27
      - The loop holds the MPD current, not the light. An MPD that tracks 10 % high at 85 °C takes the power from 3.0 to 2.73 mW (−0.41 dB against ±0.2 dB) and the extinction ratio from 6.18 to 7.03 dB (against ±0.5 dB).
      - high
@@ -260,7 +260,7 @@ run whose figures the README gives.
      - high
      - clamp(b) = max(0, (b × 291 >> 8) − 37) with the DACs' worst gains, and the bias steps down only when the modulation is at or below clamp(b − 1) (MOD_CLAMP flags a clamped goal).
      - Row apc_zeros in apc_tracking's case setdrop (set point to 0 under data at both tstarts), fault apcloop_bias_leads (the hold removed), the bench proofs (rule 5, the modulation code never above clamp(bias code)), the logic bench's apc suite (the clamp leading a falling bias).
-     - Closed. setdrop read apc_zeros 2.048 mA at both tstarts. The fault's copy read 1.498 and 1.198 mA against 1.9 and was caught. Rule 5 was proved. The first hold deadlocked a held bias in setdrop (the failure notes, section 12.1).
+     - Closed. setdrop read apc_zeros 2.048 mA at both tstarts. The fault's copy read 1.498 and 1.198 mA against 1.9 and was caught. Rule 5 was proved, and the apc suite's case clamp_leads_fall passed. The first hold deadlocked a held bias in setdrop (the failure notes, section 12.1).
    * - R37
      - The tracking bench, lane_loop's logic run and the power-up generator drove only TEMP, so every run of vcsel_ctrl would stall in APC or fault.
      - high
@@ -284,7 +284,7 @@ run whose figures the README gives.
      - high
      - LASER_FAULT counts only ticks at BIAS_MAX with mon_hi low, in APC to RUN, and none in DOWN.
      - The logic bench's apc suite (a disable while the code dithers at BIAS_MAX), the bench proofs (rule 4, 64 ticks at BIAS_MAX with mon_hi low in APC to RUN are followed by LASER_FAULT), apc_tracking's case open (row apc_fault_ticks).
-     - Closed. Case open read apc_fault_ticks 64.01 at both tstarts, and rule 4 was proved.
+     - Closed. Case open read apc_fault_ticks 64.01 at both tstarts, rule 4 was proved, and the apc suite's case disable_at_max passed (DOWN holds 240 through a 70-tick ramp, then STOP and OFF with no flag).
    * - R41
      - On two cores CI passes its 120 minutes (9,985 s and about 19,400 CPU-s for a fresh clone of 481a490 on two cores of a slower machine).
      - high
