@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * bias_tee.inc: laser biased from VCC_LD into the BIAS pad
 * ------------------------------------------------------------------------------------------------
-* The laser is laser.inc's. Its anode reaches VCC_LD and its cathode the BIAS pad (node pad)
+* The laser is vcsel.inc's. Its anode reaches VCC_LD and its cathode the BIAS pad (node pad)
 * through the tee's two 10 uH. The data lines are their 25 ohm terminations behind the 10 nF
 * coupling capacitors; vline in the cathode's termination drives the .ac case.
 
@@ -23,9 +23,5 @@ vline lsrc 0   0 ac 1
 Cterm_a lasa 0 0.1p
 Cterm_k lask 0 0.1p
 
-* laser: 46 ohm in series with the junction, Cj 0.3 pF
-vlas   lasa las1 0
-Rlas_s las1 lasj 46
-Dlas   lasj lask dvcsel
-Clas_j lasj lask 0.3p
-.model dvcsel d(is=1.06e-17 n=2.166 rs=0)
+* laser
+.include vcsel.inc

@@ -19,10 +19,5 @@ Ibias   0     nbias 14m
 Cterm_a lasa 0 0.1p
 Cterm_k lask 0 0.1p
 
-* laser: 46 ohm in series with the junction (rd about 4 ohm at 14 mA), Cj 0.3 pF
-vlas   lasa las1 0
-Rlas_s las1 lasj 46
-* n*Vt = rd*I = 4 ohm * 14 mA = 56 mV (n = 2.17 at 27 C), is = 14 mA * exp(-1.95 V / 56 mV)
-Dlas lasj lask dvcsel
-Clas_j lasj lask 0.3p
-.model dvcsel d(is=1.06e-17 n=2.166 rs=0)
+* laser
+.include vcsel.inc
