@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# loop_code.py: the modulation loop's settled code at one temperature
+# loop_code.py: both loops' settled codes at one temperature
 # ------------------------------------------------------------------------------------------------
 import argparse
 import math
@@ -10,8 +10,14 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-from model import tracking
+from model import apc, tracking
 from model.tracking import InputError, RunError
+
+# ---- the bias loop's hold -----------------------------------------------------------------------
+# The bias loop is bang-bang and md_sense's wander moves its decisions, so its code walks a few codes
+# about the set point while the modulation code holds still. The lane takes the hold's mean.
+BIAS_SPREAD = 8                 # codes, the most from lowest to highest over the hold (0.5 mA)
+BIAS_DRIFT = 3.0                # codes, the most between the means of the hold's two halves
 
 
 # ---- input --------------------------------------------------------------------------------------
@@ -55,11 +61,50 @@ def settled(rec, temp_c):
         raise RunError(f"the thermometer lines were not a clean thermometer of the code ({multi} "
                        f"multi-line moves, {offtick} off the tick, {notherm} cycles not its code)")
 
+    bias = settled_bias(rec, held)
     return {"code": code,
+            "bias_code": bias["code"],
+            "bias_low": bias["low"],
+            "bias_high": bias["high"],
+            "s_code": bias["s_code"],
             "table_code": tracking.table_code(temp_c, rec["table"]),
             "conv_ticks": fig["conv_ticks"],
             "t_us": fig["t_r"] / 1e3,
             "hold_us": (held[-1][0] - held[0][0]) / 1e3}
+
+
+def settled_bias(rec, held):
+    """The bias loop's mean code over the held ticks; RunError unless it stayed in a narrow band."""
+    by_time = {}
+    for t, code, s_code in rec["bias"]:
+        by_time.setdefault(round(t, 1), (code, s_code))
+    codes, set_codes = [], set()
+    for r in held:
+        got = by_time.get(round(r[0], 1))
+        if got is None:
+            raise RunError(f"the record holds no bias code at the tick of {r[0] / 1e3:.2f} us")
+        codes.append(got[0])
+        set_codes.add(got[1])
+
+    # inside the loop's limits
+    low, high = min(codes), max(codes)
+    if low <= apc.BIAS_MIN or high >= apc.BIAS_MAX:
+        raise RunError(f"the bias code reached {low if low <= apc.BIAS_MIN else high} during the hold, "
+                       f"a limit of the loop ({apc.BIAS_MIN} to {apc.BIAS_MAX}): it did not settle")
+    if len(set_codes) != 1:
+        raise RunError(f"the set point moved during the hold ({sorted(set_codes)})")
+
+    # about one code, with no trend
+    if high - low > BIAS_SPREAD:
+        raise RunError(f"the bias code spread from {low} to {high} during the hold, more than "
+                       f"{BIAS_SPREAD} codes: it did not settle")
+    half = len(codes) // 2
+    first, last = sum(codes[:half]) / half, sum(codes[half:]) / (len(codes) - half)
+    if abs(last - first) > BIAS_DRIFT:
+        raise RunError(f"the bias code drifted from a mean of {first:.1f} to {last:.1f} during the "
+                       f"hold: it did not settle")
+    mean = sum(codes) / len(codes)
+    return {"code": math.floor(mean + 0.5), "low": low, "high": high, "s_code": set_codes.pop()}
 
 
 def find(temp_c, work):
@@ -77,12 +122,14 @@ def find(temp_c, work):
 def describe(found, temp_c):
     return (f"the loop settled on code {found['code']} at {temp_c:g} C (table code "
             f"{found['table_code']:.3f}), {found['conv_ticks']} ticks after enable, "
-            f"{found['t_us']:.2f} us, and held it {found['hold_us']:.0f} us")
+            f"{found['t_us']:.2f} us, and held it {found['hold_us']:.0f} us; the bias loop held "
+            f"{found['bias_low']} to {found['bias_high']} about set code {found['s_code']}, mean "
+            f"code {found['bias_code']} ({apc.bias_current(found['bias_code']) * 1e3:.2f} mA)")
 
 
 # ---- command ------------------------------------------------------------------------------------
 def main():
-    ap = argparse.ArgumentParser(description="the modulation loop's settled code at one temperature")
+    ap = argparse.ArgumentParser(description="both loops' settled codes at one temperature")
     ap.add_argument("--temp", required=True, help="the laser's temperature, C")
     ap.add_argument("--out", help="run folder (default build/loop_code/<temp>C)")
     a = ap.parse_args()
@@ -100,6 +147,7 @@ def main():
         return 1
     print(describe(found, temp))
     print(f"loop_code = {found['code']}")
+    print(f"loop_bias_code = {found['bias_code']}")
     print(f"({tracking.cpu_s():.0f} CPU-s, {time.time() - t_wall:.0f} s; run folder {work})")
     return 0
 
