@@ -289,8 +289,9 @@ def fit_path(t, v, name):
 
 
 # ---- the model ----------------------------------------------------------------------------------
-def model(path, temp_c, bits=None, skew=True):
+def model(path, temp_c, bits=None, skew=True, i_bias=link.I_BIAS, sink_tee=False):
     """The model at one corner from the path run: returns every figure and table row."""
+    # i_bias and sink_tee set the laser's bias and its tee (bench/lane_bias.sp when sink_tee).
     m = {}
 
     # paths
@@ -313,14 +314,15 @@ def model(path, temp_c, bits=None, skew=True):
     m["tail_data_ma"] = path.get("i_tail_data", path["i_tail"]) * 1e3
     if "tail_settle_pct" in path:
         m["tail_settle_pct"] = path["tail_settle_pct"]
-    f, h = link.transfer_grid(len(e), r, temp_c)
+    f, h = link.transfer_grid(len(e), r, temp_c, i_bias, sink_tee)
+    r_las = link.RS + link.rd(temp_c, i_bias)
     m["g_drv_pct"] = float(abs(link.gamma_drv(1e6, r)) * 100)
     m["g_drv_nyq_pct"] = float(abs(link.gamma_drv(1.6e9, r)) * 100)
     q_l = link.to_laser(e, h)
     pd_j = link.pd_eye(e)
     pd = link.pd_eye(q_l)
     g0 = float(h[0].real)
-    m["ideal_mv"] = (2 * m["tail_data_ma"] * 1e-3) / 4 * 2 * r / (r + 50) * 2 * (link.RS + link.rd(temp_c)) * 1e3
+    m["ideal_mv"] = (2 * m["tail_data_ma"] * 1e-3) / 4 * 2 * r / (r + 50) * 2 * r_las * 1e3
     m["settled_mv"] = pd["settled"] * 1e3
     m["isi_path_mv"] = (pd_j["settled"] - pd_j["height"]) * g0 * 1e3
     m["isi_laser_mv"] = m["settled_mv"] - m["isi_path_mv"] - pd["height"] * 1e3
@@ -328,7 +330,7 @@ def model(path, temp_c, bits=None, skew=True):
     m["pd_width_ui"] = pd["width_ui"]
 
     # optics
-    m["i_mod_pp_ma"] = pd["settled"] / (link.RS + link.rd(temp_c)) * 1e3
+    m["i_mod_pp_ma"] = pd["settled"] / r_las * 1e3
     m["eta_w_a"] = optics.eta(temp_c)
     m["oma_mw"] = m["eta_w_a"] * m["i_mod_pp_ma"]
 
@@ -445,10 +447,13 @@ def eye_error(model_mv, lane_mv):
     return float(abs(model_mv - lane_mv) / lane_mv * 100)
 
 
-def agreement(path, temp_c, lane_bits, lane_eye_mv):
+def agreement(path, temp_c, lane_bits, lane_eye_mv, i_bias=link.I_BIAS, sink_tee=False):
     """The model's PRBS7 eye on the lane's counted bits against the lane's eye height."""
     # A model eye that the paths close reads 0 mV, so it fails the row rather than the run.
-    m, _ = model(path, temp_c, bits=same_bits(lane_bits), skew=False)
+    if not 0 < i_bias <= 20e-3:
+        raise RunError(f"the laser's bias {i_bias!r} A is not a bias of the bench laser")
+    m, _ = model(path, temp_c, bits=same_bits(lane_bits), skew=False, i_bias=i_bias,
+                 sink_tee=sink_tee)
     return {"lane_eye_height_mv": float(lane_eye_mv), "model_eye_height_mv": m["prbs_height_mv"],
             "eye_error_pct": eye_error(m["prbs_height_mv"], lane_eye_mv),
             "pulse_check_pct": m["pulse_check_pct"]}

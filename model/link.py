@@ -31,6 +31,12 @@ C_TERM = 0.1e-12          # F a terminal to ground
 C_COUP = 10e-9            # F a side, coupling capacitors
 L_TEE = 10e-6             # H, the tee's inductors (the anode's feeds an ideal current source: open)
 I_BIAS = 14e-3            # A
+
+# the laser biased by bias_dac (bench/stimulus/laser_tee.inc): the anode's inductor goes to VCC_LD,
+# the cathode's to the BIAS pad, whose damping R and C (spice/pad_hv.sp) stand to vss beside a sink
+# taken as open
+R_PAD_DAMP = 1.2e3        # ohm
+C_PAD_DAMP = 52e-12       # F
 Z25, TD25 = _ch.LINE25_Z0, _ch.LINE25_TD   # the 25 ohm line a side (channel/make_channel.py)
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 
@@ -141,7 +147,7 @@ def gamma_drv(f, r):
     return (zs - 50.0) / (zs + 50.0)
 
 
-def h_even(f, r, temp_c, coupled=True):
+def h_even(f, r, temp_c, coupled=True, i_bias=I_BIAS, sink_tee=False):
     """V_laser(f) / e(f): the differential laser voltage (anode - cathode terminal) per volt of the
     even-mode wave at the junction (the incident wave, as measured into a matched 50 ohm)."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
@@ -180,10 +186,13 @@ def h_even(f, r, temp_c, coupled=True):
     branch(1, 3, 1j * w * C_COUP if coupled else g_big)
     branch(2, None, 1j * w * C_TERM)
     branch(3, None, 1j * w * C_TERM)
-    if coupled:
+    if coupled and sink_tee:
+        branch(2, None, 1.0 / (1j * w * L_TEE))
+        branch(3, None, 1.0 / (1j * w * L_TEE + R_PAD_DAMP + 1.0 / (1j * w * C_PAD_DAMP)))
+    elif coupled:
         branch(3, None, 1.0 / (1j * w * L_TEE))
     branch(2, 4, 1.0 / RS)
-    branch(4, 3, 1.0 / rd(temp_c) + 1j * w * CJ)
+    branch(4, 3, 1.0 / rd(temp_c, i_bias) + 1j * w * CJ)
     branch(0, None, ap / bp)
     branch(1, None, ap / bp)
     rhs = np.zeros((n, 5), dtype=complex)
@@ -193,14 +202,14 @@ def h_even(f, r, temp_c, coupled=True):
     return v[:, 2] - v[:, 3]
 
 
-def transfer_grid(n, r, temp_c):
+def transfer_grid(n, r, temp_c, i_bias=I_BIAS, sink_tee=False):
     """H_even on the rfft grid of n samples at UI/NS."""
     # DC takes the in-band value (coupling shorted, tee open) so that pulses settle; every other
     # line has the coupling network.
     f = np.fft.rfftfreq(n, UI / NS)
     h = np.empty(len(f), dtype=complex)
-    h[1:] = h_even(f[1:], r, temp_c)
-    h[0] = h_even(np.array([1e3]), r, temp_c, coupled=False)[0].real
+    h[1:] = h_even(f[1:], r, temp_c, i_bias=i_bias, sink_tee=sink_tee)
+    h[0] = h_even(np.array([1e3]), r, temp_c, coupled=False, i_bias=i_bias)[0].real
     return f, h
 
 
