@@ -26,12 +26,14 @@ errors = 0
 bits_checked = 128
 eye_height_mv = 612.3
 eye_width_ui = 0.871
+laser_min_ma = 2.61
+bias_shift_ua = 12.5
 """
 
 
 def signoff_env(tmp_path, **over):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt",
-               SIGNOFF_TEMP="27", SIGNOFF_HEADER="/nowhere/header.spice",
+               SIGNOFF_TEMP="27", SIGNOFF_VCC_LD="3.3", SIGNOFF_HEADER="/nowhere/header.spice",
                SIGNOFF_NETLIST="/nowhere/netlist.spice")
     env.pop("SIGNOFF_MOD_CODE", None)
     env.update(over)
@@ -94,21 +96,50 @@ def test_signoff_environment_lacking_or_setting_a_code_exits_2(tmp_path):
     assert p.returncode == 2 and "no row may set one" in p.stderr, p.stderr
 
 
+@pytest.mark.parametrize("vcc, says", [(None, "lacks 'SIGNOFF_VCC_LD'"), ("abc", "not a number"),
+                                       ("1.8", "not a 3.3 V supply")])
+def test_bad_laser_supply_exits_2(tmp_path, vcc, says):
+    env = signoff_env(tmp_path)
+    if vcc is None:
+        del env["SIGNOFF_VCC_LD"]
+    else:
+        env["SIGNOFF_VCC_LD"] = vcc
+    p = subprocess.run([sys.executable, "-m", BENCH, "--signoff"], env=env, capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2 and says in p.stderr, p.stderr
+    assert not os.path.exists(tmp_path / "run" / "loop")
+
+
+def test_plain_run_takes_vcc_ld_from_the_lock():
+    assert [lane_loop.lock_vcc_ld(c) for c in ("tt", "ss", "ss_rlow", "ff")] == [3.3, 3.135, 3.135, 3.465]
+    with pytest.raises(lane_loop.InputError, match="no vcc_ld"):
+        lane_loop.lock_vcc_ld("nocorner")
+
+
 # ---- the record of a held laser ----------------------------------------------------------------
+# the bias loop's dither about its set point over the hold, a code or two either way
+DITHER = [0, 1, 0, -1, 0, 1, 2, 1, 0, -1, -2, -1, 0, 1, 0, -1, 0, 1, 0, 0, 1]
+
+
 def held_record(temp=27.0, code=123, conv=128, hold_us=tracking.HOLD_END_US, moved_at=None,
-                state_at=None, end="end 0 0 0 0 123"):
+                state_at=None, end="end 0 0 0 0 123", bias=167, bias_walk=None, s_code=113,
+                no_bias_at=None):
     """A record as tracking_loop.py writes it, with the laser held at temp."""
-    # the bring-up ramp one code a tick, then `code` held in RUN (state 5)
+    # the bring-up ramp one code a tick, then `code` held in RUN (state 5); the bias loop locked
+    # before it and dithering about `bias`, or following bias_walk(n) over the hold
     t8 = tracking.quantise(temp)
     lines = ["table " + " ".join(map(str, TABLE))]
     for i in range(1, conv):
         lines.append(f"tick {i * 1e3:.1f} {temp!r} {t8} {code} {min(i, code - 1)} 4")
+        lines.append(f"bias {i * 1e3:.1f} {min(64 + i, bias)} {s_code}")
     t_r = conv * 1e3
     for n in range(int(hold_us) + 1):
         t = t_r + n * 1e3
         c = code + 1 if n == moved_at else code
         st = 3 if n == state_at else 5
         lines.append(f"tick {t:.1f} {temp!r} {t8} {code} {c} {st}")
+        b = bias_walk(n) if bias_walk else bias + DITHER[n % len(DITHER)]
+        if n != no_bias_at:
+            lines.append(f"bias {t:.1f} {b} {s_code}")
         if n == 0:
             lines.append(f"converged {t_r:.1f} {conv}")
     lines.append(end)
@@ -119,6 +150,8 @@ def held_record(temp=27.0, code=123, conv=128, hold_us=tracking.HOLD_END_US, mov
 def test_settled_code_is_the_held_code(temp, code):
     found = loop_code.settled(tracking.parse_record(held_record(temp, code)), temp)
     assert found["code"] == code
+    assert found["bias_code"] == 167 and (found["bias_low"], found["bias_high"]) == (165, 169)
+    assert found["s_code"] == 113
     assert found["conv_ticks"] == 128 and found["hold_us"] == pytest.approx(20)
     assert found["table_code"] == pytest.approx(tracking.table_code(temp, TABLE))
 
@@ -138,6 +171,27 @@ def test_unsettled_record_fails(kw, says):
         loop_code.settled(tracking.parse_record(held_record(**kw)), 27.0)
 
 
+# base, ticks a decade one code above it, the mean's nearest code (21 held ticks)
+@pytest.mark.parametrize("base, ups, code", [(219, 0, 219), (137, 4, 137), (167, 5, 168), (166, 6, 167)])
+def test_bias_code_is_the_hold_mean(base, ups, code):
+    found = loop_code.settled(tracking.parse_record(
+        held_record(bias=base, bias_walk=lambda n: base + (n % 10 < ups))), 27.0)
+    assert found["bias_code"] == code
+
+
+@pytest.mark.parametrize("kw, says", [
+    ({"bias_walk": lambda n: 150 + n}, "spread from 150 to 170"),
+    ({"bias_walk": lambda n: 160 + n // 3}, "drifted"),
+    ({"bias": 240}, "a limit of the loop"),
+    ({"bias_walk": lambda n: 240 - n % 2}, "a limit of the loop"),
+    ({"bias_walk": lambda n: 32}, "a limit of the loop"),
+    ({"no_bias_at": 9}, "no bias code at the tick"),
+])
+def test_bias_loop_that_never_settles_fails(kw, says):
+    with pytest.raises(loop_code.RunError, match=says):
+        loop_code.settled(tracking.parse_record(held_record(**kw)), 27.0)
+
+
 def test_record_at_another_temperature_fails():
     with pytest.raises(loop_code.RunError, match="not the model's"):
         loop_code.settled(tracking.parse_record(held_record(temp=85.0)), 27.0)
@@ -150,7 +204,8 @@ def test_missing_or_garbled_record_fails(cut):
         lines = [x for x in lines if not x.startswith("converged")]
         match = "did not converge"
     elif cut == "garbled tick":
-        lines[140] = lines[140].replace(" 5", " x")
+        k = next(i for i in range(140, len(lines)) if lines[i].startswith("tick"))
+        lines[k] = lines[k].rsplit(" ", 1)[0] + " x"
         match = "not parsed"
     else:
         lines = lines[:-1]
@@ -160,16 +215,31 @@ def test_missing_or_garbled_record_fails(cut):
 
 
 # ---- the hand-off to the lane ------------------------------------------------------------------
-def test_lane_text_sets_the_code_once():
-    text = lane_loop.lane_text(".include /h.spice\n.include /n.spice\n", 143)
+def test_lane_text_sets_the_codes_once():
+    text = lane_loop.lane_text(".include /h.spice\n.include /n.spice\n", 143, 167, 3.135)
     lines = text.splitlines()
-    assert lines[0].startswith("botvcsel lane")
+    assert lines[0].startswith("botvcsel lane_bias")
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
     assert [x for x in lines if "mod_code=" in x.replace(" ", "")] == [".param mod_code=143"]
+    assert [x for x in lines if "bias_code=" in x.replace(" ", "")] == [".param bias_code=167"]
+    assert [x for x in lines if "vcc_ld=" in x.replace(" ", "")] == [".param vcc_ld=3.135"]
     assert not any(x.lower().startswith(".include") and "bench/" in x for x in lines)
+
+    # the laser on the sink, not on an ideal bias source
+    cards = [x.split() for x in lines if x and not x.startswith("*")]
+    sinks = [c for c in cards if c[0].lower().startswith("x") and c[-1] == "bias_dac"]
+    assert len(sinks) == 1 and sinks[0][10] == "xlane.iref_bias"
+    assert len([c for c in cards if c[0].lower().startswith("x") and c[-1] == "pad_hv"]) == 1
+    assert not [c for c in cards if c[0].lower().startswith("i") and {"lasa", "lask", "nbias"} & set(c)]
     for bad in (190, -1, 12.0, "160", True):
         with pytest.raises(lane_loop.RunError):
-            lane_loop.lane_text("", bad)
+            lane_loop.lane_text("", bad, 167, 3.3)
+    for bad in (0, 256, 167.0, "167", True):
+        with pytest.raises(lane_loop.RunError):
+            lane_loop.lane_text("", 143, bad, 3.3)
+    for bad in (1.8, "3.3", True):
+        with pytest.raises(lane_loop.RunError):
+            lane_loop.lane_text("", 143, 167, bad)
 
 
 def test_path_text_sets_the_code_once():
@@ -189,7 +259,8 @@ def test_path_text_sets_the_code_once():
 def test_relay_passes_lane_post_through():
     lines, figs = lane_loop.relay(POST)
     assert lines == POST.splitlines()
-    assert figs == {"errors": 0, "bits_checked": 128, "eye_height_mv": 612.3, "eye_width_ui": 0.871}
+    assert figs == {"errors": 0, "bits_checked": 128, "eye_height_mv": 612.3, "eye_width_ui": 0.871,
+                    "laser_min_ma": 2.61, "bias_shift_ua": 12.5}
 
 
 @pytest.mark.parametrize("text, says", [
@@ -198,9 +269,12 @@ def test_relay_passes_lane_post_through():
     (POST.replace("errors = 0\n", ""), "no errors"),
     (POST + "errors = 1\n", "given twice"),
     (POST + "eye_width_ui2 = nan\n", "not finite"),
+    (POST.replace("bias_shift_ua = 12.5\n", ""), "no bias_shift_ua"),
+    (POST.replace("laser_min_ma = 2.61\n", ""), "no laser_min_ma"),
     (POST + "loop_code = 123\n", "this bench's own figure"),
+    (POST + "loop_bias_code = 167\n", "this bench's own figure"),
     (POST + "eye_error_pct = 1.5\n", "this bench's own figure"),
-    ("", "no errors, bits_checked"),
+    ("", "no errors, bits_checked, laser_min_ma, bias_shift_ua"),
 ])
 def test_relay_refuses_garbled_output(text, says):
     with pytest.raises(lane_loop.RunError, match=says):
@@ -214,11 +288,12 @@ def test_missing_or_short_waveform_fails(tmp_path, monkeypatch, dat):
     if dat is not None:
         (tmp_path / "lane.dat").write_text(dat)
     with pytest.raises(lane_loop.RunError, match="lane_post failed"):
-        lane_loop.run_lane("", 123, str(tmp_path))
+        lane_loop.run_lane("", 123, 167, 3.3, str(tmp_path))
 
 
-# the bias loop's blocks, which the lane deck does not place yet
+# the bias loop's blocks: lane_loop's deck places the sink and its pad beside the lane
 NOT_IN_LANE = {"bias_dac", "pad_hv", "md_sense"}
+BESIDE_LANE = {"bias_dac", "pad_hv"}
 
 
 def test_bench_entry_holds_every_block():
@@ -227,7 +302,7 @@ def test_bench_entry_holds_every_block():
     bench = [b for b in cfg["bench"] if b["name"] == "lane_loop"]
     assert len(bench) == 1
     assert bench[0]["command"] == "python3 -m bench.lane_loop --signoff"
-    placed = set(cfg["library"]["cells"]) - NOT_IN_LANE
+    placed = set(cfg["library"]["cells"]) - NOT_IN_LANE | BESIDE_LANE
     assert sorted(bench[0]["cell"]) == sorted(placed)
     lane = open(os.path.join(ROOT, "spice", "lane.sp")).read()
     assert not [c for c in NOT_IN_LANE if re.search(rf"\s{c}\s*$", lane, re.M)]
@@ -306,6 +381,10 @@ def test_missing_models_fail_before_the_lane(tmp_path):
 
 
 # ---- the logic's run (Icarus) ------------------------------------------------------------------
+# the bias loop's codes on the ideal MPD (14.07, 10.73 and 8.79 mA)
+BIAS = {27: 167.6, 85: 219.8, -40: 137.3}
+
+
 def code_only(root, tmp_path, temp):
     env = signoff_env(tmp_path / f"t{temp}", SIGNOFF_TEMP=str(temp))
     p = subprocess.run([sys.executable, "-m", "bench.lane_loop", "--signoff",
@@ -314,6 +393,7 @@ def code_only(root, tmp_path, temp):
     deck = open(os.path.join(env["SIGNOFF_DIR"], "lane", "lane.sp")).read()
     path = open(os.path.join(env["SIGNOFF_DIR"], "model", "budget_pulse.sp")).read()
     assert "eye_error_pct" not in p.stdout
+    assert abs(figure(p.stdout, "loop_bias_code") - BIAS[temp]) <= 4, p.stdout
     return int(figure(p.stdout, "loop_code")), deck + path
 
 
@@ -324,6 +404,7 @@ def test_logic_settles_on_the_table_code(tmp_path, temp, code):
     found, decks = code_only(ROOT, tmp_path, temp)
     assert found == code
     assert decks.count(f"\n.param mod_code={code}\n") == 2          # the lane and the path deck
+    assert decks.count("\n.param bias_code=") == 1                    # the lane only
 
 
 def test_code_follows_a_changed_table(tmp_path):

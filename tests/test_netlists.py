@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_netlists.py: kit transistor netlists and the lane's MOSFET budget
+# test_netlists.py: kit transistor netlists and the lane decks' MOSFET budgets
 # ------------------------------------------------------------------------------------------------
 import glob
 import os
@@ -8,12 +8,17 @@ import re
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE = os.path.join(ROOT, "spice")
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt)?$")
+ANY_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")          # thick oxide too
 
 
 def cards(path):
     """Logical lines (continuations joined), comments dropped, lower case."""
+    return text_cards(open(path).read())
+
+
+def text_cards(text):
     out = []
-    for ln in open(path).read().splitlines():
+    for ln in text.splitlines():
         s = ln.split("$")[0].rstrip()
         if not s.strip() or s.lstrip().startswith("*"):
             continue
@@ -27,18 +32,25 @@ def cards(path):
 def subckts():
     defs = {}
     for f in sorted(glob.glob(os.path.join(SPICE, "*.sp"))):
-        cur = None
-        for c in cards(f):
-            tok = c.split()
-            if tok[0] == ".subckt":
-                cur = tok[1]
-                defs[cur] = {"file": os.path.basename(f), "ports": [t for t in tok[2:] if "=" not in t],
-                             "body": []}
-            elif tok[0] == ".ends":
-                cur = None
-            elif cur:
-                defs[cur]["body"].append(c)
+        defs.update(split_subckts(cards(f), os.path.basename(f))[0])
     return defs
+
+
+def split_subckts(cs, name):
+    """({subckt: definition}, top-level cards) of a list of cards."""
+    defs, top, cur = {}, [], None
+    for c in cs:
+        tok = c.split()
+        if tok[0] == ".subckt":
+            cur = tok[1]
+            defs[cur] = {"file": name, "ports": [t for t in tok[2:] if "=" not in t], "body": []}
+        elif tok[0] == ".ends":
+            cur = None
+        elif cur:
+            defs[cur]["body"].append(c)
+        else:
+            top.append(c)
+    return defs, top
 
 
 def x_target(tok):
@@ -46,7 +58,7 @@ def x_target(tok):
     return names[-1]
 
 
-def mosfets(defs, name, memo=None):
+def mosfets(defs, name, memo=None, kind=MOSFET):
     memo = {} if memo is None else memo
     if name in memo:
         return memo[name]
@@ -55,10 +67,10 @@ def mosfets(defs, name, memo=None):
         tok = c.split()
         if tok[0][0] == "x":
             t = x_target(tok)
-            if MOSFET.match(t):
+            if kind.match(t):
                 n += 1
             elif t in defs:
-                n += mosfets(defs, t, memo)
+                n += mosfets(defs, t, memo, kind)
     memo[name] = n
     return n
 
@@ -118,3 +130,33 @@ def test_lane_mosfet_budget_r8():
     n = mosfets(defs, "lane")
     print(f"lane: {n} MOSFETs")
     assert 0 < n <= 1800
+
+
+def test_lane_bias_deck_mosfet_budget_r39():
+    # lane_loop's deck: the lane, the sink behind the BIAS pad and the deck's own devices. The
+    # standard cells that drive the words and clocks are the bench's sources, outside the count as
+    # in the lane's own budget.
+    import sys
+    sys.path.insert(0, ROOT)
+    from bench.common import spicerun
+    text = "\n".join(spicerun.inline(os.path.join(ROOT, "bench", "lane_bias.sp"), expand_under=ROOT)[1:])
+    defs, top = split_subckts(text_cards(text), "lane_bias.sp")
+    defs = {**subckts(), **defs}
+    n, cells, unknown, memo = 0, 0, [], {}
+    for c in top:
+        tok = c.split()
+        if tok[0][0] != "x":
+            continue
+        t = x_target(tok)
+        if ANY_MOSFET.match(t):
+            n += 1
+        elif t in defs:
+            n += mosfets(defs, t, memo, ANY_MOSFET)
+        elif t.startswith("sky130_fd_sc_hd__"):
+            cells += 1
+        else:
+            unknown.append(t)
+    lane = mosfets(defs, "lane")
+    print(f"lane_bias.sp: {n} MOSFETs ({lane} in the lane), besides {cells} standard cells driving it")
+    assert not unknown, unknown
+    assert lane + 400 < n <= 2000
