@@ -212,7 +212,7 @@ def main():
         cpu_loop = cpu_s()
         print(f"lane_loop at {corner} ({temp:g} C): {loop_code.describe(found, temp)}")
 
-        # the decks at that code
+        # the decks at those codes
         model_dir = os.path.join(out, "model")
         lane_dir = os.path.join(out, "lane")
         if a.code_only:

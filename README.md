@@ -305,7 +305,7 @@ status 2, before any simulation.
 
 | command | what it does |
 |---|---|
-| `make lane-loop [CORNER=tt]` | the lane at the code that the logic settles on with the model in the loop |
+| `make lane-loop [CORNER=tt]` | the lane at the modulation and bias codes that the logic settles on with the model in the loop, the laser biased by bias_dac through pad_hv and the tee from the corner's vcc_ld |
 | `make lane-ideal` | the lane bench on a behavioural driver |
 | `make budget [CORNER=tt] [MOD_CODE=160]` | the peak-distortion eye, the voltage and timing budget tables, the eye at BER 1e-12 (an estimate), the bathtub and the skew tolerance (about 60 to 90 CPU-s) |
 | `make tracking TSTART=-40 TEND=85` | the logic with the model in the loop, converged at TSTART and ramped at 125 °C/ms (about 30 CPU-s). It prints the code history and its largest distance from the table, and writes `doc/training_trace.png` |
