@@ -878,3 +878,16 @@ below ran to the end; CPU-s are ngspice's or the process's own.
   cycles and was never seen.
 - Fix: the harness waits one more falling edge, after the tick edge, as the tracking run's bus reads
   already did.
+
+### 12.4 lane_loop with the sink: device bypass after a clean operating point
+
+- What was tried: lane_loop's lane deck with bias_dac took 373 CPU-s at ff on a shared, loaded machine
+  against the target of 350 (R39). The operating point takes about 20 s of it and the transient the
+  rest, so a first pass solved the point with bypass off and wrote every node, and the transient ran
+  with bypass on from node sets on the die's nodes.
+- What was seen: bypass on from the start lands the point on a false state again at ff (sink 26.9 mA,
+  tails 83 % off, 7 errors), as in 3.4. From the node sets the point is the true one (8.895 mA in the
+  laser), but at tt the two passes took 284 CPU-s against 262 for the single pass, and the transient
+  with bypass moved the sink's mean under data from 3.6 to 43 µA and the tails' lift from 0.87 to
+  1.53 %. It was not taken. Note that KLU cannot set a node that meets only sources and inductors (the
+  package, the tee), so node sets there abort the run.
