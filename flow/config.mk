@@ -44,9 +44,18 @@ export ADDER_MAP_FILE        :=
 # 100 MHz at that corner by up to 0.9 ns before placement.
 export DONT_USE_CELLS        += sky130_fd_sc_hd__mux4_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4 \
   sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__mux2_8
-# ABC's delay target is the clk100 period, set here because the SDC's periods are Tcl variables
-# that the flow cannot parse.
-export ABC_CLOCK_PERIOD_IN_PS = 10000
+# No three-input majority or parity cells either, because at ss_n40C_1v60 a maj3 takes 0.9 to
+# 1.0 ns and an xor3 about 1.1 ns. ABC chained seven to twelve maj3 in the bias loop's compares and
+# the tables' differences, whose routed paths missed setup by up to 0.9 ns.
+export DONT_USE_CELLS        += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4 \
+  sky130_fd_sc_hd__xor3_1 sky130_fd_sc_hd__xor3_2 sky130_fd_sc_hd__xor3_4 \
+  sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__xnor3_2 sky130_fd_sc_hd__xnor3_4
+# ABC's delay target is set here because the SDC's periods are Tcl variables that the flow cannot
+# parse. It is 6.5 ns rather than clk100's 10 ns, because ABC's delay model leaves out the flops'
+# clock-to-output (1.2 ns at ss_n40C_1v60), their setup, the wires and the clock uncertainty. At
+# 10 ns it left the interpolators' 13-bit differences as ripple chains, and the routed logic missed
+# setup by 2.2 ns.
+export ABC_CLOCK_PERIOD_IN_PS = 6500
 
 # ---- constraints --------------------------------------------------------------------------------
 export SDC_FILE  = $(FLOW_DIR)/vcsel_ctrl.sdc

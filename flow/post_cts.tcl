@@ -108,8 +108,11 @@ estimate_parasitics -placement
 # The gearbox's removal check wants the release 0.84 ns (ss_n40C_1v60) after the clk200 edge, which
 # the launching clk100 edge may precede. The flow's hold repair left these pins 0.54 ns short while
 # their recovery had over 1 ns to spare. Buffers go in front of them a level at a time until removal
-# slack reaches the hold margin at the fast corner, and the margin plus the slow libraries' further
-# 0.3 ns of drift (item 3) at the slow one, with 0.3 ns of recovery kept. They are clkbuf_8, because
+# slack reaches the hold margin at the fast corner, and the margin plus 0.8 ns at the slow one, while
+# recovery's estimate stays above -0.3 ns. The placement estimate puts rst_n's long trunk about
+# 0.75 ns slower at ss than its routed wires, so the routed removal at ss_100C_1v60 came out 0.79 ns
+# under this stage's figure, and the routed recovery 0.72 ns over it (six levels: 0.699 ns removal
+# and 0.468 ns recovery here, -0.089 and +1.186 ns routed). They are clkbuf_8, because
 # a buf_1 on 16 of the pins took 1.7 ns at ss and shut the window.
 proc vcsel_async_pins {clock} {
     set pins {}
@@ -158,10 +161,10 @@ set rst_pins [vcsel_async_pins clk200]
 if {[llength $rst_pins] == 0} { error "post_cts.tcl: no asynchronous pin on a clk200 register" }
 set margin [expr {[info exists ::env(HOLD_SLACK_MARGIN)] ? $::env(HOLD_SLACK_MARGIN) : 0.0}]
 set gates 0
-while {[vcsel_slack $rst_pins fast min] < $margin || [vcsel_slack $rst_pins slow min] < $margin + 0.3} {
-    if {[vcsel_slack $rst_pins slow max] < 0.3 || $gates >= 12} {
+while {[vcsel_slack $rst_pins fast min] < $margin || [vcsel_slack $rst_pins slow min] < $margin + 0.8} {
+    if {[vcsel_slack $rst_pins slow max] < -0.3 || $gates >= 12} {
         # the window is shut: leave it to the sign-off timing, which reports the shortfall
-        puts "vcsel_rst200 stopped: recovery would fall under 0.3 ns at the slow corner"
+        puts "vcsel_rst200 stopped: recovery's estimate would fall under -0.3 ns at the slow corner"
         break
     }
     vcsel_delay_pins $rst_pins vcsel_rst200_dly$gates vcsel_rst200_net$gates

@@ -27,8 +27,8 @@ TICK_CYCLES = 100               # clk100 cycles a tick (rtl/tick.sv)
 
 # ---- the module monitor -------------------------------------------------------------------------
 MONITOR_US = 1.0                # us between TEMP writes, equal to the tick
-WRITE_BEFORE = 5                # clk100 edges from a TEMP write to the next tick edge: the goal
-                                # (5 register stages in rtl/modloop.sv) misses that tick's step by
+WRITE_BEFORE = 7                # clk100 edges from a TEMP write to the next tick edge: modloop's
+                                # target (7 register stages from TEMP) misses that tick's step by
                                 # one edge, the worst phase of the monitor against the tick
 TEMP_LSB = 0.125                # C, TEMP is 1/8 C in signed 12 bits (register map)
 T_CONV = 1.0                    # us, a reading is written one conversion after it was taken
@@ -412,7 +412,7 @@ def main():
     print(f"tracking: vcsel_ctrl (Icarus, CHK = 0) with the model in the loop, {tstart:g} -> "
           f"{tend:g} C at {RAMP * 1e3:g} C/ms")
     print(f"monitor: TEMP every {MONITOR_US:g} us, the nearest {TEMP_LSB:g} C of the laser's "
-          f"temperature {T_CONV:g} us before, landing 5 cycles before a tick edge (the worst phase); "
+          f"temperature {T_CONV:g} us before, landing {WRITE_BEFORE} cycles before a tick edge (the worst phase); "
           f"the code read every tick")
     for line in history(rec, fig, tstart, tend):
         print(line)

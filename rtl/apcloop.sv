@@ -34,6 +34,7 @@ module apcloop (
     logic [2:0] settle;                              // ticks in APC, up to SETTLE_TICKS
     logic [8:0] apc_ticks;                           // ticks in APC, up to APC_TICKS
     logic [6:0] max_ticks;                           // ticks in a row at BIAS_MAX, mon_hi low
+    logic [8:0] sc_q, scm_q;                         // 291 b >> 8 of bias_code and bias_code - 1
     logic [7:0] cl_q, clm_q;                         // clamp(bias_code), clamp(bias_code - 1)
     logic       fall_q, fall_qq;                     // fall, one and two cycles late
 
@@ -64,21 +65,27 @@ module apcloop (
 
     // modulation clamp
     // clamp(b) = max(0, (291 b >> 8) - 37) keeps a zero at 2 mA or more with the DACs' worst gains
-    // (62.5 uA a bias code, 55 uA a modulation code). Both values are registered a cycle behind
-    // the code, which moves at most once a tick, so they are fresh on every tick edge.
-    function automatic logic [7:0] clamp_of(input logic [7:0] b);
-        logic [8:0] q;                               // 291 b >> 8 = b + (35 b >> 8)
-        q = 9'(({4'd0, b, 5'd0} + {8'd0, b, 1'b0} + {9'd0, b}) >> 8) + {1'b0, b};
+    // (62.5 uA a bias code, 55 uA a modulation code). The product and the offset take a stage each,
+    // two cycles behind the code, which moves at most once a tick, so both are fresh on every tick
+    // edge.
+    function automatic logic [8:0] scaled_of(input logic [7:0] b);   // 291 b >> 8 = b + (35 b >> 8)
+        scaled_of = 9'(({4'd0, b, 5'd0} + {8'd0, b, 1'b0} + {9'd0, b}) >> 8) + {1'b0, b};
+    endfunction
+    function automatic logic [7:0] clamp_of(input logic [8:0] q);
         clamp_of = (q > 9'd37) ? 8'(q - 9'd37) : 8'd0;
     endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            sc_q  <= '0;
+            scm_q <= '0;
             cl_q  <= '0;
             clm_q <= '0;
         end else begin
-            cl_q  <= clamp_of(bias_code);
-            clm_q <= clamp_of((bias_code == 8'd0) ? 8'd0 : bias_code - 8'd1);
+            sc_q  <= scaled_of(bias_code);
+            scm_q <= scaled_of((bias_code == 8'd0) ? 8'd0 : bias_code - 8'd1);
+            cl_q  <= clamp_of(sc_q);
+            clm_q <= clamp_of(scm_q);
         end
     end
 

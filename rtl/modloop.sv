@@ -14,7 +14,7 @@ module modloop (
     output logic              up,
     output logic              dn,
     input  logic [7:0]        cap,          // the bias loop's clamp for this tick
-    output logic [7:0]        goal,         // 5 cycles after a TEMP write
+    output logic [7:0]        goal,         // 6 cycles after a TEMP write
     output logic              at_goal,      // code at the goal, or at the clamp below it
     output logic              clamped,      // the clamp holds the code below the goal
     output logic              temp_range,   // level, made sticky in regs
@@ -22,11 +22,11 @@ module modloop (
 );
     localparam logic [8:0] CODE_MAX = 9'd189;
 
-    // S1 to S4: the table at TEMP
+    // S1 to S5: the table at TEMP
     logic [8:0] r4;
     interp u_interp (.clk, .rst_n, .temp, .table_q, .value(r4), .temp_range);
 
-    // S5: request, saturated at 189
+    // S6: request, saturated at 189
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             goal     <= '0;

@@ -48,7 +48,7 @@ module regs (
     input  logic              set_laser_fault,
     input  logic              set_mod_clamp,
     output logic              bias_fault,   // a fault's flag pending: no start from OFF
-    output logic              irq           // any flag, from a flop
+    output logic              irq           // any flag, from a flop one edge after it
 );
     `include "table_init.svh"
 
@@ -201,12 +201,14 @@ module regs (
             for (int i = 0; i < 33; i++) apc_q[i] <= SET_RESET;
         end else begin
             flags <= flags_d;
-            irq   <= |flags_d;
+            irq   <= |flags;
             if (reg_we) begin
                 if (reg_addr == A_CTRL) ctrl_q <= {reg_wdata[15:8], 3'd0, reg_wdata[4:0]};
                 if (reg_addr == A_TEMP) temp_q <= reg_wdata[11:0];
-                if (is_table)           tab_q[tidx] <= reg_wdata[11:0];
-                if (is_apc_table)       apc_q[aidx] <= reg_wdata[11:0];
+                for (int i = 0; i < 33; i++) begin
+                    if (reg_addr == A_TABLE0 + 8'(i))     tab_q[i] <= reg_wdata[11:0];
+                    if (reg_addr == A_APC_TABLE0 + 8'(i)) apc_q[i] <= reg_wdata[11:0];
+                end
                 if (!limits_lock) begin
                     if (reg_addr == A_APC_CTRL)  open_q <= reg_wdata[0];
                     if (reg_addr == A_BIAS_INIT) init_q <= reg_wdata[7:0];

@@ -18,6 +18,8 @@ module apc_safety (
     input  logic [7:0]   bias_max,
     input  logic         mon_s,          // mon_hi after the synchroniser, as the tick samples it
     input  logic [6:0]   max_ticks,      // apcloop's own count toward LASER_FAULT
+    input  logic [8:0]   scaled_now,     // apcloop's registered 291 bias_code >> 8
+    input  logic [8:0]   scaled_below,   // the same of bias_code - 1
     input  logic [7:0]   clamp_now,      // apcloop's registered clamp(bias_code)
     input  logic [7:0]   clamp_below,    // apcloop's registered clamp(bias_code - 1)
     input  logic [7:0]   flags
@@ -39,10 +41,13 @@ module apc_safety (
     always_ff @(posedge clk) past_valid <= !first;
 
     // clamp(b), written apart from apcloop's
+    function automatic logic [8:0] scaled(input logic [7:0] b);
+        scaled = 9'((int'(b) * 291) >>> 8);
+    endfunction
     function automatic logic [7:0] clamp(input logic [7:0] b);
-        int scaled;
-        scaled = (int'(b) * 291) >>> 8;
-        clamp  = (scaled > 37) ? 8'(scaled - 37) : 8'd0;
+        int product;
+        product = (int'(b) * 291) >>> 8;
+        clamp   = (product > 37) ? 8'(product - 37) : 8'd0;
     endfunction
 
     // state groups
@@ -117,6 +122,9 @@ module apc_safety (
 
         // helper, clamps fresh off the tick
         if (tracking && tick_count != 7'd1)
+            assert (scaled_now == scaled(bias_code) &&
+                    scaled_below == scaled((bias_code == 8'd0) ? 8'd0 : bias_code - 8'd1));
+        if (tracking && tick_count != 7'd1 && tick_count != 7'd2)
             assert (clamp_now == clamp(bias_code) &&
                     clamp_below == clamp((bias_code == 8'd0) ? 8'd0 : bias_code - 8'd1));
 `endif
@@ -139,6 +147,8 @@ bind vcsel_ctrl apc_safety u_apc_safety (
     .bias_max   (bias_max),
     .mon_s      (mon_s),
     .max_ticks  (u_apcloop.max_ticks),
+    .scaled_now (u_apcloop.sc_q),
+    .scaled_below(u_apcloop.scm_q),
     .clamp_now  (u_apcloop.cl_q),
     .clamp_below(u_apcloop.clm_q),
     .flags      (u_regs.flags)

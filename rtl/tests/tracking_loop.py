@@ -59,7 +59,7 @@ async def tracking_run(dut):
         elif t_tick >= t_stop - 1e-6:
             break
         # The next reading lands WRITE_BEFORE edges before the next tick edge. Its goal is ready
-        # one edge too late for that step, so the loop moves on it a tick later (105 cycles, the
+        # one edge too late for that step, so the loop moves on it a tick later (107 cycles, the
         # worst phase of the monitor against the tick). write() starts on the falling edge after
         # this wait and lands on the rising edge after that.
         t_mon = t_tick + (tracking.TICK_CYCLES - tracking.MON_BEFORE) * tracking.CLK_NS

@@ -634,8 +634,48 @@ cells in a 336,597 µm² core).
   5, the logic bench 43 of 43 and apc_tracking's eight runs equal. The flow run of that RTL
   (`python3 -m flow.run`, 1,062 s, 2,471 CPU-s) read setup −2.221 ns and hold −0.089 ns, with 0 DRC
   and 0 antenna violations.
-- Open: setup and hold (logic_setup_slack and logic_hold_slack in signoff/pending). The path that
-  now limits setup was not read before the session ended.
+- Open after this try: setup and hold. The path that then limited setup ran from apcloop's
+  interpolator's one-hot select through the 32-way AND-OR of the entries and their 13-bit difference
+  (a ripple of eight maj3) into d2, 11.5 ns at ss_n40C_1v60, and the one hold miss was rst_n's
+  release at the gearbox's clk200 registers at ss_100C_1v60. Note 7.5 has the next tries.
+
+### 7.5 Deep arithmetic and rst_n's release after the clamp was registered
+
+- What failed: setup −2.221 ns at ss_n40C_1v60 and hold −0.089 ns at ss_100C_1v60 on the routed
+  logic of note 7.4.
+- Cause: ABC mapped every compare and difference of the bias loop as a ripple of maj3 cells, each
+  0.9 to 1.0 ns at ss_n40C_1v60, and the interpolator took its 32-way entry mux and the entries'
+  difference in one stage. ABC's delay model knows neither the flops' 1.2 ns clock-to-output, nor
+  the wires, nor the host's 3 ns input budget, so it saw slack where the routed logic had none. On
+  the hold side, the reset's delay levels in front of the clk200 registers were set from the
+  placement estimate at ss_n40C_1v60. That estimate put rst_n's trunk about 0.75 ns slower than its
+  routed wires, so the routed removal at ss_100C_1v60 came out 0.79 ns below it.
+- Tries, each a routed run of `python3 -m flow.run` on 3 threads:
+
+| Try | Change | Setup, ss_n40C_1v60 (ns) | Hold, worst (ns) | Limiting path |
+|---|---|---|---|---|
+| a | ABC's target 6.5 ns and the reset levels held 0.8 ns above the margin at ss (2,234 CPU-s) | −2.163 | +0.133 | interpolator's d2, as before |
+| b | as a, with the entries and their difference in two stages (interp 5 stages, 1,734 CPU-s) | −0.894 | +0.130 | rst_n's recovery at the gearbox, behind a 1.8 ns hold buffer that the hold repair put on rst_n's trunk |
+| c | as b, no maj3, xor3 or xnor3 cells, the clamp in two stages, recovery's estimate allowed to −0.3 ns | −0.742 | +0.129 | irq, from reg_addr's decode through three OR gates |
+| d | as c, irq from the flags and the table writes decoded one entry at a time (789 s, 1,879 CPU-s) | −0.082 | +0.143 | reg_rdata, from reg_addr through the read mux's priority chain |
+| e | as d, the read mux as an AND-OR of one-hot decodes (941 s, 2,261 CPU-s) | −0.866 | +0.130 | reg_rdata, from reg_addr through the AND-OR |
+
+  In try d the slow corner at 100 °C read +0.846 ns and both fast corners +1.79 ns. DRC was 0 with
+  both decks and the router, antennas 0, and 33 pins were up to 0.08 ns over their slew limit at
+  ss_n40C_1v60 on two nets of the interpolator's entry mux, each carrying 15 antenna diodes (no row
+  holds slew). Try c's CPU time was not read, because a merge into its tree during detailed routing
+  touched regs.sv (a comment), and the flow's make started again; its timing reports are from the
+  first pass. Every try kept the proofs at 5 of 5 and the logic bench at 53 of 53, and apc_tracking's
+  eight runs read the same figures as in note 7.4. The interpolator's extra stage moves the goal to 6
+  edges after a TEMP write and modloop's target to 7, so the tracking model's worst phase
+  (WRITE_BEFORE) is now 7 edges.
+- Kept: try d, the best of the five. Try e was taken back, because ABC mapped the flat AND-OR worse
+  than the priority chain.
+- Open: setup at ss_n40C_1v60, −0.082 ns on the read mux from reg_addr (logic_setup_slack in
+  signoff/pending). The host's 3 ns input budget and the read in the cycle of the request leave about
+  6 ns for reg_addr's fan-out and the 81-way read mux at that corner. A read registered a cycle later
+  would meet it, but it changes the register interface, and was not tried. The flow bench stays over
+  the plan's 1,200 CPU-s (flow-cpu).
 
 ## 8. Package and decap (design review R22)
 

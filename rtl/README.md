@@ -18,9 +18,9 @@ margin, the locking rule and the counter structure are commented beside the code
 | prbs_chk | clk rst_n sel[1:0] word[31:0] valid count_en errors[31:0] checked[31:0] locked | locked on the word's edge, errors and checked from the 4th edge (3 pipeline stages), counters saturating at 2^32-1 |
 | tick | clk rst_n stb | stb one clk100 cycle in 100 (1 MHz) from a flop, first after 100 cycles from reset |
 | therm | clk rst_n stb up dn clr th[188:0] code[7:0] | on an edge with stb, up shifts a one in ({th[187:0], 1} sets th[code]) and dn a zero ({0, th[188:1]} clears th[code-1]), refused at 189 and 0 (no wrap). clr clears all on the next edge, rst_n clears all with no clock |
-| interp | clk rst_n temp[11:0] table_q[395:0] value[8:0] temp_range | value 4 edges after TEMP or an entry changes (clamp and split, entries and their difference, one product, sum and rounding), temp_range 1 edge. One copy serves TABLE in modloop and one APC_TABLE in apcloop |
-| modloop | clk rst_n run to_zero loop_en man_code[7:0] temp[11:0] table_q[395:0] code[7:0] cap[7:0] up dn goal[7:0] at_goal clamped temp_range code_sat | goal 5 edges after TEMP or a table entry changes. The target min(goal, cap) is registered 1 edge after goal and cap, and up and dn are decoded from the target and code flops |
-| apcloop | clk rst_n stb mon_hi bias_on bias_on_d apc track bias_ok_s open_loop bias_init[7:0] bias_min[7:0] bias_max[7:0] mod_code[7:0] temp[11:0] table_q[395:0] bias_code[7:0] s_code[7:0] cap[7:0] locked mon_s set_apc_timeout set_laser_fault | mon_hi through two flops, bias_code moved on the tick edge (section 3), s_code 5 edges after TEMP or an APC_TABLE entry changes, cap registered 1 edge behind bias_code |
+| interp | clk rst_n temp[11:0] table_q[395:0] value[8:0] temp_range | value 5 edges after TEMP or an entry changes (clamp and split, the entries, their difference, one product, sum and rounding), temp_range 1 edge. One copy serves TABLE in modloop and one APC_TABLE in apcloop |
+| modloop | clk rst_n run to_zero loop_en man_code[7:0] temp[11:0] table_q[395:0] code[7:0] cap[7:0] up dn goal[7:0] at_goal clamped temp_range code_sat | goal 6 edges after TEMP or a table entry changes. The target min(goal, cap) is registered 1 edge after goal and cap, and up and dn are decoded from the target and code flops |
+| apcloop | clk rst_n stb mon_hi bias_on bias_on_d apc track bias_ok_s open_loop bias_init[7:0] bias_min[7:0] bias_max[7:0] mod_code[7:0] temp[11:0] table_q[395:0] bias_code[7:0] s_code[7:0] cap[7:0] locked mon_s set_apc_timeout set_laser_fault | mon_hi through two flops, bias_code moved on the tick edge (section 3), s_code 6 edges after TEMP or an APC_TABLE entry changes, cap registered 2 edges behind bias_code |
 | bringup | clk rst_n stb enable fault_hold bias_ok code[7:0] at_goal locked apc_fault bias_en drv_en bias_on bias_on_d apc_on apc track idle data_en run to_zero clr set_timeout set_lost bias_ok_s state[3:0] | bias_en, drv_en, data_en, bias_on and apc_on registered from the next state, bias_ok through two flops, the sequence of section 2 |
 | regs | clk rst_n reg_addr[7:0] reg_wdata[15:0] reg_we reg_re reg_rdata[15:0], fields, limits_lock, status, flag sets, bias_fault irq | write on the edge with reg_we, reg_rdata loaded on the edge with reg_re (1 cycle) and held |
 | vcsel_ctrl | clk100 clk200 rst_n reg_addr[7:0] reg_wdata[15:0] reg_we reg_re reg_rdata[15:0] word16[15:0] th[188:0] bias_en drv_en bias_ok mon_hi bias_code[7:0] bias_on apc_on s_code[7:0] chk_word[31:0] chk_valid irq, parameter CHK (1) | the top with every module above, word16 on clk200 and the rest on clk100. CHK = 0 leaves prbs_chk out (the product alone, for the flow), and CHK_ERR and CHK_BITS then read 0 |
