@@ -66,6 +66,16 @@ the sources were restyled and bench/ was split. Every figure of both configurati
 The run of 444856a (2026-12-21, 1,847 s, about 11,630 CPU-s), after the costly decks were cut,
 ended **SIGNOFF OPEN** (54 of 72, the open items the bias loop's rows).
 
+The bias loop closed on the model (section 2.4) was run by `.ci/run` on fresh clones of 404d28a
+(1,568 s, about 10,300 CPU-s, on an otherwise idle machine) and 330be76 (1,870 s, about 10,790 CPU-s,
+beside four other simulations). The first ended SIGNOFF FAIL on a fault whose patch no longer applied
+and a pending row with nothing under it, which 330be76 mends with no change to a block or figure. In
+the run of 330be76 botvcsel ended **SIGNOFF OPEN**: 85 of 87 spec items passed, faults 6 of 6 were
+caught, and the two failing rows stand in `signoff/pending` (logic_setup_slack, −0.082 ns, and
+bias_held_loop, not built yet). ostage_pair ended **SIGNOFF PASS**, and 298 + 117 + 7 tests passed.
+The tables below are still those of the run of 7dac4b6, and the lane rows compared with them (laser_above_threshold, eye_height, eye_width, lane_power, code_step_glitch, model_agreement, tail_settled_loop_code) read the same in the run of 330be76; the other rows were not compared one by one. `doc/datasheet.md` is generated
+from the run of 330be76.
+
 The latest run is `.ci/run` on a fresh clone of commit 7dac4b6 (2026-12-22, 1,643 s, about 10,350
 CPU-s), after the bias loop's transistor blocks and their benches landed. botvcsel ended **SIGNOFF
 PASS**: 78 of 78 spec items passed (the eighteen rows of the bias loop among them, section 2.3) and
@@ -134,9 +144,9 @@ row held at codes 40 and 160 gives both as "code 40 / code 160". The model's eye
 | skew_tolerance_stretch (stretch, code 160) | ≤ 5 % | 0.1276 | 0.2786 | 0.08548 | 0.1282 |
 | tracking | ≤ 1 codes | 0.8066 |  |  |  |
 | tracking_span | ≥ 125 C | 125 |  |  |  |
-| logic_tests | ≥ 1 | 43 |  |  |  |
-| logic_setup_slack | ≥ 0 ns | 0.141 at ss_n40C_1v60, the worst of the four Liberty corners (ss_100C_1v60 0.395, ff_n40C_1v95 1.784, ff_100C_1v95 1.788) |  |  |  |
-| logic_hold_slack | ≥ 0 ns | 0.141 at ff_n40C_1v95 (ss_n40C_1v60 0.266, ss_100C_1v60 0.292, ff_100C_1v95 0.155) |  |  |  |
+| logic_tests | ≥ 1 | 53 |  |  |  |
+| logic_setup_slack | ≥ 0 ns | **−0.082** at ss_n40C_1v60, the worst of the four Liberty corners (ss_100C_1v60 0.846, ff_n40C_1v95 1.790, ff_100C_1v95 1.794), unmet and in `signoff/pending` |  |  |  |
+| logic_hold_slack | ≥ 0 ns | 0.143 at ff_n40C_1v95 (ss_n40C_1v60 0.209, ss_100C_1v60 0.232, ff_100C_1v95 0.156) |  |  |  |
 | logic_drc | ≤ 0 | 0 (the platform's KLayout deck 0, the kit's deck 0, the detailed router 0) |  |  |  |
 | logic_antenna | ≤ 0 | 0 (check_antennas: 0 pins on 0 nets) |  |  |  |
 | eye_height_ber (code 160) | ≥ 450 mV |  | 746.6 | 640.3 |  |
@@ -257,8 +267,8 @@ APC_CTRL.open_loop holds the bias at BIAS_INIT and passes APC after its four tic
 Bench apc_tracking runs vcsel_ctrl in Icarus against the model (model/optics.py, model/apc.py). The
 laser is ramped at 125 °C/ms from one end of the range to the other after the lock and 20 µs of
 data. The table below gives the rows for each of its eight runs, as `signoff sim signoff/botvcsel.toml
-apc_tracking` printed them on 2026-12-22, on the RTL with the falling-bias decision and the modulation
-target registered (each run takes 3 to 6 CPU-s). This is a run of the bench alone, not of `.ci/run`.
+apc_tracking` printed them on 2026-12-22 on the RTL of commit 404d28a (each run takes 3 to 6 CPU-s),
+and `.ci/run` on a fresh clone of 330be76 printed the same figures.
 
 | case, tstart | apc_power (≤ 0.2 dB) | apc_extinction (≤ 0.5 dB) | apc_lock_time (≤ 400 µs) | apc_zeros (≥ 1.9 mA) | apc_fault_ticks (≤ 70) |
 |---|---|---|---|---|---|
@@ -325,8 +335,11 @@ ab_skew). The last line of each run is the verdict, and only a last line **SIGNO
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
 `signoff/pending` gives each open item with its reason: the unmet CI budgets (ci-budget and the
-benches' own, such as lane-cpu and bias-dac-cpu), the lane biased through bias_dac (lane-bias-path and
-its two rows) and the second drawn cell (predrv_pair), which are not built yet.
+benches' own, such as lane-cpu, flow-cpu and bias-dac-cpu), the logic's setup slack (0.082 ns short at
+ss_n40C_1v60 after the attempts in the failure notes), the lane biased through bias_dac
+(lane-bias-path and row bias_held_loop) and the second drawn cell (predrv_pair), which are not built
+yet. Row laser_above_threshold_loop is met today only because lane_loop still biases the laser from
+the bench's ideal 14 mA, and lane-bias-path says so.
 
 The planted faults (`tests/faults/`, each applied to a copy of the tree) are listed below.
 
@@ -420,16 +433,24 @@ through OpenROAD-flow-scripts on sky130hd from the RTL to the final GDS. The rep
 ss_n40C_1v60 and ff_n40C_1v95 Liberty, the nearest libraries outside the chip's 1.71 to 1.89 V (at
 1.60 V the slow cells are slower cold than hot). KLayout DRC with two decks, OpenSTA at four Liberty
 corners (ss and ff at −40 and 100 °C) and check_antennas follow, and the flow's own `make lvs`, which
-fails as installed, is not used. In the run of section 2 the flow placed 5,612 cells (20,016 instances
-with fill and taps), 57,048 µm² in a 116,674 µm² core (48.9 %), and met every row with nothing eased.
-The tools run on 3 threads, with OpenMP's idle threads asleep and ORFS's stage metrics off, which left
-every database and report as it was on 8 threads. Its cost (section 8) leaves the plan's 1,200 CPU-s
-unmet (flow-cpu), because routing alone takes about 1,200 CPU-s.
+fails as installed, is not used. With the bias loop the flow placed 11,181 cells (55,402 instances
+with fill and taps), 106,151 µm² in a 339,516 µm² core (31.3 %), at CORE_UTILIZATION 25 and
+PLACE_DENSITY 0.45 so that the table registers' read-back routes. Hold, DRC and antennas are met, and
+setup misses by 0.082 ns at ss_n40C_1v60 on the register read mux from reg_addr, after the five tries
+in the failure notes (section 7.5). The bias loop's compares and the interpolators' arithmetic are
+mapped without maj3, xor3 and xnor3 cells, which take about 1 ns each in that library. The tools run
+on 3 threads, with OpenMP's idle threads asleep and ORFS's stage metrics off. The flow takes about
+1,900 to 2,300 CPU-s, over the plan's 1,200 (flow-cpu).
 
 ## 8. Bench costs
 
 `make test` runs its steps side by side as listed below, and no test repeats a layout, signoff run or
-fault. Each step's wall time and CPU-s go to `build/cost.txt`. The run of 7dac4b6 on 8 cores gave these
+fault. Each step's wall time and CPU-s go to `build/cost.txt`. In the run of 330be76 (beside four other
+simulations) the steps took: make layout 131 s and 118 CPU-s, signoff botvcsel 1,730 s and 10,403
+CPU-s (the flow 1,960 CPU-s of it in the run of 404d28a), signoff ostage_pair 338 s and 423 CPU-s,
+pytest 97 + 391 + 5 s and 571 CPU-s, and the whole `.ci/run` 1,870 s and about 10,790 CPU-s. The run
+of 404d28a on an idle machine took 1,568 s and about 10,300 CPU-s. Both miss the plan's 10,000 CPU-s
+(ci-budget), and the second its 30 minutes. The run of 7dac4b6 on 8 cores gave these
 figures (user and system CPU-s of every process the step waited for).
 
 | step of `make test` | runs beside | wall | CPU-s |

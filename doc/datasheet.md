@@ -10,7 +10,7 @@ The logic (SystemVerilog) contains the PRBS generator, the register block, the b
 
 ## 2. Summary
 
-**Signoff run of 2026-12-22 (01:08 UTC): SIGNOFF PASS.** The run was made by `signoff run signoff/botvcsel.toml` in the folder `build/signoff/botvcsel`. 78 of its 78 spec items passed, and 5 of 5 faults were caught. Every figure in this datasheet comes from that run, either from its `spec/values.csv` and `spec/table.md` or from the bench folder named beside the figure. Only SIGNOFF PASS is signed off, and the items still open are listed in section 5 with their reasons.
+**Signoff run of 2026-12-22 (20:34 UTC): SIGNOFF OPEN.** The run was made by `signoff run signoff/botvcsel.toml` in the folder `build/signoff/botvcsel` of `.ci/run` on a fresh clone of commit 330be76. 85 of its 87 spec items passed, and 6 of 6 faults were caught. Every figure in this datasheet comes from that run, either from its `spec/values.csv` and `spec/table.md` or from the bench folder named beside the figure. Only SIGNOFF PASS is signed off, and the items still open are listed in section 5 with their reasons.
 
 The main characteristics are given below. A measured figure is its worst value over the corners, with that corner in brackets.
 
@@ -28,7 +28,9 @@ The main characteristics are given below. A measured figure is its worst value o
 | Laser bias sink (BIAS pad, 64 µA steps from VCC_LD) | full scale 16.17 mA (ss), steps 63.35 uA (ss) to 64.37 uA (ff), carry excursion 27.53 uA (ss_rlow), pad 0.291 V (ss_rlow) to 2.479 V (tt) through switching |
 | Monitor photodiode sense (4 µA steps) | threshold 1.200 % (ff s_code=13) of the set current (1.450 % (tt s_code=13 sample 15) in 20 mismatch samples), response 0.396 us (ss s_code=13), ripple shift 0.187 % (ss s_code=113), MD 0.604 V (ss_rlow) to 0.672 V (ff) |
 | Temperature tracking at 125 °C/ms | largest distance from the table 0.807 codes (tt) over 125 C (tt) |
-| Logic on sky130hd (100 and 200 MHz), routed | setup slack 0.141 ns (tt), hold slack 0.141 ns (tt), DRC violations 0 (tt), antenna violations 0 (tt) |
+| Bias loop on the model, 125 °C/ms over −40 to 85 °C (ideal and skewed MPD) | average power within 0.0765 dB (tt case=ideal tstart=85) of its value at lock, extinction ratio within 0.164 dB (tt case=skewed tstart=85), lock 161.0 us (tt case=ideal tstart=85), least zero 2.048 mA (tt case=setdrop tstart=-40) (with the set point dropped under data too), LASER_FAULT 64.01 (tt case=open tstart=-40) ticks after BIAS_MAX with the MPD open |
+| The bias loop's safety rules (SymbiYosys, k-induction) | proved 5 (tt) of 5, failed or undecided 0 (tt) |
+| Logic on sky130hd (100 and 200 MHz), routed | setup slack -0.0824 ns (tt), hold slack 0.143 ns (tt), DRC violations 0 (tt), antenna violations 0 (tt) |
 
 ## 3. Rows of the specification
 
@@ -36,8 +38,8 @@ The table below gives each row of the specification with its limit and its worst
 
 | Row | Description | Limit | Worst figure | Where | Margin | Every run | Status |
 |---|---|---|---|---|---|---|---|
-| logic_setup_slack | worst setup slack of the routed logic over the flow's slow and fast library corners | ≥ 0 ns | 0.141 ns | tt (configured) | 0.141 ns | tt: 0.141 | met |
-| logic_hold_slack | worst hold slack of the routed logic over the flow's slow and fast library corners | ≥ 0 ns | 0.141 ns | tt (configured) | 0.141 ns | tt: 0.141 | met |
+| logic_setup_slack | worst setup slack of the routed logic over the flow's slow and fast library corners | ≥ 0 ns | -0.0824 ns | tt (configured) | -0.0824 ns | tt: -0.0824 | missed, pending |
+| logic_hold_slack | worst hold slack of the routed logic over the flow's slow and fast library corners | ≥ 0 ns | 0.143 ns | tt (configured) | 0.143 ns | tt: 0.143 | met |
 | logic_drc | design-rule violations of the routed logic's GDS | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
 | logic_antenna | antenna violations of the routed logic | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
 | prbs7_errors | PRBS7 bit errors at 3.2 Gb/s, words from the logic through the transistor lane, channel and laser | ≤ 0 | 0 | tt, code 40 (schematic) | 0 | tt, code 40: 0; tt, code 160: 0; ss, code 40: 0; ss, code 160: 0; ss_rlow, code 40: 0; ss_rlow, code 160: 0; ff, code 40: 0; ff, code 160: 0 | met |
@@ -62,7 +64,7 @@ The table below gives each row of the specification with its limit and its worst
 | tracking | largest distance of the DAC code from the table at the laser's temperature, -40 to 85 C at 125 C/ms | ≤ 1 codes | 0.807 codes | tt (configured) | 0.193 (+19 %) codes | tt: 0.807 | met |
 | tracking_span | temperature span that the tracking run ramped over | ≥ 125 C | 125 C | tt (configured) | 0 (+0 %) C | tt: 125 | met |
 | logic_failures | failed tests of the logic's bench | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
-| logic_tests | tests that the logic's bench ran | ≥ 1 | 43 | tt (configured) | 42 (+4200 %) | tt: 43 | met |
+| logic_tests | tests that the logic's bench ran | ≥ 1 | 53 | tt (configured) | 52 (+5200 %) | tt: 53 | met |
 | prbs7_errors_loop_code | PRBS7 bit errors with both DACs at the code that the logic's modulation loop reached on the model at the corner's temperature | ≤ 0 | 0 | tt (schematic) | 0 | tt: 0; ss: 0; ss_rlow: 0; ff: 0 | met |
 | prbs7_bits_loop_code | bits that the PRBS7 checker compared in that run | ≥ 127 | 128 | tt (schematic) | 1 (+1 %) | tt: 128; ss: 128; ss_rlow: 128; ff: 128 | met |
 | eye_height_ber | model estimate of the differential eye height at the laser at BER 1e-12 (its noise and jitter stated), +-8 mA setting | ≥ 450 mV | 640.3 mV | ss_rlow, code 160 (schematic) | 190.3 (+42 %) mV | ss, code 160: 746.6; ss_rlow, code 160: 640.3 | met |
@@ -86,6 +88,15 @@ The table below gives each row of the specification with its limit and its worst
 | md_threshold_mismatch | the same, with fixed-seed mismatch | ≤ 2 % | 1.450 % | tt s_code=13 sample 15 (schematic) | 0.55 (+27 %) % | tt s_code=13: 20 samples, 0.25 to 1.450; tt s_code=250: 20 samples, 0.25 to 1.300 | met |
 | md_response | time from a step of the MPD's mean current from 2 % below the threshold that the same run found to 2 % above it, or back, to mon_hi's change | ≤ 0.5 us | 0.396 us | ss s_code=13 (schematic) | 0.104 (+21 %) us | tt s_code=13: 0.326; tt s_code=250: 0.246; ss s_code=13: 0.396; ss s_code=250: 0.286; ss_rlow s_code=13: 0.316; ss_rlow s_code=250: 0.216; ff s_code=13: 0.266; ff s_code=250: 0.203 | met |
 | md_ripple | shift of md_sense's filtered current, averaged over whole periods, with the MPD's current swinging +-72 % about its mean under 3.2 Gb/s PRBS7 (code 189 on the 14 mA bias at 85 C), against the same mean unmodulated, in % of the mean | ≤ 1 % | 0.187 % | ss s_code=113 (schematic) | 0.813 (+81 %) % | tt s_code=113: 0.15; ss s_code=113: 0.187; ss_rlow s_code=113: 0.165; ff s_code=113: 0.102 | met |
+| apc_power | largest distance of the average optical power from its value at lock, over the ramp and the hold after it | ≤ 0.2 dB | 0.0765 dB | tt case=ideal tstart=85 (configured) | 0.124 (+62 %) dB | tt case=ideal tstart=-40: 0.075; tt case=ideal tstart=85: 0.0765; tt case=skewed tstart=-40: 0.0727; tt case=skewed tstart=85: 0.0743 | met |
+| apc_extinction | largest distance of the extinction ratio from its value at lock, over the ramp and the hold after it | ≤ 0.5 dB | 0.164 dB | tt case=skewed tstart=85 (configured) | 0.336 (+67 %) dB | tt case=ideal tstart=-40: 0.127; tt case=ideal tstart=85: 0.124; tt case=skewed tstart=-40: 0.144; tt case=skewed tstart=85: 0.164 | met |
+| apc_lock_time | time from CTRL.enable to the bias loop's lock (mon_hi first seen high in APC after its settling ticks) | ≤ 400 us | 161.0 us | tt case=ideal tstart=85 (configured) | 239.0 (+60 %) us | tt case=ideal tstart=-40: 79.97; tt case=ideal tstart=85: 161.0; tt case=skewed tstart=-40: 79.31; tt case=skewed tstart=85: 160.3 | met |
+| apc_zeros | least laser current of a zero from lock to the end of the run (the modulation clamp) | ≥ 1.900 mA | 2.048 mA | tt case=setdrop tstart=-40 (configured) | 0.148 (+8 %) mA | tt case=ideal tstart=-40: 3.804; tt case=ideal tstart=85: 3.768; tt case=skewed tstart=-40: 3.804; tt case=skewed tstart=85: 3.704; tt case=setdrop tstart=-40: 2.048; tt case=setdrop tstart=85: 2.048 | met |
+| apc_fault_ticks | ticks from the bias code's first reaching BIAS_MAX with the MPD open to bias_on and drv_en low with every th line clear | ≤ 70 | 64.01 | tt case=open tstart=-40 (configured) | 5.990 (+9 %) | tt case=open tstart=-40: 64.01; tt case=open tstart=85: 64.01 | met |
+| apc_safety_failed | safety properties of the bias loop's logic that the proof failed or left undecided | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
+| apc_safety_proved | safety properties of the bias loop's logic proved for every input sequence | ≥ 5 | 5 | tt (configured) | 0 (+0 %) | tt: 5 | met |
+| laser_above_threshold_loop | least laser current over the counted bits, biased by bias_dac at the loop's bias code | ≥ 1 mA | 5.262 mA | ss (schematic) | 4.262 (+426 %) mA | tt: 7.359; ss: 5.262; ss_rlow: 6.608; ff: 8.988 | met |
+| bias_held_loop | distance of the sink's mean current over the counted bits from its operating point at the same code with no data | ≤ 64 uA | — | — | — | — | not measured, pending (4 of 4 runs gave no value: at tt, no line 'bias_shift_ua = number' was printed (only: loop_code, loop_temp_c, errors, bits_checked, eye_height_mv, eye_width_ui, power_mw, bias_error_pct and 11 more); see build/signoff/botvcsel/spec/lane_loop/tt/command.log) |
 
 ## 4. Rows of the project
 
@@ -108,13 +119,13 @@ The project adds the rows below in signoff/botvcsel.toml. They hold design revie
 | bias_iref_md_high | the monitor sense's reference current (iref_md), 100 uA in | ≤ 102 uA | 100.8 uA | ff, iref 100 (schematic) | 1.200 (+1 %) uA | tt, iref 100: 100.2; ss, iref 100: 99.56; ss_rlow, iref 100: 99.56; ff, iref 100: 100.8 | met |
 | bias_own_current | the block's own supply current, less its outputs | ≤ 1000 uA | 273.6 uA | ff, iref 100 (schematic) | 726.4 (+73 %) uA | tt, iref 100: 241.3; ss, iref 100: 217.5; ss_rlow, iref 100: 250.5; ff, iref 100: 273.6 | met |
 | bias_ok_level_without_iref | bias_ok's highest level over vdd with the reference current missing | ≤ 0.1 | 0.000315 | tt, iref 0 (schematic) | 0.0997 (+100 %) | tt, iref 0: 0.000315; ss, iref 0: 5.22e-05; ss_rlow, iref 0: 5.22e-05; ff, iref 0: 0.000223 | met |
-| powerup_laser_before_ramp | largest laser current deviation from its 14 mA bias, from bias_en low to the first ramp tick (outside the data bursts) | ≤ 20 uA | 1.808 uA | tt (schematic) | 18.19 (+91 %) uA | tt: 1.808; ss: 1.724; ss_rlow: 1.345; ff: 1.706 | met |
-| powerup_mod_before_ramp | modulation in data bursts in DRIVE (drv_en high, th = 0), before the ramp | ≤ 20 uA | 3.686 uA | ff (schematic) | 16.31 (+82 %) uA | tt: 0.764; ss: 2.277; ss_rlow: 1.909; ff: 3.686 | met |
-| powerup_ramp_step_min | least change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≥ 25 uA | 43.30 uA | ss_rlow (schematic) | 18.30 (+73 %) uA | tt: 48.17; ss: 50.51; ss_rlow: 43.30; ff: 44.72 | met |
-| powerup_ramp_step_max | largest change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≤ 75 uA | 55.65 uA | ss (schematic) | 19.35 (+26 %) uA | tt: 52.17; ss: 55.65; ss_rlow: 47.25; ff: 45.73 | met |
-| powerup_mod_after_loss | modulation after bias_ok is lost in RUN (iref removed 5 us) and after iref is restored | ≤ 20 uA | 15.52 uA | ss (schematic) | 4.481 (+22 %) uA | tt: 13.15; ss: 15.52; ss_rlow: 13.10; ff: 9.693 | met |
+| powerup_laser_before_ramp | largest laser current deviation from its 14 mA bias, from bias_en low to the first ramp tick (outside the data bursts) | ≤ 20 uA | 1.991 uA | tt (schematic) | 18.01 (+90 %) uA | tt: 1.991; ss: 1.872; ss_rlow: 1.544; ff: 1.937 | met |
+| powerup_mod_before_ramp | modulation in data bursts in DRIVE (drv_en high, th = 0), before the ramp | ≤ 20 uA | 3.686 uA | ff (schematic) | 16.31 (+82 %) uA | tt: 0.763; ss: 2.277; ss_rlow: 1.908; ff: 3.686 | met |
+| powerup_ramp_step_min | least change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≥ 25 uA | 43.28 uA | ss_rlow (schematic) | 18.28 (+73 %) uA | tt: 48.17; ss: 50.51; ss_rlow: 43.28; ff: 44.72 | met |
+| powerup_ramp_step_max | largest change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≤ 75 uA | 55.56 uA | ss (schematic) | 19.44 (+26 %) uA | tt: 52.17; ss: 55.56; ss_rlow: 47.19; ff: 45.73 | met |
+| powerup_mod_after_loss | modulation after bias_ok is lost in RUN (iref removed 5 us) and after iref is restored | ≤ 20 uA | 15.52 uA | ss (schematic) | 4.481 (+22 %) uA | tt: 13.14; ss: 15.52; ss_rlow: 13.10; ff: 9.693 | met |
 | powerup_restart_after_loss | 1 if drv_en or a thermometer line rises again after BIAS_LOST while the flag stands, else 0 | ≤ 0 | 0 | tt (schematic) | 0 | tt: 0; ss: 0; ss_rlow: 0; ff: 0 | met |
-| powerup_bias_ok_rise_margin | time the logic's run had bias_ok rise less the transistor bias_ok's rise | ≥ 0 ns | 90.55 ns | ss (schematic) | 90.55 ns | tt: 221.5; ss: 90.55; ss_rlow: 283.2; ff: 317.7 | met |
+| powerup_bias_ok_rise_margin | time the logic's run had bias_ok rise less the transistor bias_ok's rise | ≥ 0 ns | 95.45 ns | ss (schematic) | 95.45 ns | tt: 221.0; ss: 95.45; ss_rlow: 283.7; ff: 317.7 | met |
 | powerup_bias_ok_fall_margin | time the logic's run had bias_ok fall after iref was removed less the transistor bias_ok's fall | ≥ 0 ns | 88.13 ns | ss (schematic) | 88.13 ns | tt: 143.2; ss: 88.13; ss_rlow: 209.5; ff: 196.3 | met |
 | laser_above_threshold_bias_loss | least laser current from iref's removal in RUN at code 160, through BIAS_LOST, until after iref returns | ≥ 1 mA | 5.561 mA | ss (schematic) | 4.561 (+456 %) mA | tt: 5.968; ss: 5.561; ss_rlow: 6.719; ff: 6.487 | met |
 | prbs7_errors_ss_cold | PRBS7 bit errors over the checked bits at ss with the die at -40 C (slow and cold), mod_code 160 | ≤ 0 | 0 | ss, code 160, -40 (schematic) | 0 | ss, code 160, -40: 0 | met |
@@ -130,9 +141,11 @@ The items below are still open in `signoff/pending`, each with its reason.
 
 | Item | Reason |
 |---|---|
-| `flow-cpu` | unmet after the attempts recorded in doc/failures.md (sections 7.2 and 10.2): the flow bench took 1,393 CPU-s (838 s on 3 threads) in the CI run of 444856a with every figure unchanged (2,568 on 8 threads in the run of 415a82f) against the plan's 1,200; global and detailed routing take about 1,200 CPU-s and the two DRC decks about 230; in the CI run of 7dac4b6 it took 756 CPU-s, a fast run of this machine, so it stays open until runs meet it in turn |
+| `flow-cpu` | unmet after the attempts recorded in doc/failures.md (sections 7.2 and 10.2): with the bias loop the flow took 1,734 to 2,261 CPU-s (763 to 969 s on 3 threads) in the runs of section 7.5 against the plan's 1,200; global and detailed routing take most of it, and the logic doubled to about 11,200 cells with APC_TABLE and the second interpolator; before the bias loop it took 756 to 1,393 CPU-s |
 | `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below); the CI runs of 7dac4b6 and ef47800, with the bias loop's benches, took 1,643 and 1,600 s and about 10,350 and 10,240 CPU-s |
-| `bias-loop-logic` | the bias loop's logic (apcloop, the APC state, its registers and flags), the optics model, apc_tracking and the lane biased through bias_dac are not built yet |
+| `lane-bias-path` | not built yet: lane_loop still biases the laser from the bench's ideal 14 mA, so row laser_above_threshold_loop, which reads 5.262 to 8.988 mA there (CI run of 404d28a) and so has no pending row, does not yet hold its condition; the lane biased by the product's bias_dac through pad_hv and the tee from vcc_ld, at the bias code that the logic's bias loop reaches on the model, and the bench laser's stated forward-voltage law (design review R38, R39) come with rows laser_above_threshold_loop and bias_held_loop |
+| `botvcsel:spec:bias_held_loop` | not built yet: lane_loop does not hold the product's bias_dac yet; the lane biased through the bias path is the next part after the bias loop's logic |
+| `predrv_pair` | cell not built yet: both predriver chains drawn as one matched cell with their routes to ostage_pair's gate inputs, its configuration signoff/predrv_pair.toml, bench chain_skew and row chain_ab_skew (the locked file is copied) |
 | `bias-dac-cpu` | unmet: the bias_dac bench took 30 (tt) to 176 (ff) CPU-s a corner in the CI run of 7dac4b6 against the plan's 40; its 256-code operating points each solve every unit's soft gate pair and steered cells, and the pad sweep adds more |
 | `lane-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): the lane's runs took 334 to 562 s each in the CI run of 444856a against the plan's 220; each of their 3,954 to 4,766 time points takes about 4.5 Newton iterations over 1,546 MOSFETs, and the step and tolerance cuts that reach 250 move the ff figures (rise and fall 102 to 115 ps); 206 to 478 s a run in the CI run of 7dac4b6 |
 | `lane-loop-cpu` | unmet: lane_loop (the logic, the path deck and model, and the lane at the logic's code) took 289 to 419 CPU-s a run in the CI run of 444856a against the plan's 310, the lane deck being most of it (lane-cpu); 233 to 342 CPU-s in the CI run of 7dac4b6 (sum 1,112 against 1,240) |
@@ -140,6 +153,7 @@ The items below are still open in `signoff/pending`, each with its reason.
 | `powerup-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): powerup 85 to 116 s and powerup_loss 195 to 224 s a corner in the CI run of 444856a against the plan's 100 and 150; their data bursts hold the step at 13 to 25 ps for 0.5 ns after each edge, and looser tolerances moved the laser's troughs by 0.68 mA; 60 to 69 s and 115 to 144 s in the CI run of 7dac4b6, a fast run of this machine |
 | `ostage-pair-cpu` | unmet: the drawn cell's configuration with its fault took 555 CPU-s (407 s) in the CI run of 444856a against the plan's 500; signoff's own DRC, LVS and extraction take about 230 s of it and the fault's rebuild runs without DRC; 494 CPU-s in the CI run of 7dac4b6, a fast run of this machine |
 | `pytest-cpu` | unmet: pytest took 795 CPU-s in the CI run of 444856a against the plan's 400; make lane CORNER=ss TEMP=85, run as written, is one lane run (lane-cpu), and the walking-one runs at a ck200 skew of -150 and +150 ps are about 200 more; 642 CPU-s in the CI run of 7dac4b6 |
+| `botvcsel:spec:logic_setup_slack` | unmet after the attempts of doc/failures.md sections 7.3 to 7.5: best -0.082 ns at ss_n40C_1v60 (try d of section 7.5: the read mux from reg_addr, whose 3 ns host budget leaves about 6 ns for its fan-out and the 81-way mux); ss_100C_1v60 +0.846 ns and both ff corners +1.79 ns, hold +0.143 ns at worst, DRC and antennas 0 (python3 -m flow.run, 789 s, 1,879 CPU-s on 3 threads) |
 
 ## 6. Power and energy a bit
 
@@ -210,7 +224,32 @@ Figure 4. Training trace (doc/training_trace.png). The modulation loop's code is
 
 Figure 5. ostage_pair, both output stages as one common-centroid cell (doc/layout.png). It is drawn by `make layout` from layout/ostage_pair.py.
 
-## 9. Changes from the original design
+![bias loop trace](apc_trace.png)
+
+Figure 6. Bias loop's training trace, skewed MPD, −40 to 85 °C at 125 °C/ms (doc/apc_trace.png). The bias and modulation codes, and the average power and extinction ratio against their values at lock, are drawn by `python3 -m model.apc_tracking` in this run's folder (`build/signoff/botvcsel/spec/apc_tracking/tt_case_skewed_tstart_-40`) and copied here.
+
+## 9. Register map
+
+The host bus of vcsel_ctrl runs on clk100 with an 8-bit address and 16-bit data. An unmapped address reads 0xDEAD, and a write to an unmapped or read-only address is ignored. Both set BAD_ADDR. The registers marked RW* take writes only while the bring-up sequencer is in OFF or FAULT, so that the bias loop never runs under a new limit. The registers are listed below.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0xBC01 | identity, version 1 |
+| 0x01 | CTRL | RW | 0x0000 | [0] enable, [2:1] prbs_sel (PRBS7, 15, 31, 31), [3] loop_en, [4] chk_en, [15:8] manual modulation code |
+| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed, from the module monitor |
+| 0x03 | CODE | RO | 0x0000 | [7:0] modulation code, [15:8] its goal |
+| 0x04 | STATE | RO | 0x0000 | [3:0] bring-up state, [4] bias_en, [5] drv_en, [6] bias_ok, [7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi |
+| 0x05 | FLAGS | RW1C | 0x0000 | [0] TEMP_RANGE, [1] CODE_SAT, [2] BIAS_TIMEOUT, [3] BIAS_LOST, [4] BAD_ADDR, [5] APC_TIMEOUT, [6] LASER_FAULT, [7] MOD_CLAMP |
+| 0x06 to 0x09 | CHK_ERR_LO/HI, CHK_BITS_LO/HI | RO | 0x0000 | the bench checker's error and bit counts, LO read first |
+| 0x0A | APC_CTRL | RW* | 0x0000 | [0] open_loop: the bias held at BIAS_INIT, no search |
+| 0x0B | BIAS_CODE | RO | 0x0000 | [7:0] bias code, [15:8] s_code (4 µA a code) |
+| 0x0C | BIAS_INIT | RW* | 0x0040 | [7:0] the bias code at which APC starts (64, 4.1 mA) |
+| 0x0D | BIAS_MIN | RW* | 0x0020 | [7:0] the loop's least bias code (32, 2.05 mA) |
+| 0x0E | BIAS_MAX | RW* | 0x00F0 | [7:0] the loop's largest bias code (240, 15.4 mA) |
+| 0x20 to 0x40 | TABLE0 to TABLE32 | RW | from the model | [11:0] modulation code at −40 + 4k °C, Q8.4 |
+| 0x60 to 0x80 | APC_TABLE0 to APC_TABLE32 | RW | 0x0710 | [11:0] set code at −40 + 4k °C, Q8.4 (113, flat for an ideal MPD) |
+
+## 10. Changes from the original design
 
 The original is "An Integrated VCSEL Driver for 10Gb Ethernet in 0.13 µm CMOS" (ISSCC 2005, paper 13.8). Each change from it is listed below with its reason.
 
