@@ -447,7 +447,7 @@ on 3 threads, with OpenMP's idle threads asleep and ORFS's stage metrics off. Th
 `make test` runs its steps side by side as listed below, and no test repeats a layout, signoff run or
 fault. Each step's wall time and CPU-s go to `build/cost.txt`. In the run of 330be76 (beside four other
 simulations) the steps took: make layout 131 s and 118 CPU-s, signoff botvcsel 1,730 s and 10,403
-CPU-s (the flow 1,960 CPU-s of it in the run of 404d28a), signoff ostage_pair 338 s and 423 CPU-s,
+CPU-s (the flow 2,000 CPU-s of it, 1,960 in the run of 404d28a), signoff ostage_pair 338 s and 423 CPU-s,
 pytest 97 + 391 + 5 s and 571 CPU-s, and the whole `.ci/run` 1,870 s and about 10,790 CPU-s. The run
 of 404d28a on an idle machine took 1,568 s and about 10,300 CPU-s. Both miss the plan's 10,000 CPU-s
 (ci-budget), and the second its 30 minutes. The run of 7dac4b6 on 8 cores gave these
