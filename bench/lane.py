@@ -59,6 +59,12 @@ def main():
     out = os.path.join(ROOT, "build", "lane", tag)
     print(f"lane at {a.corner} ({vdd} V, {temp:g} C), mod_code {code} "
           f"(+-{code * 0.05:.2f} mA at 50 ohm loads); run folder {os.path.relpath(out, ROOT)}")
+    if a.ideal:
+        print("  one ngspice run of the behavioural driver into the channel and laser, under a minute",
+              flush=True)
+    else:
+        print("  one ngspice run of the transistor lane (1,546 MOSFETs), PRBS7 over 224 UI, about 4 to 9 "
+              "minutes of one core (206 to 562 s in the CI runs so far)", flush=True)
     t_wall = time.time()
     try:
         rc, log = spicerun.run(deck, a.corner, out, params={"mod_code": code}, temp=temp,

@@ -204,6 +204,11 @@ def main():
         print(f"{name}: {ex}", file=sys.stderr)
         return 2
 
+    # plan, before anything runs
+    print(f"{name} at {corner} ({temp:g} C, vcc_ld {vcc_ld:g} V): vcsel_ctrl in Icarus with the model "
+          f"until both codes settle, the block decks and the model at the modulation code, then the "
+          f"transistor lane biased through bias_dac at both codes; about 4 to 7 minutes of one core "
+          f"(250 to 390 CPU-s in the runs so far); run folder {out}", flush=True)
     t_wall = time.time()
     try:
         # the logic's codes

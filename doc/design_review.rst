@@ -272,13 +272,13 @@ run whose figures the README gives.
      - high
      - The bench laser's law is stated (2.60 V at 14 mA and 27 °C, −1.5 mV/K), and row bias_held_loop holds the sink under data.
      - lane_loop with the lane biased through bias_dac (rows laser_above_threshold_loop and bias_held_loop).
-     - Open. This is the next part, the lane biased through the product's bias path (lane-bias-path in signoff/pending).
+     - Closed. bench/stimulus/vcsel.inc, the one laser model of every bench, drops 2.70, 2.60 and 2.51 V at 14 mA and −40, 27 and 85 °C (tests/test_laser.py). lane_loop biases the laser from vcc_ld through the tee and bias_dac behind pad_hv at the bias loop's code (168 at tt, 219 at ss and ss_rlow, 138 at ff). In `signoff sim` runs of lane_loop the BIAS pad stayed at or above 0.566 V (ss), laser_above_threshold_loop read 4.118 mA at worst (ff) and bias_held_loop 7.475 µA at worst (ss).
    * - R39
      - bias_dac adds 407 MOSFETs to the lane deck (1,954 against 1,800) and about a quarter to lane_loop's CPU-s.
      - high
      - lane_loop's deck may hold 2,000 MOSFETs with bias_dac unchanged, at 350 CPU-s a run.
      - lane_loop with the lane biased through bias_dac, tests/test_netlists.py.
-     - Open. This is the next part (lane-bias-path in signoff/pending).
+     - Closed for the deck, open for the time. lane_loop's deck holds 1,957 MOSFETs of the product (the bench's word and clock drivers not counted, as for the lane deck), and its runs took 247 to 297 CPU-s at tt, ss and ss_rlow and 373 to 383 at ff, over the 350 (lane-loop-cpu in signoff/pending).
    * - R40
      - A laser dithering between 239 and 240 at 85 °C held the bias at BIAS_MAX through DOWN while the modulation ramped down, and at the 64th tick LASER_FAULT cut the ramp on a laser that held its power.
      - high
