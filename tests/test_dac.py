@@ -98,7 +98,7 @@ def test_short_run_at_ss(tmp_path):
     assert deck.count("dc vcode 40 189 1") == 1
     short = tmp_path / "dac_short.sp"
     short.write_text(deck.replace("dc vcode 40 189 1", "dc vcode 40 42 1"))
-    for inc in ("generated/dac_lines.inc", "stimulus/laser_dc.inc"):
+    for inc in ("generated/dac_lines.inc", "stimulus/laser_dc.inc", "stimulus/vcsel.inc"):
         (tmp_path / inc).parent.mkdir(exist_ok=True)
         (tmp_path / inc).write_text(open(os.path.join(ROOT, "bench", inc)).read())
     out = os.path.join(ROOT, "build", "dac", "pytest_ss")

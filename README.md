@@ -197,8 +197,8 @@ The laser's bias is sunk by bias_dac through the BIAS pad (pad_hv), and md_sense
 monitor photodiode's filtered current with its set current. Both blocks stand in their own benches,
 fed from the bias block's new outputs iref_bias and iref_md, with every code line and enable through
 the logic's buf_4 and the module side of the plan (VCC_LD 3.3 V ±5 % through the laser and the tee's
-two 10 µH, the MPD a current source with 2 pF and a 1 GHz pole). The lane is not yet biased through
-them, and the loop's logic is later work.
+two 10 µH, the MPD a current source with 2 pF and a 1 GHz pole). The lane of section 2.1 is biased
+through bias_dac and pad_hv in the same way.
 
 bias_dac holds 15 unary units of 1.024 mA and four binary ones (64, 128, 256 and 512 µA), built
 from cells of 64 µA. Each unit steers its current between the pad and a dump to avdd through one
@@ -218,31 +218,7 @@ the MPD's mean current exactly, and meets a steered PMOS set DAC (1 µA units) a
 25 kΩ and 11.5 pF low-pass their difference, so τ (0.22 to 0.45 µs) follows R and C, not a
 transistor's gm (R31). Both sides come from iref_md, and a current-mirror comparator drives mon_hi.
 
-The table below gives the eighteen rows of the specification and the project's own τ rows at each
-corner, as the run of section 2 printed them.
-
-| row | limit | tt | ss | ss_rlow | ff |
-|---|---|---|---|---|---|
-| bias_full_scale | ≥ 16.0 mA | 16.3 | 16.17 | 16.19 | 16.41 |
-| bias_step_min | ≥ 32 uA | 63.88 | 63.35 | 63.43 | 64.35 |
-| bias_step_max | ≤ 96 uA | 63.92 | 63.47 | 63.54 | 64.37 |
-| bias_compliance | ≤ 1 % | 0.1197 | 0.1294 | 0.149 | 0.1577 |
-| bias_thin_oxide_dc | ≤ 1.95 V | 1.8 | 1.71 | 1.71 | 1.89 |
-| bias_thick_oxide_dc | ≤ 5.5 V | 3.465 | 3.465 | 3.465 | 3.465 |
-| bias_pad_high | ≤ 5.5 V | 2.479 | 2.395 | 2.395 | 2.447 |
-| bias_pad_low | ≥ −0.3 V | 0.4265 | 0.2957 | 0.2909 | 0.5944 |
-| bias_thin_oxide_switching | ≤ 1.95 V | 1.826 | 1.738 | 1.736 | 1.91 |
-| bias_carry | ≤ 64 uA | 23.67 | 24.8 | 27.53 | 24.23 |
-| bias_pad_peaking | ≤ 1.5 | 1.298 | 1.304 | 1.263 | 1.281 |
-| bias_pad_leakage | ≤ 1 uA | 0.0005049 | 0.003324 | 0.003325 | 0.0003793 |
-| md_level_low | ≥ 0.5 V | 0.6371 | 0.6054 | 0.6045 | 0.6689 |
-| md_level_high | ≤ 0.8 V | 0.6414 | 0.6103 | 0.6092 | 0.6723 |
-| md_threshold (codes 13, 63, 125, 250) | ≤ 2 % | 0.35 to 0.4164 | 0.85 | 0.75 to 0.8 | 1.15 to 1.2 |
-| md_threshold_mismatch (20 samples, codes 13 and 250) | ≤ 2 % | 0.25 to 1.45 | | | |
-| md_response (codes 13 and 250) | ≤ 0.5 us | 0.2457 to 0.3257 | 0.2857 to 0.3957 | 0.2157 to 0.3157 | 0.2032 to 0.2657 |
-| md_ripple (code 113) | ≤ 1 % | 0.1498 | 0.1866 | 0.1651 | 0.1025 |
-| md_tau_low, md_tau_high (project, codes 13 to 250) | 0.2 to 0.5 us | 0.2819 to 0.358 | 0.2961 to 0.454 | 0.2287 to 0.3266 | 0.2245 to 0.2801 |
-| bias_iref_bias_low/high, bias_iref_md_low/high (project) | 98 to 102 uA | 100.2 | 99.56 | 99.56 | 100.8 |
+Their rows are in section 2.2.
 
 The thin-oxide figures of the operating points are the supply itself (the pad's cascode leaves
 every 1.8 V node at or below avdd), and through the switching cases the worst is 1.91 V at ff, where
@@ -266,9 +242,8 @@ APC_CTRL.open_loop holds the bias at BIAS_INIT and passes APC after its four tic
 
 Bench apc_tracking runs vcsel_ctrl in Icarus against the model (model/optics.py, model/apc.py). The
 laser is ramped at 125 °C/ms from one end of the range to the other after the lock and 20 µs of
-data. The table below gives the rows for each of its eight runs, as `signoff sim signoff/botvcsel.toml
-apc_tracking` printed them on 2026-12-22 on the RTL of commit 404d28a (each run takes 3 to 6 CPU-s),
-and `.ci/run` on a fresh clone of 330be76 printed the same figures.
+data. The table below gives the rows for each of its eight runs in the run of section 2 (each takes 3
+to 10 CPU-s).
 
 | case, tstart | apc_power (≤ 0.2 dB) | apc_extinction (≤ 0.5 dB) | apc_lock_time (≤ 400 µs) | apc_zeros (≥ 1.9 mA) | apc_fault_ticks (≤ 70) |
 |---|---|---|---|---|---|
@@ -291,9 +266,8 @@ proof of rule 5 failed, so both catch it.
 ![bias loop training trace](doc/apc_trace.png)
 
 The training trace above is `make apc TSTART=-40 TEND=85 CASE=skewed` (bias and modulation codes,
-power and extinction ratio against time). The lane is still biased from the bench's ideal 14 mA, so
-rows laser_above_threshold_loop and bias_held_loop stand in `signoff/pending` until the next part
-biases it through bias_dac.
+power and extinction ratio against time). lane_loop takes its bias code from the same loop on the
+model, at the corner's temperature (section 2.1).
 
 ## 3. Set-up and use
 
