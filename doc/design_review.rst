@@ -272,7 +272,7 @@ run whose figures the README gives.
      - high
      - The bench laser's law is stated (2.60 V at 14 mA and 27 °C, −1.5 mV/K), and row bias_held_loop holds the sink under data.
      - lane_loop with the lane biased through bias_dac (rows laser_above_threshold_loop and bias_held_loop).
-     - Closed. bench/stimulus/vcsel.inc, the one laser model of every bench, drops 2.70, 2.60 and 2.51 V at 14 mA and −40, 27 and 85 °C (tests/test_laser.py). lane_loop biases the laser from vcc_ld through the tee and bias_dac behind pad_hv at the bias loop's code (168 at tt, 219 at ss and ss_rlow, 138 at ff). In `signoff sim` runs of lane_loop the BIAS pad stayed at or above 0.566 V (ss), laser_above_threshold_loop read 4.118 mA at worst (ff) and bias_held_loop 7.475 µA at worst (ss).
+     - Closed. bench/stimulus/vcsel.inc, the one laser model of every bench, drops 2.70, 2.60 and 2.51 V at 14 mA and −40, 27 and 85 °C (tests/test_laser.py). lane_loop biases the laser from vcc_ld through the tee and bias_dac behind pad_hv at the bias loop's code (168 at tt, 219 at ss and ss_rlow, 138 at ff). In `signoff sim` runs of lane_loop the BIAS pad stayed at or above 0.566 V (ss), laser_above_threshold_loop read 4.118 mA at worst (ff) and bias_held_loop 7.475 µA at worst (ss). Against `.ci/run` of 330be76, made with the old law, the CI run of 1a769d4 moved the lane bench's rows (the laser biased by a current) at most in their last printed digit, except coupling_settled at code 40 (tt 0.09836 → 0.09824 %, ff 0.004655 → 0.003163 %), near-zero settling figures of the coupling capacitors, whose DC charge the laser's forward voltage sets. bias_pad's rows moved with the pad's DC level under the new law (bias_pad_low at ff 0.594 → 0.318 V, at ss 0.296 → 0.512 V), all within their limits.
    * - R39
      - bias_dac adds 407 MOSFETs to the lane deck (1,954 against 1,800) and about a quarter to lane_loop's CPU-s.
      - high
