@@ -51,145 +51,139 @@ package, the channel and the laser.
 
 ## 2. Results
 
-The figures in this section come from `.ci/run` on a fresh clone of commit 415a82f (empty HOME,
-`../shared` beside it) on 2026-12-21. `signoff run signoff/botvcsel.toml` (spec 54 of 54 items, faults 4
-of 4 caught) and `signoff run signoff/ostage_pair.toml` both ended **SIGNOFF PASS**. ostage_pair was
-simulated from its extracted layout and every other block from its schematic, with real drivers on the
-inputs, junction areas on every MOSFET and the supplies through the package. The run folders are
-`build/signoff/botvcsel/spec/<bench>/<corner>_.../`. The lock gained the bias loop's eighteen rows after
-this run (fourth design review), and they stand in `signoff/pending` (section 4).
+Every figure in this section comes from one run, `.ci/run` on a fresh clone of commit c5f6af0 on
+2026-12-22 (empty HOME, `../shared` beside it, 8 cores, 1,699 s and about 11,100 CPU-s). botvcsel ended
+**SIGNOFF OPEN** (86 of 87 spec items passed, 6 of 6 faults caught),
+ostage_pair **SIGNOFF PASS**, and 301 + 134 + 7 tests passed. ostage_pair was simulated from its extracted
+layout and every other block from its schematic, with real drivers on the inputs, junction areas on
+every MOSFET and the supplies through the package. The run folders are
+`build/signoff/botvcsel/spec/<bench>/<corner>_.../`, and `doc/datasheet.md` is generated from the
+same run. The history of earlier runs is in the failure notes and the commit log.
 
-The same figures were made again by `.ci/run` on a fresh clone of commit 92044a5 on 2026-12-21, after
-the sources were restyled and bench/ was split. Every figure of both configurations' `spec/values.csv`
-(234 and 3) equals a signoff run of the tree before those changes (b5cf924).
+### 2.1 The lane as built
 
-The run of 444856a (2026-12-21, 1,847 s, about 11,630 CPU-s), after the costly decks were cut,
-ended **SIGNOFF OPEN** (54 of 72, the open items the bias loop's rows).
+The table below gives the lane as the product runs it (bench `lane_loop`). At each corner's temperature
+vcsel_ctrl runs in Icarus with the model in both loops until the modulation and bias codes settle, and
+the corner's transistor lane then runs at those codes. The laser is biased by bias_dac through pad_hv
+and the tee from the module's vcc_ld, and the eye is the differential laser voltage over 128 PRBS7
+bits. The sink shift is the sink's mean current over those bits against its operating point with no
+data, and the last column is the model's eye against the lane's (row model_agreement).
 
-The bias loop closed on the model (section 2.4) was run by `.ci/run` on fresh clones of 404d28a
-(1,568 s, about 10,300 CPU-s, on an otherwise idle machine) and 330be76 (1,870 s, about 10,790 CPU-s,
-beside four other simulations). The first ended SIGNOFF FAIL on a fault whose patch no longer applied
-and a pending row with nothing under it, which 330be76 mends with no change to a block or figure. In
-the run of 330be76 botvcsel ended **SIGNOFF OPEN**: 85 of 87 spec items passed, faults 6 of 6 were
-caught, and the two failing rows stand in `signoff/pending` (logic_setup_slack, −0.082 ns, and
-bias_held_loop, not built yet). ostage_pair ended **SIGNOFF PASS**, and 298 + 117 + 7 tests passed.
-The tables below are still those of the run of 7dac4b6, and the lane rows compared with them (laser_above_threshold, eye_height, eye_width, lane_power, code_step_glitch, model_agreement, tail_settled_loop_code) read the same in the run of 330be76; the other rows were not compared one by one. `doc/datasheet.md` is generated
-from the run of 330be76.
+| corner | temperature | vcc_ld (V) | codes, modulation / bias | errors / bits | eye height (mV) | eye width (UI) | least laser current (mA) | sink shift under data (µA) | BIAS pad lowest (V) | rise / fall (ps) | lane power (mW) | energy a bit (pJ) | model against lane (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 °C | 3.3 | 123 / 168 | 0 / 128 | 588 | 0.947 | 4.24 | 3.63 | 0.800 | 107 / 107 | 101.2 | 31.6 | 4.53 |
+| ss | 85 °C | 3.135 | 160 / 219 | 0 / 128 | 762 | 0.953 | 5.19 | 7.47 | 0.566 | 112 / 110 | 94.0 | 29.4 | 1.07 |
+| ss_rlow | 85 °C | 3.135 | 160 / 219 | 0 / 128 | 682 | 0.962 | 6.53 | 4.67 | 0.572 | 97 / 97 | 104.6 | 32.7 | 1.99 |
+| ff | -40 °C | 3.465 | 97 / 138 | 0 / 128 | 422 | 0.940 | 4.12 | 1.85 | 0.966 | 96 / 96 | 113.6 | 35.5 | 3.67 |
 
-The latest run is `.ci/run` on a fresh clone of commit 7dac4b6 (2026-12-22, 1,643 s, about 10,350
-CPU-s), after the bias loop's transistor blocks and their benches landed. botvcsel ended **SIGNOFF
-PASS**: 78 of 78 spec items passed (the eighteen rows of the bias loop among them, section 2.3) and
-faults 5 of 5 were caught. ostage_pair ended **SIGNOFF PASS**. The run's pytest step failed on two
-test faults (a test case file matched by `.gitignore`, and a test that held lane_loop's cells to the
-whole library), which commit ef47800 mends with no change to a block, bench or figure. `.ci/run` on a
-fresh clone of ef47800 (1,600 s, about 10,240 CPU-s) then passed: both configurations SIGNOFF PASS,
-all 410 figures equal to the run of 7dac4b6, and 261 + 115 + 6 tests passed. Against the
-run of 444856a, 87 figures are equal and 151 moved, by under 1 % except near-zero settling figures
-and the pair's mismatch samples. The bias block gained two mirrors, so every deck that holds it solves
-two more devices and nodes, and its time steps moved. The pair's samples moved most (amplitude 0.347 to
-0.342 % at worst, skew 1.185 to 1.498 ps), which fits mismatch draws handed out in netlist order,
-although that was not traced. The bias bench now takes bias_en through buf_4. The tables below give every row as that run printed it,
-and doc/datasheet.md is generated from it.
+### 2.2 Every row against its limit
 
-### 2.1 The lane
+Each row of the specification and of the project is given below with its worst figure over the
+corners and cases where it is held, and the margin to its limit. A figure in bold misses its limit and
+stands in `signoff/pending`. The lane's rows at codes 40, 160 and 189 (bench `lane`) bias the laser
+from an ideal 14 mA, and `doc/datasheet.md` gives every figure at every corner.
 
-The table below gives the lane at each corner and code that a row names (bench `lane`), and at the code
-that the logic's loop reached on the model (bench `lane_loop`, which read the lane's figures at ss and
-ss_rlow, where that code is 160). The eye is the differential laser voltage over 128 bits, counted with
-the DACs' gate line settled (design review R19). "Tails" is the tail current's offset from its settled
-value, and the supply ripple is the die's avdd less vss.
+| row (specification) | limit | worst figure | where | margin |
+|---|---|---|---|---|
+| logic_setup_slack | ≥ 0 ns | **-0.0824** | tt | -0.0824 ns |
+| logic_hold_slack | ≥ 0 ns | 0.1429 | tt | +0.1429 ns |
+| logic_drc | ≤ 0 | 0 | tt | +0 |
+| logic_antenna | ≤ 0 | 0 | tt | +0 |
+| prbs7_errors | ≤ 0 | 0 | tt mod_code=40 | +0 |
+| prbs7_errors_typical | ≤ 0 | 0 | tt mod_code=160 | +0 |
+| prbs7_bits | ≥ 127 | 128 | tt mod_code=40 | +1 (+1 %) |
+| laser_above_threshold | ≥ 1 mA | 5.262 | ss mod_code=160 | +4.262 mA (+426 %) |
+| coupling_settled | ≤ 2 % | 0.8014 | ss mod_code=160 | +1.199 % (+60 %) |
+| eye_height | ≥ 450 mV | 680.7 | ss_rlow mod_code=160 | +230.7 mV (+51 %) |
+| eye_width | ≥ 0.65 UI | 0.9532 | ss mod_code=160 | +0.3032 UI (+47 %) |
+| lane_power | ≤ 300 mW | 114.6 | tt mod_code=189 | +185.4 mW (+62 %) |
+| mod_max | ≥ 8 mA | 8.41 | ss_rlow | +0.4096 mA (+5 %) |
+| mod_step_min | ≥ 25 uA | 43.67 | ss_rlow | +18.67 uA (+75 %) |
+| mod_step_max | ≤ 75 uA | 52.16 | ss | +22.84 uA (+30 %) |
+| code_step_glitch | ≤ 100 uA | 74.95 | tt | +25.05 uA (+25 %) |
+| path_amplitude_mismatch | ≤ 4 % | 0.342 | tt sample 13 | +3.658 % (+91 %) |
+| path_skew | ≤ 8 ps | 1.498 | tt sample 18 | +6.502 ps (+81 %) |
+| path_skew_stretch | ≤ 4 ps | 1.498 | tt sample 18 | +2.502 ps (+63 %) |
+| channel_loss | 2 to 2.2 dB | 2.099 | tt | +0.0992 dB |
+| channel_pulse_fit | ≤ 3 % | 1.143 | tt | +1.857 % (+62 %) |
+| model_agreement | ≤ 20 % | 4.529 | tt | +15.47 % (+77 %) |
+| skew_tolerance_stretch | ≤ 5 % | 0.2786 | ss mod_code=160 | +4.721 % (+94 %) |
+| tracking | ≤ 1 codes | 0.8066 | tt | +0.1934 codes (+19 %) |
+| tracking_span | ≥ 125 C | 125 | tt | +0 C (+0 %) |
+| logic_failures | ≤ 0 | 0 | tt | +0 |
+| logic_tests | ≥ 1 | 53 | tt | +52 (+5200 %) |
+| prbs7_errors_loop_code | ≤ 0 | 0 | tt | +0 |
+| prbs7_bits_loop_code | ≥ 127 | 128 | tt | +1 (+1 %) |
+| eye_height_ber | ≥ 450 mV | 640.3 | ss_rlow mod_code=160 | +190.3 mV (+42 %) |
+| eye_width_ber | ≥ 0.65 UI | 0.8945 | ss mod_code=160 | +0.2445 UI (+38 %) |
+| supply_ripple | ≤ 50 mV | 22.66 | ss mod_code=160 | +27.34 mV (+55 %) |
+| bias_full_scale | ≥ 16 mA | 16.17 | ss | +0.1723 mA (+1 %) |
+| bias_step_min | ≥ 32 uA | 63.35 | ss | +31.35 uA (+98 %) |
+| bias_step_max | ≤ 96 uA | 64.37 | ff | +31.63 uA (+33 %) |
+| bias_compliance | ≤ 1 % | 0.1577 | ff | +0.8423 % (+84 %) |
+| bias_thin_oxide_dc | ≤ 1.95 V | 1.89 | ff | +0.06 V (+3 %) |
+| bias_thick_oxide_dc | ≤ 5.5 V | 3.465 | tt | +2.035 V (+37 %) |
+| bias_pad_high | ≤ 5.5 V | 2.621 | ss_rlow | +2.879 V (+52 %) |
+| bias_pad_low | ≥ -0.3 V | 0.3177 | ff | +0.6177 V (+206 %) |
+| bias_thin_oxide_switching | ≤ 1.95 V | 1.919 | ff | +0.03059 V (+2 %) |
+| bias_carry | ≤ 64 uA | 23.64 | tt | +40.36 uA (+63 %) |
+| bias_pad_peaking | ≤ 1.5 | 1.371 | ss | +0.1291 (+9 %) |
+| bias_pad_leakage | ≤ 1 uA | 0.003325 | ss_rlow | +0.9967 uA (+100 %) |
+| md_level_low | ≥ 0.5 V | 0.6045 | ss_rlow | +0.1045 V (+21 %) |
+| md_level_high | ≤ 0.8 V | 0.6723 | ff | +0.1277 V (+16 %) |
+| md_threshold | ≤ 2 % | 1.2 | ff s_code=13 | +0.8 % (+40 %) |
+| md_threshold_mismatch | ≤ 2 % | 1.45 | tt s_code=13 sample 15 | +0.55 % (+27 %) |
+| md_response | ≤ 0.5 us | 0.3957 | ss s_code=13 | +0.1043 us (+21 %) |
+| md_ripple | ≤ 1 % | 0.1866 | ss s_code=113 | +0.8134 % (+81 %) |
+| apc_power | ≤ 0.2 dB | 0.0765 | tt case=ideal tstart=85 | +0.1235 dB (+62 %) |
+| apc_extinction | ≤ 0.5 dB | 0.1643 | tt case=skewed tstart=85 | +0.3357 dB (+67 %) |
+| apc_lock_time | ≤ 400 us | 161 | tt case=ideal tstart=85 | +239 us (+60 %) |
+| apc_zeros | ≥ 1.9 mA | 2.048 | tt case=setdrop tstart=-40 | +0.148 mA (+8 %) |
+| apc_fault_ticks | ≤ 70 | 64.01 | tt case=open tstart=-40 | +5.99 (+9 %) |
+| apc_safety_failed | ≤ 0 | 0 | tt | +0 |
+| apc_safety_proved | ≥ 5 | 5 | tt | +0 (+0 %) |
+| laser_above_threshold_loop | ≥ 1 mA | 4.118 | ff | +3.118 mA (+312 %) |
+| bias_held_loop | ≤ 64 uA | 7.475 | ss | +56.52 uA (+88 %) |
 
-| corner | code | errors | eye height (mV) | eye width (UI) | least laser current (mA) | rise / fall, 20–80 % (ps) | jitter (ps pp) | lane power (mW) | energy a bit (pJ) | tails (%) | supply ripple (mV pp) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 0 | 188 | 0.941 | 11.53 | 120 / 120 | 18.4 | 61.3 | 19.2 | 0.06 | 9.6 |
-| tt | 160 | 0 | 740 | 0.957 | 5.64 | 104 / 103 | 13.3 | 104.3 | 32.6 | 0.06 | 22.5 |
-| tt | 189 | 0 | 844 | 0.959 | 4.48 | 101 / 100 | 12.7 | 114.6 | 35.8 | 0.04 | 23.9 |
-| ss | 40 | 0 | 204 | 0.936 | 11.31 | 134 / 134 | 19.9 | 49.7 | 15.5 | 0.03 | 10.3 |
-| ss | 160 | 0 | 761 | 0.953 | 5.25 | 111 / 110 | 14.6 | 89.9 | 28.1 | 0.07 | 22.7 |
-| ss, −40 °C | 160 | 0 | 748 | 0.953 | 5.16 | 110 / 110 | 14.8 | 90.8 | 28.4 | 0.04 | 23.5 |
-| ss_rlow | 40 | 0 | 174 | 0.950 | 11.82 | 108 / 108 | 15.6 | 60.3 | 18.9 | 0.02 | 8.1 |
-| ss_rlow | 160 | 0 | 681 | 0.962 | 6.61 | 97 / 97 | 11.9 | 100.6 | 31.4 | 0.18 | 18.9 |
-| ff | 40 | 0 | 171 | 0.945 | 11.75 | 102 / 102 | 17.1 | 77.4 | 24.2 | 0.03 | 8.8 |
-| ff | 160 | 0 | 671 | 0.952 | 6.37 | 90 / 90 | 15.2 | 123.2 | 38.5 | 0.07 | 19.8 |
-| tt, lane_loop | 123 | 0 | 578 | 0.945 | 7.36 | 107 / 107 | 17.1 | 91.2 | 28.5 | 0.26 | 19.7 |
-| ff, lane_loop | 97 | 0 | 413 | 0.944 | 8.99 | 96 / 96 | 17.4 | 99.2 | 31.0 | 0.15 | 15.4 |
-
-### 2.2 Signoff rows
-
-The rows that count failures read 0 wherever they are held (prbs7_errors, prbs7_errors_typical,
-prbs7_errors_loop_code at codes 123, 160, 160 and 97, prbs7_errors_ss_cold, bias_ok_without_iref and its
-−40 °C case, powerup_restart_after_loss, logic_failures), and prbs7_bits and prbs7_bits_loop_code read
-128. Every other row of the run is listed below at each corner where it is held, in the limit's unit. A
-row held at codes 40 and 160 gives both as "code 40 / code 160". The model's eye at BER 1e-12
-(eye_height_ber, eye_width_ber) is an estimate, not a measured rate, and assumes σv 0.15 mV of noise,
-1 ps rms of clock jitter, Q = 7.03 and the PRBS7 crossings as the deterministic jitter.
-
-| row (specification) | limit | tt | ss | ss_rlow | ff |
-|---|---|---|---|---|---|
-| laser_above_threshold | ≥ 1.0 mA | 11.53 / 5.641 | 11.3 / 5.262 | 11.82 / 6.608 | 11.75 / 6.373 |
-| coupling_settled | ≤ 2 % | 0.09836 / 0.5502 | 0.01538 / 0.8014 | 0.01452 / 0.6283 | 0.004655 / 0.4128 |
-| eye_height (code 160) | ≥ 450 mV |  | 761.4 | 680.7 |  |
-| eye_width (code 160) | ≥ 0.65 UI |  | 0.9532 | 0.9619 |  |
-| lane_power (code 189) | ≤ 300 mW | 114.6 |  |  |  |
-| mod_max | ≥ 8.0 mA |  | 9.692 | 8.41 |  |
-| mod_step_min | ≥ 25 uA |  | 50.12 | 43.67 |  |
-| mod_step_max | ≤ 75 uA |  | 52.16 | 45.12 |  |
-| code_step_glitch | ≤ 100 uA | 74.95 | 72.55 | 65.72 | 73.57 |
-| path_amplitude_mismatch | ≤ 4 % | 20 samples, 0.002259 to 0.342 |  |  |  |
-| path_skew | ≤ 8 ps | 20 samples, 0.0254 to 1.498 |  |  |  |
-| path_skew_stretch (stretch) | ≤ 4 ps | 20 samples, 0.0254 to 1.498 |  |  |  |
-| channel_loss | 2.0 to 2.2 dB | 2.099 |  |  |  |
-| channel_pulse_fit | ≤ 3 % | 1.143 |  |  |  |
-| model_agreement (the logic's code: 123, 160, 160, 97) | ≤ 20 % | 4.081 | 0.9484 | 1.795 | 3.579 |
-| skew_tolerance_stretch (stretch, code 160) | ≤ 5 % | 0.1276 | 0.2786 | 0.08548 | 0.1282 |
-| tracking | ≤ 1 codes | 0.8066 |  |  |  |
-| tracking_span | ≥ 125 C | 125 |  |  |  |
-| logic_tests | ≥ 1 | 53 |  |  |  |
-| logic_setup_slack | ≥ 0 ns | **−0.082** at ss_n40C_1v60, the worst of the four Liberty corners (ss_100C_1v60 0.846, ff_n40C_1v95 1.790, ff_100C_1v95 1.794), unmet and in `signoff/pending` |  |  |  |
-| logic_hold_slack | ≥ 0 ns | 0.143 at ff_n40C_1v95 (ss_n40C_1v60 0.209, ss_100C_1v60 0.232, ff_100C_1v95 0.156) |  |  |  |
-| logic_drc | ≤ 0 | 0 (the platform's KLayout deck 0, the kit's deck 0, the detailed router 0) |  |  |  |
-| logic_antenna | ≤ 0 | 0 (check_antennas: 0 pins on 0 nets) |  |  |  |
-| eye_height_ber (code 160) | ≥ 450 mV |  | 746.6 | 640.3 |  |
-| eye_width_ber (code 160) | ≥ 0.65 UI |  | 0.8945 | 0.9287 |  |
-| supply_ripple | ≤ 50 mV pp | 9.64 / 22.46 | 10.33 / 22.66 | 8.052 / 18.93 | 8.834 / 19.77 |
-
-The project's own rows (signoff/botvcsel.toml) follow in the same form. The bias rows run with iref at
-100 µA, or at 0 where named "without_iref", and bias_off_current read the same at both.
-
-| row (project) | limit | tt | ss | ss_rlow | ff |
-|---|---|---|---|---|---|
-| tail_settled | ≤ 1 % | 0.05845 / 0.06017 | 0.03247 / 0.06457 | 0.01513 / 0.1812 | 0.02564 / 0.06987 |
-| bias_start | ≤ 1000 ns | 329.7 | 457 | 273.4 | 232.2 |
-| bias_settle | ≤ 1000 ns | 212.3 | 274.8 | 162.6 | 160.2 |
-| bias_off_current | ≤ 1.0 uA | 0.000256 | 0.001132 | 0.00153 | 1.46e-05 |
-| bias_ib_low | ≥ 45 uA | 50.66 |  |  |  |
-| bias_ib_high | ≤ 55 uA | 50.83 |  |  |  |
-| bias_iref_dac_low, bias_iref_dac_high | 98 to 102 uA | 100.2 | 99.56 | 99.56 | 100.8 |
-| bias_own_current | ≤ 1000 uA | 241.3 | 217.5 | 250.5 | 273.6 |
-| bias_ok_level_without_iref | ≤ 0.1 | 0.0003148 | 5.22e-05 | 5.222e-05 | 0.0002231 |
-| powerup_laser_before_ramp | ≤ 20 uA | 1.808 | 1.724 | 1.345 | 1.706 |
-| powerup_mod_before_ramp | ≤ 20 uA | 0.7641 | 2.277 | 1.909 | 3.686 |
-| powerup_ramp_step_min | ≥ 25 uA | 48.17 | 50.51 | 43.3 | 44.72 |
-| powerup_ramp_step_max | ≤ 75 uA | 52.17 | 55.65 | 47.25 | 45.73 |
-| powerup_mod_after_loss | ≤ 20 uA | 13.15 | 15.52 | 13.1 | 9.693 |
-| powerup_bias_ok_rise_margin | ≥ 0 ns | 221.5 | 90.55 | 283.2 | 317.7 |
-| powerup_bias_ok_fall_margin | ≥ 0 ns | 143.2 | 88.13 | 209.5 | 196.3 |
-| laser_above_threshold_bias_loss | ≥ 1.0 mA | 5.968 | 5.561 | 6.719 | 6.487 |
-| model_tail_settled (code 160) | ≤ 1 % | 0.337 | 0.4205 | 0.3219 | 0.4406 |
-| tail_settled_loop_code | ≤ 1 % | 0.2602 | 0.06457 | 0.1812 | 0.1539 |
-
-`doc/datasheet.md` adds each row's margin. It is generated by `make datasheet` from the run of 444856a.
-The run of 2dbe17e (2,886 s, about 21,200 CPU-s) moved three figures at ff, code 40 in their last
-digits (coupling_settled, supply_ripple, tail_settled), and they are given here as that run and every
-later one printed them.
+| row (project) | limit | worst figure | where | margin |
+|---|---|---|---|---|
+| tail_settled | ≤ 1 % | 0.1812 | ss_rlow mod_code=160 | +0.8188 % (+82 %) |
+| bias_start | ≤ 1000 ns | 457 | ss iref_ua=100 | +543 ns (+54 %) |
+| bias_settle | ≤ 1000 ns | 274.8 | ss iref_ua=100 | +725.2 ns (+73 %) |
+| bias_ok_without_iref | ≤ 0 | 0 | tt iref_ua=0 | +0 |
+| bias_off_current | ≤ 1 uA | 0.00153 | ss_rlow iref_ua=0 | +0.9985 uA (+100 %) |
+| bias_ib_low | ≥ 45 uA | 50.66 | tt iref_ua=100 | +5.66 uA (+13 %) |
+| bias_ib_high | ≤ 55 uA | 50.83 | tt iref_ua=100 | +4.17 uA (+8 %) |
+| bias_iref_dac_low | ≥ 98 uA | 99.56 | ss iref_ua=100 | +1.56 uA (+2 %) |
+| bias_iref_dac_high | ≤ 102 uA | 100.8 | ff iref_ua=100 | +1.2 uA (+1 %) |
+| bias_iref_bias_low | ≥ 98 uA | 99.56 | ss iref_ua=100 | +1.56 uA (+2 %) |
+| bias_iref_bias_high | ≤ 102 uA | 100.8 | ff iref_ua=100 | +1.2 uA (+1 %) |
+| bias_iref_md_low | ≥ 98 uA | 99.56 | ss iref_ua=100 | +1.56 uA (+2 %) |
+| bias_iref_md_high | ≤ 102 uA | 100.8 | ff iref_ua=100 | +1.2 uA (+1 %) |
+| bias_own_current | ≤ 1000 uA | 273.6 | ff iref_ua=100 | +726.4 uA (+73 %) |
+| bias_ok_level_without_iref | ≤ 0.1 | 0.0003148 | tt iref_ua=0 | +0.09969 (+100 %) |
+| powerup_laser_before_ramp | ≤ 20 uA | 1.991 | tt | +18.01 uA (+90 %) |
+| powerup_mod_before_ramp | ≤ 20 uA | 3.686 | ff | +16.31 uA (+82 %) |
+| powerup_ramp_step_min | ≥ 25 uA | 43.28 | ss_rlow | +18.28 uA (+73 %) |
+| powerup_ramp_step_max | ≤ 75 uA | 55.56 | ss | +19.44 uA (+26 %) |
+| powerup_mod_after_loss | ≤ 20 uA | 15.52 | ss | +4.481 uA (+22 %) |
+| powerup_restart_after_loss | ≤ 0 | 0 | tt | +0 |
+| powerup_bias_ok_rise_margin | ≥ 0 ns | 95.45 | ss | +95.45 ns |
+| powerup_bias_ok_fall_margin | ≥ 0 ns | 88.13 | ss | +88.13 ns |
+| laser_above_threshold_bias_loss | ≥ 1 mA | 5.561 | ss | +4.561 mA (+456 %) |
+| prbs7_errors_ss_cold | ≤ 0 | 0 | ss mod_code=160 temp=-40 | +0 |
+| bias_ok_without_iref_cold | ≤ 0 | 0 | ss iref_ua=0 temp=-40 | +0 |
+| model_tail_settled | ≤ 1 % | 0.4406 | ff mod_code=160 | +0.5594 % (+56 %) |
+| tail_settled_loop_code | ≤ 1 % | 0.1996 | tt | +0.8004 % (+80 %) |
+| md_tau_low | ≥ 0.2 us | 0.2245 | ff s_code=250 | +0.02451 us (+12 %) |
+| md_tau_high | ≤ 0.5 us | 0.454 | ss s_code=13 | +0.046 us (+9 %) |
 
 ![eye at ss_rlow, code 160](doc/eye_ss_rlow.png) ![bathtub at ss, code 160](doc/bathtub.png)
 ![training trace](doc/training_trace.png)
 
 The eye at ss_rlow and the bathtub at ss (code 160) are drawn by `make datasheet` from this run, as is
-`doc/eye_ss.png`. `doc/eye_tt.png` is from an earlier run (commit 57abb9e, before the settled start).
-The training trace, written by `make tracking`, shows the code against the table while the laser is
-ramped from −40 to 85 °C.
+`doc/eye_ss.png`. The training trace, written by `make tracking`, shows the code against the table
+while the laser is ramped from −40 to 85 °C.
 
 ### 2.3 The bias loop's blocks
 
@@ -376,7 +370,7 @@ word path, raises drv_en, waits 4 µs and ramps the code one step a µs to its t
 in any state from APC on is BIAS_LOST, which drops bias_on, drv_en and bias_en and clears every
 thermometer line until the host clears the flag. LASER_FAULT and APC_TIMEOUT do the same, and a host
 clear of the flag restarts bring-up from OFF. Through such a loss at code 160 the least laser
-current is 5.56 mA (ss) to 6.72 mA (ss_rlow) in the run of 444856a, above the 1 mA threshold (design review R24). Reset
+current is 5.56 mA (ss) to 6.72 mA (ss_rlow) in the run of section 2, above the 1 mA threshold (design review R24). Reset
 clears th, bias_en, drv_en and bias_on with no clock.
 
 The host registers are listed below. RW* registers can be written only while bring-up is idle (OFF or
@@ -418,48 +412,47 @@ on 3 threads, with OpenMP's idle threads asleep and ORFS's stage metrics off. Th
 
 ## 8. Bench costs
 
-`make test` runs its steps side by side as listed below, and no test repeats a layout, signoff run or
-fault. Each step's wall time and CPU-s go to `build/cost.txt`. In the run of 330be76 (beside four other
-simulations) the steps took: make layout 131 s and 118 CPU-s, signoff botvcsel 1,730 s and 10,403
-CPU-s (the flow 2,000 CPU-s of it, 1,960 in the run of 404d28a), signoff ostage_pair 338 s and 423 CPU-s,
-pytest 97 + 391 + 5 s and 571 CPU-s, and the whole `.ci/run` 1,870 s and about 10,790 CPU-s. The run
-of 404d28a on an idle machine took 1,568 s and about 10,300 CPU-s. Both miss the plan's 10,000 CPU-s
-(ci-budget), and the second its 30 minutes. The run of 7dac4b6 on 8 cores gave these
-figures (user and system CPU-s of every process the step waited for).
+`make test` runs its steps side by side, and no test repeats a layout, signoff run or fault. Each
+step's wall time and CPU-s go to `build/cost.txt`. The run of section 2 (c5f6af0, 8 cores) gave the
+figures below (user and system CPU-s of every process the step waited for).
 
-| step of `make test` | runs beside | wall | CPU-s |
-|---|---|---|---|
-| make layout | pytest | 142 s / 107 s | 137 / 268 |
-| signoff botvcsel (spec 1,384 s, faults 109 s) | signoff ostage_pair, pytest | 1,493 s / 415 s / 448 s | 9,933 / 494 / 365 |
-| the datasheet's tests (pytest) | | 5 s | 9 |
-| whole `.ci/run` | | 1,643 s (27.4 min) | about 10,350 |
+| step of `make test` | wall | CPU-s |
+|---|---|---|
+| pytest alone | 75 s | 218 |
+| make layout | 118 s | 113 |
+| signoff ostage_pair | 300 s | 381 |
+| pytest after layout | 316 s | 294 |
+| signoff botvcsel | 1,572 s | 10,757 |
+| pytest after signoff | 6 s | 11 |
+| whole `.ci/run` | 1,699 s | about 11,100 |
 
-The whole run met the plan's 30 minutes and missed its 10,000 CPU-s by about 350 (ci-budget). The
-same code without the bias loop's benches (444856a) took 1,847 to 2,007 s and 11,630 to 12,870 CPU-s
-in three runs, so this machine's speed moves a run by 10 to 20 %, and the run of 7dac4b6 was a fast one.
-The benches and faults are listed below against the plan's budget. A deck's time is its run's wall time
-on one core of the eight, which is close to its CPU-s. The flow and the command benches give their own
-CPU-s.
+The benches are listed below against the plan's budget. A run's time is the wall time of its
+simulation or command (its log's start to its end) on one core while every core is busy, which is at
+least its CPU-s and can be more, so "over" here is an upper bound. The flow's CPU-s is its own print,
+and each item over its target stands in `signoff/pending`.
 
-| bench or step | runs | a run | sum | plan a run (sum) | status |
+| bench | runs | a run (s) | sum (s) | plan a run (sum) | status |
 |---|---|---|---|---|---|
-| lane | 10 | 206 to 478 s | 3,678 s | ≤ 220 (2,200) | **unmet** (lane-cpu) |
-| lane_loop (logic, path deck, model, lane, agreement) | 4 | 233 to 342 CPU-s | 1,112 CPU-s | ≤ 310 (1,240) | sum met, ff over |
-| budget | 4 | 33 to 44 CPU-s | 158 CPU-s | ≤ 70 (280) | met |
-| glitch | 4 | 384 to 445 s | 1,679 s | ≤ 250 (1,000) | **unmet** (glitch-cpu) |
-| powerup | 4 | 60 to 69 s | 262 s | ≤ 100 | met in this run |
-| powerup_loss | 4 | 115 to 144 s | 532 s | ≤ 150 | met in this run |
-| pair | 20 samples | 11 to 20 s | 283 s | ≤ 20 (400) | met |
-| dac, bias, channel, logic, tracking | 2, 9, 1, 1, 1 | 35 to 43, 2 to 3, 2, 11, 11 s | 123 s | as before (220) | met |
-| bias_dac | 4 | 30 to 176 s | 482 s | ≤ 40 (160) | **unmet** (bias-dac-cpu) |
-| bias_pad | 4 | 27 to 31 s | 113 s | ≤ 40 (160) | met |
-| md (64 runs: codes 13, 63, 125, 250 and 113 a corner, 40 mismatch samples) | 64 | 2 to 27 s | 306 s | ≤ 4, ripple ≤ 40 (380) | met |
-| flow | 1 | 756 CPU-s | 756 CPU-s | ≤ 1,200 | met in this run |
-| faults of botvcsel (five) | | | 109 s | (350) | met |
-| ostage_pair configuration with its fault | 1 | 415 s | 494 CPU-s | (500) | met in this run |
-| make layout, pytest | 1 each | 142 s, 107 + 448 + 5 s | 137, 642 CPU-s | (200, 400) | layout met, pytest **unmet** |
+| lane | 10 | 231 to 342 | 2,882 | ≤ 220 (2,200) | **over** |
+| lane_loop | 4 | 356 to 474 | 1,608 | ≤ 350 (1,400) | **over** |
+| budget | 4 | 38 to 55 | 181 | ≤ 70 (280) | within |
+| glitch | 4 | 383 to 453 | 1,696 | ≤ 250 (1,000) | **over** |
+| powerup | 4 | 68 to 87 | 301 | ≤ 100 (400) | within |
+| powerup_loss | 4 | 140 to 167 | 613 | ≤ 150 (600) | **over** |
+| pair | 20 | 10 to 23 | 317 | ≤ 20 (400) | **over** |
+| bias_dac | 4 | 48 to 229 | 639 | ≤ 40 (160) | **over** |
+| bias_pad | 4 | 39 to 47 | 169 | ≤ 40 (160) | **over** |
+| md | 64 | 2 to 34 | 364 | ≤ 4, ripple ≤ 40 (380) | no own target |
+| apc_tracking | 8 | 4 to 8 | 53 | ≤ 16 (128) | within |
+| proofs | 1 | 3 to 3 | 3 | ≤ 60 | within |
+| flow | 1 | 2090 to 2090 | 2,090 | ≤ 1,200 | **over** |
+| dac | 2 | 22 to 30 | 52 | as before | no own target |
+| bias | 9 | 2 to 4 | 25 | as before | no own target |
+| channel | 1 | 4 to 4 | 4 | as before | no own target |
+| logic | 1 | 20 to 20 | 20 | as before | no own target |
+| tracking | 1 | 7 to 7 | 7 | as before | no own target |
 
-The attempts and each floor are in the failure notes (section CI budget). In short, a lane point
+The whole run misses the plan's 10,000 CPU-s (ci-budget) and meets its 30 minutes. The attempts and each floor are in the failure notes (section CI budget). In short, a lane point
 takes about 4.5 Newton iterations over 1,546 MOSFETs at 3,954 to 4,766 points a run, the glitch bench's
 12 transients take about 1,450 points each on 7,519 equations, and the bias_dac bench's 256 operating
 points each solve every unit's soft gate pair and steered cells from their own start. The settings

@@ -10,7 +10,7 @@ The logic (SystemVerilog) contains the PRBS generator, the register block, the b
 
 ## 2. Summary
 
-**Signoff run of 2026-12-22 (20:34 UTC): SIGNOFF OPEN.** The run was made by `signoff run signoff/botvcsel.toml` in the folder `build/signoff/botvcsel` of `.ci/run` on a fresh clone of commit 330be76. 85 of its 87 spec items passed, and 6 of 6 faults were caught. Every figure in this datasheet comes from that run, either from its `spec/values.csv` and `spec/table.md` or from the bench folder named beside the figure. Only SIGNOFF PASS is signed off, and the items still open are listed in section 5 with their reasons.
+**Signoff run of 2026-12-22 (21:54 UTC): SIGNOFF OPEN.** The run was made by `signoff run signoff/botvcsel.toml` in the folder `build/signoff/botvcsel` of `.ci/run` on a fresh clone of commit c5f6af0. 86 of its 87 spec items passed, and 6 of 6 faults were caught. Every figure in this datasheet comes from that run, either from its `spec/values.csv` and `spec/table.md` or from the bench folder named beside the figure. Only SIGNOFF PASS is signed off, and the items still open are listed in section 5 with their reasons.
 
 The main characteristics are given below. A measured figure is its worst value over the corners, with that corner in brackets.
 
@@ -25,7 +25,7 @@ The main characteristics are given below. A measured figure is its worst value o
 | Lane power, full code, tt | 114.6 mW, 35.8 pJ a bit |
 | Path mismatch (20 samples) | amplitude 0.342 % (tt sample 13), skew 1.498 ps (tt sample 18) |
 | Code-step glitch at the laser | 74.95 uA (tt) |
-| Laser bias sink (BIAS pad, 64 µA steps from VCC_LD) | full scale 16.17 mA (ss), steps 63.35 uA (ss) to 64.37 uA (ff), carry excursion 27.53 uA (ss_rlow), pad 0.291 V (ss_rlow) to 2.479 V (tt) through switching |
+| Laser bias sink (BIAS pad, 64 µA steps from VCC_LD) | full scale 16.17 mA (ss), steps 63.35 uA (ss) to 64.37 uA (ff), carry excursion 23.64 uA (tt), pad 0.318 V (ff) to 2.621 V (ss_rlow) through switching |
 | Monitor photodiode sense (4 µA steps) | threshold 1.200 % (ff s_code=13) of the set current (1.450 % (tt s_code=13 sample 15) in 20 mismatch samples), response 0.396 us (ss s_code=13), ripple shift 0.187 % (ss s_code=113), MD 0.604 V (ss_rlow) to 0.672 V (ff) |
 | Temperature tracking at 125 °C/ms | largest distance from the table 0.807 codes (tt) over 125 C (tt) |
 | Bias loop on the model, 125 °C/ms over −40 to 85 °C (ideal and skewed MPD) | average power within 0.0765 dB (tt case=ideal tstart=85) of its value at lock, extinction ratio within 0.164 dB (tt case=skewed tstart=85), lock 161.0 us (tt case=ideal tstart=85), least zero 2.048 mA (tt case=setdrop tstart=-40) (with the set point dropped under data too), LASER_FAULT 64.01 (tt case=open tstart=-40) ticks after BIAS_MAX with the MPD open |
@@ -46,12 +46,12 @@ The table below gives each row of the specification with its limit and its worst
 | prbs7_errors_typical | PRBS7 bit errors at the typical corner, +-8 mA setting: the lane's first milestone, held on its own | ≤ 0 | 0 | tt, code 160 (schematic) | 0 | tt, code 160: 0 | met |
 | prbs7_bits | bits that the PRBS7 checker compared in that run | ≥ 127 | 128 | tt, code 40 (schematic) | 1 (+1 %) | tt, code 40: 128; tt, code 160: 128; ss, code 40: 128; ss, code 160: 128; ss_rlow, code 40: 128; ss_rlow, code 160: 128; ff, code 40: 128; ff, code 160: 128 | met |
 | laser_above_threshold | least laser current in the counted bits (the bench laser's threshold is 1 mA) | ≥ 1 mA | 5.262 mA | ss, code 160 (schematic) | 4.262 (+426 %) mA | tt, code 40: 11.53; tt, code 160: 5.641; ss, code 40: 11.30; ss, code 160: 5.262; ss_rlow, code 40: 11.82; ss_rlow, code 160: 6.608; ff, code 40: 11.75; ff, code 160: 6.373 | met |
-| coupling_settled | mean laser current over the counted bits against the bias: the coupling capacitors start settled | ≤ 2 % | 0.801 % | ss, code 160 (schematic) | 1.199 (+60 %) % | tt, code 40: 0.0984; tt, code 160: 0.55; ss, code 40: 0.0154; ss, code 160: 0.801; ss_rlow, code 40: 0.0145; ss_rlow, code 160: 0.628; ff, code 40: 0.00466; ff, code 160: 0.413 | met |
+| coupling_settled | mean laser current over the counted bits against the bias: the coupling capacitors start settled | ≤ 2 % | 0.801 % | ss, code 160 (schematic) | 1.199 (+60 %) % | tt, code 40: 0.0982; tt, code 160: 0.55; ss, code 40: 0.0154; ss, code 160: 0.801; ss_rlow, code 40: 0.0145; ss_rlow, code 160: 0.628; ff, code 40: 0.00316; ff, code 160: 0.413 | met |
 | eye_height | differential eye height at the laser, +-8 mA setting | ≥ 450 mV | 680.7 mV | ss_rlow, code 160 (schematic) | 230.7 (+51 %) mV | ss, code 160: 761.4; ss_rlow, code 160: 680.7 | met |
 | eye_width | eye width at the laser, +-8 mA setting | ≥ 0.65 UI | 0.953 UI | ss, code 160 (schematic) | 0.303 (+47 %) UI | ss, code 160: 0.953; ss_rlow, code 160: 0.962 | met |
 | lane_power | lane power from the 1.8 V supply at full DAC code | ≤ 300 mW | 114.6 mW | tt, code 189 (schematic) | 185.4 (+62 %) mW | tt, code 189: 114.6 | met |
 | mod_max | modulation amplitude at the laser at full DAC code | ≥ 8 mA | 8.410 mA | ss_rlow (schematic) | 0.41 (+5 %) mA | ss: 9.692; ss_rlow: 8.410 | met |
-| mod_step_min | smallest step of laser modulation amplitude, each code from 40 to 160 (monotonic, 50 uA steps) | ≥ 25 uA | 43.67 uA | ss_rlow (schematic) | 18.67 (+75 %) uA | ss: 50.12; ss_rlow: 43.67 | met |
+| mod_step_min | smallest step of laser modulation amplitude, each code from 40 to 160 (monotonic, 50 uA steps) | ≥ 25 uA | 43.67 uA | ss_rlow (schematic) | 18.67 (+75 %) uA | ss: 50.11; ss_rlow: 43.67 | met |
 | mod_step_max | largest step of laser modulation amplitude, each code from 40 to 160 | ≤ 75 uA | 52.16 uA | ss (schematic) | 22.84 (+30 %) uA | ss: 52.16; ss_rlow: 45.12 | met |
 | code_step_glitch | laser current beyond its end values during a one-code DAC step under live data | ≤ 100 uA | 74.95 uA | tt (schematic) | 25.05 (+25 %) uA | tt: 74.95; ss: 72.55; ss_rlow: 65.72; ff: 73.57 | met |
 | path_amplitude_mismatch | amplitude mismatch between the two paths, each driven alone, +-8 mA setting | ≤ 4 % | 0.342 % | tt sample 13 (schematic) | 3.658 (+91 %) % | tt: 20 samples, 0.00226 to 0.342 | met |
@@ -59,7 +59,7 @@ The table below gives each row of the specification with its limit and its worst
 | path_skew_stretch (stretch) | delay mismatch between the two paths (stretch) | ≤ 4 ps | 1.498 ps | tt sample 18 (schematic) | 2.502 (+63 %) ps | tt: 20 samples, 0.0254 to 1.498 | met (stretch row, gates nothing) |
 | channel_loss | insertion loss of one path's 50 ohm package-and-trace line at 1.6 GHz | 2 to 2.200 dB | 2.099 dB | tt (configured) | 0.0992 (+5 %) dB | tt: 2.099 | met |
 | channel_pulse_fit | SPICE channel's single-bit pulse against the inverse FFT of its S21, share of the pulse peak | ≤ 3 % | 1.143 % | tt (configured) | 1.857 (+62 %) % | tt: 1.143 | met |
-| model_agreement | model eye height against the transistor lane's, both at the code that the logic's modulation loop reached on the model at the corner's temperature (160 at ss and ss_rlow, the +-8 mA setting) | ≤ 20 % | 4.081 % | tt (schematic) | 15.92 (+80 %) % | tt: 4.081; ss: 0.948; ss_rlow: 1.795; ff: 3.579 | met |
+| model_agreement | model eye height against the transistor lane's, both at the code that the logic's modulation loop reached on the model at the corner's temperature (160 at ss and ss_rlow, the +-8 mA setting) | ≤ 20 % | 4.529 % | tt (schematic) | 15.47 (+77 %) % | tt: 4.529; ss: 1.066; ss_rlow: 1.987; ff: 3.675 | met |
 | skew_tolerance_stretch (stretch) | model eye height lost with 8 ps rms random skew between the paths (stretch) | ≤ 5 % | 0.279 % | ss, code 160 (schematic) | 4.721 (+94 %) % | tt, code 160: 0.128; ss, code 160: 0.279; ss_rlow, code 160: 0.0855; ff, code 160: 0.128 | met (stretch row, gates nothing) |
 | tracking | largest distance of the DAC code from the table at the laser's temperature, -40 to 85 C at 125 C/ms | ≤ 1 codes | 0.807 codes | tt (configured) | 0.193 (+19 %) codes | tt: 0.807 | met |
 | tracking_span | temperature span that the tracking run ramped over | ≥ 125 C | 125 C | tt (configured) | 0 (+0 %) C | tt: 125 | met |
@@ -69,19 +69,19 @@ The table below gives each row of the specification with its limit and its worst
 | prbs7_bits_loop_code | bits that the PRBS7 checker compared in that run | ≥ 127 | 128 | tt (schematic) | 1 (+1 %) | tt: 128; ss: 128; ss_rlow: 128; ff: 128 | met |
 | eye_height_ber | model estimate of the differential eye height at the laser at BER 1e-12 (its noise and jitter stated), +-8 mA setting | ≥ 450 mV | 640.3 mV | ss_rlow, code 160 (schematic) | 190.3 (+42 %) mV | ss, code 160: 746.6; ss_rlow, code 160: 640.3 | met |
 | eye_width_ber | model estimate of the eye width at the laser at BER 1e-12 (its noise and jitter stated), +-8 mA setting | ≥ 0.65 UI | 0.894 UI | ss, code 160 (schematic) | 0.244 (+38 %) UI | ss, code 160: 0.894; ss_rlow, code 160: 0.929 | met |
-| supply_ripple | peak-to-peak of avdd less vss at the die over the counted bits, the supplies fed through the package | ≤ 50 mV | 22.66 mV | ss, code 160 (schematic) | 27.34 (+55 %) mV | tt, code 40: 9.640; tt, code 160: 22.46; ss, code 40: 10.33; ss, code 160: 22.66; ss_rlow, code 40: 8.052; ss_rlow, code 160: 18.93; ff, code 40: 8.834; ff, code 160: 19.77 | met |
+| supply_ripple | peak-to-peak of avdd less vss at the die over the counted bits, the supplies fed through the package | ≤ 50 mV | 22.66 mV | ss, code 160 (schematic) | 27.34 (+55 %) mV | tt, code 40: 9.640; tt, code 160: 22.46; ss, code 40: 10.33; ss, code 160: 22.66; ss_rlow, code 40: 8.052; ss_rlow, code 160: 18.93; ff, code 40: 8.833; ff, code 160: 19.77 | met |
 | bias_full_scale | bias sink current at full code (255) with the BIAS pad at 0.45 V | ≥ 16 mA | 16.17 mA | ss (schematic) | 0.172 (+1 %) mA | tt: 16.30; ss: 16.17; ss_rlow: 16.19; ff: 16.41 | met |
 | bias_step_min | smallest step of the bias sink current over every code 0 to 255, pad at 0.45 V (monotonic, 64 uA steps) | ≥ 32 uA | 63.35 uA | ss (schematic) | 31.35 (+98 %) uA | tt: 63.88; ss: 63.35; ss_rlow: 63.43; ff: 64.35 | met |
 | bias_step_max | largest step of the bias sink current over every code 0 to 255, pad at 0.45 V | ≤ 96 uA | 64.37 uA | ff (schematic) | 31.63 (+33 %) uA | tt: 63.92; ss: 63.47; ss_rlow: 63.54; ff: 64.37 | met |
 | bias_compliance | largest change of the full-code sink current from its value at 1.2 V as the pad moves from 0.45 to 3.465 V | ≤ 1 % | 0.158 % | ff (schematic) | 0.842 (+84 %) % | tt: 0.12; ss: 0.129; ss_rlow: 0.149; ff: 0.158 | met |
 | bias_thin_oxide_dc | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv, pad at 3.465 V, codes 0 and 255, bias_on low and high | ≤ 1.950 V | 1.890 V | ff (schematic) | 0.06 (+3 %) V | tt: 1.800; ss: 1.710; ss_rlow: 1.710; ff: 1.890 | met |
 | bias_thick_oxide_dc | largest voltage across any two terminals of a 5 V device in bias_dac and pad_hv in the same operating points | ≤ 5.500 V | 3.465 V | tt (schematic) | 2.035 (+37 %) V | tt: 3.465; ss: 3.465; ss_rlow: 3.465; ff: 3.465 | met |
-| bias_pad_high | highest BIAS pad voltage through the switching cases | ≤ 5.500 V | 2.479 V | tt (schematic) | 3.021 (+55 %) V | tt: 2.479; ss: 2.395; ss_rlow: 2.395; ff: 2.447 | met |
-| bias_pad_low | lowest BIAS pad voltage through the switching cases | ≥ -0.3 V | 0.291 V | ss_rlow (schematic) | 0.591 (+197 %) V | tt: 0.426; ss: 0.296; ss_rlow: 0.291; ff: 0.594 | met |
-| bias_thin_oxide_switching | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv through the switching cases | ≤ 1.950 V | 1.910 V | ff (schematic) | 0.0395 (+2 %) V | tt: 1.826; ss: 1.738; ss_rlow: 1.736; ff: 1.910 | met |
-| bias_carry | sink current beyond both its end values through a one-code step at a carry (soft units switch make-before-break) | ≤ 64 uA | 27.53 uA | ss_rlow (schematic) | 36.47 (+57 %) uA | tt: 23.67; ss: 24.80; ss_rlow: 27.53; ff: 24.23 | met |
-| bias_pad_peaking | largest gain from the laser's cathode to the BIAS pad from 100 kHz to 1 GHz, the sink at code 219 | ≤ 1.500 | 1.304 | ss (schematic) | 0.196 (+13 %) | tt: 1.298; ss: 1.304; ss_rlow: 1.263; ff: 1.281 | met |
-| bias_pad_leakage | current into the BIAS pad at 3.465 V with bias_on low | ≤ 1 uA | 0.00332 uA | ss_rlow (schematic) | 0.997 (+100 %) uA | tt: 0.000505; ss: 0.00332; ss_rlow: 0.00332; ff: 0.000379 | met |
+| bias_pad_high | highest BIAS pad voltage through the switching cases | ≤ 5.500 V | 2.621 V | ss_rlow (schematic) | 2.879 (+52 %) V | tt: 2.473; ss: 2.621; ss_rlow: 2.621; ff: 2.169 | met |
+| bias_pad_low | lowest BIAS pad voltage through the switching cases | ≥ -0.3 V | 0.318 V | ff (schematic) | 0.618 (+206 %) V | tt: 0.421; ss: 0.512; ss_rlow: 0.511; ff: 0.318 | met |
+| bias_thin_oxide_switching | largest voltage across any two terminals of a 1.8 V device in bias_dac and pad_hv through the switching cases | ≤ 1.950 V | 1.919 V | ff (schematic) | 0.0306 (+2 %) V | tt: 1.826; ss: 1.728; ss_rlow: 1.727; ff: 1.919 | met |
+| bias_carry | sink current beyond both its end values through a one-code step at a carry (soft units switch make-before-break) | ≤ 64 uA | 23.64 uA | tt (schematic) | 40.36 (+63 %) uA | tt: 23.64; ss: 20.82; ss_rlow: 20.83; ff: 23.40 | met |
+| bias_pad_peaking | largest gain from the laser's cathode to the BIAS pad from 100 kHz to 1 GHz, the sink at code 219 | ≤ 1.500 | 1.371 | ss (schematic) | 0.129 (+9 %) | tt: 1.296; ss: 1.371; ss_rlow: 1.307; ff: 1.282 | met |
+| bias_pad_leakage | current into the BIAS pad at 3.465 V with bias_on low | ≤ 1 uA | 0.00333 uA | ss_rlow (schematic) | 0.997 (+100 %) uA | tt: 0.000505; ss: 0.00332; ss_rlow: 0.00333; ff: 0.000379 | met |
 | md_level_low | least MD pad voltage with the MPD carrying 50 uA to 1 mA | ≥ 0.5 V | 0.604 V | ss_rlow (schematic) | 0.104 (+21 %) V | tt: 0.637; ss: 0.605; ss_rlow: 0.604; ff: 0.669 | met |
 | md_level_high | highest MD pad voltage with the MPD carrying 50 uA to 1 mA | ≤ 0.8 V | 0.672 V | ff (schematic) | 0.128 (+16 %) V | tt: 0.641; ss: 0.61; ss_rlow: 0.609; ff: 0.672 | met |
 | md_threshold | distance of the MPD current at which mon_hi changes from the set current, in % of the set current | ≤ 2 % | 1.200 % | ff s_code=13 (schematic) | 0.8 (+40 %) % | tt s_code=13: 0.416; tt s_code=63: 0.4; tt s_code=125: 0.4; tt s_code=250: 0.35; ss s_code=13: 0.85; ss s_code=63: 0.85; ss s_code=125: 0.85; ss s_code=250: 0.85; ss_rlow s_code=13: 0.75; ss_rlow s_code=63: 0.751; ss_rlow s_code=125: 0.75; ss_rlow s_code=250: 0.8; ff s_code=13: 1.200; ff s_code=63: 1.200; ff s_code=125: 1.178; ff s_code=250: 1.150 | met |
@@ -95,8 +95,8 @@ The table below gives each row of the specification with its limit and its worst
 | apc_fault_ticks | ticks from the bias code's first reaching BIAS_MAX with the MPD open to bias_on and drv_en low with every th line clear | ≤ 70 | 64.01 | tt case=open tstart=-40 (configured) | 5.990 (+9 %) | tt case=open tstart=-40: 64.01; tt case=open tstart=85: 64.01 | met |
 | apc_safety_failed | safety properties of the bias loop's logic that the proof failed or left undecided | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
 | apc_safety_proved | safety properties of the bias loop's logic proved for every input sequence | ≥ 5 | 5 | tt (configured) | 0 (+0 %) | tt: 5 | met |
-| laser_above_threshold_loop | least laser current over the counted bits, biased by bias_dac at the loop's bias code | ≥ 1 mA | 5.262 mA | ss (schematic) | 4.262 (+426 %) mA | tt: 7.359; ss: 5.262; ss_rlow: 6.608; ff: 8.988 | met |
-| bias_held_loop | distance of the sink's mean current over the counted bits from its operating point at the same code with no data | ≤ 64 uA | — | — | — | — | not measured, pending (4 of 4 runs gave no value: at tt, no line 'bias_shift_ua = number' was printed (only: loop_code, loop_temp_c, errors, bits_checked, eye_height_mv, eye_width_ui, power_mw, bias_error_pct and 11 more); see build/signoff/botvcsel/spec/lane_loop/tt/command.log) |
+| laser_above_threshold_loop | least laser current over the counted bits, biased by bias_dac at the loop's bias code | ≥ 1 mA | 4.118 mA | ff (schematic) | 3.118 (+312 %) mA | tt: 4.236; ss: 5.186; ss_rlow: 6.533; ff: 4.118 | met |
+| bias_held_loop | distance of the sink's mean current over the counted bits from its operating point at the same code with no data | ≤ 64 uA | 7.475 uA | ss (schematic) | 56.52 (+88 %) uA | tt: 3.634; ss: 7.475; ss_rlow: 4.672; ff: 1.847 | met |
 
 ## 4. Rows of the project
 
@@ -104,7 +104,7 @@ The project adds the rows below in signoff/botvcsel.toml. They hold design revie
 
 | Row | Description | Limit | Worst figure | Where | Margin | Every run | Status |
 |---|---|---|---|---|---|---|---|
-| tail_settled | the tails' mean over the counted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.181 % | ss_rlow, code 160 (schematic) | 0.819 (+82 %) % | tt, code 40: 0.0585; tt, code 160: 0.0602; ss, code 40: 0.0325; ss, code 160: 0.0646; ss_rlow, code 40: 0.0151; ss_rlow, code 160: 0.181; ff, code 40: 0.0256; ff, code 160: 0.0699 | met |
+| tail_settled | the tails' mean over the counted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.181 % | ss_rlow, code 160 (schematic) | 0.819 (+82 %) % | tt, code 40: 0.0585; tt, code 160: 0.0602; ss, code 40: 0.0325; ss, code 160: 0.0646; ss_rlow, code 40: 0.0151; ss_rlow, code 160: 0.181; ff, code 40: 0.0257; ff, code 160: 0.0708 | met |
 | bias_start | bias_en rising to bias_ok high, with the reference current present | ≤ 1000 ns | 457 ns | ss, iref 100 (schematic) | 543 (+54 %) ns | tt, iref 100: 329.7; ss, iref 100: 457; ss_rlow, iref 100: 273.4; ff, iref 100: 232.2 | met |
 | bias_settle | bias_en rising to every CML tail reference and the three DAC and sense references within 2 % of final | ≤ 1000 ns | 274.8 ns | ss, iref 100 (schematic) | 725.2 (+73 %) ns | tt, iref 100: 212.3; ss, iref 100: 274.8; ss_rlow, iref 100: 162.6; ff, iref 100: 160.2 | met |
 | bias_ok_without_iref | bias_ok ever high (1) or never (0) with the reference current missing | ≤ 0 | 0 | tt, iref 0 (schematic) | 0 | tt, iref 0: 0; ss, iref 0: 0; ss_rlow, iref 0: 0; ff, iref 0: 0 | met |
@@ -121,9 +121,9 @@ The project adds the rows below in signoff/botvcsel.toml. They hold design revie
 | bias_ok_level_without_iref | bias_ok's highest level over vdd with the reference current missing | ≤ 0.1 | 0.000315 | tt, iref 0 (schematic) | 0.0997 (+100 %) | tt, iref 0: 0.000315; ss, iref 0: 5.22e-05; ss_rlow, iref 0: 5.22e-05; ff, iref 0: 0.000223 | met |
 | powerup_laser_before_ramp | largest laser current deviation from its 14 mA bias, from bias_en low to the first ramp tick (outside the data bursts) | ≤ 20 uA | 1.991 uA | tt (schematic) | 18.01 (+90 %) uA | tt: 1.991; ss: 1.872; ss_rlow: 1.544; ff: 1.937 | met |
 | powerup_mod_before_ramp | modulation in data bursts in DRIVE (drv_en high, th = 0), before the ramp | ≤ 20 uA | 3.686 uA | ff (schematic) | 16.31 (+82 %) uA | tt: 0.763; ss: 2.277; ss_rlow: 1.908; ff: 3.686 | met |
-| powerup_ramp_step_min | least change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≥ 25 uA | 43.28 uA | ss_rlow (schematic) | 18.28 (+73 %) uA | tt: 48.17; ss: 50.51; ss_rlow: 43.28; ff: 44.72 | met |
+| powerup_ramp_step_min | least change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≥ 25 uA | 43.28 uA | ss_rlow (schematic) | 18.28 (+73 %) uA | tt: 48.14; ss: 50.51; ss_rlow: 43.28; ff: 44.72 | met |
 | powerup_ramp_step_max | largest change of the laser modulation from one ramp tick to the next (codes 0 to 4) | ≤ 75 uA | 55.56 uA | ss (schematic) | 19.44 (+26 %) uA | tt: 52.17; ss: 55.56; ss_rlow: 47.19; ff: 45.73 | met |
-| powerup_mod_after_loss | modulation after bias_ok is lost in RUN (iref removed 5 us) and after iref is restored | ≤ 20 uA | 15.52 uA | ss (schematic) | 4.481 (+22 %) uA | tt: 13.14; ss: 15.52; ss_rlow: 13.10; ff: 9.693 | met |
+| powerup_mod_after_loss | modulation after bias_ok is lost in RUN (iref removed 5 us) and after iref is restored | ≤ 20 uA | 15.52 uA | ss (schematic) | 4.481 (+22 %) uA | tt: 13.20; ss: 15.52; ss_rlow: 13.10; ff: 9.693 | met |
 | powerup_restart_after_loss | 1 if drv_en or a thermometer line rises again after BIAS_LOST while the flag stands, else 0 | ≤ 0 | 0 | tt (schematic) | 0 | tt: 0; ss: 0; ss_rlow: 0; ff: 0 | met |
 | powerup_bias_ok_rise_margin | time the logic's run had bias_ok rise less the transistor bias_ok's rise | ≥ 0 ns | 95.45 ns | ss (schematic) | 95.45 ns | tt: 221.0; ss: 95.45; ss_rlow: 283.7; ff: 317.7 | met |
 | powerup_bias_ok_fall_margin | time the logic's run had bias_ok fall after iref was removed less the transistor bias_ok's fall | ≥ 0 ns | 88.13 ns | ss (schematic) | 88.13 ns | tt: 143.2; ss: 88.13; ss_rlow: 209.5; ff: 196.3 | met |
@@ -131,7 +131,7 @@ The project adds the rows below in signoff/botvcsel.toml. They hold design revie
 | prbs7_errors_ss_cold | PRBS7 bit errors over the checked bits at ss with the die at -40 C (slow and cold), mod_code 160 | ≤ 0 | 0 | ss, code 160, -40 (schematic) | 0 | ss, code 160, -40: 0 | met |
 | bias_ok_without_iref_cold | bias_ok ever high (1) or never (0) with the reference current missing, at ss with the die at -40 C | ≤ 0 | 0 | ss, iref 0, -40 (schematic) | 0 | ss, iref 0, -40: 0 | met |
 | model_tail_settled | the tails' mean over the model's fitted bits against their settled value (vb at its operating point) | ≤ 1 % | 0.441 % | ff, code 160 (schematic) | 0.559 (+56 %) % | tt, code 160: 0.337; ss, code 160: 0.42; ss_rlow, code 160: 0.322; ff, code 160: 0.441 | met |
-| tail_settled_loop_code | the tails' mean over the counted bits against their settled value, at the logic's code | ≤ 1 % | 0.26 % | tt (schematic) | 0.74 (+74 %) % | tt: 0.26; ss: 0.0646; ss_rlow: 0.181; ff: 0.154 | met |
+| tail_settled_loop_code | the tails' mean over the counted bits against their settled value, at the logic's code | ≤ 1 % | 0.2 % | tt (schematic) | 0.8 (+80 %) % | tt: 0.2; ss: 0.0661; ss_rlow: 0.181; ff: 0.185 | met |
 | md_tau_low | least time for the comparator's input (filt - md_avg) to cover 63 % of a response step, up or down | ≥ 0.2 us | 0.225 us | ff s_code=250 (schematic) | 0.0245 (+12 %) us | tt s_code=13: 0.356; tt s_code=63: 0.324; tt s_code=125: 0.307; tt s_code=250: 0.282; ss s_code=13: 0.448; ss s_code=63: 0.402; ss s_code=125: 0.377; ss s_code=250: 0.296; ss_rlow s_code=13: 0.325; ss_rlow s_code=63: 0.278; ss_rlow s_code=125: 0.263; ss_rlow s_code=250: 0.229; ff s_code=13: 0.28; ff s_code=63: 0.256; ff s_code=125: 0.243; ff s_code=250: 0.225 | met |
 | md_tau_high | largest time for the comparator's input (filt - md_avg) to cover 63 % of a response step, up or down | ≤ 0.5 us | 0.454 us | ss s_code=13 (schematic) | 0.046 (+9 %) us | tt s_code=13: 0.358; tt s_code=63: 0.326; tt s_code=125: 0.313; tt s_code=250: 0.292; ss s_code=13: 0.454; ss s_code=63: 0.405; ss s_code=125: 0.383; ss s_code=250: 0.34; ss_rlow s_code=13: 0.327; ss_rlow s_code=63: 0.278; ss_rlow s_code=125: 0.266; ss_rlow s_code=250: 0.245; ff s_code=13: 0.28; ff s_code=63: 0.26; ff s_code=125: 0.253; ff s_code=250: 0.241 | met |
 
@@ -143,12 +143,10 @@ The items below are still open in `signoff/pending`, each with its reason.
 |---|---|
 | `flow-cpu` | unmet after the attempts recorded in doc/failures.md (sections 7.2 and 10.2): with the bias loop the flow took 1,734 to 2,261 CPU-s (763 to 969 s on 3 threads) in the runs of section 7.5 against the plan's 1,200; global and detailed routing take most of it, and the logic doubled to about 11,200 cells with APC_TABLE and the second interpolator; before the bias loop it took 756 to 1,393 CPU-s |
 | `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below); the CI runs of 7dac4b6 and ef47800, with the bias loop's benches, took 1,643 and 1,600 s and about 10,350 and 10,240 CPU-s |
-| `lane-bias-path` | not built yet: lane_loop still biases the laser from the bench's ideal 14 mA, so row laser_above_threshold_loop, which reads 5.262 to 8.988 mA there (CI run of 404d28a) and so has no pending row, does not yet hold its condition; the lane biased by the product's bias_dac through pad_hv and the tee from vcc_ld, at the bias code that the logic's bias loop reaches on the model, and the bench laser's stated forward-voltage law (design review R38, R39) come with rows laser_above_threshold_loop and bias_held_loop |
-| `botvcsel:spec:bias_held_loop` | not built yet: lane_loop does not hold the product's bias_dac yet; the lane biased through the bias path is the next part after the bias loop's logic |
 | `predrv_pair` | cell not built yet: both predriver chains drawn as one matched cell with their routes to ostage_pair's gate inputs, its configuration signoff/predrv_pair.toml, bench chain_skew and row chain_ab_skew (the locked file is copied) |
 | `bias-dac-cpu` | unmet: the bias_dac bench took 30 (tt) to 176 (ff) CPU-s a corner in the CI run of 7dac4b6 against the plan's 40; its 256-code operating points each solve every unit's soft gate pair and steered cells, and the pad sweep adds more |
 | `lane-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): the lane's runs took 334 to 562 s each in the CI run of 444856a against the plan's 220; each of their 3,954 to 4,766 time points takes about 4.5 Newton iterations over 1,546 MOSFETs, and the step and tolerance cuts that reach 250 move the ff figures (rise and fall 102 to 115 ps); 206 to 478 s a run in the CI run of 7dac4b6 |
-| `lane-loop-cpu` | unmet: lane_loop (the logic, the path deck and model, and the lane at the logic's code) took 289 to 419 CPU-s a run in the CI run of 444856a against the plan's 310, the lane deck being most of it (lane-cpu); 233 to 342 CPU-s in the CI run of 7dac4b6 (sum 1,112 against 1,240) |
+| `lane-loop-cpu` | unmet: lane_loop (the logic, the path deck and model, and the lane at the logic's code) took 289 to 419 CPU-s a run in the CI run of 444856a against the plan's 310, the lane deck being most of it (lane-cpu); 233 to 342 CPU-s in the CI run of 7dac4b6 (sum 1,112 against 1,240); with the laser biased by bias_dac (R39's target 350) it took 287 (tt), 247 (ss), 297 (ss_rlow) and 373 to 383 (ff) CPU-s a run on a machine shared with other runs, the lane deck 223 to 327 of it |
 | `glitch-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): 467 to 532 s a corner in the CI run of 444856a against the plan's 250; 12 transients of about 1,450 points at 3 Newton iterations on 7,519 equations, and a shared start for the stepping runs crashed ngspice 45 under KLU; 384 to 445 s a corner in the CI run of 7dac4b6 |
 | `powerup-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): powerup 85 to 116 s and powerup_loss 195 to 224 s a corner in the CI run of 444856a against the plan's 100 and 150; their data bursts hold the step at 13 to 25 ps for 0.5 ns after each edge, and looser tolerances moved the laser's troughs by 0.68 mA; 60 to 69 s and 115 to 144 s in the CI run of 7dac4b6, a fast run of this machine |
 | `ostage-pair-cpu` | unmet: the drawn cell's configuration with its fault took 555 CPU-s (407 s) in the CI run of 444856a against the plan's 500; signoff's own DRC, LVS and extraction take about 230 s of it and the fault's rebuild runs without DRC; 494 CPU-s in the CI run of 7dac4b6, a fast run of this machine |
