@@ -278,7 +278,7 @@ run whose figures the README gives.
      - high
      - lane_loop's deck may hold 2,000 MOSFETs with bias_dac unchanged, at 350 CPU-s a run.
      - lane_loop with the lane biased through bias_dac, tests/test_netlists.py.
-     - Closed for the deck, open for the time. lane_loop's deck holds 1,957 MOSFETs of the product (the bench's word and clock drivers not counted, as for the lane deck), and its runs took 247 to 297 CPU-s at tt, ss and ss_rlow and 373 to 383 at ff, over the 350 (lane-loop-cpu in signoff/pending).
+     - Closed for the deck, open for the time. lane_loop's deck holds 1,957 MOSFETs of the product (the bench's word and clock drivers not counted, as for the lane deck), and its runs took 247 to 297 CPU-s at tt, ss and ss_rlow and 373 to 383 at ff, and in the CI run of c5f6af0 301 to 410 (tt 351, ff 410), over the 350 at tt and ff (lane-loop-cpu in signoff/pending).
    * - R40
      - A laser dithering between 239 and 240 at 85 °C held the bias at BIAS_MAX through DOWN while the modulation ramped down, and at the 64th tick LASER_FAULT cut the ramp on a laser that held its power.
      - high
