@@ -242,7 +242,7 @@ run whose figures the README gives.
      - high
      - The port is damped on chip by a series R and C from the pad to vss (R near √(L/C), C several times the pad's own, no DC path).
      - Row bias_pad_peaking (an .ac case of bias_pad, gain from the cathode to the pad ≤ 1.5).
-     - Closed. pad_hv damps the pad with 1.43 kΩ in series with about 30 pF. In the CI run of 7dac4b6 bias_pad_peaking read 1.263 to 1.304.
+     - Closed. pad_hv damps the pad with about 1.2 kΩ in series with about 52 pF (spice/pad_hv.sp). In the CI run of 7dac4b6 bias_pad_peaking read 1.263 to 1.304.
    * - R34
      - Each unit's soft RC gate conducts only above Vt, so for at least 0.4 µs at a carry neither the unit turning off nor the one turning on conducts. At 27 °C the loop locks near code 167, each dither to 168 dips the bias by 7 codes (4.5 % of the light above threshold), and at 15↔16 and 127↔128 the dip is 15 codes.
      - medium

@@ -204,7 +204,7 @@ thick-oxide nfet_g5v0d10v5 cascode of 2.4 mm, its gate at avdd, stands between t
 bias lines decay through about 30 kΩ over several microseconds, so the tee never sees a current
 step (R25). The dump carries the share of the 16.32 mA that the pad does not, so the block draws
 16.32 mA less the bias from avdd while bias_on is high. pad_hv damps the pad's node against the
-tee with 1.43 kΩ in series with about 30 pF (R33).
+tee with about 1.2 kΩ in series with about 52 pF (R33).
 
 md_sense holds MD at 0.36 avdd with an OTA that drives a 4-unit NMOS sink, whose bandwidth a Miller
 capacitor sets. A 1-unit copy of the sink, at the same gate and drain voltage, carries a quarter of
