@@ -198,6 +198,13 @@ def every_run(v):
     return "; ".join(parts)
 
 
+# What a row holds under, beyond its limit, for the user who builds around the lane.
+ROW_CONDITIONS = {
+    "tracking": "TEMP written every 1 µs (each tick) as the nearest 1/8 °C of a reading at most "
+                "1 µs old, as the bench's module monitor does",
+}
+
+
 def row_table(rep, vals, rs, pend):
     keys = {k for k, _ in pend}
     lines = ["| Row | Description | Limit | Worst figure | Where | Margin | Every run | Status |",
@@ -209,9 +216,12 @@ def row_table(rep, vals, rs, pend):
         if st is None:
             raise DatasheetError(f"row {s['name']} has no item in the run's report")
         name = s["name"] + (" (stretch)" if s.get("stretch") else "")
+        about = s.get("about", "")
+        if s["name"] in ROW_CONDITIONS:
+            about += f", with {ROW_CONDITIONS[s['name']]}"
         if not v:
             status = "not measured" + (", pending" if f"botvcsel:spec:{s['name']}" in keys else "")
-            lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)}{' ' + unit if unit else ''} | — | — | — | — | "
+            lines.append(f"| {name} | {about} | {limit_text(s)}{' ' + unit if unit else ''} | — | — | — | — | "
                          f"{status} ({text}) |")
             continue
         worst = worst_of(s, v)
@@ -223,7 +233,7 @@ def row_table(rep, vals, rs, pend):
             status += ", pending"
         net = sorted({n for _, _, _, n in v})
         u = f" {unit}" if unit else ""
-        lines.append(f"| {name} | {s.get('about', '')} | {limit_text(s)}{u} | {fmt(worst[1])}{u} | "
+        lines.append(f"| {name} | {about} | {limit_text(s)}{u} | {fmt(worst[1])}{u} | "
                      f"{corner_of(worst[0])} ({', '.join(net)}) | {margin_text(s, margin(s, worst[1]))}{u} | "
                      f"{every} | {status} |")
     return "\n".join(lines)
@@ -320,7 +330,8 @@ REGISTERS = [
     ("0x00", "ID", "RO", "0xBC01", "identity, version 1"),
     ("0x01", "CTRL", "RW", "0x0000", "[0] enable, [2:1] prbs_sel (PRBS7, 15, 31, 31), [3] loop_en, "
      "[4] chk_en, [15:8] manual modulation code"),
-    ("0x02", "TEMP", "RW", "0x0000", "[11:0] temperature in 1/8 °C, signed, from the module monitor"),
+    ("0x02", "TEMP", "RW", "0x0000", "[11:0] temperature in 1/8 °C, signed, from the module monitor, "
+     "written every 1 µs (each tick) for row tracking (section 3)"),
     ("0x03", "CODE", "RO", "0x0000", "[7:0] modulation code, [15:8] its goal"),
     ("0x04", "STATE", "RO", "0x0000", "[3:0] bring-up state, [4] bias_en, [5] drv_en, [6] bias_ok, "
      "[7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi"),
@@ -470,6 +481,16 @@ def build(run, out):
         if not os.path.exists(os.path.join(ROOT, f)):
             raise DatasheetError(f"no {f}")
 
+    # the modulation at the laser against the code, from the dac bench's own prints
+    dac = {}
+    for corner in ("ss", "ss_rlow"):
+        d = one_dir(run, "dac", rf"{corner}", f"at {corner}")
+        f = printed(d)
+        if not all(k in f for k in ("imod_160_ma", "imod_max_ma")):
+            raise DatasheetError(f"{os.path.relpath(d, ROOT)}: the dac run printed no imod_160_ma "
+                                 "or imod_max_ma")
+        dac[corner] = (f, os.path.relpath(d, ROOT))
+
     lane_power = [v for v in vals.get("lane_power", [])]
     if not lane_power:
         raise DatasheetError("the run has no lane_power figure")
@@ -521,9 +542,13 @@ def build(run, out):
     L.append("|---|---|")
     L.append("| Data rate | 3.2 Gb/s NRZ, PRBS7, 15 and 31 from the logic |")
     L.append("| Supply and temperature | 1.8 V ±5 % (one supply, avdd), −40 to 85 °C |")
-    L.append("| Modulation | ±2 to ±8 mA at the laser (codes 40 to 160), up to code 189. Each "
-             "code adds 100 µA of tail in each path, and a quarter of both tails reaches the "
-             "laser. |")
+    L.append("| Modulation | ±2 to ±8 mA at the laser with 50 Ω loads (codes 40 to 160), up to "
+             "code 189. Each code adds 100 µA of tail in each path. With 50 Ω loads a quarter of "
+             "both tails reaches the laser, and less where the loads are low, so code 160 gives "
+             f"±{dac['ss_rlow'][0]['imod_160_ma']:.2f} mA and full code "
+             f"±{dac['ss_rlow'][0]['imod_max_ma']:.2f} mA at ss_rlow, against "
+             f"±{dac['ss'][0]['imod_160_ma']:.2f} mA at code 160 at ss (dac bench, "
+             f"`{dac['ss_rlow'][1]}` and `{dac['ss'][1]}`) |")
     L.append(f"| Modulation at full code, slow corner | {worst('mod_max')} |")
     L.append(f"| Eye at the laser, code 160, slow corner | {worst('eye_height')}, "
              f"{worst('eye_width')} |")
@@ -541,8 +566,10 @@ def build(run, out):
              f"{worst('md_threshold')} of the set current ({worst('md_threshold_mismatch')} in "
              f"20 mismatch samples), response {worst('md_response')}, ripple shift "
              f"{worst('md_ripple')}, MD {worst('md_level_low')} to {worst('md_level_high')} |")
-    L.append("| Temperature tracking at 125 °C/ms | largest distance from the table "
-             f"{worst('tracking')} over {worst('tracking_span')} |")
+    L.append("| Temperature tracking at 125 °C/ms, TEMP written every 1 µs (each tick) | largest "
+             f"distance from the table {worst('tracking')} over {worst('tracking_span')}. Row "
+             "tracking holds with the reading at most 1 µs old, and a monitor that writes TEMP "
+             "less often, such as every 10 µs, fails it at 125 °C/ms |")
     L.append("| Bias loop on the model, 125 °C/ms over −40 to 85 °C (ideal and skewed MPD) | "
              f"average power within {worst('apc_power')} of its value at lock, extinction ratio "
              f"within {worst('apc_extinction')}, lock {worst('apc_lock_time')}, least zero "

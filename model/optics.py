@@ -31,7 +31,7 @@ def table_points():
 I_TH0 = 0.6e-3      # A, least threshold current
 T_TH = 20.0         # C, where the threshold is least
 DT_TH = 100.0       # C, the threshold's quadratic scale: 0.82 mA at -40 C, 0.85 mA at 85 C
-MOD_LSB = 50e-6     # A of laser modulation amplitude a tail code (a quarter of two 100 uA tails)
+MOD_LSB = 50e-6     # A of modulation a tail code: a quarter of two 100 uA tails with 50 ohm loads
 
 
 def i_th(t_c):

@@ -357,7 +357,7 @@ The lane's signals are listed below with what the user supplies or can expect.
 | iref | 100 µA into the bias block, which sources 100 µA copies to the tail DACs (iref_dac), bias_dac (iref_bias) and md_sense (iref_md) |
 | bias_en, bias_ok | bias_ok rises within 1 µs of bias_en at every corner (rows bias_start, bias_settle) |
 | drv_en | low holds every DAC unit off |
-| th0..th188 | thermometer code of both tail DACs, 100 µA of tail a line. Code 160 gives ±8.25 mA at the laser at ss and ±7.15 mA at ss_rlow (dac bench), and full code ±8.40 mA at ss_rlow |
+| th0..th188 | thermometer code of both tail DACs, 100 µA of tail a line. Code 160 gives ±8.25 mA at the laser at ss and ±7.15 mA at ss_rlow (dac bench), and full code ±8.41 mA at ss_rlow. A quarter of both tails reaches the laser only with the loads at 50 Ω |
 | BIAS (pad_hv) | the laser's cathode through the module's 10 µH tee, its anode through the other to VCC_LD (3.3 V ±5 %). bias_dac sinks b[7:0] × 64 µA with the pad from 0.45 to 3.465 V |
 | b0..b7, bias_on | 1.8 V CMOS from the logic. Every code step and bias_on edge ramps the sink over about a microsecond |
 | MD (pad_esd) | the monitor photodiode's anode (cathode at avdd, 2 pF), 50 µA to 1 mA. md_sense holds the pad at about 0.6 to 0.67 V |
@@ -380,7 +380,7 @@ FAULT), and any other write to them is refused with BAD_ADDR. Flags are cleared 
 |---|---|---|---|---|
 | 0x00 | ID | RO | 0xBC01 | identity, version 1 |
 | 0x01 | CTRL | RW | 0x0000 | [0] enable, [2:1] prbs_sel (PRBS7, 15, 31, 31), [3] loop_en, [4] chk_en, [15:8] manual modulation code |
-| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed, from the module monitor |
+| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed, from the module monitor, written every 1 µs (each tick). Row tracking holds with the reading at most 1 µs old, and a monitor that writes less often, such as every 10 µs, fails it at 125 °C/ms |
 | 0x03 | CODE | RO | 0x0000 | [7:0] modulation code, [15:8] its goal |
 | 0x04 | STATE | RO | 0x0000 | [3:0] bring-up state, [4] bias_en, [5] drv_en, [6] bias_ok, [7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi |
 | 0x05 | FLAGS | RW1C | 0x0000 | [0] TEMP_RANGE, [1] CODE_SAT, [2] BIAS_TIMEOUT, [3] BIAS_LOST, [4] BAD_ADDR, [5] APC_TIMEOUT, [6] LASER_FAULT, [7] MOD_CLAMP |

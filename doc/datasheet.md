@@ -18,7 +18,7 @@ The main characteristics are given below. A measured figure is its worst value o
 |---|---|
 | Data rate | 3.2 Gb/s NRZ, PRBS7, 15 and 31 from the logic |
 | Supply and temperature | 1.8 V ±5 % (one supply, avdd), −40 to 85 °C |
-| Modulation | ±2 to ±8 mA at the laser (codes 40 to 160), up to code 189. Each code adds 100 µA of tail in each path, and a quarter of both tails reaches the laser. |
+| Modulation | ±2 to ±8 mA at the laser with 50 Ω loads (codes 40 to 160), up to code 189. Each code adds 100 µA of tail in each path. With 50 Ω loads a quarter of both tails reaches the laser, and less where the loads are low, so code 160 gives ±7.15 mA and full code ±8.41 mA at ss_rlow, against ±8.25 mA at code 160 at ss (dac bench, `build/signoff/botvcsel/spec/dac/ss_rlow` and `build/signoff/botvcsel/spec/dac/ss`) |
 | Modulation at full code, slow corner | 8.410 mA (ss_rlow) |
 | Eye at the laser, code 160, slow corner | 680.7 mV (ss_rlow, code 160), 0.953 UI (ss, code 160) |
 | Bit errors (PRBS7, every corner, codes 40 and 160) | 0 (tt, code 40) |
@@ -27,7 +27,7 @@ The main characteristics are given below. A measured figure is its worst value o
 | Code-step glitch at the laser | 74.95 uA (tt) |
 | Laser bias sink (BIAS pad, 64 µA steps from VCC_LD) | full scale 16.17 mA (ss), steps 63.35 uA (ss) to 64.37 uA (ff), carry excursion 23.64 uA (tt), pad 0.318 V (ff) to 2.621 V (ss_rlow) through switching |
 | Monitor photodiode sense (4 µA steps) | threshold 1.200 % (ff s_code=13) of the set current (1.450 % (tt s_code=13 sample 15) in 20 mismatch samples), response 0.396 us (ss s_code=13), ripple shift 0.187 % (ss s_code=113), MD 0.604 V (ss_rlow) to 0.672 V (ff) |
-| Temperature tracking at 125 °C/ms | largest distance from the table 0.807 codes (tt) over 125 C (tt) |
+| Temperature tracking at 125 °C/ms, TEMP written every 1 µs (each tick) | largest distance from the table 0.807 codes (tt) over 125 C (tt). Row tracking holds with the reading at most 1 µs old, and a monitor that writes TEMP less often, such as every 10 µs, fails it at 125 °C/ms |
 | Bias loop on the model, 125 °C/ms over −40 to 85 °C (ideal and skewed MPD) | average power within 0.0765 dB (tt case=ideal tstart=85) of its value at lock, extinction ratio within 0.164 dB (tt case=skewed tstart=85), lock 161.0 us (tt case=ideal tstart=85), least zero 2.048 mA (tt case=setdrop tstart=-40) (with the set point dropped under data too), LASER_FAULT 64.01 (tt case=open tstart=-40) ticks after BIAS_MAX with the MPD open |
 | The bias loop's safety rules (SymbiYosys, k-induction) | proved 5 (tt) of 5, failed or undecided 0 (tt) |
 | Logic on sky130hd (100 and 200 MHz), routed | setup slack -0.0824 ns (tt), hold slack 0.143 ns (tt), DRC violations 0 (tt), antenna violations 0 (tt) |
@@ -61,7 +61,7 @@ The table below gives each row of the specification with its limit and its worst
 | channel_pulse_fit | SPICE channel's single-bit pulse against the inverse FFT of its S21, share of the pulse peak | ≤ 3 % | 1.143 % | tt (configured) | 1.857 (+62 %) % | tt: 1.143 | met |
 | model_agreement | model eye height against the transistor lane's, both at the code that the logic's modulation loop reached on the model at the corner's temperature (160 at ss and ss_rlow, the +-8 mA setting) | ≤ 20 % | 4.529 % | tt (schematic) | 15.47 (+77 %) % | tt: 4.529; ss: 1.066; ss_rlow: 1.987; ff: 3.675 | met |
 | skew_tolerance_stretch (stretch) | model eye height lost with 8 ps rms random skew between the paths (stretch) | ≤ 5 % | 0.279 % | ss, code 160 (schematic) | 4.721 (+94 %) % | tt, code 160: 0.128; ss, code 160: 0.279; ss_rlow, code 160: 0.0855; ff, code 160: 0.128 | met (stretch row, gates nothing) |
-| tracking | largest distance of the DAC code from the table at the laser's temperature, -40 to 85 C at 125 C/ms | ≤ 1 codes | 0.807 codes | tt (configured) | 0.193 (+19 %) codes | tt: 0.807 | met |
+| tracking | largest distance of the DAC code from the table at the laser's temperature, -40 to 85 C at 125 C/ms, with TEMP written every 1 µs (each tick) as the nearest 1/8 °C of a reading at most 1 µs old, as the bench's module monitor does | ≤ 1 codes | 0.807 codes | tt (configured) | 0.193 (+19 %) codes | tt: 0.807 | met |
 | tracking_span | temperature span that the tracking run ramped over | ≥ 125 C | 125 C | tt (configured) | 0 (+0 %) C | tt: 125 | met |
 | logic_failures | failed tests of the logic's bench | ≤ 0 | 0 | tt (configured) | 0 | tt: 0 | met |
 | logic_tests | tests that the logic's bench ran | ≥ 1 | 53 | tt (configured) | 52 (+5200 %) | tt: 53 | met |
@@ -234,7 +234,7 @@ The host bus of vcsel_ctrl runs on clk100 with an 8-bit address and 16-bit data.
 |---|---|---|---|---|
 | 0x00 | ID | RO | 0xBC01 | identity, version 1 |
 | 0x01 | CTRL | RW | 0x0000 | [0] enable, [2:1] prbs_sel (PRBS7, 15, 31, 31), [3] loop_en, [4] chk_en, [15:8] manual modulation code |
-| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed, from the module monitor |
+| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed, from the module monitor, written every 1 µs (each tick) for row tracking (section 3) |
 | 0x03 | CODE | RO | 0x0000 | [7:0] modulation code, [15:8] its goal |
 | 0x04 | STATE | RO | 0x0000 | [3:0] bring-up state, [4] bias_en, [5] drv_en, [6] bias_ok, [7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi |
 | 0x05 | FLAGS | RW1C | 0x0000 | [0] TEMP_RANGE, [1] CODE_SAT, [2] BIAS_TIMEOUT, [3] BIAS_LOST, [4] BAD_ADDR, [5] APC_TIMEOUT, [6] LASER_FAULT, [7] MOD_CLAMP |

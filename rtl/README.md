@@ -108,7 +108,7 @@ registers are listed below.
 |---|---|---|---|---|
 | 0x00 | ID | RO | 0xBC01 | identity of this block, version 1 |
 | 0x01 | CTRL | RW | 0x0000 | [0] enable (bring-up on, clearing it ramps down and turns off), [2:1] prbs_sel (0/1/2 = PRBS7/15/31, 3 = PRBS31), [3] loop_en (goal from the table at TEMP), [4] chk_en (the checker counts), [15:8] manual code (the goal when loop_en = 0, above 189 gives 189 and CODE_SAT) |
-| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed two's complement, written by the module monitor, read sign-extended to 16 bits |
+| 0x02 | TEMP | RW | 0x0000 | [11:0] temperature in 1/8 °C, signed two's complement, written by the module monitor every 1 µs (each tick), read sign-extended to 16 bits. Row tracking holds with the reading at most 1 µs old, and a monitor that writes less often, such as every 10 µs, fails it at 125 °C/ms |
 | 0x03 | CODE | RO | 0x0000 | [7:0] code (the thermometer's count of ones), [15:8] goal (the saturated request from the table or the manual code) |
 | 0x04 | STATE | RO | 0x0000 | [3:0] bring-up state (section 2), [4] bias_en, [5] drv_en, [6] bias_ok (synchronised), [7] checker locked, [8] bias_on, [9] apc_on, [10] mon_hi (synchronised) |
 | 0x05 | FLAGS | RW1C | 0x0000 | sticky, write 1 to clear: [0] TEMP_RANGE (TEMP below −40.0 or above 85.0 °C), [1] CODE_SAT (request above 189), [2] BIAS_TIMEOUT, [3] BIAS_LOST, [4] BAD_ADDR, [5] APC_TIMEOUT, [6] LASER_FAULT, [7] MOD_CLAMP. irq is any flag |
