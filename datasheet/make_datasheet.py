@@ -482,14 +482,14 @@ def build(run, out):
             raise DatasheetError(f"no {f}")
 
     # the modulation at the laser against the code, from the dac bench's own prints
-    dac = {}
+    dac, dac_dir = {}, {}
     for corner in ("ss", "ss_rlow"):
-        d = one_dir(run, "dac", rf"{corner}", f"at {corner}")
-        f = printed(d)
-        if not all(k in f for k in ("imod_160_ma", "imod_max_ma")):
-            raise DatasheetError(f"{os.path.relpath(d, ROOT)}: the dac run printed no imod_160_ma "
-                                 "or imod_max_ma")
-        dac[corner] = (f, os.path.relpath(d, ROOT))
+        d = one_dir(run, "dac", corner, f"at {corner}")
+        dac[corner], dac_dir[corner] = printed(d), os.path.relpath(d, ROOT)
+        need = ("imod_160_ma", "imod_max_ma")
+        if not all(k in dac[corner] for k in need):
+            raise DatasheetError(f"{dac_dir[corner]}: the dac run printed no "
+                                 f"{[k for k in need if k not in dac[corner]]}")
 
     lane_power = [v for v in vals.get("lane_power", [])]
     if not lane_power:
@@ -545,10 +545,10 @@ def build(run, out):
     L.append("| Modulation | ±2 to ±8 mA at the laser with 50 Ω loads (codes 40 to 160), up to "
              "code 189. Each code adds 100 µA of tail in each path. With 50 Ω loads a quarter of "
              "both tails reaches the laser, and less where the loads are low, so code 160 gives "
-             f"±{dac['ss_rlow'][0]['imod_160_ma']:.2f} mA and full code "
-             f"±{dac['ss_rlow'][0]['imod_max_ma']:.2f} mA at ss_rlow, against "
-             f"±{dac['ss'][0]['imod_160_ma']:.2f} mA at code 160 at ss (dac bench, "
-             f"`{dac['ss_rlow'][1]}` and `{dac['ss'][1]}`) |")
+             f"±{dac['ss_rlow']['imod_160_ma']:.2f} mA and full code "
+             f"±{dac['ss_rlow']['imod_max_ma']:.2f} mA at ss_rlow, against "
+             f"±{dac['ss']['imod_160_ma']:.2f} mA at code 160 at ss (dac bench, "
+             f"`{dac_dir['ss_rlow']}` and `{dac_dir['ss']}`) |")
     L.append(f"| Modulation at full code, slow corner | {worst('mod_max')} |")
     L.append(f"| Eye at the laser, code 160, slow corner | {worst('eye_height')}, "
              f"{worst('eye_width')} |")
