@@ -357,7 +357,7 @@ The lane's signals are listed below with what the user supplies or can expect.
 | iref | 100 µA into the bias block, which sources 100 µA copies to the tail DACs (iref_dac), bias_dac (iref_bias) and md_sense (iref_md) |
 | bias_en, bias_ok | bias_ok rises within 1 µs of bias_en at every corner (rows bias_start, bias_settle) |
 | drv_en | low holds every DAC unit off |
-| th0..th188 | thermometer code of both tail DACs, 100 µA of tail a line. Code 160 gives ±8.25 mA at the laser at ss and ±7.15 mA at ss_rlow (dac bench), and full code ±8.41 mA at ss_rlow. A quarter of both tails reaches the laser only with the loads at 50 Ω |
+| th0..th188 | thermometer code of both tail DACs, 100 µA of tail a line. Code 160 gives ±8.25 mA at the laser at ss and ±7.15 mA at ss_rlow (dac bench in the run of section 2), and full code ±8.41 mA at ss_rlow. A quarter of both tails reaches the laser only with the loads at 50 Ω |
 | BIAS (pad_hv) | the laser's cathode through the module's 10 µH tee, its anode through the other to VCC_LD (3.3 V ±5 %). bias_dac sinks b[7:0] × 64 µA with the pad from 0.45 to 3.465 V |
 | b0..b7, bias_on | 1.8 V CMOS from the logic. Every code step and bias_on edge ramps the sink over about a microsecond |
 | MD (pad_esd) | the monitor photodiode's anode (cathode at avdd, 2 pF), 50 µA to 1 mA. md_sense holds the pad at about 0.6 to 0.67 V |

@@ -145,12 +145,14 @@ The items below are still open in `signoff/pending`, each with its reason.
 | `ci-budget` | unmet after the attempts recorded in doc/failures.md (section 10): .ci/run on a fresh clone of 444856a took 1,847 s (30.8 minutes) and about 11,630 CPU-s on 8 cores against 30 minutes and 10,000 CPU-s (2,553 s and about 18,300 CPU-s in the run of 25a541f; 2,007 s and about 12,870 CPU-s in a second run of the same code, f822c20, with every figure equal); the lane's ten runs take 4,202 s, glitch 2,006, lane_loop 1,345, the flow 1,393 CPU-s and pytest 795, each over its own budget (the rows below); the CI runs of 7dac4b6 and ef47800, with the bias loop's benches, took 1,643 and 1,600 s and about 10,350 and 10,240 CPU-s; with the bias loop closed and the lane biased through bias_dac, .ci/run on a fresh clone of c5f6af0 took 1,699 s and about 11,100 CPU-s (330be76: 1,870 s and about 10,790 beside other runs; 404d28a: 1,568 s and about 10,300), the flow 2,090 CPU-s of it; on a fresh clone of 4757e6a, whose changes since c5f6af0 are to the documents alone, it took 2,114 s (35.2 minutes) and about 14,040 CPU-s, its lane runs 279 to 451 s against 231 to 342 s in the run of c5f6af0, a slow run of this machine |
 | `predrv_pair` | cell not built yet: both predriver chains drawn as one matched cell with their routes to ostage_pair's gate inputs, its configuration signoff/predrv_pair.toml, bench chain_skew and row chain_ab_skew (the locked file is copied) |
 | `bias-dac-cpu` | unmet: the bias_dac bench took 30 (tt) to 176 (ff) CPU-s a corner in the CI run of 7dac4b6 against the plan's 40; its 256-code operating points each solve every unit's soft gate pair and steered cells, and the pad sweep adds more |
+| `bias-pad-cpu` | unmet: the bias_pad bench's runs took 39 to 47 s each (wall time on busy cores, an upper bound of their CPU-s) in the CI run of c5f6af0 against the plan's 40 a run, 169 s in all against 160; each corner solves the pad's operating points and switching cases through pad_hv's damping and the tee |
+| `pair-cpu` | unmet after the attempt recorded in doc/failures.md (section 5.3), 19.1 CPU-s a sample then: the pair bench's 20 mismatch samples took 10 to 23 s each (wall time on busy cores, an upper bound of their CPU-s) in the CI run of c5f6af0 against the plan's 20 a sample; 317 s in all, within the plan's 400 |
 | `lane-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): the lane's runs took 334 to 562 s each in the CI run of 444856a against the plan's 220; each of their 3,954 to 4,766 time points takes about 4.5 Newton iterations over 1,546 MOSFETs, and the step and tolerance cuts that reach 250 move the ff figures (rise and fall 102 to 115 ps); 206 to 478 s a run in the CI run of 7dac4b6 |
 | `lane-loop-cpu` | unmet: lane_loop (the logic, the path deck and model, and the lane at the logic's code) took 289 to 419 CPU-s a run in the CI run of 444856a against the plan's 310, the lane deck being most of it (lane-cpu); 233 to 342 CPU-s in the CI run of 7dac4b6 (sum 1,112 against 1,240); with the laser biased by bias_dac (R39's target 350) it took 287 (tt), 247 (ss), 297 (ss_rlow) and 373 to 383 (ff) CPU-s a run on a machine shared with other runs, the lane deck 223 to 327 of it; in the CI run of c5f6af0 it took 351 (tt), 301 (ss), 310 (ss_rlow) and 410 (ff) CPU-s, sum 1,372 against 1,400, tt and ff over 350 |
 | `glitch-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): 467 to 532 s a corner in the CI run of 444856a against the plan's 250; 12 transients of about 1,450 points at 3 Newton iterations on 7,519 equations, and a shared start for the stepping runs crashed ngspice 45 under KLU; 384 to 445 s a corner in the CI run of 7dac4b6 |
 | `powerup-cpu` | unmet after the attempts recorded in doc/failures.md (section 10.2): powerup 85 to 116 s and powerup_loss 195 to 224 s a corner in the CI run of 444856a against the plan's 100 and 150; their data bursts hold the step at 13 to 25 ps for 0.5 ns after each edge, and looser tolerances moved the laser's troughs by 0.68 mA; 60 to 69 s and 115 to 144 s in the CI run of 7dac4b6, a fast run of this machine |
-| `ostage-pair-cpu` | unmet: the drawn cell's configuration with its fault took 555 CPU-s (407 s) in the CI run of 444856a against the plan's 500; signoff's own DRC, LVS and extraction take about 230 s of it and the fault's rebuild runs without DRC; 494 CPU-s in the CI run of 7dac4b6, a fast run of this machine |
-| `pytest-cpu` | unmet: pytest took 795 CPU-s in the CI run of 444856a against the plan's 400; make lane CORNER=ss TEMP=85, run as written, is one lane run (lane-cpu), and the walking-one runs at a ck200 skew of -150 and +150 ps are about 200 more; 642 CPU-s in the CI run of 7dac4b6 |
+| `ostage-pair-cpu` | unmet: the drawn cell's configuration with its fault took 555 CPU-s (407 s) in the CI run of 444856a against the plan's 500; signoff's own DRC, LVS and extraction take about 230 s of it and the fault's rebuild runs without DRC; 494 CPU-s in the CI run of 7dac4b6, a fast run of this machine; 381 CPU-s in the CI run of c5f6af0 and 507 CPU-s (371 s) in the CI run of c3cb3de |
+| `pytest-cpu` | unmet: pytest took 795 CPU-s in the CI run of 444856a against the plan's 400; make lane CORNER=ss TEMP=85, run as written, is one lane run (lane-cpu), and the walking-one runs at a ck200 skew of -150 and +150 ps are about 200 more; 642 CPU-s in the CI run of 7dac4b6; 523 CPU-s in the CI run of c5f6af0 and 748 in the CI run of c3cb3de |
 | `botvcsel:spec:logic_setup_slack` | unmet after the attempts of doc/failures.md sections 7.3 to 7.5: best -0.082 ns at ss_n40C_1v60 (try d of section 7.5: the read mux from reg_addr, whose 3 ns host budget leaves about 6 ns for its fan-out and the 81-way mux); ss_100C_1v60 +0.846 ns and both ff corners +1.79 ns, hold +0.143 ns at worst, DRC and antennas 0 (python3 -m flow.run, 789 s, 1,879 CPU-s on 3 threads) |
 
 ## 6. Power and energy a bit
